@@ -1,0 +1,25 @@
+PYTHON ?= python3
+CORNER ?= tt
+BUILD ?= build
+
+.PHONY: setup test loop vco well pump window signoff plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+
+# unit tests of the measurements and the bench code
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner, outside signoff (CORNER=tt|ss|ff, TEMP=...)
+loop vco well pump window: setup
+	$(PYTHON) -m punvo.characterise $@ --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --directory $(BUILD)/characterise
+
+signoff: setup
+	signoff run signoff/punvo.toml
+
+plots: setup
+	$(PYTHON) -m punvo.plots --directory $(BUILD)/plots
+
+clean:
+	rm -rf $(BUILD)

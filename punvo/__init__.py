@@ -1,0 +1,1 @@
+"""Punvo characterisation and measurement code."""

@@ -1,0 +1,40 @@
+"""Command benches of signoff/punvo.toml: python3 -m punvo.characterise BENCH."""
+
+import argparse
+import importlib
+import sys
+
+from punvo import spice
+
+BENCHES = ["vco", "well", "pump", "window", "loop"]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="punvo.characterise")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS),
+                        help="development run outside signoff, in --directory")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--directory", default="build/characterise")
+    options = parser.parse_args(arguments)
+
+    if options.corner:
+        folder = f"{options.directory}/{options.bench}/{options.corner}"
+        if options.temp is not None:
+            folder += f"_{options.temp:g}"
+        corner = spice.development(options.corner, folder, options.temp, options.vdd)
+    else:
+        corner = spice.from_environment()
+
+    module = importlib.import_module(f"punvo.benches.{options.bench}")
+    try:
+        module.run(corner)
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f"{options.bench} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

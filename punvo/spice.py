@@ -1,0 +1,144 @@
+"""Corner set-up and ngspice runs for the characterisation benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+from dataclasses import dataclass
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+TOP = ROOT / "netlist" / "punvo_top.sp"
+
+# kit cells that the benches and the top level use
+KIT_CELLS = [
+    "sky130_fd_sc_hd__buf_2",
+    "sky130_fd_sc_hd__clkbuf_16",
+    "sky130_fd_sc_hd__dfrtp_1",
+    "sky130_fd_sc_hd__inv_1",
+]
+
+# name: process, supply, temperature, resistor and capacitor corner
+CORNERS = {
+    "tt": ("tt", 1.8, 27.0, "typical", "typical"),
+    "ss": ("ss", 1.71, 125.0, "high", "high"),
+    "ff": ("ff", 1.89, -40.0, "low", "low"),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: pathlib.Path
+    netlist: pathlib.Path
+    directory: pathlib.Path
+    seed: str = ""
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def from_environment():
+    """The corner that signoff hands a command bench."""
+    names = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    environment = os.environ
+    return Corner(
+        name=environment["SIGNOFF_CORNER"],
+        process=environment["SIGNOFF_PROCESS"],
+        vdd=float(environment["SIGNOFF_VDD"]),
+        temp=float(environment["SIGNOFF_TEMP"]),
+        header=pathlib.Path(environment["SIGNOFF_HEADER"]),
+        netlist=pathlib.Path(environment["SIGNOFF_NETLIST"]),
+        directory=pathlib.Path(environment["SIGNOFF_DIR"]),
+        seed=environment.get("SIGNOFF_SEED", ""),
+    )
+
+
+def _kit_subcircuits(names):
+    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    blocks = []
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise SimulationError(f"kit cell {name} not found in {library}")
+        blocks.append(match.group(0))
+    return "\n\n".join(blocks) + "\n"
+
+
+def development(name, directory, temp=None, vdd=None):
+    """A corner for runs outside signoff: models as signoff loads them, and every cell file."""
+    process, supply, temperature, res, cap = CORNERS[name]
+    temp = temperature if temp is None else temp
+    vdd = supply if vdd is None else vdd
+    directory = pathlib.Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    rescap = f"res_{res}__cap_{cap}"
+    resistor = {"typical": "nom"}.get(res, res)
+    capacitor = {"typical": "nom"}.get(cap, cap)
+    lines = [
+        f"* {name} temp={temp:g} (development run)",
+        ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+        ".param process_mc_factor=1", ".param mismatch_factor=1",
+        f".include {kit}/continuous/parameters_fet_{process}.spice",
+        f".include {kit}/continuous/parameters_res_{resistor}.spice",
+        f".include {kit}/continuous/parameters_cap_{capacitor}.spice",
+    ]
+    for part in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
+        lines.append(f".include {kit}/continuous/models_{part}.spice")
+    lines += [
+        f".include {kit}/corners/{process}.spice",
+        f".include {kit}/corners/{process}/specialized_cells.spice",
+        f".include {kit}/rescap/{rescap}.spice",
+        f".include {kit}/rescap/{rescap}__lin.spice",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]
+    header = directory / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    netlist = directory / "cells.spice"
+    parts = [path.read_text() for path in sorted(CELLS.glob("*.sp"))]
+    netlist.write_text("* cells (development run)\n" + "\n".join(parts) + "\n" + _kit_subcircuits(KIT_CELLS))
+    return Corner(name, process, vdd, temp, header, netlist, directory)
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def run(corner, deck, name, timeout=None):
+    """Run one deck in the corner's folder; return the 'name = value' lines it printed."""
+    path = corner.directory / f"{name}.sp"
+    path.write_text(deck)
+    log = corner.directory / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.directory,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice timed out") from error
+    log.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    for pattern in (r"^Error", r"[Ee]rror:", r"failed", r"Simulation interrupted", r"doAnalyses:"):
+        hit = re.search(pattern, text, re.M)
+        if hit:
+            line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.start())]
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
