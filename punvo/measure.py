@@ -88,15 +88,13 @@ def read_wrdata(path):
 
 
 def columns(path, count):
-    """(time, value) pairs, one per vector written; 't a t b' or 't a b' (wr_singlescale)."""
+    """(time, value) pairs, one per vector written as 't a t b'."""
     if count < 1:
         raise ValueError("count must be at least 1")
     data = read_wrdata(path)
     width = data.shape[1]
     if width == 2 * count:
         return [(data[:, 2 * index], data[:, 2 * index + 1]) for index in range(count)]
-    if width == count + 1:
-        return [(data[:, 0], data[:, index + 1]) for index in range(count)]
     raise ValueError(f"{path}: {width} columns do not hold {count} vectors")
 
 
