@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. Each finding below was worked through the plan with a concrete case, and the plan was changed before design work began. The table gives each case, its fix and the bench or run that now covers it. A second review of the plan added the cases R2-1 to R2-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - DR-1
+     - With a fixed load gate bias the tail DAC cannot set the band. Sized for code 31 the loads sit in triode at code 0 with about 56 mV of swing, and sized for code 0 the high codes starve the tail.
+     - blocker
+     - A half-stage load replica (punvo_replica) sets vload for a fixed 0.4 V swing at the coded tail current, with its own well at V_mid.
+     - vco bench, every code at V_H, V_mid and V_L at every corner and both temperature ends; prints the least stage swing
+     - yes
+   * - DR-2
+     - With a beta-multiplier pump current, Icp·R moves 1.38× at ss and 0.76× at ff, and the half-period sampling delay pushes the bandwidth spread to 3.5:1 against a 3:1 window.
+     - blocker
+     - The pump current comes from a V-to-I converter across a res_high_po matched to the filter resistor (punvo_vtoi), so Icp·R is a resistor ratio times VDD. A 3-bit pump code per band comes from a table in the logic.
+     - pump bench prints the coded currents at every corner; the bandwidth and phase margin rows need the linear model and the pump table
+     - partly
+   * - DR-3
+     - A 420 MHz to 1.25 GHz span at tt misses 840 MHz at ss and 570 MHz at ff, and a linear DAC steps 6.25% at code 0.
+     - serious
+     - Span of at least 3.4:1 at tt in near-geometric steps of about 4%, with each band tuning at least 1.5 steps at 1.71 V.
+     - vco bench rows band_span_low, band_span_high, band_overlap and band_count at every corner, -40 and 125 °C
+     - yes
+   * - DR-4
+     - V_ctrl has no floor during band search. At ss and 125 °C it runs to about 0.53 V of forward bias, where the wells carry the whole pump current.
+     - serious
+     - comp_lo blocks UP and comp_hi blocks DN inside punvo_pfd, so V_ctrl stays within about 20 mV of the window. Lock is held off while a comparator is set (logic).
+     - well bench at ff, 1.89 V, 125 °C, 20 mV past the measured lower trip; the pfd gating run; the logic's calibration-failure case is not built
+     - partly
+   * - DR-5
+     - 30 µm of junction edge cannot hold loads sized for the ring current, giving 110 to 280 nA at ff, 1.89 V, 125 °C.
+     - serious
+     - The lower window edge is set from the load diffusion edge that is actually drawn. Finer band steps keep the tuning.
+     - well bench; on the extracted VCO once it is drawn
+     - partly
+   * - DR-6
+     - A lost reference leaves lock asserted while clk_out drifts, and on return comp_hi steps the band the wrong way.
+     - serious
+     - Watchdog on fb_clk clears lock and sets loss_of_lock; the sequencer re-enters RELEASE with the band kept.
+     - logic bench with the reference held low and high for 20 µs
+     - no
+   * - DR-7
+     - The lock flag checks frequency only, so a loop slipping one cycle in 100 stays locked.
+     - serious
+     - Count difference accumulated across windows; lock falls at 2, on any restart, on cal_fail and while the PFD is off.
+     - model runs with the VCO held 1% off and with an N change
+     - no
+   * - DR-8
+     - NMOS-input stages with pfet_01v8 mirror loads take at most 1.2 to 1.3 V of input common mode, below the 1.45 to 1.66 V window.
+     - serious
+     - pfet_01v8_lvt mirror loads in the comparators, the pump's replica amplifier and the d2s.
+     - common-mode sweep runs of each at ss, 1.71 V, -40 and 125 °C (recorded below); the mismatch rows need the mismatch bench
+     - yes
+   * - DR-9
+     - The transistor loop's run time is 10 to 33 minutes a corner at tt and more at ss.
+     - serious
+     - A timed 1 µs pilot at ss before the loop bench enters CI; split runs where a corner would pass 30 minutes.
+     - pilot recorded in doc/loop_runtime.md; CI prints its wall time
+     - yes
+   * - DR-10
+     - A half-cycle preset phase error moves V_ctrl about 82 mV, past a window edge, so the band machine steps within 0.1 µs of release.
+     - minor
+     - Entering TRACK loads the band machine's 128-cycle wait.
+     - behavioural loop excursion runs (recorded below); the model and logic cases are not built
+     - partly
+   * - R2-1
+     - With freeze set, a pd pulse or an N change reloads the table band and freeze then stops the band machine, so a ring tens of percent off never relocks.
+     - serious
+     - PRESET always loads the band and calibration runs until lock after every restart. Freeze applies only from then on (doc/logic.md).
+     - logic bench cases, not built
+     - no
+   * - R2-2
+     - The static phase error row never sees the worst well current. At ff, 1.89 V and 125 °C a well drawing about 65 nA adds about 93 ps at 14 µA.
+     - serious
+     - Judge static phase error also at ff, 1.89 V, 125 °C with the lock point inside V_L and the coded Icp; the behavioural oscillator draws the measured well current.
+     - see the results below
+     - partly
+   * - R2-3
+     - With pd raised and ref_clk gated at the same time, nothing can clear lock, so it reads 1 through the whole sleep.
+     - serious
+     - Lock clears asynchronously while pd is high and stays clear until the sequencer restarts and the detector counts again, without setting loss_of_lock (doc/logic.md).
+     - logic bench case, not built
+     - no
+   * - R2-4
+     - The Gray feedback count is captured on the ref_clk edge that the locked fb edge sits on, so readings are old or new at random and lock can take far longer than 100 µs.
+     - serious
+     - Capture on the falling ref_clk edge and accumulate signed differences; add jitter to the model's lock test (doc/logic.md).
+     - logic bench and model case with jitter, not built
+     - no
