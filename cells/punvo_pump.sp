@@ -27,7 +27,7 @@ xinvpreset preset preset_b vdd vss punvo_pump_inv
 * REFERENCE
 xmref iref_pump iref_pump vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=2 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3  $ 10 uA in weak inversion, 7 units
 xmfeed sink_gate iref_pump vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=2 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3
-xmsinkdiode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=35 l=4 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 7 units, 0.15 V overdrive
+xmsinkdiode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=35 l=4 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 7 units, long for low output conductance
 
 * SOURCE
 * Weak inversion keeps the source saturated with 0.12 V across it at V_H.

@@ -1,7 +1,7 @@
 .subckt punvo_replica pd band0 band1 band2 band3 band4 nbias vmid vload vdd vss
 * HALF STAGE
-xpair replica vdd tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ input device fully on
-xlatch replica vdd tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ latch device fully on
+xpair replica vdd tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ input device fully on
+xlatch replica vdd tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ latch device fully on
 xxload_base vdd vload replica vmid sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ vdd on the inner strip, always on
 xxload_band3 vdd load3 replica vmid sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 $ on with band3, keeps the overdrive
 xxload_band4 vdd load4 replica vmid sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ on with band4, keeps the overdrive
@@ -73,15 +73,24 @@ xload4_off load4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 a
 * SWING REFERENCE
 xpd_invp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd inverter
 xpd_invn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pd inverter
-xdivider_top1 vdd divider1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 2 of 9 units, 0.4 V at 1.8 V
-xdivider_top2 divider1 reference vss sky130_fd_pr__res_high_po w=0.35 l=20
-xdivider_bottom1 reference divider2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xdivider_bottom2 divider2 divider3 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xdivider_bottom3 divider3 divider4 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xdivider_bottom4 divider4 divider5 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xdivider_bottom5 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xdivider_bottom6 divider6 divider7 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xdivider_bottom7 divider7 divider_bottom vss sky130_fd_pr__res_high_po w=0.35 l=20
+xdivider_1 vdd divider1 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 5 of 18 units, 0.50 V at 1.8 V
+xdivider_2 divider1 divider2 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_3 divider2 divider3 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_4 divider3 divider4 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_5 divider4 reference vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_6 reference divider5 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_7 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_8 divider6 divider7 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_9 divider7 divider8 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_10 divider8 divider9 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_11 divider9 divider10 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_12 divider10 divider11 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_13 divider11 divider12 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_14 divider12 divider13 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_15 divider13 divider14 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_16 divider14 divider15 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_17 divider15 divider16 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xdivider_18 divider16 divider_bottom vss sky130_fd_pr__res_high_po w=0.35 l=10
 xdivider_switch divider_bottom pd_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the divider in pd
 
 * AMPLIFIER

@@ -46,12 +46,12 @@ xwell vss vctrl sky130_fd_pr__model__parasitic__diode_pd2nw area=300 perim=70 $ 
 
 .subckt punvo_vco_stage inp inn outp outn vctrl vload load3 load4 tailbias band0 band1 band2 vdd vss
 * INPUT PAIR
-xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ switches the tail at 0.4 V swing
-xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ switches the tail at 0.4 V swing
+xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ switches the tail at 0.4 V swing
+xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ switches the tail at 0.4 V swing
 
 * LATCH
-xlatch_p outn outp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ equal to the pair, holds the swing
-xlatch_n outp outn tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ equal to the pair, holds the swing
+xlatch_p outn outp tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ equal to the pair, holds the swing
+xlatch_n outp outn tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ equal to the pair, holds the swing
 
 * LOADS
 xxload_p_base vdd vload outp vctrl sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ vdd on the inner strip, always on

@@ -103,7 +103,8 @@ def measure_trips(corner):
     spice.run(corner, deck(corner, data_path.name), "window_trips")
     (time, vctrl), (_, high), (_, low), (_, vmid) = measure.columns(data_path, 4)
     level = corner.vdd / 2
-    settled = time >= SETTLE
+    # ngspice can write a breakpoint twice; crossings needs rising time
+    settled = (time >= SETTLE) & np.concatenate(([True], np.diff(time) > 0))
     time, vctrl, high, low, vmid = (array[settled] for array in (time, vctrl, high, low, vmid))
     if high[0] > level or low[0] > level:
         raise ValueError("a comparator is set with vctrl at mid-window")
