@@ -44,9 +44,9 @@ xm_up_pass_n up_gate_b vdd up_true vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=
 xm_up_pass_p up_gate_b vss up_true vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ always on
 xm_up_inv_p up_comp up_gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ matches pass gate
 xm_up_inv_n up_comp up_gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches pass gate
-xm_up_out_p up up_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 10 fF switch gate
+xm_up_out_p up up_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 nf=1 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ 10 fF switch gate, crossing near mid-rail
 xm_up_out_n up up_true vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 10 fF switch gate
-xm_up_outb_p upb up_comp vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 10 fF switch gate
+xm_up_outb_p upb up_comp vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 nf=1 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ 10 fF switch gate, crossing near mid-rail
 xm_up_outb_n upb up_comp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 10 fF switch gate
 * weak cross-coupled pair aligns the crossing
 xm_up_keep_p1 up upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
@@ -68,9 +68,9 @@ xm_dn_pass_n dn_gate_b vdd dn_true vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=
 xm_dn_pass_p dn_gate_b vss dn_true vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ always on
 xm_dn_inv_p dn_comp dn_gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ matches pass gate
 xm_dn_inv_n dn_comp dn_gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches pass gate
-xm_dn_out_p dn dn_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 10 fF switch gate
+xm_dn_out_p dn dn_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 nf=1 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ 10 fF switch gate, crossing near mid-rail
 xm_dn_out_n dn dn_true vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 10 fF switch gate
-xm_dn_outb_p dnb dn_comp vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 10 fF switch gate
+xm_dn_outb_p dnb dn_comp vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=0.15 nf=1 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ 10 fF switch gate, crossing near mid-rail
 xm_dn_outb_n dnb dn_comp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 10 fF switch gate
 * weak cross-coupled pair aligns the crossing
 xm_dn_keep_p1 dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak

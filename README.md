@@ -1,0 +1,48 @@
+# Punvo
+
+Punvo is an integer-N charge-pump PLL for a system on chip, designed on SKY130 for 1.8 V ±5% and -40 to 125 °C. It multiplies a 50 MHz reference by 12, 14 or 16 to give 600, 700 or 800 MHz. Its three-stage differential ring is tuned through the n-wells of its PMOS loads (bulk-driven), a 5-bit tail DAC selects one of 32 bands, and two window comparators on the control voltage let the logic step the band while the die heats and cools.
+
+This is a schematic design. Every analog block is a hand-written ngspice subcircuit of kit devices in cells/, joined by netlist/punvo_top.sp. The logic, the real-number model, the noise budget and the drawn VCO are not built yet (signoff/pending lists them).
+
+```
+ ref_clk ─┬─► pfd ─up/dn─► pump ─► vctrl ─┬─► vco (ring + tail DAC) ─► d2s ─┬─► outbuf ─► clk_out
+          │    ▲  gated by comp_lo/comp_hi │ filter   ▲ wells = vctrl       │
+          │    └── fb_clk ◄─ counter /6,7,8 ◄─ div2 ◄──────────────────────┘
+          │                                └─► window (ladder, two comparators) ─► comp_hi, comp_lo
+          └─► logic (not built): sequencer, band machine, pump table, lock detector, registers
+              bias: beta multiplier (ring, comparators), V-to-I (pump), load replica (vload)
+```
+
+## Blocks
+
+| block | file | content |
+|---|---|---|
+| bias | cells/punvo_bias.sp | NMOS beta multiplier on res_high_po with start-up; nbias for the ring, replica and comparators |
+| V-to-I | cells/punvo_vtoi.sp | a fixed fraction of VDD across res_high_po matched to the filter resistor; pump reference |
+| load replica | cells/punvo_replica.sp | half-stage replica with a coded tail; sets vload for a fixed load swing |
+| window | cells/punvo_window.sp | res_high_po ladder (V_H, V_mid, V_L as ratios of VDD) and two comparators with 10 mV hysteresis |
+| pfd | cells/punvo_pfd.sp | two kit flops with a delayed NAND reset; UP gated by comp_lo, DN by comp_hi |
+| pump | cells/punvo_pump.sp | current-steering pump, 3-bit code, replica amplifier on the dump node, preset to V_mid |
+| filter | cells/punvo_filter.sp | 7.5 kΩ res_high_po, 100 pF and 3.3 pF cap_mim_m3_1, returned to VDD |
+| vco | cells/punvo_vco.sp | three differential stages with bulk-driven PMOS loads in a well at vctrl, NMOS latch, 5-bit tail DAC |
+| d2s | cells/punvo_d2s.sp | differential to full-swing converter |
+| div2 | cells/punvo_div2.sp | TSPC divide-by-2 |
+| counter | cells/punvo_counter.sp | /6, /7, /8 counter of transmission-gate flops |
+| outbuf | cells/punvo_outbuf.sp | inverter chain into a kit clkbuf_16 and 50 fF |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs ngspice, Python 3 with numpy and scipy, and the sign-off command `signoff`, which is installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+
+From a fresh machine:
+
+```
+make loop      # the closed loop at the typical corner, outside signoff
+make test      # unit tests of the measurements
+```
+
+Other benches run the same way at one corner (`make vco CORNER=ss TEMP=-40`). `signoff run signoff/punvo.toml` runs every bench at every corner, and `.ci/run` does that after the unit tests and prints signoff/pending. `make loop-full` runs the whole transistor loop at one corner, which takes hours (doc/loop_runtime.md).
