@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: setup test loop vco well pump window signoff plots clean
+.PHONY: setup test loop vco well pump window loop-full pilot signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -12,7 +12,8 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, outside signoff (CORNER=tt|ss|ff, TEMP=...)
-loop vco well pump window: setup
+# loop-full and pilot run the whole transistor loop: hours, never in CI
+loop vco well pump window loop-full pilot: setup
 	$(PYTHON) -m punvo.characterise $@ --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --directory $(BUILD)/characterise
 
 signoff: setup

@@ -1,10 +1,10 @@
 .subckt punvo_d2s inp inn out vdd vss
 * INPUT PAIR
 xtail1 tail1 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-biased tail
-xinput_p stage1_n inp tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel, keeps the pair saturated at 1.8 V input
-xinput_n stage1_p inn tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel, keeps the pair saturated at 1.8 V input
-xload1_n stage1_n stage1_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt diode, output common mode fixed by the load
-xload1_p stage1_p stage1_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt diode, output common mode fixed by the load
+xinput_p stage1_n inp tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel, keeps the pair saturated at 1.8 V input
+xinput_n stage1_p inn tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel, keeps the pair saturated at 1.8 V input
+xload1_n stage1_n stage1_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt diode, output common mode fixed by the load
+xload1_p stage1_p stage1_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt diode, output common mode fixed by the load
 
 * SECOND STAGE
 xtail2 tail2 vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-biased tail
@@ -14,7 +14,7 @@ xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 
 xmirror_out stage2 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror to single ended
 
 * OUTPUT INVERTERS
-xinv1_p stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ threshold raised toward mid swing
+xinv1_p stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ threshold raised toward mid swing
 xinv1_n stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold raised toward mid swing
 xinv2_p stage4 stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores the edges
 xinv2_n stage4 stage3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the edges

@@ -11,7 +11,7 @@ coutp outp vss 3f $ 30 um of route
 coutn outn vss 3f $ 30 um of route
 
 * FINE DAC
-xreference_base_1 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units, code 0 reference
+xreference_base_1 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 17 units, code 0 reference
 xreference_base_2 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreference_base_3 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreference_base_4 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,13 +27,14 @@ xreference_base_13 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad
 xreference_base_14 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreference_base_15 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreference_base_16 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreference_base_17 pmirror nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreference_switch0 pmirror band0 reference0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band0 on
-xreference_band0_1 reference0 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit, 6.25 % of base
+xreference_band0_1 reference0 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 unit, 5.88 % of base
 xreference_switch1 pmirror band1 reference1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band1 on
-xreference_band1_1 reference1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units, 12.50 % of base
+xreference_band1_1 reference1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 units, 11.76 % of base
 xreference_band1_2 reference1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreference_switch2 pmirror band2 reference2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ band2 on
-xreference_band2_1 reference2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units, 25.00 % of base
+xreference_band2_1 reference2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units, 23.53 % of base
 xreference_band2_2 reference2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreference_band2_3 reference2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreference_band2_4 reference2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,14 +83,14 @@ xlatch_p outn outp tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as
 xlatch_n outp outn tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ equal to the pair, holds the swing
 
 * LOADS
-xload_p_base vdd vload outp vctrl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=1.98 ps=3.96 $ vdd on the inner strip, always on
-xload_p_a vdd load_a outp vctrl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ narrowest two-finger segment, on from code 8
+xload_p_base vdd vload outp vctrl sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 nf=2 ad=0.2537 as=0.5075 pd=2.33 ps=4.66 $ vdd on the inner strip, always on
+xload_p_a vdd load_a outp vctrl sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ on from code 8, smallest step of load
 xload_p_b vdd load_b outp vctrl sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=2 ad=0.1522 as=0.3045 pd=1.63 ps=3.26 $ on from code 16
-xload_p_c vdd load_c outp vctrl sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 $ on from code 24, load width 1.5 times a quarter
-xload_n_base vdd vload outn vctrl sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=1.98 ps=3.96 $ vdd on the inner strip, always on
-xload_n_a vdd load_a outn vctrl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ narrowest two-finger segment, on from code 8
+xload_p_c vdd load_c outp vctrl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ on from code 24, load width 1.5 times a quarter
+xload_n_base vdd vload outn vctrl sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 nf=2 ad=0.2537 as=0.5075 pd=2.33 ps=4.66 $ vdd on the inner strip, always on
+xload_n_a vdd load_a outn vctrl sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ on from code 8, smallest step of load
 xload_n_b vdd load_b outn vctrl sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 nf=2 ad=0.1522 as=0.3045 pd=1.63 ps=3.26 $ on from code 16
-xload_n_c vdd load_c outn vctrl sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=2 ad=0.232 as=0.464 pd=2.18 ps=4.36 $ on from code 24, load width 1.5 times a quarter
+xload_n_c vdd load_c outn vctrl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ on from code 24, load width 1.5 times a quarter
 
 * TAIL
 xtail_base_switch tail vdd tail_base vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy switch, matches band4 leg

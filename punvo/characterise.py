@@ -7,11 +7,13 @@ import sys
 from punvo import spice
 
 BENCHES = ["vco", "well", "pump", "window", "loop"]
+# longer runs outside CI: bench name, module, function
+EXTRA = {"loop-full": ("loop", "full_run"), "pilot": ("loop", "pilot")}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="punvo.characterise")
-    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("bench", choices=BENCHES + sorted(EXTRA))
     parser.add_argument("--corner", choices=sorted(spice.CORNERS),
                         help="development run outside signoff, in --directory")
     parser.add_argument("--temp", type=float)
@@ -27,9 +29,10 @@ def main(arguments=None):
     else:
         corner = spice.from_environment()
 
-    module = importlib.import_module(f"punvo.benches.{options.bench}")
+    name, function = EXTRA.get(options.bench, (options.bench, "run"))
+    module = importlib.import_module(f"punvo.benches.{name}")
     try:
-        module.run(corner)
+        getattr(module, function)(corner)
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"{options.bench} failed: {error}", file=sys.stderr)
         return 1

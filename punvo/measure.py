@@ -98,6 +98,20 @@ def columns(path, count):
     raise ValueError(f"{path}: {width} columns do not hold {count} vectors")
 
 
+def unique_times(time, *values):
+    """Drop samples whose time repeats the one before, as at a breakpoint that ngspice writes
+    twice; a time that goes back raises."""
+    time = _array(time, "time")
+    arrays = [_array(value, "value") for value in values]
+    if any(array.size != time.size for array in arrays):
+        raise ValueError("time and values differ in length")
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise ValueError("time goes back")
+    keep = np.concatenate(([True], steps > 0))
+    return (time[keep], *[array[keep] for array in arrays])
+
+
 # EDGES AND FREQUENCY
 
 def crossings(time, value, level, edge="rise"):

@@ -440,3 +440,29 @@ def test_mean_power_nan():
     current[4] = math.nan
     with pytest.raises(ValueError):
         measure.mean_power(time, current, 1.8, 1e-9, 9e-9)
+
+
+# REPEATED TIME POINTS
+
+def test_unique_times_drops_repeats():
+    time, value = measure.unique_times([0.0, 1.0, 1.0, 2.0], [5.0, 6.0, 7.0, 8.0])
+    assert list(time) == [0.0, 1.0, 2.0]
+    assert list(value) == [5.0, 6.0, 8.0]
+
+
+def test_unique_times_keeps_several_vectors_aligned():
+    time, first, second = measure.unique_times([0.0, 0.0, 1.0], [1.0, 2.0, 3.0], [4.0, 5.0, 6.0])
+    assert list(first) == [1.0, 3.0]
+    assert list(second) == [4.0, 6.0]
+
+
+def test_unique_times_rejects_time_going_back():
+    with pytest.raises(ValueError):
+        measure.unique_times([0.0, 2.0, 1.0], [1.0, 2.0, 3.0])
+
+
+def test_unique_times_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        measure.unique_times([0.0, 1.0], [1.0])
+    with pytest.raises(ValueError):
+        measure.unique_times([0.0, float("nan")], [1.0, 2.0])

@@ -26,7 +26,11 @@ PHASE_ERROR = 0.3              # of a reference cycle at the start of the settli
 SETTLING_STOP = 6e-6
 SETTLING_STEP = 50e-12
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_OFFSET = 100e-12    # reference early by this much at the start of the transistor run
+TRANSISTOR_PATTERN = [300e-12, 300e-12, -300e-12, -300e-12, 150e-12, -150e-12]  # reference early (+) or late
+OPEN_LOOP_CYCLES = 6           # PFD off while the IP settles into oscillation
+PUMP_CURRENT = {0: 10e-6, 1: 14.3e-6, 2: 18.6e-6, 3: 22.9e-6}   # design current of the pump code
+FILTER_C1 = 100e-12
+FILTER_C2 = 3.3e-12
 TRANSISTOR_STEP = 20e-12
 FULL_STOP = 5e-6
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural.sp"
@@ -74,12 +78,13 @@ def reference_source(edges=None, delay=0.0):
 # LOCK POINT
 
 def lock_point(table, target=TARGET):
-    """Band whose V_mid frequency is nearest the target with the target inside the band,
-    and the V_ctrl for the target from a quadratic through the three measured points."""
+    """Band whose V_mid frequency is nearest the target, among the bands that hold it."""
     candidates = []
     for row in table:
         if not row["oscillates"]:
             continue
+        if not all(math.isfinite(row[name]) and row[name] > 0 for name in ("f_high_v", "f_mid", "f_low_v")):
+            raise ValueError(f"code {row['code']}: frequency missing")
         low = min(row["f_high_v"], row["f_low_v"])
         high = max(row["f_high_v"], row["f_low_v"])
         if low <= target <= high:
@@ -166,9 +171,14 @@ wrdata {data_path} v(ref_clk) v(fb_clk) v(vctrl) supply v(comp_hi) v(comp_lo)
 """
 
 
+def read_vectors(data_path, count):
+    """Time and the written vectors, with repeated time points dropped."""
+    pairs = measure.columns(data_path, count)
+    return measure.unique_times(pairs[0][0], *[value for _, value in pairs])
+
+
 def analyse_settling(corner, data_path, stop):
-    (time, reference), (_, feedback), (_, control), (_, _), (_, high), (_, low) = \
-        measure.columns(data_path, 6)
+    time, reference, feedback, control, _, high, low = read_vectors(data_path, 6)
     half = corner.vdd / 2
     reference_edges = measure.crossings(time, reference, half, "rise")
     feedback_edges = measure.crossings(time, feedback, half, "rise")
@@ -181,7 +191,12 @@ def analyse_settling(corner, data_path, stop):
     error = measure.static_phase_error(reference_edges, feedback_edges, SETTLED_CYCLES)
     offsets = measure.edge_offsets(reference_edges, feedback_edges)
     outside = np.nonzero(np.abs(offsets - error) > 50e-12)[0]
-    settle = reference_edges[outside[-1] + 1] if outside.size else reference_edges[0]
+    if outside.size == 0:
+        settle = reference_edges[0]
+    elif outside[-1] + 1 < reference_edges.size:
+        settle = reference_edges[outside[-1] + 1]
+    else:
+        settle = float("nan")
     return {
         "locked": int(is_locked and comparators_clear),
         "static_phase_error_ps": error * 1e12,
@@ -230,47 +245,68 @@ rusage all
 
 def open_loop_edges(corner, band, v_ctrl):
     """Feedback edges of the whole IP with the PFD held off and no reference."""
-    stop = 4.5 * REFERENCE_PERIOD
+    stop = OPEN_LOOP_CYCLES * REFERENCE_PERIOD
     reference = "vreference reference_source 0 0\nrreference reference_source ref_clk 1k"
     spice.run(corner, top_deck(corner, band, v_ctrl, "open.data", stop, reference, enable="0"), "open")
-    time, feedback = measure.columns(corner.directory / "open.data", 8)[1]
+    time, _, feedback, *_ = read_vectors(corner.directory / "open.data", 8)
     edges = measure.crossings(time, feedback, corner.vdd / 2, "rise")
-    if edges.size < 3:
+    if edges.size < 4:
         raise ValueError(f"{edges.size} feedback edges in {stop * 1e9:g} ns with the PFD off")
     return edges
 
 
+def charge_slope(time, control, capacitor, reference, feedback):
+    """Charge into the filter per reference cycle against that cycle's edge offset.
+
+    The charge of cycle k is read between the mid-points of the reference periods on either
+    side of its edges, from both capacitors. The slope is minus the pump current when the
+    loop corrects in the right sense: a late feedback edge gives UP, which takes charge off.
+    """
+    middles = reference[:-1] + REFERENCE_PERIOD / 2
+    first = np.interp(middles, time, capacitor)
+    second = np.interp(middles, time, control)
+    charge = FILTER_C1 * np.diff(first) + FILTER_C2 * np.diff(second)
+    offsets = measure.edge_offsets(reference[1:-1], feedback)
+    if not np.all(np.isfinite(charge)):
+        raise ValueError("filter voltage missing at a reference mid-point")
+    slope, intercept = np.polyfit(offsets, charge, 1)
+    return slope, intercept, offsets, charge
+
+
 def transistor_run(corner, band, v_ctrl):
-    """Ten reference cycles on transistors, started in lock with the reference a little early."""
+    """Ten reference cycles on transistors, started in lock, with the reference moved early
+    and late about the feedback edges of the PFD-off run."""
     edges = open_loop_edges(corner, band, v_ctrl)
-    period = edges[2] - edges[1]
-    first = edges[1] - TRANSISTOR_OFFSET
-    reference_edges = first + REFERENCE_PERIOD * np.arange(TRANSISTOR_CYCLES + 1)
-    # the PFD is enabled once the first feedback edge has passed, so the run matches the
-    # open-loop run up to then
-    enable_at = edges[0] + 2e-9
+    period = float(np.mean(np.diff(edges[-3:])))
+    last = edges[-1]
+    expected = last + period * np.arange(1, TRANSISTOR_CYCLES + 2)
+    pattern = np.resize(TRANSISTOR_PATTERN, expected.size)
+    reference_edges = expected - pattern
+    # the PFD is enabled once the last PFD-off edge has passed, so the run matches the
+    # PFD-off run up to then
+    enable_at = last + 2e-9
     enable = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 100e-12:.6e} {corner.vdd:g})"
-    stop = reference_edges[-1] + REFERENCE_PERIOD / 2
+    stop = reference_edges[-1] + REFERENCE_PERIOD / 2 + 1e-9
     spice.run(corner, top_deck(corner, band, v_ctrl, "transistor.data", stop,
                                reference_source(edges=reference_edges), enable), "transistor")
-    columns = measure.columns(corner.directory / "transistor.data", 8)
-    time = columns[0][0]
+    time, reference, feedback, control, supply, clock, capacitor, _, _ = \
+        read_vectors(corner.directory / "transistor.data", 8)
     half = corner.vdd / 2
-    reference = measure.crossings(time, columns[0][1], half, "rise")
-    feedback = measure.crossings(time, columns[1][1], half, "rise")
-    clock = measure.crossings(time, columns[4][1], half, "rise")
-    capacitor = columns[5][1]
+    reference = measure.crossings(time, reference, half, "rise")
+    feedback = measure.crossings(time, feedback, half, "rise")
+    clock = measure.crossings(time, clock, half, "rise")
     inside = feedback[feedback > reference[0] - REFERENCE_PERIOD / 2]
     counts = [int(np.count_nonzero((clock >= start) & (clock < end)))
               for start, end in zip(inside[:-1], inside[1:])]
-    offsets = measure.edge_offsets(reference, inside)
-    drift = float(capacitor[-1] - np.interp(reference[0], time, capacitor))
-    power = measure.mean_power(time, columns[3][1], corner.vdd, reference[1], reference[-1])
+    slope, intercept, offsets, charge = charge_slope(time, control, capacitor, reference, inside)
+    power = measure.mean_power(time, supply, corner.vdd, reference[0], reference[-1])
     return {
         "open_loop_frequency_mhz": DIVIDE / period / 1e6,
         "counts": counts,
         "offsets_ps": offsets * 1e12,
-        "capacitor_drift_mv": drift * 1e3,
+        "charges_fc": charge * 1e15,
+        "slope_ua": slope * 1e6,
+        "balance_ps": -intercept / slope * 1e12 if slope else float("nan"),
         "power_mw": power * 1e3,
     }
 
@@ -320,17 +356,19 @@ def run(corner):
 
     # transistor run: every block transistors, started in lock at the settled V_ctrl
     transistor = transistor_run(corner, band, settling["v_ctrl"])
-    counts_right = all(count == DIVIDE for count in transistor["counts"]) and \
-        len(transistor["counts"]) >= TRANSISTOR_CYCLES - 1
-    offsets = transistor["offsets_ps"]
-    # reference early: the pump must lower the integrating node and pull the feedback edges earlier
-    sign_right = transistor["capacitor_drift_mv"] < 0 and offsets[-1] < offsets[0]
-    print("# transistor run: the whole IP, ten reference cycles from lock, reference early")
+    counts_right = len(transistor["counts"]) >= TRANSISTOR_CYCLES and \
+        all(count == DIVIDE for count in transistor["counts"])
+    # the charge per cycle must fall with the feedback delay at about the pump current
+    expected = PUMP_CURRENT[PUMP_CODE] * 1e6
+    sign_right = 0.5 * expected < -transistor["slope_ua"] < 2 * expected
+    print("# transistor run: the whole IP from lock, reference moved early and late")
     print(f"# ring cycles per feedback cycle: {transistor['counts']}")
-    print("# edge offsets ps: " + " ".join(f"{value:.1f}" for value in offsets))
+    print("# edge offsets ps: " + " ".join(f"{value:.1f}" for value in transistor["offsets_ps"]))
+    print("# filter charge fC: " + " ".join(f"{value:.2f}" for value in transistor["charges_fc"]))
     print(f"transistor_open_loop_frequency_mhz = {transistor['open_loop_frequency_mhz']:.3f}")
     print(f"transistor_count_right = {int(counts_right)}")
-    print(f"transistor_capacitor_drift_mv = {transistor['capacitor_drift_mv']:.4f}")
+    print(f"transistor_charge_slope_ua = {transistor['slope_ua']:.3f}")
+    print(f"transistor_balance_offset_ps = {transistor['balance_ps']:.1f}")
     print(f"transistor_correction_right = {int(sign_right)}")
     print(f"power_mw = {transistor['power_mw']:.4f}")
     locked = settling["locked"] and counts_right and sign_right

@@ -102,6 +102,8 @@ def mismatch_pct(up, dn):
         raise ValueError("up and dn need the same, non-zero number of points")
     worst = 0.0
     for source, sink in zip(up, dn):
+        if not (math.isfinite(source) and math.isfinite(sink)):
+            raise ValueError("pump current missing")
         mean = (source + sink) / 2
         if mean <= 0:
             raise ValueError("pump current is not positive")
@@ -112,24 +114,30 @@ def mismatch_pct(up, dn):
 # RIPPLE
 
 def fundamental(time, value, period, start, stop):
-    """Amplitude of the component at 1/period over [start, stop], after removing a straight-line drift."""
+    """Amplitude of the component at 1/period over [start, stop], fitted together with a
+    straight-line drift over a whole number of periods."""
     cycles = (stop - start) / period
-    if cycles < 1 or abs(cycles - round(cycles)) > 1e-6:
+    whole = round(cycles)
+    if whole < 1 or abs(cycles - whole) > 1e-6:
         raise ValueError("the window must hold a whole number of periods")
     if start < time[0] or stop > time[-1]:
         raise ValueError("the window lies outside the waveform")
-    points = 1000 * int(round(cycles))
+    points = 1000 * whole
     grid = start + (stop - start) * np.arange(points) / points
     samples = np.interp(grid, time, value)
-    slope, offset = np.polyfit(grid - start, samples, 1)
-    samples = samples - (offset + slope * (grid - start))
-    phase = np.exp(-2j * math.pi * (grid - start) / period)
-    return float(2 * abs(np.mean(samples * phase)))
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("waveform missing in the window")
+    angle = 2 * math.pi * (grid - start) / period
+    basis = np.column_stack([np.ones(points), grid - start, np.cos(angle), np.sin(angle)])
+    coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return float(math.hypot(coefficients[2], coefficients[3]))
 
 
 def spur_dbc(kv_hz_per_v, amplitude, f_reference):
     """Narrow-band FM sideband to carrier, dB: Kv * A / (2 f_ref)."""
     ratio = abs(kv_hz_per_v) * amplitude / (2 * f_reference)
+    if not math.isfinite(ratio):
+        raise ValueError("gain or ripple missing")
     if ratio <= 0:
         raise ValueError("no ripple at the reference frequency")
     return 20 * math.log10(ratio)

@@ -1,0 +1,41 @@
+# Design failures
+
+Each entry says what failed, why, and what was changed. All were met in schematic runs.
+
+## Pump, filter and V-to-I
+
+- The steering switches were first drawn as pfet_01v8_lvt at L = 0.15 µm, which has no model ("could not find a valid modelname"). The lvt PMOS starts at L = 0.35 µm. The switches are now pfet_01v8 with make-before-break gate drive.
+- nfet_01v8 at some total widths with nf > 1 (w = 5.5 to 7 µm at L = 2, w = 6 l = 1 nf = 3, w = 4 l = 1 nf = 2) stopped ngspice with a fatal BSIM4 parameter error that depends on temperature. Total width also moves the model bin, so code legs were not proportional (bit 0 gave 3.1 µA instead of 4.3 µA). The NMOS legs now use w = 5 l = 4 unit fingers, proportional within 0.3%, and every geometry in the pump was run at tt, ss and ff at -40, 27 and 125 °C.
+- The first pump mismatched by 6 to 7%. The PMOS source runs with 0.13 to 0.25 V across it while its diode sits near 1 V. A replica branch held at vctrl and a trim amplifier on the sink mirror bring it to 1.4% or less.
+- The trim amplifier saturated with a 1.4 µA tail and left 1.6 to 2% at ss. The tail is now 4.3 µA with times-three output copies.
+- The replica amplifier stopped following at 1.63 to 1.645 V at ss, short of the 1.677 V that DR-8 asks for. Its output PMOS lacked drive with 50 mV across it, and was widened from 40 to 120 µm.
+- A comment after a device written with `*` is read by ngspice as part of the instance line. Device comments now use `$`.
+
+## Window and bias
+
+- nfet_01v8 w = 4 l = 1 nf = 2 stopped ngspice with a fatal "Dsub negative" model error. The device was redrawn with nf = 1.
+- The bias mirror on pfet_01v8 needed 1.26 V of gate drive at tt, too little headroom. It is now pfet_01v8_lvt.
+- The first comparator loads (lvt, w = 2 l = 1) dropped 0.87 V at ss and -40 °C and put the input pair in triode (4.6 mV offset at 1.65 V, 16 mV at 1.70 V). Wider loads at low current density drop about 0.7 V.
+- l = 0.5 loads gave a 3.7 mV systematic offset at ff and 125 °C from channel-length modulation in the second stage. l = 1 loads and exact unit-finger ratios between tail and sink removed it.
+- The comparators responded in 150 to 190 ns because of a large second-stage gate and a 45 ns input filter. A smaller gain device, a quarter-tail sink and a 15 ns filter bring it to 40 to 80 ns.
+- The comparators chattered. The hysteresis switches kicked the ladder taps by ±15 mV, which is fixed with capacitance on the taps and minimum switches. The 50 MHz ripple also carried the second stage across the logic threshold before the hysteresis acted, which is fixed with a Schmitt trigger.
+- comp_hi gave a 4 ns pulse when pd was released. Both comparator stages are now held in the released state during pd.
+
+## PFD, dividers and output buffer
+
+- The first reset delay line (four stages at L = 0.5 µm) gave 625 ps at tt and up and down pulses of about 960 ps. It was cut to two stages, 297 ps at tt and 221 ps at ff, still above 150 ps.
+- With 1.26 µm output PMOS, up and upb crossed at 0.74 V at ff with 20 ps of skew. They are now 1.47 µm, crossing within 0.1 V of mid-rail.
+- The divide-by-2 and counter failed to find a DC operating point at ff because the TSPC stored node floats while clk is low. A weak keeper on that node fixed it, for 13 µW more at 800 MHz.
+- The first output buffer gave 190 ps rising edges. It is now a NOR and two inverters with a PMOS to NMOS ratio of 3, and it inverts.
+
+## Measurements and benches
+
+- ngspice writes 9 digits of time by default in wrdata, so time stamps repeated near 8 µs and the edge measurement rejected the data. Decks set `option numdgt=12`.
+- ngspice sometimes writes a breakpoint twice. The window bench drops repeated time points before measuring.
+- `wrdata ... -i(x)` merged the minus sign with the neighbouring vector. Supply currents are written through `let` first.
+- A test signal that ended exactly on a whole cycle gave an extra crossing from rounding. The test now ends mid-cycle.
+
+## Loop
+
+- The whole transistor loop runs at about 25 minutes of CPU for each microsecond of simulated time at tt, and it needs 4 to 8 µs to settle from a preset phase error, because the filter zero (212 kHz) lies far below the 1.2 MHz crossover. The loop bench therefore uses the two split runs, and the whole run is a make target (doc/loop_runtime.md).
+- The first fit of the wells' diode law from two measured currents failed because the current fell with forward bias at tt. At 27 °C the forward junction current is below the other leakage of the wells. The settling run now uses the kit's emission coefficient and scales the law so that it never falls below either measured current.

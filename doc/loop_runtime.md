@@ -1,0 +1,19 @@
+# Transistor loop run time
+
+The whole transistor loop was timed before the loop bench went into CI. The pilot ran the top level (netlist/punvo_top.sp, every analog block as transistors, 4441 circuit equations) for 1 µs at ss, 1.71 V and 125 °C, with band 16 and V_ctrl at the measured V_mid, from `loop.pilot()` in punvo/benches/loop.py. It ran on one thread with trap integration and a 20 ps largest step.
+
+| item | value |
+|---|---|
+| simulated time | 1 µs |
+| time points | 50,602 (none rejected) |
+| Newton iterations | 203,790 |
+| CPU time | 1567 s, of which 1045 s device evaluation |
+| wall time | 1608 s |
+
+The step is held at its 20 ps ceiling by the ring's edges, so the cost grows linearly with simulated time. The behavioural loop (benches/loop_behavioural.py) needs 2.2 to 3 µs to settle within 50 ps from preset phase errors of 0.3 to 0.9 of a cycle, and about 6 µs to leave less than a few picoseconds of the slow tail that the filter zero at 212 kHz gives. A whole transistor loop of 5 µs would take about 2.2 hours at ss, far beyond 30 minutes a corner.
+
+The loop bench therefore uses the two runs that the specification allows. The settling run closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers (benches/behavioural.sp), fitted at the same corner to the VCO bench's band and to the well bench's current. The transistor run starts the whole IP in lock and runs ten reference cycles. `make loop-full CORNER=tt` runs the whole transistor loop for 5 µs; its result is recorded below when it has been run.
+
+## Whole transistor loop runs
+
+None has been run to completion yet.
