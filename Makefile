@@ -19,8 +19,9 @@ loop vco well pump window loop-full pilot: setup
 signoff: setup
 	signoff run signoff/punvo.toml
 
+# tuning and lock PNGs in doc/ from the tt vco and loop bench folders
 plots: setup
-	$(PYTHON) -m punvo.plots --directory $(BUILD)/plots
+	$(PYTHON) -m punvo.plots --directory $(BUILD)/characterise --output doc
 
 clean:
 	rm -rf $(BUILD)

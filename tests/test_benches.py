@@ -219,8 +219,6 @@ def test_vco_analyse_small_swing_not_running():
     assert not running
 
 
-@pytest.mark.xfail(strict=True, reason="a repeated time row (ngspice writes breakpoints twice) makes "
-                   "measure.frequency raise, which analyse reads as a stopped ring")
 def test_vco_analyse_duplicate_breakpoint():
     data = ring_data()
     # the V_ctrl step at the end of the first segment is a breakpoint, written twice
@@ -240,7 +238,6 @@ def test_vco_analyse_short_data():
         vco.analyse(data, PERIOD, 1.8)
 
 
-@pytest.mark.xfail(strict=True, reason="a NaN sample is read as a stopped ring instead of raising")
 def test_vco_analyse_nan():
     data = ring_data()
     data[400, 5] = math.nan
@@ -421,7 +418,6 @@ def test_well_mean_nan_differential():
         well.whole_periods_mean(time, differential, current, 12)
 
 
-@pytest.mark.xfail(strict=True, reason="a NaN current sample gives a NaN mean instead of raising")
 def test_well_mean_nan_current():
     time, differential, current = well_waves()
     current[3000] = math.nan

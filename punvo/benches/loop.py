@@ -273,11 +273,20 @@ def charge_slope(time, control, capacitor, reference, feedback):
     return slope, intercept, offsets, charge
 
 
-def transistor_run(corner, band, v_ctrl):
+def transistor_run(corner, band, v_ctrl, kv):
     """Ten reference cycles on transistors, started in lock, with the reference moved early
-    and late about the feedback edges of the PFD-off run."""
+    and late about the feedback edges of the PFD-off run.
+
+    The whole IP's ring runs a few percent off the VCO bench's (its d2s drives the real
+    dividers and output buffer), so V_ctrl is first moved by the bench's gain to bring the
+    PFD-off feedback period to the reference period."""
     edges = open_loop_edges(corner, band, v_ctrl)
     period = float(np.mean(np.diff(edges[-3:])))
+    first_frequency = DIVIDE / period
+    if abs(first_frequency / TARGET - 1) > 0.002:
+        v_ctrl += (first_frequency - TARGET) / kv
+        edges = open_loop_edges(corner, band, v_ctrl)
+        period = float(np.mean(np.diff(edges[-3:])))
     last = edges[-1]
     expected = last + period * np.arange(1, TRANSISTOR_CYCLES + 2)
     pattern = np.resize(TRANSISTOR_PATTERN, expected.size)
@@ -301,7 +310,9 @@ def transistor_run(corner, band, v_ctrl):
     slope, intercept, offsets, charge = charge_slope(time, control, capacitor, reference, inside)
     power = measure.mean_power(time, supply, corner.vdd, reference[0], reference[-1])
     return {
+        "first_frequency_mhz": first_frequency / 1e6,
         "open_loop_frequency_mhz": DIVIDE / period / 1e6,
+        "v_ctrl": v_ctrl,
         "counts": counts,
         "offsets_ps": offsets * 1e12,
         "charges_fc": charge * 1e15,
@@ -355,7 +366,8 @@ def run(corner):
     print(f"static_phase_error_ps = {abs(settling['static_phase_error_ps']):.3f}")
 
     # transistor run: every block transistors, started in lock at the settled V_ctrl
-    transistor = transistor_run(corner, band, settling["v_ctrl"])
+    kv = (row["f_low_v"] - row["f_high_v"]) / (trips["v_high_rise"] - trips["v_low_fall"])
+    transistor = transistor_run(corner, band, settling["v_ctrl"], kv)
     counts_right = len(transistor["counts"]) >= TRANSISTOR_CYCLES and \
         all(count == DIVIDE for count in transistor["counts"])
     # the charge per cycle must fall with the feedback delay at about the pump current
@@ -365,6 +377,8 @@ def run(corner):
     print(f"# ring cycles per feedback cycle: {transistor['counts']}")
     print("# edge offsets ps: " + " ".join(f"{value:.1f}" for value in transistor["offsets_ps"]))
     print("# filter charge fC: " + " ".join(f"{value:.2f}" for value in transistor["charges_fc"]))
+    print(f"transistor_first_frequency_mhz = {transistor['first_frequency_mhz']:.3f}")
+    print(f"transistor_v_ctrl_v = {transistor['v_ctrl']:.4f}")
     print(f"transistor_open_loop_frequency_mhz = {transistor['open_loop_frequency_mhz']:.3f}")
     print(f"transistor_count_right = {int(counts_right)}")
     print(f"transistor_charge_slope_ua = {transistor['slope_ua']:.3f}")

@@ -1,7 +1,6 @@
 """Charge pump with its V-to-I converter and loop filter: currents, matching and reference spur."""
 
 import math
-import os
 
 import numpy as np
 
@@ -17,8 +16,6 @@ CYCLES = 20
 SETTLED_FROM = 8               # ripple is judged on cycles 8 to CYCLES
 STEP = 20e-12
 WELL_LOAD = 0.3e-12            # stand-in for the ring's wells and the comparator inputs on vctrl
-SPUR_BAND = 16                 # VCO band whose gain sets the spur estimate
-DEVELOPMENT_KV = 800e6         # Hz/V, used outside signoff until the VCO bench gives gain()
 TOLERANCE = 5e-3               # amplifier output error that still counts as working, volts
 
 
@@ -195,16 +192,11 @@ def ripple(corner, v_mid):
 
 
 def vco_gain(corner):
-    """(Kv in Hz/V, placeholder flag) at V_mid in SPUR_BAND."""
-    try:
-        from punvo.benches import vco
-        gain = vco.gain
-    except (ImportError, AttributeError):
-        if os.environ.get("SIGNOFF_DIR"):
-            raise ValueError("punvo.benches.vco.gain is missing, no VCO gain for the spur estimate")
-        return DEVELOPMENT_KV, 1
-    kv, _frequency = gain(corner, SPUR_BAND)
-    return abs(kv), 0
+    """(Kv in Hz/V, band) of the band that holds 800 MHz, from the VCO bench at this corner."""
+    from punvo.benches import vco, window
+
+    kv, band, _frequency = vco.gain(corner, window.measure_trips(corner))
+    return abs(kv), band
 
 
 def run(corner):
@@ -224,10 +216,10 @@ def run(corner):
     figures["mismatch_all_codes_pct"] = max(mismatch_pct(table[(code, "up")], table[(code, "dn")]) for code in CODES)
 
     amplitude, power = ripple(corner, v_mid)
-    kv, placeholder = vco_gain(corner)
+    kv, band = vco_gain(corner)
     figures["ripple_uv"] = 1e6 * amplitude
     figures["kv_mhz_per_v"] = 1e-6 * kv
-    figures["kv_placeholder"] = placeholder
+    figures["spur_band"] = band
     figures["reference_spur_dbc"] = spur_dbc(kv, amplitude, 1 / REFERENCE_PERIOD)
     figures["pump_power_uw"] = 1e6 * corner.vdd * power["pump_current_a"]
     figures["converter_power_uw"] = 1e6 * corner.vdd * power["converter_current_a"]

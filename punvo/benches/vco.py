@@ -100,6 +100,11 @@ def _segment(data, start, stop):
 
 def analyse(data, period, vdd):
     """Frequency at the three V_ctrl levels, least stage swing, and whether the ring runs."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or not np.all(np.isfinite(data)):
+        raise ValueError("ring data missing or not finite")
+    # a breakpoint that ngspice writes twice
+    data = np.column_stack(measure.unique_times(data[:, 0], *data[:, 1:].T))
     ends = [START_CYCLES * period, (START_CYCLES + SEGMENT_CYCLES) * period,
             (START_CYCLES + 2 * SEGMENT_CYCLES) * period]
     frequencies, swings, running = [], [], True
@@ -197,3 +202,14 @@ def run(corner):
         print(f"kv_per_v_{code} = {result['kv'][code]:.4f}")
     print(f"swing_min_v = {result['swing_min_v']:.4f}")
     return result
+
+
+def gain(corner, window, target=800e6):
+    """(Kv in Hz/V, band, f_mid in Hz) of the band that holds the target at this corner."""
+    from punvo.benches import loop
+
+    table = band_table(corner, window)
+    code = loop.lock_point(table, target)
+    row = table[code]
+    kv = (row["f_low_v"] - row["f_high_v"]) / (window["v_high_rise"] - window["v_low_fall"])
+    return kv, code, row["f_mid"]

@@ -34,6 +34,8 @@ def deck(corner, v_ctrl, v_mid):
 
 def whole_periods_mean(time, differential, current, skip):
     """Mean current between the first and last rising crossing after skip crossings."""
+    if not np.all(np.isfinite(current)):
+        raise ValueError("well current missing")
     edges = measure.crossings(time, differential, 0.0, "rise")[skip:]
     if edges.size < 4:
         raise ValueError(f"{edges.size} rising crossings after {skip}: ring not running")

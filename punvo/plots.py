@@ -1,0 +1,78 @@
+"""Plots for the datasheet from the typical-corner vco and loop bench folders."""
+
+import argparse
+import pathlib
+import re
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from punvo import measure  # noqa: E402
+from punvo.benches import loop, vco  # noqa: E402
+
+
+def window_levels(log_path):
+    """V_H, V_mid and V_L as the VCO deck set them."""
+    text = pathlib.Path(log_path).read_text()
+    match = re.search(r"alter @vctrl\[pwl\] = \[ 0 (\S+) \S+ \S+ \S+ (\S+) \S+ \S+ \S+ (\S+)", text)
+    if not match:
+        raise ValueError(f"{log_path}: no V_ctrl levels")
+    return [float(value) for value in match.groups()]
+
+
+def tuning(folder, output):
+    folder = pathlib.Path(folder)
+    levels = window_levels(folder / "vco_bands.sp")
+    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
+    for code in range(vco.CODES):
+        data = measure.read_wrdata(folder / f"code{code}.data")
+        period = None
+        for line in (folder / "vco_bands.log").read_text().splitlines():
+            if line.startswith(f"per_{code} ="):
+                period = float(line.split("=")[1])
+        if period is None:
+            raise ValueError(f"code {code}: no period in the log")
+        frequencies, _, running = vco.analyse(data, period, 1.8)
+        if running:
+            axes.plot(levels, np.array(frequencies) / 1e6, marker=".", linewidth=0.8, color=plt.cm.viridis(code / 31))
+    axes.axhspan(570, 840, color="0.9", zorder=0)
+    axes.set_xlabel("V_ctrl (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("VCO bands, tt 27 °C, schematic (vco bench)", fontsize=10)
+    axes.invert_xaxis()
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def lock(folder, output):
+    folder = pathlib.Path(folder)
+    time, reference, feedback, control, _, _, _ = loop.read_vectors(folder / "settling.data", 6)
+    reference_edges = measure.crossings(time, reference, 0.9, "rise")
+    feedback_edges = measure.crossings(time, feedback, 0.9, "rise")
+    offsets = measure.edge_offsets(reference_edges, feedback_edges)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    top.plot(time * 1e6, control, linewidth=0.6)
+    top.set_ylabel("V_ctrl (V)")
+    bottom.plot(reference_edges * 1e6, offsets * 1e12, marker=".", linewidth=0.8)
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_yscale("symlog", linthresh=100)
+    bottom.set_xlabel("time (us)")
+    top.set_title("Lock from 0.3 cycle phase error, tt 27 °C (loop bench, settling run)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="punvo.plots")
+    parser.add_argument("--directory", default="build/characterise")
+    parser.add_argument("--output", default="doc")
+    options = parser.parse_args()
+    tuning(pathlib.Path(options.directory) / "vco" / "tt", pathlib.Path(options.output) / "tuning_tt.png")
+    lock(pathlib.Path(options.directory) / "loop" / "tt", pathlib.Path(options.output) / "lock_tt.png")
+
+
+if __name__ == "__main__":
+    main()
