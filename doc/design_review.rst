@@ -97,3 +97,36 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Capture on the falling ref_clk edge and accumulate signed differences; add jitter to the model's lock test (doc/logic.md).
      - logic bench and model case with jitter, not built
      - no
+
+Recorded runs
+-------------
+
+DR-8, common-mode sweeps at ss and 1.71 V (schematic, development runs outside CI). The requirement is V_H + 0.1 V, which is 1.677 V at 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - run
+     - highest working input common mode, -40 °C
+     - highest working input common mode, 125 °C
+   * - window comparators (both)
+     - DC sweep of ±30 mV about each common mode from 1.30 to 2.00 V; switches once, rail to rail, offset under 5 mV
+     - 1.80 V
+     - 1.95 V
+   * - pump replica amplifier
+     - unity gain, input swept from 1.3 V to VDD; output within 5 mV
+     - 1.690 V
+     - 1.685 V
+   * - d2s
+     - ±0.15 V sine a side at 1 GHz through 1 kΩ; output toggles rail to rail
+     - 1.75 V (highest point tried)
+     - 1.70 V (highest point tried)
+
+DR-10, release excursion in the behavioural loop at tt (benches/loop_behavioural.py, window comparators not gating): from ±0.3 cycle V_ctrl stays inside the window (±47 mV), and from ±0.6 and ±0.9 cycle it leaves the window for 0.13 to 0.19 µs after release. The 128-cycle wait (2.56 µs) outlasts it. In the loop bench's settling run at tt, with the comparators gating the PFD, a 0.3 cycle start drives V_ctrl above V_H for a short time and the loop slips once before locking at 3 µs (doc/lock_tt.png), because the comparators see the Icp·R ripple of the pump pulses on vctrl.
+
+DR-9, the pilot: doc/loop_runtime.md.
+
+DR-4, PFD gating (development run of punvo_pfd at tt, ss and ff, ref and fb through 1 kΩ with 200 ps edges): with comp_lo high, up stays below 1 mV while dn still pulses; with comp_hi high, dn stays below 1 mV; with en low both stay at 0 V.
+
+DR-5, drawn edge: the ring's loads have 16.9 µm of forward-biased p+ edge on the vdd side, always at V_fb, and 56.2 µm on the output side, forward biased while an output is high (the kit formulas for the drawn finger counts). With the whole 73 µm counted, the plan's rule allows V_L up to 0.245 V of forward bias at 1.89 V, and the ladder gives 0.268 V (1.6223 V trip at ff). The well bench reads 98 nA at ff, 1.89 V and 125 °C, just inside 100 nA. Either the output-side edge must shrink in the drawn VCO or V_L must move up by about 20 mV, which costs tuning range at the hot fast corner (see R3 findings).
