@@ -90,6 +90,9 @@ xnandon upb up_off up_on vdd vss punvo_pump_nand
 xnandoff up up_on up_off vdd vss punvo_pump_nand
 xnoron dn dn_off dn_on vdd vss punvo_pump_nor
 xnoroff dnb dn_on dn_off vdd vss punvo_pump_nor
+* dummy gates give the sink switches the source switch gate load
+xmupondummy vdd up_on vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matches up and dn steering delay
+xmupoffdummy vdd up_off vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * REPLICA AMPLIFIER INPUT
 xminctrln amp_in preset_b vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -103,7 +106,8 @@ xmainp amp_first amp_in amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.1
 xmainn amp_mirror dump amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmaloadd amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt for inputs up to VDD
 xmaloado amp_first amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmaout dump amp_first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.3  $ carries 70 uA with 50 mV across it
+xmaout dump amp_first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ gate at the mirror's level with 0.2 V across it, no offset
+xcdump dump vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF holds dump while the current is steered
 xmasink dump sink_gate vss vss sky130_fd_pr__nfet_01v8 w=175 l=4 nf=35 ad=26.1 as=26.1 pd=190.4 ps=190.4  $ 50 uA, above the largest source current
 xcmiller amp_first dump sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.47 pF
 

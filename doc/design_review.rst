@@ -98,6 +98,91 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - logic bench and model case with jitter, not built
      - no
 
+A third review, of the plan as changed by the first transistor cut (doc/architecture.md and doc/logic.md), worked its cases by hand from those documents and the specification and ran no simulator. Its findings are R3-1 to R3-12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - R3-1
+     - At ff and 125 °C the ring's Kv/f falls to about 0.22 per volt, so a band tunes 2.3 to 2.5% across the window against steps of 4.4 to 5.9%. Most adjacent pairs leave gaps of 1.8 to 3.6%, where the band machine toggles between two codes and never locks.
+     - blocker
+     - Raise Kv/f at the hot fast corner to 0.70 per volt or more (lower load overdrive there) or shrink the corner spread (R3-3). Add a flag for repeated up and down reversals in the logic.
+     - vco bench rows band_overlap, band_span_low and band_span_high at ff, 125 °C (failing, listed in signoff/pending)
+     - yes
+   * - R3-2
+     - The segment boundaries step backwards: tail units go 24 to 23.8 at code 7 to 8 and 48 to 47.6 at 23 to 24. Locked at code 7 with V_ctrl at V_L, a step to code 8 lowers the frequency and the loop slips about one cycle.
+     - serious
+     - A base of 19 units instead of 17 makes every step positive (2.3 to 5.3%) and the span 3.83:1.
+     - vco bench (frequency at V_mid must rise with code); model ramp across codes 7 to 8 and 23 to 24, not built
+     - partly
+   * - R3-3
+     - The bias current (0.73 to 1.53 of typical) and the swing set as a ratio of VDD combine to a corner spread of 2.32:1, against the plan's 2.08:1, so code 0 at ff, 125 °C and 1.71 V sits above 570 MHz unless code 0 is at 354 MHz or less at tt.
+     - serious
+     - Place code 0 at 354 MHz or less and code 31 at 1.21 GHz or more at tt, or take the replica's swing from the bias current across res_high_po so that the frequency follows 1/RC.
+     - vco bench band_span rows at ss and ff, both temperature ends; the 1.71 V and 1.89 V crossings are not run in CI
+     - partly
+   * - R3-4
+     - The well rule does not say whether 0.2835 V is the 100 nA point at V_L or 20 mV past it, and the loads' drains are forward biased while the outputs are high. Unused segments keep both diffusions in the well, so the effective edge is 57 µm or more.
+     - serious
+     - Count every segment and the drain edges at their measured duty, and judge the row at the deepest forward bias.
+     - well bench at codes 0 and 31 with the ring running; codes 8, 16 and 24 and the extracted VCO are not run yet
+     - partly
+   * - R3-5
+     - The wells sit on vctrl, which carries the Icp·R ripple, and the comparators see it through 15 ns. During a search with continuous UP pulses at ff, 1.89 V the instantaneous forward bias peaks 41 to 47 mV past V_L, not 20 mV.
+     - serious
+     - Shorten the comparator filter to about 3 ns, or judge the well row at the deepest forward bias that the model logs.
+     - model cold start logging the deepest V_fb, not built
+     - no
+   * - R3-6
+     - With Kv/f 0.22 at ff and 125 °C, pump code 2 gives 0.45 MHz of bandwidth and 45°, and even code 7 gives only 0.8 MHz.
+     - blocker
+     - The same fix as R3-1; otherwise a wider pump range and a pump table indexed by corner.
+     - model bench rows bandwidth_low and phase_margin, not built
+     - no
+   * - R3-7
+     - Meeting coverage at ss and -40 °C puts code 31 at 1.95 to 2.25 GHz at ff, 125 °C, 1.71 V, above the divider's 1.8 GHz target. An override or failed calibration can reach it.
+     - minor
+     - Bench the dividers to 2.3 GHz at ff, 125 °C, 1.71 V. The divide-by-2 was run to 4.5 GHz at ff and -40 °C and to 3.5 GHz at ss.
+     - divider runs at the crossing, not run yet
+     - no
+   * - R3-8
+     - The lock accumulator has no start point. A cold start ten codes off accumulates hundreds of counts before the band is right, so lock either falls at once or never sets.
+     - serious
+     - Clear the accumulator while lock is low and a window shows a difference; accumulate only from the run of clean windows that sets lock (doc/logic.md).
+     - logic bench cold start from a band ten codes off, not built
+     - no
+   * - R3-9
+     - Nothing holds the logic while pd is high. With ref_clk running and the ladder off, comp_lo reads 1, so the band machine steps to code 31 and sets cal_fail, which no rule clears.
+     - serious
+     - Hold the sequencer in BIAS while pd is high, idle the band machine, and clear cal_fail at every restart (doc/logic.md).
+     - logic bench with pd held for 100 µs, not built
+     - no
+   * - R3-10
+     - A 5 ns pd pulse between ref_clk edges is missed three times in four, and lock then stays clear with no restart.
+     - minor
+     - pd sets a restart request asynchronously, released on ref_clk (doc/logic.md).
+     - logic bench with short pd pulses, not built
+     - no
+   * - R3-11
+     - With override set, PRESET's table band and the override band disagree after a pd pulse or an N change.
+     - minor
+     - Override wins in PRESET and before the first lock (doc/logic.md).
+     - logic bench with override, not built
+     - no
+   * - R3-12
+     - A swing set as 5/18 of VDD makes the frequency move 1% for an 18 mV supply step, 43% of the window at ff and 125 °C.
+     - minor
+     - The same fix as R3-3.
+     - VCO supply-step run, not built
+     - no
+
 Recorded runs
 -------------
 

@@ -2,6 +2,19 @@
 
 Each entry says what failed, why, and what was changed. All were met in schematic runs.
 
+## VCO, replica and d2s
+
+- With wide loads and a weak latch the loads ran near saturation, the swing collapsed to 0.03 V and the ring stopped at 0.25 V of forward bias. The latch is now equal to the input pair, and the load width is switched with the coarse band bits.
+- pfet_01v8_lvt loads gave Kv/f of only 0.14 per volt, because their forward-biased body moves the threshold less. The loads are pfet_01v8.
+- nfet_01v8 w = 7 l = 0.5 nf = 7 stopped ngspice (negative Pclm in a model bin), and multi-finger devices did not scale their current with finger count. The DAC is built from identical single-finger units.
+- The first replica amplifier (two stages, 1 pF Miller capacitor) was slew-limited. At start-up vload fell from 0.42 to 0.09 V and the ring stopped. It is now a symmetrical OTA driving a capacitor on vload.
+- A DAC of about 250 devices made each code take 108 s at 2 ps steps. The DAC moved into the shared reference path and the bench sizes its steps from the measured period.
+- Codes 7 to 8 and 15 to 16 left gaps (steps of 10 to 12%, overlap -18%). The load segments are now switched in a geometric sequence across the quarters and the fine DAC base was reduced.
+- Forcing ring node voltages at ff and -40 °C made the operating point fail ("Dynamic gmin stepping failed"). The VCO bench starts the ring with a 200 µA, 200 ps current kick instead.
+- The replica loop oscillated at ff and -40 °C (vload ±30 mV, ring frequency ±15%). The vload capacitor went from 1 to 3.5 pF and the mirror length from 1 to 0.5 µm.
+- The well current was 110 nA with L = 0.35 µm loads, 90 nA with L = 0.15 µm at half the width, and it rose again to 98 to 100.4 nA when the loads were widened for overlap. It is listed in signoff/pending.
+- The first d2s duty moved from 52 to 78% across the input common mode, a second version died at a 1.8 V common mode, and at ss and -40 °C the input pair went into triode at 1.65 V. A longer input pair, wide lvt diode loads and a weaker first inverter fixed it.
+
 ## Pump, filter and V-to-I
 
 - The steering switches were first drawn as pfet_01v8_lvt at L = 0.15 µm, which has no model ("could not find a valid modelname"). The lvt PMOS starts at L = 0.35 µm. The switches are now pfet_01v8 with make-before-break gate drive.
@@ -29,6 +42,10 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - The first output buffer gave 190 ps rising edges. It is now a NOR and two inverters with a PMOS to NMOS ratio of 3, and it inverts.
 
 ## Measurements and benches
+
+- The window bench loads the comparator outputs with a kit inverter, but the vco, well and pump benches did not list that cell, so their first sign-off run stopped with "unknown subckt". Every bench that measures the window now lists sky130_fd_sc_hd__inv_1.
+- A time point written twice made the VCO bench read a running ring as stopped, and made the settling analysis stop. Both now drop repeated time points (measure.unique_times).
+- The pump ripple was measured after subtracting a straight-line fit, which takes part of the sine over few periods (39% low over one period). The drift and the sine are now fitted together.
 
 - ngspice writes 9 digits of time by default in wrdata, so time stamps repeated near 8 µs and the edge measurement rejected the data. Decks set `option numdgt=12`.
 - ngspice sometimes writes a breakpoint twice. The window bench drops repeated time points before measuring.

@@ -14,6 +14,9 @@ The logic runs on ref_clk. A Gray counter and a watchdog run on fb_clk, and the 
 | TRACK | band machine active after its 128-cycle wait | restart |
 
 - A change of N restarts at PRESET, and a fall of pd restarts at BIAS.
+- While pd is high the sequencer is held in BIAS asynchronously and the band machine is idle, because the ladder is off and comp_lo reads 1. pd sets a restart request asynchronously, released on ref_clk, so a pulse shorter than a reference period still restarts.
+- Every restart clears cal_fail.
+- Override wins over the table band, in PRESET and before the first lock.
 - PRESET always loads the band and calibration runs until lock is reached, whatever freeze says. Freeze holds the band only after that first lock of each restart. Without this, a pd pulse or an N change made with freeze set can leave the ring tens of percent off with no band step to correct it.
 - Entering TRACK loads the band machine's 128-cycle wait, so the release transient does not step the band.
 
@@ -32,6 +35,7 @@ icp[2:0] is taken from a table per band, so that Icp·Kv/f stays within ±20% of
 - The Gray-coded feedback count is captured on the falling edge of ref_clk, half a reference period away from the locked feedback edge, so the capture never coincides with a count change.
 - Every 64 reference cycles the captured count is compared with the reference count, and the signed difference is accumulated across windows, so slips add up and jitter-induced readings cancel.
 - Lock is set after four windows in a row with no new difference and both comparators clear.
+- While lock is low, a window with a difference clears the accumulator, so the count of a band search does not carry into the lock that follows it.
 - Lock falls at an accumulated difference of 2, on any sequencer restart, on cal_fail and while the PFD is off.
 - Lock is cleared asynchronously while pd is high and held clear until the sequencer has restarted and the detector has counted again. This does not set loss_of_lock. Without it, a reference gated together with pd leaves lock at 1 through the whole sleep.
 
