@@ -131,10 +131,13 @@ def run(corner, deck, name, timeout=None):
     text = result.stdout + result.stderr
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    # a failed gmin or source stepping that a later stepping completes is no failure
+    checked = re.sub(r"^Warning: (Dynamic gmin|True gmin|gmin|source) stepping failed\n"
+                     r"(?=(?:.*\n)*?Note: .*stepping completed)", "", text, flags=re.M)
     for pattern in (r"^Error", r"[Ee]rror:", r"failed", r"Simulation interrupted", r"doAnalyses:"):
-        hit = re.search(pattern, text, re.M)
+        hit = re.search(pattern, checked, re.M)
         if hit:
-            line = text[text.rfind("\n", 0, hit.start()) + 1:text.find("\n", hit.start())]
+            line = checked[checked.rfind("\n", 0, hit.start()) + 1:checked.find("\n", hit.start())]
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
     figures = {}
     for line in result.stdout.splitlines():

@@ -32,7 +32,8 @@ PUMP_CURRENT = {0: 10e-6, 1: 14.3e-6, 2: 18.6e-6, 3: 22.9e-6}   # design current
 FILTER_C1 = 100e-12
 FILTER_C2 = 3.3e-12
 TRANSISTOR_STEP = 20e-12
-FULL_STOP = 5e-6
+FULL_STOP = 3e-6
+FULL_PHASE_ERROR = 0.1          # of a reference cycle, reference early
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural.sp"
 BOLTZMANN_EV = 8.617e-5
 EMISSION = 1.3632              # kit junction emission coefficient of the p+ to n-well diode
@@ -322,16 +323,24 @@ def transistor_run(corner, band, v_ctrl, kv):
     }
 
 
-def full_run(corner):
+def full_run(corner, stop=FULL_STOP, phase_error=FULL_PHASE_ERROR):
     """The whole transistor loop from a preset band and V_ctrl with a phase error (make target)."""
     trips = window.measure_trips(corner)
     table = vco.band_table(corner, trips)
     band = lock_point(table)
-    v_ctrl = control_voltage(table[band], trips)
+    row = table[band]
+    v_ctrl = control_voltage(row, trips)
+    kv = (row["f_low_v"] - row["f_high_v"]) / (trips["v_high_rise"] - trips["v_low_fall"])
+    # the whole IP's ring runs a few percent off the VCO bench's: preset V_ctrl from a PFD-off run
+    edges = open_loop_edges(corner, band, v_ctrl)
+    frequency = DIVIDE / float(np.mean(np.diff(edges[-3:])))
+    v_ctrl += (frequency - TARGET) / kv
     data = "full.data"
-    reference = reference_source(delay=5e-9 + PHASE_ERROR * REFERENCE_PERIOD)
-    spice.run(corner, top_deck(corner, band, v_ctrl, data, FULL_STOP, reference, step=20e-12), "full")
-    result = analyse_settling(corner, corner.directory / data, FULL_STOP)
+    reference = reference_source(delay=5e-9 + phase_error * REFERENCE_PERIOD)
+    spice.run(corner, top_deck(corner, band, v_ctrl, data, stop, reference, step=20e-12)
+              .replace(" v(xtop.clock) v(xtop.xfilter.zero) v(comp_hi) v(comp_lo)", " v(comp_hi) v(comp_lo)"),
+              "full")
+    result = analyse_settling(corner, corner.directory / data, stop)
     print(f"band = {band}")
     print(f"v_ctrl_start_v = {v_ctrl:.4f}")
     for name, value in result.items():

@@ -1,0 +1,47 @@
+import subprocess
+
+import pytest
+
+from punvo import spice
+
+
+def fake_ngspice(monkeypatch, output, code=0):
+    def runner(command, cwd, capture_output, text, timeout):
+        return subprocess.CompletedProcess(command, code, stdout=output, stderr="")
+    monkeypatch.setattr(spice.subprocess, "run", runner)
+
+
+def corner(tmp_path):
+    return spice.Corner("tt", "tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_figures_are_read(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "Note: start\nspan_low_mhz = 512.5\nbands = 32\n")
+    assert spice.run(corner(tmp_path), "* deck\n", "deck") == {"span_low_mhz": 512.5, "bands": 32.0}
+
+
+def test_gmin_stepping_rescued_by_a_later_stepping(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                              "Note: Starting true gmin stepping\nNote: True gmin stepping completed\nlocked = 1\n")
+    assert spice.run(corner(tmp_path), "* deck\n", "deck") == {"locked": 1.0}
+
+
+def test_gmin_stepping_that_never_completes_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                              "Note: Starting source stepping\nWarning: source stepping failed\nlocked = 1\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(corner(tmp_path), "* deck\n", "deck")
+
+
+@pytest.mark.parametrize("output", ["Error: unknown subckt: x1\n", "doAnalyses: TRAN:  Timestep too small\n",
+                                    "Warning: Transient solution failed\n"])
+def test_errors_fail(monkeypatch, tmp_path, output):
+    fake_ngspice(monkeypatch, output + "locked = 1\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(corner(tmp_path), "* deck\n", "deck")
+
+
+def test_exit_code_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "locked = 1\n", code=1)
+    with pytest.raises(spice.SimulationError):
+        spice.run(corner(tmp_path), "* deck\n", "deck")

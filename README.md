@@ -32,7 +32,23 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and names the run that made it. CI is `.ci/run`, which runs `signoff run signoff/punvo.toml`; "development" runs were made outside CI with `make BENCH CORNER=...`.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| band span, tt, -40 °C | 325 to 1292 MHz | 570 to 840 MHz | vco bench, CI |
+| band span, tt, 125 °C | 457 to 847 MHz | 570 to 840 MHz | vco bench, CI |
+| band span, tt, 27 °C | 390 to 1412 MHz | | vco bench, development |
+| least band overlap, tt, -40 / 27 / 125 °C | 136% / 95.5% / -2.7% | 25% or more | vco bench, CI and development |
+| bands oscillating at both window edges | 32 at every corner and temperature | 32 | vco bench, CI |
+| Kv/f, tt, -40 / 27 / 125 °C | 0.93 to 1.74 / 0.61 to 1.21 / 0.31 to 0.67 per volt | | vco bench, CI and development |
+| least stage swing, tt, -40 / 125 °C | 0.295 / 0.333 V | | vco bench, CI |
+| well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 100.4 nA | 100 nA or less | well bench, CI |
+LOOP_ROWS
+
+The loop figures come from two runs, because the whole transistor loop takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted to the VCO and well benches at the same corner. The transistor run starts the whole IP, every analog block as transistors, in lock for ten reference cycles with the reference moved 300 ps early and late, and checks that every feedback cycle holds 16 ring cycles and that the filter charge per cycle falls with the feedback delay at about the pump current. Locked means both. Band coverage at 125 °C, the well current and the rows of the parts not built yet are open and stand in signoff/pending.
+
+Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C) and doc/lock_tt.png (settling run at tt), both from the CI loop bench folder at tt and made by `punvo.plots`.
 
 ## Running it
 

@@ -22,6 +22,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - The first pump mismatched by 6 to 7%. The PMOS source runs with 0.13 to 0.25 V across it while its diode sits near 1 V. A replica branch held at vctrl and a trim amplifier on the sink mirror bring it to 1.4% or less.
 - The trim amplifier saturated with a 1.4 µA tail and left 1.6 to 2% at ss. The tail is now 4.3 µA with times-three output copies.
 - The replica amplifier stopped following at 1.63 to 1.645 V at ss, short of the 1.677 V that DR-8 asks for. Its output PMOS lacked drive with 50 mV across it, and was widened from 40 to 120 µm.
+- The loop locked at tt with 140 ps of static phase error, 226 ps at ss on a short bench. The pump's DN switch works in triode, so any difference between the dump node and vctrl was dumped onto vctrl at each DN pulse (0.93 fC a cycle too much at tt). Three things opened the gap: a 2 mV offset of the replica amplifier from an oversized output device, no capacitance on the dump node, and DN steering 70 to 100 ps after UP. The output device went from 120 to 64 µm, the dump node got 1.8 pF, and dummy gate loads match the steering delays. The settling run at tt now reads 49 ps and the short bench 73 ps at ss. The smaller output device cut the amplifier's highest common mode from 1.685 to 1.665 V at ss, short of the plan's V_H + 0.1 V.
 - A comment after a device written with `*` is read by ngspice as part of the instance line. Device comments now use `$`.
 
 ## Window and bias
