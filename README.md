@@ -44,7 +44,11 @@ Every figure below is from the schematic (no block is drawn yet) and names the r
 | Kv/f, tt, -40 / 27 / 125 °C | 0.93 to 1.74 / 0.61 to 1.21 / 0.31 to 0.67 per volt | | vco bench, CI and development |
 | least stage swing, tt, -40 / 125 °C | 0.295 / 0.333 V | | vco bench, CI |
 | well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 100.4 nA | 100 nA or less | well bench, CI |
-LOOP_ROWS
+| lock at 800 MHz, tt | locked (settling run settles in 2.7 µs; transistor run counts 16 ring cycles a feedback cycle, and its filter charge falls 14.8 fC a cycle for each ns of feedback delay) | locked | loop bench, CI |
+| lock at 800 MHz, ss, 1.71 V, 125 °C | locked (settles in 3.9 µs; 10.4 fC a cycle for each ns) | locked | loop bench, CI |
+| static phase error, tt / ss | 67 ps / 96 ps (settling run); 57 ps / 90 ps where the transistor run's charge per cycle balances | 200 ps or less | loop bench, CI |
+| power at 800 MHz, tt | 2.82 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less | loop bench transistor run, CI |
+| pump current, code 2, tt / ss / ff | 18.1 / 14.5 / 22.7 µA, up and down within 0.4% at tt | | pump bench, development |
 
 The loop figures come from two runs, because the whole transistor loop takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted to the VCO and well benches at the same corner. The transistor run starts the whole IP, every analog block as transistors, in lock for ten reference cycles with the reference moved 300 ps early and late, and checks that every feedback cycle holds 16 ring cycles and that the filter charge per cycle falls with the feedback delay at about the pump current. Locked means both. Band coverage at 125 °C, the well current and the rows of the parts not built yet are open and stand in signoff/pending.
 

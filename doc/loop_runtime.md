@@ -14,6 +14,8 @@ The step is held at its 20 ps ceiling by the ring's edges, so the cost grows lin
 
 The loop bench therefore uses the two runs that the specification allows. The settling run closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers (benches/behavioural.sp), fitted at the same corner to the VCO bench's band and to the well bench's current. The transistor run starts the whole IP in lock and runs ten reference cycles. `make loop-full CORNER=tt` runs the whole transistor loop for 3 µs from a 0.1 cycle phase error, after a PFD-off run that sets V_ctrl for 800 MHz on the whole IP's own ring. Its results are recorded below.
 
+A whole CI run on this machine's 8 cores took 3018 s, of which the loop bench at ss (window, VCO band table, two well runs, the settling run and the transistor run) was the longest part.
+
 ## Whole transistor loop runs
 
 None has been run to completion yet.
