@@ -12,7 +12,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, outside signoff (CORNER=tt|ss|ff, TEMP=...)
-# loop-full and pilot run the whole transistor loop: hours, never in CI
+# loop-full and pilot run the whole transistor loop: over an hour, never in CI
 loop vco well pump window loop-full pilot: setup
 	$(PYTHON) -m punvo.characterise $@ --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --directory $(BUILD)/characterise
 

@@ -18,4 +18,8 @@ A whole CI run on this machine's 8 cores took 3018 s, of which the loop bench at
 
 ## Whole transistor loop runs
 
-None has been run to completion yet.
+| corner | run | result |
+|---|---|---|
+| tt, 1.8 V, 27 °C | `make loop-full CORNER=tt`: band 17 from the VCO bench, V_ctrl preset to 1.6068 V from a PFD-off run of the whole IP, reference early by 0.1 of a cycle, 3 µs at a 20 ps largest step | locked (every analog block as transistors); the PFD saw 711 ps of initial phase error, which settled within 50 ps by 1.39 µs; static phase error 24 ps over the last 20 cycles; 2.82 mW over the last 20 cycles; 151,813 time points, 650,848 iterations, 4098 s of CPU |
+
+The ss and ff whole runs have not been made.
