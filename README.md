@@ -46,7 +46,8 @@ Every figure below is from the schematic (no block is drawn yet) and names the r
 | well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 100.4 nA | 100 nA or less | well bench, CI |
 | lock at 800 MHz, tt | locked (settling run settles in 2.7 µs; transistor run counts 16 ring cycles a feedback cycle, and its filter charge falls 14.8 fC a cycle for each ns of feedback delay) | locked | loop bench, CI |
 | lock at 800 MHz, ss, 1.71 V, 125 °C | locked (settles in 3.9 µs; 10.4 fC a cycle for each ns) | locked | loop bench, CI |
-| static phase error, tt / ss | 67 ps / 96 ps (settling run); 57 ps / 90 ps where the transistor run's charge per cycle balances | 200 ps or less | loop bench, CI |
+| lock at 800 MHz, ff, 1.89 V, -40 °C | locked (settles in 2.0 µs) | locked | loop bench, `signoff sim` at ff after the CI run |
+| static phase error, tt / ss / ff | 67 / 96 / 51 ps (settling run); 57 / 90 ps at tt / ss where the transistor run's charge per cycle balances | 200 ps or less | loop bench, CI (ff: `signoff sim` after the CI run) |
 | whole transistor loop, tt, 3 µs | locked from 711 ps of phase error, settled within 50 ps by 1.39 µs, 24 ps static phase error | locked | `make loop-full`, development (doc/loop_runtime.md) |
 | power at 800 MHz, tt | 2.82 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less | loop bench transistor run, CI |
 | pump current, code 2, tt / ss / ff | 18.1 / 14.5 / 22.7 µA, up and down within 0.4% at tt | | pump bench, development |

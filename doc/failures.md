@@ -55,5 +55,8 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 
 ## Loop
 
+- In the first CI run the loop bench at ff stopped on "Dynamic gmin stepping failed", although true gmin stepping then found the operating point and the run completed. The ngspice wrapper treated any "failed" as fatal. It now ignores a failed stepping that a later stepping completes. Re-run alone at ff, the loop locked with 51 ps of static phase error.
+- The pump bench's DC sweep of sixteen pumps over 181 points ran past 30 minutes of CPU at every corner in CI, so the stretch spur row was not measured. The sweep is not yet shortened.
+
 - The whole transistor loop runs at about 25 minutes of CPU for each microsecond of simulated time at tt, and it needs 4 to 8 µs to settle from a preset phase error, because the filter zero (212 kHz) lies far below the 1.2 MHz crossover. The loop bench therefore uses the two split runs, and the whole run is a make target (doc/loop_runtime.md).
 - The first fit of the wells' diode law from two measured currents failed because the current fell with forward bias at tt. At 27 °C the forward junction current is below the other leakage of the wells. The settling run now uses the kit's emission coefficient and scales the law so that it never falls below either measured current.
