@@ -2,11 +2,14 @@
 
 import argparse
 import importlib
+import pathlib
 import sys
 
 from punvo import spice
 
-BENCHES = ["vco", "well", "pump", "window", "loop"]
+# one module a bench under punvo/benches
+BENCHES = sorted(path.stem for path in (pathlib.Path(__file__).parent / "benches").glob("*.py")
+                 if not path.stem.startswith("_"))
 # longer runs outside CI: bench name, module, function
 EXTRA = {"loop-full": ("loop", "full_run"), "pilot": ("loop", "pilot")}
 

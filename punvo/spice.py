@@ -18,6 +18,15 @@ KIT_CELLS = [
     "sky130_fd_sc_hd__inv_1",
 ]
 
+# signoff's ngspice start-up settings; development runs use the same so that they give the same figures
+STARTUP = [
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+]
+
 # name: process, supply, temperature, resistor and capacitor corner
 CORNERS = {
     "tt": ("tt", 1.8, 27.0, "typical", "typical"),
@@ -40,6 +49,8 @@ class Corner:
     netlist: pathlib.Path
     directory: pathlib.Path
     seed: str = ""
+    startup: pathlib.Path = None   # folder of the .spiceinit for development runs
+
 
     def includes(self):
         return f".include {self.header}\n.include {self.netlist}\n"
@@ -82,8 +93,12 @@ def development(name, directory, temp=None, vdd=None):
     process, supply, temperature, res, cap = CORNERS[name]
     temp = temperature if temp is None else temp
     vdd = supply if vdd is None else vdd
-    directory = pathlib.Path(directory)
+    # absolute, because ngspice runs inside the folder and includes the header by its path
+    directory = pathlib.Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
+    startup = directory / "startup"
+    startup.mkdir(exist_ok=True)
+    (startup / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     rescap = f"res_{res}__cap_{cap}"
     resistor = {"typical": "nom"}.get(res, res)
@@ -111,7 +126,7 @@ def development(name, directory, temp=None, vdd=None):
     netlist = directory / "cells.spice"
     parts = [path.read_text() for path in sorted(CELLS.glob("*.sp"))]
     netlist.write_text("* cells (development run)\n" + "\n".join(parts) + "\n" + _kit_subcircuits(KIT_CELLS))
-    return Corner(name, process, vdd, temp, header, netlist, directory)
+    return Corner(name, process, vdd, temp, header, netlist, directory, startup=startup)
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -122,8 +137,11 @@ def run(corner, deck, name, timeout=None):
     path = corner.directory / f"{name}.sp"
     path.write_text(deck)
     log = corner.directory / f"{name}.log"
+    environment = None
+    if corner.startup is not None:
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(corner.startup))
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.directory,
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.directory, env=environment,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice timed out") from error

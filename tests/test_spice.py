@@ -6,7 +6,7 @@ from punvo import spice
 
 
 def fake_ngspice(monkeypatch, output, code=0):
-    def runner(command, cwd, capture_output, text, timeout):
+    def runner(command, cwd, capture_output, text, timeout, env=None):
         return subprocess.CompletedProcess(command, code, stdout=output, stderr="")
     monkeypatch.setattr(spice.subprocess, "run", runner)
 
@@ -45,3 +45,29 @@ def test_exit_code_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, "locked = 1\n", code=1)
     with pytest.raises(spice.SimulationError):
         spice.run(corner(tmp_path), "* deck\n", "deck")
+
+
+def test_development_corner_in_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    corner = spice.development("tt", "build/characterise/probe/tt")
+    assert corner.directory.is_absolute() and corner.header.is_absolute()
+    deck = "\n".join([
+        "* development corner probe",
+        corner.includes().rstrip(),
+        "vsupply vdd 0 {vdd}",
+        "rload vdd 0 1k",
+        ".control",
+        "op",
+        "echo \"startup_numdgt = $numdgt\"",
+        "echo \"startup_behaviour $ngbehavior\"",
+        "print -i(vsupply)*1e3",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    figures = spice.run(corner, deck, "probe")
+    assert figures["startup_numdgt"] == 10
+    assert "startup_behaviour hsa" in (corner.directory / "probe.log").read_text()
+
+
+def test_development_startup_matches_signoff():
+    assert "set ngbehavior=hsa" in spice.STARTUP and "set numdgt=10" in spice.STARTUP
