@@ -1,4 +1,4 @@
-.subckt punvo_top ref_clk pd band0 band1 band2 band3 band4 icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
+.subckt punvo_top ref_clk pd bias_fast band0 band1 band2 band3 band4 icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
 + clk_out fb_clk comp_hi comp_lo vctrl vdd vss
 
 * BIAS

@@ -47,7 +47,7 @@ def controls(corner, band, pump_code, enable="1"):
     """Control inputs through kit buffers from the bench supply; enable may be a PWL."""
     levels = {f"band{index}": bit for index, bit in enumerate(bits(band, 5))}
     levels.update({f"icp{index}": bit for index, bit in enumerate(bits(pump_code, 3))})
-    levels.update({"nsel0": NSEL[0], "nsel1": NSEL[1], "pd": 0, "preset": 0})
+    levels.update({"nsel0": NSEL[0], "nsel1": NSEL[1], "pd": 0, "bias_fast": 0, "preset": 0})
     lines = []
     for name, level in levels.items():
         lines.append(f"v{name}_set {name}_set 0 {corner.vdd * level:g}")
@@ -224,7 +224,7 @@ vbench vbench 0 {{vdd}}
 {controls(corner, band, PUMP_CODE, enable)}
 
 * IP
-xtop ref_clk pd band0 band1 band2 band3 band4 icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
+xtop ref_clk pd bias_fast band0 band1 band2 band3 band4 icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
 + clk_out fb_clk comp_hi comp_lo vctrl vdd 0 punvo_top
 
 * OUTPUT LOAD
