@@ -210,7 +210,7 @@ DR-8, common-mode sweeps at ss and 1.71 V (schematic, development runs outside C
 
 The replica amplifier followed to 1.690 and 1.685 V with a 120 µm output device. Cutting that device to 64 µm removed a 2 mV offset of the dump node, which had been worth about 33 ps of static phase error, and cost 20 mV of common-mode range. In lock V_ctrl stays below V_H plus about 25 mV (1.60 V at ss), where the amplifier's error is under 1 mV, but the plan's 0.1 V margin is not met and the item stands in signoff/pending.
 
-DR-10, release excursion in the behavioural loop at tt (benches/loop_behavioural.py, window comparators not gating): from ±0.3 cycle V_ctrl stays inside the window (±47 mV), and from ±0.6 and ±0.9 cycle it leaves the window for 0.13 to 0.19 µs after release. The 128-cycle wait (2.56 µs) outlasts it. In the loop bench's settling run at tt, with the comparators gating the PFD, a 0.3 cycle start drives V_ctrl above V_H for a short time and the loop slips once before locking at 3 µs (doc/lock_tt.png), because the comparators see the Icp·R ripple of the pump pulses on vctrl.
+DR-10, release excursion in the behavioural loop at tt (punvo/loop_behavioural.py, window comparators not gating): from ±0.3 cycle V_ctrl stays inside the window (±47 mV), and from ±0.6 and ±0.9 cycle it leaves the window for 0.13 to 0.19 µs after release. The 128-cycle wait (2.56 µs) outlasts it. In the loop bench's settling run at tt, with the comparators gating the PFD, a 0.3 cycle start drives V_ctrl above V_H for a short time and the loop slips once before locking at 3 µs (doc/lock_tt.png), because the comparators see the Icp·R ripple of the pump pulses on vctrl.
 
 DR-9, the pilot: doc/loop_runtime.md.
 

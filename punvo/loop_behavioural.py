@@ -9,7 +9,7 @@ import numpy as np
 
 from punvo import measure, spice
 
-LIBRARY = pathlib.Path(__file__).resolve().parent / "behavioural.sp"
+LIBRARY = spice.ROOT / "benches" / "behavioural.sp"
 FILTER = spice.CELLS / "punvo_filter.sp"
 
 # window as fractions of VDD (1.66, 1.605 and 1.55 V at 1.8 V)

@@ -10,7 +10,7 @@ The whole transistor loop was timed before the loop bench went into CI. The pilo
 | CPU time | 1567 s, of which 1045 s device evaluation |
 | wall time | 1608 s |
 
-The step is held at its 20 ps ceiling by the ring's edges, so the cost grows linearly with simulated time. The behavioural loop (benches/loop_behavioural.py) needs 2.2 to 3 µs to settle within 50 ps from preset phase errors of 0.3 to 0.9 of a cycle, and about 6 µs to leave less than a few picoseconds of the slow tail that the filter zero at 212 kHz gives. A whole transistor loop of 5 µs would take about 2.2 hours at ss, far beyond 30 minutes a corner.
+The step is held at its 20 ps ceiling by the ring's edges, so the cost grows linearly with simulated time. The behavioural loop (punvo/loop_behavioural.py) needs 2.2 to 3 µs to settle within 50 ps from preset phase errors of 0.3 to 0.9 of a cycle, and about 6 µs to leave less than a few picoseconds of the slow tail that the filter zero at 212 kHz gives. A whole transistor loop of 5 µs would take about 2.2 hours at ss, far beyond 30 minutes a corner.
 
 The loop bench therefore uses the two runs that the specification allows. The settling run closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers (benches/behavioural.sp), fitted at the same corner to the VCO bench's band and to the well bench's current. The transistor run starts the whole IP in lock and runs ten reference cycles. `make loop-full CORNER=tt` runs the whole transistor loop for 3 µs from a 0.1 cycle phase error, after a PFD-off run that sets V_ctrl for 800 MHz on the whole IP's own ring. Its results are recorded below.
 
