@@ -3,6 +3,7 @@
 import argparse
 import importlib
 import pathlib
+import resource
 import sys
 
 from punvo import spice
@@ -39,7 +40,16 @@ def main(arguments=None):
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"{options.bench} failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        print(f"# cpu {cpu_seconds():.1f} s", flush=True)
     return 0
+
+
+def cpu_seconds():
+    """CPU time of this bench and every simulation it ran, for the bench time table."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
