@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: setup test loop vco well pump window loop-full pilot signoff plots clean
+.PHONY: setup test loop vco well pump window pd mismatch startup bandstep model noise loop-full pilot signoff plots clean crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -13,7 +13,7 @@ test: setup
 
 # one bench at one corner, outside signoff (CORNER=tt|ss|ff, TEMP=...)
 # loop-full and pilot run the whole transistor loop: over an hour, never in CI
-loop vco well pump window loop-full pilot: setup
+loop vco well pump window pd mismatch startup bandstep model noise loop-full pilot: setup
 	$(PYTHON) -m punvo.characterise $@ --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --directory $(BUILD)/characterise
 
 signoff: setup
@@ -25,3 +25,24 @@ plots: setup
 
 clean:
 	rm -rf $(BUILD)
+
+# each block's shortest bench at the crossings of the corners, outside signoff; failures exit non-zero
+crossings: setup
+	$(PYTHON) -m punvo.crossings --directory $(BUILD)/crossings
+
+# logic: Verilator lint and Yosys synthesis of rtl/, as the logic bench runs them
+PDK_ROOT ?= /opt/pdk
+CELL_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC_SOURCES = $(shell grep -v '^#' rtl/punvo_logic.f)
+
+.PHONY: lint synth
+
+lint:
+	verilator --lint-only -Wall --timescale 1ns/1ps --top-module punvo_logic rtl/punvo_logic.vlt \
+	  $(LOGIC_SOURCES) $(CELL_VERILOG)/sky130_fd_sc_hd__blackbox.v
+
+synth:
+	mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/synth.log -p "read_verilog -lib $(CELL_VERILOG)/sky130_fd_sc_hd__blackbox.v; \
+	  read_slang $(LOGIC_SOURCES) --top punvo_logic; synth -top punvo_logic; tee -o $(BUILD)/logic/stat.txt stat"
+	grep -E '^ +[0-9]+ +cells' $(BUILD)/logic/stat.txt

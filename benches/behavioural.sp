@@ -123,3 +123,41 @@ cfb fb vss 50f
 * well current
 bwell vdd vctrl i = i_sat*(exp(min(v(vdd,vctrl)/(n_well*8.617e-5*(temper + 273.15)), 40)) - 1)
 .ends punvo_oscillator_behavioural
+
+* OSCILLATOR AND DIVIDERS, FITTED TO THREE BANDS
+* The same law as above with the measured lock band and its two neighbours: band
+* {band - 1}, {band} and {band + 1} at V_mid (f_below, f_lock, f_above, Hz) and their gains
+* (k_below, k_lock, k_above, Hz per volt of forward bias). A code outside the three holds the
+* nearest fitted band.
+.subckt punvo_oscillator_fitted vctrl band0 band1 band2 band3 band4 nsel0 nsel1 fb vdd vss
++ band=16 f_below=780e6 f_lock=800e6 f_above=820e6 k_below=800e6 k_lock=800e6 k_above=800e6
++ vfb_mid=0.195 i_sat=1e-12 n_well=1.363 f_base=800e6 phase0=0 edge=50p
+.func high(x) {0.5*(1 + tanh((x - 0.5*v(vdd,vss))/20m))}
+
+* band and ratio
+bcode code vss v = high(v(band0,vss)) + 2*high(v(band1,vss)) + 4*high(v(band2,vss))
++ + 8*high(v(band3,vss)) + 16*high(v(band4,vss))
+bratio ratio vss v = 2*min(6 + high(v(nsel0,vss)) + 2*high(v(nsel1,vss)), 8)
+
+* band fit in MHz and MHz/V
+bstep step vss v = max(min(v(code,vss) - band, 1), -1)
+bf_mid f_mid vss v = 1e-6*(f_lock + (v(step,vss) < 0 ? f_lock - f_below : f_above - f_lock)*v(step,vss))
+bkv kv vss v = 1e-6*(k_lock + (v(step,vss) < 0 ? k_lock - k_below : k_above - k_lock)*v(step,vss))
+
+* frequency in MHz
+bfrequency frequency vss v = max(v(f_mid,vss) + v(kv,vss)*(v(vdd,vctrl) - vfb_mid), 1)
+
+* phase deviation in cycles, released at time zero
+bphase vss phase i = time > 0 ? 1n*(1e6*v(frequency,vss) - f_base) : 0
+cphase phase vss 1n
+rphase phase vss 1e15
+
+* divided output
+bfb_drive fb_drive vss v = 0.5*v(vdd,vss)*(1 + tanh(2.2*v(ratio,vss)/(6.2832*f_base*edge)
++ *sin(6.2832*(f_base*time + phase0 + v(phase,vss))/v(ratio,vss))))
+rfb fb_drive fb 100
+cfb fb vss 50f
+
+* well current
+bwell vdd vctrl i = i_sat*(exp(min(v(vdd,vctrl)/(n_well*8.617e-5*(temper + 273.15)), 40)) - 1)
+.ends punvo_oscillator_fitted

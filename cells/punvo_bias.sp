@@ -7,8 +7,11 @@ xmpdinvn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 * reference diode, same device the mirrors copy
 xmref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA reference, nbias output
 * four times wider, degenerated
-xmdegen pmirror nbias source_degen vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ K = 4 sets 0.1 V across R
-xrdegen source_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=9  $ about 9.9 kOhm: 10 uA at tt
+xmdegen pmirror nbias source_degen vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ K = 4 sets about 0.1 V across R
+* The degeneration mixes n-diffusion (7.2 kOhm) with isolated p-well (3 kOhm), whose steeper temperature
+* coefficients cancel the mobility's, so nbias holds within about 10 % from -40 to 125 C.
+xrdegen source_degen degen_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
+xrdegen_well degen_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6  $ deep n-well tied to vdd
 * pmos mirror, lvt for headroom
 xmpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps 0.3 V on xmdegen at ss -40 C
 xmpcopy nbias pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 copy into the reference

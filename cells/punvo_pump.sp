@@ -31,21 +31,15 @@ xmsinkdiode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=35 l=4 nf=7 ad
 
 * SOURCE
 * Weak inversion keeps the source saturated with 0.12 V across it at V_H.
+* The code legs are switched at their drains, so their gates stay on iref_pump
+* and a code change takes no charge from the reference.
 xmsource source_node iref_pump vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=2 nf=7 ad=23.2 as=23.2 pd=162.3 ps=162.3  $ base 7 units, 10 uA
-xmsource0 source_node source_gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16  $ 3 units
-xmsource1 source_node source_gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3  $ 6 units
-xmsource2 source_node source_gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1  $ 12 units
-
-* SOURCE CODE SWITCHES
-xmsgaten0 source_gate0 icp0 iref_pump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsgatep0 source_gate0 icp0_b iref_pump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsgateoff0 source_gate0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsgaten1 source_gate1 icp1 iref_pump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsgatep1 source_gate1 icp1_b iref_pump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsgateoff1 source_gate1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsgaten2 source_gate2 icp2 iref_pump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsgatep2 source_gate2 icp2_b iref_pump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsgateoff2 source_gate2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsource0 source_leg0 iref_pump vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16  $ 3 units
+xmsourceon0 source_node icp0_b source_leg0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsource1 source_leg1 iref_pump vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=6 ad=17.4 as=23.2 pd=121.7 ps=162.3  $ 6 units
+xmsourceon1 source_node icp1_b source_leg1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsource2 source_leg2 iref_pump vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1  $ 12 units
+xmsourceon2 source_node icp2_b source_leg2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SINK
 xmsink sink_node sink_gate vss vss sky130_fd_pr__nfet_01v8 w=35 l=4 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ base 7 units, 10 uA
@@ -104,9 +98,9 @@ xminmidp amp_in preset_b vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.5
 xmatail amp_tail sink_gate vss vss sky130_fd_pr__nfet_01v8 w=35 l=4 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 10 uA
 xmainp amp_first amp_in amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmainn amp_mirror dump amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmaloadd amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt for inputs up to VDD
-xmaloado amp_first amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmaout dump amp_first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ gate at the mirror's level with 0.2 V across it, no offset
+xmaloadd amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ lvt for inputs up to VDD
+xmaloado amp_first amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmaout dump amp_first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8  $ gate at the mirror's level with 0.2 V across it, no offset
 xcdump dump vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF holds dump while the current is steered
 xmasink dump sink_gate vss vss sky130_fd_pr__nfet_01v8 w=175 l=4 nf=35 ad=26.1 as=26.1 pd=190.4 ps=190.4  $ 50 uA, above the largest source current
 xcmiller amp_first dump sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.47 pF

@@ -4,16 +4,20 @@ xmtail tail_source nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as
 xmtailswitch tail pd_b tail_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off in power-down, small drop
 
 * INPUT PAIR
-xminp first_diode inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA each, long for matching, gate near vdd
-xminn first_out inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA each, long for matching, gate near vdd
+xminp first_diode inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 5 uA each, large for matching, gate near vdd
+xminn first_out inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 5 uA each, large for matching, gate near vdd
 
 * LVT MIRROR LOAD
-xmloaddiode first_diode first_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ lvt, low density: 0.7 V drop keeps the pair saturated
-xmloadcopy first_out first_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ matches the diode
+* The loads hang from a supply switch. With the tail off, the preset device on
+* first_out would otherwise draw the loads' full current through the input pair.
+xmloadswitch load_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, a few mV
+xmloaddiode first_diode first_diode load_top vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48  $ lvt, low density: 0.7 V drop keeps the pair saturated
+xmloadcopy first_out first_diode load_top vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48  $ matches the diode
 xmfirstpreset first_out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ power-down state is released
 
 * SECOND STAGE
-xmgain second first_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half the load, 2.5 uA at balance, light node
+xmgainswitch gain_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter of the load switch, same drop
+xmgain second first_out gain_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ half the load, 2.5 uA at balance
 xmsinkswitch second pd_b sink_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same drop as the tail switch
 xmsecondpreset second pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ power-down state is released
 xmsink sink_source nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit finger, quarter of the tail: no systematic offset

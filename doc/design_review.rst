@@ -47,14 +47,14 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A lost reference leaves lock asserted while clk_out drifts, and on return comp_hi steps the band the wrong way.
      - serious
      - Watchdog on fb_clk clears lock and sets loss_of_lock; the sequencer re-enters RELEASE with the band kept.
-     - logic bench with the reference held low and high for 20 µs
-     - no
+     - logic bench cases reference_held_low and reference_held_high (model): watchdog fires, loss_of_lock set, relock in the same band
+     - yes
    * - DR-7
      - The lock flag checks frequency only, so a loop slipping one cycle in 100 stays locked.
      - serious
      - Count difference accumulated across windows; lock falls at 2, on any restart, on cal_fail and while the PFD is off.
-     - model runs with the VCO held 1% off and with an N change
-     - no
+     - logic bench cases feedback_1pct_slow and slip_after_lock (model): lock never set, and lock falls with loss_of_lock after a slip
+     - yes
    * - DR-8
      - NMOS-input stages with pfet_01v8 mirror loads take at most 1.2 to 1.3 V of input common mode, below the 1.45 to 1.66 V window.
      - serious
@@ -77,8 +77,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With freeze set, a pd pulse or an N change reloads the table band and freeze then stops the band machine, so a ring tens of percent off never relocks.
      - serious
      - PRESET always loads the band and calibration runs until lock after every restart. Freeze applies only from then on (doc/logic.md).
-     - logic bench cases, not built
-     - no
+     - logic bench cases n_12_to_16_freeze and pd_freeze_band_10_off (model): relock from ten codes off
+     - yes
    * - R2-2
      - The static phase error row never sees the worst well current. At ff, 1.89 V and 125 °C a well drawing about 65 nA adds about 93 ps at 14 µA.
      - serious
@@ -89,14 +89,14 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With pd raised and ref_clk gated at the same time, nothing can clear lock, so it reads 1 through the whole sleep.
      - serious
      - Lock clears asynchronously while pd is high and stays clear until the sequencer restarts and the detector counts again, without setting loss_of_lock (doc/logic.md).
-     - logic bench case, not built
-     - no
+     - logic bench case pd_reference_stopped (model): lock clear 1 ns after pd, lock and loss_of_lock stay low
+     - yes
    * - R2-4
      - The Gray feedback count is captured on the ref_clk edge that the locked fb edge sits on, so readings are old or new at random and lock can take far longer than 100 µs.
      - serious
      - Capture on the falling ref_clk edge and accumulate signed differences; add jitter to the model's lock test (doc/logic.md).
-     - logic bench and model case with jitter, not built
-     - no
+     - logic bench cases jitter_at_capture_edge and jitter_at_locked_edge (model, fixed-seed ±1.5 ns jitter): lock within 100 µs and held 200 µs
+     - yes
 
 A third review, of the plan as changed by the first transistor cut (doc/architecture.md and doc/logic.md), worked its cases by hand from those documents and the specification and ran no simulator. Its findings are R3-1 to R3-12.
 
@@ -155,27 +155,27 @@ A third review, of the plan as changed by the first transistor cut (doc/architec
    * - R3-8
      - The lock accumulator has no start point. A cold start ten codes off accumulates hundreds of counts before the band is right, so lock either falls at once or never sets.
      - serious
-     - Clear the accumulator while lock is low and a window shows a difference; accumulate only from the run of clean windows that sets lock (doc/logic.md).
-     - logic bench cold start from a band ten codes off, not built
-     - no
+     - The accumulator survives an accumulated difference of one and clears when it reaches two, so a reading on either side of a count change telescopes (doc/logic.md).
+     - logic bench cold starts and the ten-codes-off cases (model): lock without a fall
+     - yes
    * - R3-9
      - Nothing holds the logic while pd is high. With ref_clk running and the ladder off, comp_lo reads 1, so the band machine steps to code 31 and sets cal_fail, which no rule clears.
      - serious
      - Hold the sequencer in BIAS while pd is high, idle the band machine, and clear cal_fail at every restart (doc/logic.md).
-     - logic bench with pd held for 100 µs, not built
-     - no
+     - logic bench case pd_held_100us (model): sequencer in BIAS, band machine idle, cal_fail clear
+     - yes
    * - R3-10
      - A 5 ns pd pulse between ref_clk edges is missed three times in four, and lock then stays clear with no restart.
      - minor
      - pd sets a restart request asynchronously, released on ref_clk (doc/logic.md).
-     - logic bench with short pd pulses, not built
-     - no
+     - logic bench case pd_pulse_5ns (model): pulses at four phases each restart
+     - yes
    * - R3-11
      - With override set, PRESET's table band and the override band disagree after a pd pulse or an N change.
      - minor
      - Override wins in PRESET and before the first lock (doc/logic.md).
-     - logic bench with override, not built
-     - no
+     - logic bench case override (model): band follows the override through PRESET, an N change and pd
+     - yes
    * - R3-12
      - A swing set as 5/18 of VDD makes the frequency move 1% for an 18 mV supply step, 43% of the window at ff and 125 °C.
      - minor
@@ -217,3 +217,191 @@ DR-9, the pilot: doc/loop_runtime.md.
 DR-4, PFD gating (development run of punvo_pfd at tt, ss and ff, ref and fb through 1 kΩ with 200 ps edges): with comp_lo high, up stays below 1 mV while dn still pulses; with comp_hi high, dn stays below 1 mV; with en low both stay at 0 V.
 
 DR-5, drawn edge: the ring's loads have 16.9 µm of forward-biased p+ edge on the vdd side, always at V_fb, and 56.2 µm on the output side, forward biased while an output is high (the kit formulas for the drawn finger counts). With the whole 73 µm counted, the plan's rule allows V_L up to 0.245 V of forward bias at 1.89 V, and the ladder gives 0.268 V (1.6223 V trip at ff). The well bench reads 98 nA at ff, 1.89 V and 125 °C, just inside 100 nA. Either the output-side edge must shrink in the drawn VCO or V_L must move up by about 20 mV, which costs tuning range at the hot fast corner (see R3 findings).
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was reviewed once more, on its netlists and in development runs of its benches. Its findings are R4-1 to R4-17. The fixes were then built and run as the table says. Every figure named here is from the schematic unless the row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - R4-1
+     - Band coverage fails at 125 °C at every corner (least overlap -2.7% tt, 6.1% ss, -17.8% ff). The beta multiplier's current rises about 2× from ss -40 °C to ff 125 °C, which both spreads the bands and flattens them at hot.
+     - blocker
+     - The beta multiplier's degeneration is n-diffusion in series with isolated p-well, so its current moves only 7.86 to 12.27 µA over the six conditions. The load width follows the tail code, and a new tail DAC (cells/punvo_tail_dac.sp, 24 base units, band3 4/3, band4 16/9) spans 3.06:1.
+     - vco bench rows band_span_low, band_span_high, band_overlap and band_count at tt, ss and ff at -40 and 125 °C; development runs give least overlap 103% (ss 125 °C) to 377% and spans 372 to 1549 MHz
+     - yes
+   * - R4-2
+     - A band step across a segment boundary overshoots (code 15 to 16 at V_L, tt, +36% for about 10 ns), a step 23 to 24 at tt 125 °C stops the ring for 17 ns, and a pump code step drops the source current from 18 to 0.9 µA for 300 ns.
+     - serious
+     - Pump: code legs switched at their drains, least current 0.77 of static at every corner. Ring: DAC switches in the drains and every switch and segment gate ramped over about 0.1 µs; this did not cure the overshoot (60% at tt -40 °C on the final cells), so the band-step rows stay open.
+     - band-step bench rows bandstep_excursion and bandstep_ring_stops (failing, listed in signoff/pending); pump bench row pump_code_step
+     - partly
+   * - R4-3
+     - Flicker noise of the bias reaches the ring tails unfiltered, 73 to 314 ps from the bias alone.
+     - blocker
+     - nbias is filtered by 10 MΩ of res_xhigh_po and about 9 pF (pole near 1.8 kHz) before the DAC. The noise bench now reads the bias line at 30.8 ps, set by the DAC devices after the filter; the ring's own pair and latch (44.9 ps) and the replica tail (24.3 ps) are larger, so the estimate is 59.7 ps against 15 ps.
+     - noise bench at ss, 125 °C (failing, listed in signoff/pending)
+     - partly
+   * - R4-4
+     - pd leaves 760 µA flowing at tt. The d2s tails have no pd input and each window comparator leaks about 121 µA into its preset device.
+     - serious
+     - d2s gets a pd input (punvo_d2s_pd) and the comparators a supply switch on their loads and second stage.
+     - pd bench row pd_supply_current at every corner (0.95 to 1.32 µA in development runs); fault d2s_tail_always_on
+     - yes
+   * - R4-5
+     - The settling run enables the PFD at time zero and its flops leave the DC solution with DN set, so the loop slips once before it locks.
+     - serious
+     - The settling run is driven by the real RTL through d_cosim and the PFD is held in reset until RELEASE. The bench's own wrapper clocks the sequencer 160 times before the first reference edge; the RTL has no switch for it.
+     - loop bench settling run at every corner
+     - yes
+   * - R4-6
+     - The locked figure cannot fail for a ring that ignores V_ctrl, and the charge slope is judged against the tt pump current at every corner.
+     - serious
+     - The transistor run uses the true 20 ns reference from the settling run's V_ctrl, judges the comparators and the ring's own slope, and judges the charge slope against the pump current and capacitors measured at that corner in the same run.
+     - tests/test_loop.py; development run with the ring's wells tied to vmid gives locked = 0
+     - yes
+   * - R4-7
+     - Seven mutations of the bench code each left every unit test passing.
+     - serious
+     - Tests of the lock decision, the deck builders and every printed figure.
+     - tests/test_loop.py and the bench test files; each of the 15 mutations listed in doc/loop_runtime.md fails a test
+     - yes
+   * - R4-8
+     - The VCO deck silently swaps in an ideal 10 µA bias when the netlist lacks punvo_bias.
+     - minor
+     - The stand-in is gone and every subcircuit a deck instantiates is checked against the netlist; a missing block raises an error.
+     - tests/test_vco.py
+     - yes
+   * - R4-9
+     - CI took 47.5 minutes on 8 cores (about 240 CPU-minutes) and the pump bench timed out at every corner.
+     - serious
+     - The pump bench sweeps two pumps with the code as an outer sweep (about 1 CPU-minute), the VCO table runs 10 cycles a code, and the loop bench measures only the lock band and its neighbours.
+     - CI bench time table (doc/bench_times.md)
+     - yes
+   * - R4-10
+     - Two pending reasons did not say what the run showed, and the well ideality, a kit constant, was printed as a figure.
+     - minor
+     - The VCO bench names the ring's supply current, and the loop bench no longer prints the ideality.
+     - signoff/pending as of the final CI run
+     - yes
+   * - R4-11
+     - `make loop` failed on a fresh clone because the header was included by a relative path from inside the run folder.
+     - serious
+     - Development run folders are absolute.
+     - tests/test_spice.py builds a development corner in a relative folder and runs a deck there
+     - yes
+   * - R4-12
+     - Development runs started ngspice without signoff's start-up settings, so the tt VCO table read 0.9% slow and a PFD-off deck at ff ran 64 minutes instead of 3.4.
+     - serious
+     - Development runs write the same start-up file (ngbehavior=hsa, numdgt=10) and point ngspice at it.
+     - tests/test_spice.py checks that a development run reads the start-up file
+     - yes
+   * - R4-13
+     - The benches asked for would come to 160 to 230 CPU-minutes at today's rates.
+     - serious
+     - The settling run starts near RELEASE, the band-step bench runs one boundary a run, and each bench measures only what its figures need.
+     - CI bench time table (doc/bench_times.md)
+     - yes
+   * - R4-14
+     - A limit on the bias noise at one frequency does not bound the jitter, because the loop passes the VCO's noise almost flat between its zero and crossover.
+     - serious
+     - The bias line is integrated through the closed loop in the noise budget, and the filter pole sits near 1.8 kHz instead of 15 kHz.
+     - noise bench line jitter_bias_ps
+     - yes
+   * - R4-15
+     - A filtered nbias with an 11 µs time constant has not settled when BIAS ends, so cold start fails.
+     - serious
+     - While bias_fast is high a helper copies nbias onto the filtered node and a bypass switch then ties them, so nbias and the ring current are within 0.86% of final when BIAS ends at tt 27 °C, ss -40 °C and ss 125 °C.
+     - startup bench (development runs; not in CI, because the ff -40 °C run did not finish in 8 CPU-minutes, listed in signoff/pending)
+     - partly
+   * - R4-16
+     - The drift row could pass with no in-lock band step measured, and a step judged against its final frequency can pass 14.5% over target.
+     - serious
+     - The model's drift ramp starts near a window edge, counts its in-lock band steps (own row drift_band_steps, one or more), and judges every step against the target. The band-step bench judges transistor steps against the target and the larger static frequency.
+     - model bench rows drift_step_error and drift_band_steps; band-step bench
+     - yes
+   * - R4-17
+     - The logic runs on ref_clk through pd, about 80 µA at 50 MHz.
+     - serious
+     - The kit clock gate sky130_fd_sc_hd__dlclkp_1 stops the logic's clock in pd everywhere but the register block.
+     - rtl/punvo_logic.sv; the logic's pd current from the flow's power report is not measured yet
+     - partly
+
+Review of the changed bias plan
+-------------------------------
+
+The bias and VCO plan changed for R4-1 and R4-3, and a reviewer who had only the specification and the changed plan worked cases through it: by hand, in Python, and in about four CPU-minutes of single-device and small-circuit ngspice runs on the kit. No ring, pump or closed loop was simulated in that review. Its findings are BR-1 to BR-9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - BR-1
+     - Once the ring is flat over temperature, a pump table indexed by band cannot absorb the change of the loads' bulk sensitivity with temperature and supply. With the table's ±20%, the loop bandwidth sits on 1.00 MHz at ss 125 °C and 3.0 MHz at ff -40 °C, and 0.89 MHz at the ff 125 °C crossing.
+     - blocker
+     - A part of the pump current that rises with absolute temperature would hold Icp·Kv/f. Not built: the pump current is still a fraction of VDD across res_high_po.
+     - model bench rows bandwidth_low, bandwidth_high and phase_margin at every corner
+     - partly
+   * - BR-2
+     - No mix of res_high_po and res_xhigh_po gives the +1400 ppm/K a flat beta multiplier needs, and an n-well resistor's ±27% sheet tolerance widens the six-run spread to 2.26×.
+     - serious
+     - n-diffusion in series with isolated p-well; the six-condition spread is 7.86 to 12.27 µA, and the DAC range was set from the six VCO runs.
+     - vco bench at six conditions
+     - yes
+   * - BR-3
+     - The nbias filter resistor's own thermal noise is missing from the budget (8.5 ps with 10 pF at 15 kHz).
+     - serious
+     - A 1.8 kHz pole with about 9 pF. The kit's res_xhigh_po body is noiseless in .noise, so the noise bench adds its thermal noise back and prints it (2.0 ps of the bias line).
+     - noise bench line jitter_bias_filter_ps
+     - yes
+   * - BR-4
+     - The plan's well bound leaves out the 20 mV past the trip at which the row is judged, and switched-off segments still sit in the well.
+     - serious
+     - Load fingers share strips, with vdd on inner strips only: 10.4 µm of edge at vdd and 30.7 µm at the outputs over six loads. The well bench reads 60.8 nA.
+     - well bench row well_current at ff, 1.89 V, 125 °C
+     - yes
+   * - BR-5
+     - BIAS is too short for the beta multiplier with the filter capacitor bypassed onto its node (1.30 µs with 10 pF at ss -40 °C).
+     - serious
+     - The filter is charged by a helper copy of nbias and only then bypassed, so the reference starts unloaded. BIAS stays 64 cycles.
+     - startup bench (development runs, not in CI)
+     - partly
+   * - BR-6
+     - A DAC unit switched by its gate disturbs the filtered nbias for 10 µs, four times the band machine's wait.
+     - serious
+     - Every DAC switch sits in a drain.
+     - band-step bench
+     - yes
+   * - BR-7
+     - A pd pulse that the gated clock never samples turns the bias off, and the filter recovers only through its own time constant.
+     - serious
+     - pd resets the logic's core asynchronously, so every pd pulse restarts the sequencer at BIAS, and bias_fast is high while pd is high and through BIAS.
+     - logic bench case pd_pulse_5ns (model)
+     - yes
+   * - BR-8
+     - The schematic span leaves little room for the drawn ring's slowdown.
+     - serious
+     - The slowest top band is 1162 MHz (ss 125 °C), so 840 MHz holds after layout while the drawn ring keeps 72% of the schematic frequency.
+     - vco bench; the drawn ring's own configuration is not built yet
+     - partly
+   * - BR-9
+     - The loop filter's 7.5 kΩ gives 3.9 ps at Kv/f 1.6 per volt, over its 3 ps line.
+     - minor
+     - The noise bench reads the resistor's line at 3.7 ps in the 800 MHz lock band at ss 125 °C, inside the 15 ps total; the line is kept at 4 ps.
+     - noise bench line jitter_resistor_ps
+     - yes

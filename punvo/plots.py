@@ -47,20 +47,25 @@ def tuning(folder, output):
     figure.savefig(output)
 
 
-def lock(folder, output):
+def lock(folder, output, vdd=1.8):
     folder = pathlib.Path(folder)
-    time, reference, feedback, control, _, _, _ = loop.read_vectors(folder / "settling.data", 6)
-    reference_edges = measure.crossings(time, reference, 0.9, "rise")
-    feedback_edges = measure.crossings(time, feedback, 0.9, "rise")
+    time, reference, feedback, control, _, _, _, enable, _ = loop.read_vectors(folder / "settling.data", 8)
+    release = measure.crossings(time, enable, vdd / 2, "rise")
+    if release.size != 1:
+        raise ValueError(f"{folder}: pfd_en rose {release.size} times")
+    reference_edges = measure.crossings(time, reference, vdd / 2, "rise")
+    reference_edges = reference_edges[reference_edges > release[0]]
+    feedback_edges = measure.crossings(time, feedback, vdd / 2, "rise")
     offsets = measure.edge_offsets(reference_edges, feedback_edges)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     top.plot(time * 1e6, control, linewidth=0.6)
+    top.axvline(release[0] * 1e6, color="0.6", linewidth=0.6)
     top.set_ylabel("V_ctrl (V)")
     bottom.plot(reference_edges * 1e6, offsets * 1e12, marker=".", linewidth=0.8)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_yscale("symlog", linthresh=100)
     bottom.set_xlabel("time (us)")
-    top.set_title("Lock from 0.3 cycle phase error, tt 27 °C (loop bench, settling run)", fontsize=10)
+    top.set_title("Lock after PFD release under the RTL, tt 27 °C (loop bench, settling run)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

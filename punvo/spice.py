@@ -88,11 +88,17 @@ def _kit_subcircuits(names):
     return "\n\n".join(blocks) + "\n"
 
 
-def development(name, directory, temp=None, vdd=None):
-    """A corner for runs outside signoff: models as signoff loads them, and every cell file."""
-    process, supply, temperature, res, cap = CORNERS[name]
+def development(name, directory, temp=None, vdd=None, res=None, cap=None):
+    """A corner for runs outside signoff: models as signoff loads them, and every cell file.
+    res and cap (low, typical or high) replace the corner's own passive corner."""
+    process, supply, temperature, corner_res, corner_cap = CORNERS[name]
     temp = temperature if temp is None else temp
     vdd = supply if vdd is None else vdd
+    res = corner_res if res is None else res
+    cap = corner_cap if cap is None else cap
+    for value in (res, cap):
+        if value not in ("low", "typical", "high"):
+            raise SimulationError(f"passive corner {value!r} is not low, typical or high")
     # absolute, because ngspice runs inside the folder and includes the header by its path
     directory = pathlib.Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
@@ -101,10 +107,12 @@ def development(name, directory, temp=None, vdd=None):
     (startup / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     rescap = f"res_{res}__cap_{cap}"
+    if not (kit / "rescap" / f"{rescap}.spice").is_file():
+        raise SimulationError(f"the kit has no {rescap} corner")
     resistor = {"typical": "nom"}.get(res, res)
     capacitor = {"typical": "nom"}.get(cap, cap)
     lines = [
-        f"* {name} temp={temp:g} (development run)",
+        f"* {name} temp={temp:g} res={res} cap={cap} (development run)",
         ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
         ".param process_mc_factor=1", ".param mismatch_factor=1",
         f".include {kit}/continuous/parameters_fet_{process}.spice",

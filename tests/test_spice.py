@@ -71,3 +71,15 @@ def test_development_corner_in_a_relative_folder(tmp_path, monkeypatch):
 
 def test_development_startup_matches_signoff():
     assert "set ngbehavior=hsa" in spice.STARTUP and "set numdgt=10" in spice.STARTUP
+
+
+def test_development_passives_against_the_transistors(tmp_path):
+    corner = spice.development("ss", tmp_path / "ss_rc_low", res="low", cap="low")
+    header = corner.header.read_text()
+    assert "parameters_fet_ss.spice" in header and "parameters_res_low.spice" in header
+    assert "parameters_cap_low.spice" in header and "rescap/res_low__cap_low.spice" in header
+    assert "res_high" not in header and "cap_high" not in header
+    assert "parameters_res_high.spice" in spice.development("ss", tmp_path / "ss").header.read_text()
+    for res, cap in (("nokit", "low"), ("high", "typical")):
+        with pytest.raises(spice.SimulationError):
+            spice.development("ff", tmp_path / "bad", res=res, cap=cap)

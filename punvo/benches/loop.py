@@ -1,79 +1,351 @@
-"""Closed loop at 800 MHz in the two runs that stand in for the whole transistor loop.
-
-The settling run closes the loop through the transistor bias, window, PFD, pump and filter
-around a behavioural oscillator and dividers fitted to the VCO and well benches at this corner.
-The transistor run starts the whole IP in lock for ten reference cycles and shows the count
-and the sign of the correction. full_run() is the whole transistor loop, a make target.
-"""
-
 import math
+import os
 import pathlib
+import re
+import resource
+import subprocess
 
 import numpy as np
 
 from punvo import measure, spice
-from punvo.benches import vco, well, window
+from punvo.benches import window
 
+# LOOP
 TARGET = 800e6
 DIVIDE = 16
-NSEL = (0, 1)                  # nsel0, nsel1: /8 after the divide-by-2
+N_SELECT = 2                   # n_sel for N = 16
 REFERENCE_PERIOD = 20e-9
 REFERENCE_EDGE = 200e-12
-PUMP_CODE = 2                  # icp2:icp0, 18 uA at tt
-SETTLED_CYCLES = 20            # judged at the end of the settling run
+REFERENCE_DELAY = 10e-9        # first reference edge of the settling run
+SETTLED_CYCLES = 20            # judged at the end of a run
 TOLERANCE = 20e-12             # spread of the settled edge offsets
-PHASE_ERROR = 0.3              # of a reference cycle at the start of the settling run, reference early
-SETTLING_STOP = 6e-6
-SETTLING_STEP = 50e-12
+SETTLE_BAND = 50e-12           # settled once every later offset stays this close to the final one
+SLOPE_RANGE = (0.5, 2.0)       # measured over expected slope, pump and ring
+
+# SETTLING RUN
+EARLY_CYCLES = 160             # burst edges that leave the sequencer a few cycles before RELEASE
+RELEASE_EDGE = 5               # reference edge, from 0, that the RTL releases the PFD on after that burst
+PHASE_ERROR = -0.3             # feedback edge at release, in reference cycles; negative is early
+SETTLING_STOP = 3.5e-6
+SETTLING_STEP = 200e-12        # largest step; the edges set the step near them
+
+# TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_PATTERN = [300e-12, 300e-12, -300e-12, -300e-12, 150e-12, -150e-12]  # reference early (+) or late
-OPEN_LOOP_CYCLES = 6           # PFD off while the IP settles into oscillation
-PUMP_CURRENT = {0: 10e-6, 1: 14.3e-6, 2: 18.6e-6, 3: 22.9e-6}   # design current of the pump code
-FILTER_C1 = 100e-12
-FILTER_C2 = 3.3e-12
-TRANSISTOR_STEP = 20e-12
-FULL_STOP = 3e-6
-FULL_PHASE_ERROR = 0.1          # of a reference cycle, reference early
-BEHAVIOURAL = spice.ROOT / "benches" / "behavioural.sp"
-BOLTZMANN_EV = 8.617e-5
+TRANSISTOR_LOOK = 45e-9        # PFD in reset; two feedback edges, as the counter's first cycle is short
+TRANSISTOR_LEAD = 300e-12      # reference early at the first compared edge
+TRANSISTOR_STEP = 25e-12
+
+# HOT AND FAST CROSSING
+HOT_FAST_INSIDE = 5e-3         # lock point above the lower comparator's rising trip, so it starts clear
+HOT_FAST_STOP = 2e-6
+HOT_FAST_EARLY = 170           # past RELEASE before the first reference edge
+HOT_FAST_BURST = 4e-12         # burst period, so PRESET holds for 0.4 ns and barely moves V_ctrl
+BURST_PERIOD = 30e-12
+
+# BANDS AND WELLS
+BEYOND = 0.020                 # last band segment below the lower falling trip
+SEGMENTS = (10e-9, 16e-9, 22e-9, 28e-9)   # ends of V_H, V_mid, V_L and beyond
+MEASURED = 4e-9                # tail of each segment that is measured
 EMISSION = 1.3632              # kit junction emission coefficient of the p+ to n-well diode
+BOLTZMANN_EV = 8.617e-5
+EMISSION_LIMIT = 1000.0        # a current nearly linear in bias
+
+DECKS = spice.ROOT / "benches"
+BEHAVIOURAL = DECKS / "behavioural.sp"
+WRAPPER = spice.ROOT / "tb" / "cosim" / "punvo_logic_cosim.sv"
+TABLES_DUMP = spice.ROOT / "tb" / "cosim" / "punvo_tables_dump.sv"
+RTL_LIST = spice.ROOT / "rtl" / "punvo_logic.f"
 
 
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def controls(corner, band, pump_code, enable="1"):
-    """Control inputs through kit buffers from the bench supply; enable may be a PWL."""
-    levels = {f"band{index}": bit for index, bit in enumerate(bits(band, 5))}
-    levels.update({f"icp{index}": bit for index, bit in enumerate(bits(pump_code, 3))})
-    levels.update({"nsel0": NSEL[0], "nsel1": NSEL[1], "pd": 0, "bias_fast": 0, "preset": 0})
+# DECKS
+
+def _value(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError("deck value is NaN or infinite")
+    return f"{value:.10g}"
+
+
+def fill(name, corner, values, files=None):
+    """The plain deck benches/NAME.sp with the corner's models and cells, the given include
+    files and .param or .csparam values."""
+    path = DECKS / f"{name}.sp"
+    text = path.read_text()
+    files = dict(files or {})
+    files.update({"header.spice": corner.header, "cells.spice": corner.netlist})
+    used = set()
     lines = []
-    for name, level in levels.items():
-        lines.append(f"v{name}_set {name}_set 0 {corner.vdd * level:g}")
-    if enable == "1":
-        lines.append(f"vpfd_en_set pfd_en_set 0 {corner.vdd:g}")
-    else:
-        lines.append(f"vpfd_en_set pfd_en_set 0 {enable}")
-    for name in list(levels) + ["pfd_en"]:
-        lines.append(f"xbuffer_{name} {name}_set 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
-    return "\n".join(lines)
+    for line in text.splitlines():
+        include = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
+        setting = re.match(r"\.(param|csparam)\s+(\w+)\s*=", line, re.I)
+        if include:
+            key = include.group(1)
+            if key not in files:
+                raise ValueError(f"{path.name}: no file for .include {key}")
+            line = f".include {files[key]}"
+            used.add(key)
+        elif setting and setting.group(2) in values:
+            key = setting.group(2)
+            line = f".{setting.group(1).lower()} {key}={_value(values[key])}"
+            used.add(key)
+        lines.append(line)
+    missing = (set(files) | set(values)) - used
+    if missing:
+        raise ValueError(f"{path.name}: no place for {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
 
 
-def reference_source(edges=None, delay=0.0):
-    """Reference through 1 kOhm with 200 ps edges: a pulse train, or listed rising edges."""
-    high = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
-    if edges is None:
-        source = (f"vreference reference_source 0 pulse(0 {{vdd}} {delay:.6e} {REFERENCE_EDGE:.4e} "
-                  f"{REFERENCE_EDGE:.4e} {high:.4e} {REFERENCE_PERIOD:.4e})")
-    else:
-        points = ["0 0"]
-        for edge in edges:
-            points.append(f"{edge:.6e} 0 {edge + REFERENCE_EDGE:.6e} {{vdd}}")
-            fall = edge + REFERENCE_PERIOD / 2
-            points.append(f"{fall:.6e} {{vdd}} {fall + REFERENCE_EDGE:.6e} 0")
-        source = "vreference reference_source 0 pwl(" + " ".join(points) + ")"
-    return source + "\nrreference reference_source ref_clk 1k"
+def _instances(lines):
+    """(first line, last line, subcircuit) of each x instance, continuation lines included."""
+    found = []
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("x"):
+            continue
+        last = index
+        while last + 1 < len(lines) and lines[last + 1].lstrip().startswith("+"):
+            last += 1
+        words = " ".join(lines[index:last + 1]).replace("+", " ").split()
+        cell = [word for word in words[1:] if "=" not in word][-1]
+        found.append((index, last, cell.lower()))
+    return found
+
+
+def derive_top(text, name, keep, required, extra=()):
+    """punvo_top renamed to name, with only the x instances of the cells in keep (wire loads
+    stay), and the extra lines added. Every cell in required must be there."""
+    lines = text.splitlines()
+    header = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+punvo_top\s", line, re.I)]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
+    if len(header) != 1 or len(ends) != 1:
+        raise ValueError("top netlist: expected one punvo_top subcircuit")
+    dropped = set()
+    cells = set()
+    nodes = set()
+    for first, last, cell in _instances(lines):
+        cells.add(cell)
+        if cell not in keep:
+            dropped.update(range(first, last + 1))
+        else:
+            words = " ".join(lines[first:last + 1]).replace("+", " ").split()
+            nodes.update(word.lower() for word in words[1:-1] if "=" not in word)
+    # a wire load on a net that no kept block touches would float
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) > 2 and tokens[0].lower().startswith("c") and \
+                not {tokens[1].lower(), tokens[2].lower()} & (nodes - {"vss", "vdd", "0"}):
+            dropped.add(index)
+    missing = set(required) - cells
+    if missing:
+        raise ValueError("top netlist: no " + ", ".join(sorted(missing)))
+    result = []
+    for index, line in enumerate(lines):
+        if index in dropped:
+            continue
+        if index == header[0]:
+            line = re.sub(r"punvo_top", name, line, count=1)
+        if index == ends[0]:
+            result += list(extra)
+            line = f".ends {name}"
+        result.append(line)
+    return "\n".join(result) + "\n"
+
+
+SETTLING_BLOCKS = ("punvo_bias", "punvo_vtoi", "punvo_window", "punvo_pfd", "punvo_pump", "punvo_filter")
+BAND_LEFT_OUT = ("punvo_pfd", "punvo_pump", "punvo_filter", "punvo_counter", "punvo_vtoi")
+OSCILLATOR = (
+    "",
+    "* FITTED OSCILLATOR AND DIVIDERS",
+    "xoscillator vctrl band0 band1 band2 band3 band4 nsel0 nsel1 fb_clk vdd vss punvo_oscillator_fitted",
+    "+ band={fit_band} f_below={fit_f_below} f_lock={fit_f_lock} f_above={fit_f_above}",
+    "+ k_below={fit_k_below} k_lock={fit_k_lock} k_above={fit_k_above} vfb_mid={fit_vfb_mid}",
+    f"+ i_sat={{fit_i_sat}} n_well={{fit_n_well}} f_base={TARGET:g} phase0={{fit_phase0}}",
+)
+
+
+def settling_top(text):
+    """punvo_top_settling: the bias, V-to-I, window, PFD, pump and filter of the top with its wire
+    loads, and the fitted oscillator in place of everything else."""
+    return derive_top(text, "punvo_top_settling", SETTLING_BLOCKS, SETTLING_BLOCKS, OSCILLATOR)
+
+
+def bands_top(text):
+    """punvo_top_bands: the top without PFD, pump, filter, V-to-I and counter, so the ring,
+    its bias and replica see their own loads and V_ctrl is driven by the bench. The ring's
+    V_ctrl pin goes through vwells, so that the window's input filter current is left out
+    of the wells' current."""
+    cells = {cell for _, _, cell in _instances(text.splitlines())}
+    lines = derive_top(text, "punvo_top_bands", cells - set(BAND_LEFT_OUT), ("punvo_vco", "punvo_bias")).splitlines()
+    rings = [(first, last) for first, last, cell in _instances(lines) if cell == "punvo_vco"]
+    if len(rings) != 1:
+        raise ValueError(f"top netlist: {len(rings)} rings")
+    first, last = rings[0]
+    for index in range(first, last + 1):
+        lines[index] = re.sub(r"(?<=\s)vctrl(?=\s)", "vctrl_wells", lines[index])
+    if "vctrl_wells" not in "\n".join(lines[first:last + 1]):
+        raise ValueError("top netlist: the ring has no vctrl pin")
+    lines.insert(len(lines) - 1, "vwells vctrl vctrl_wells 0")
+    return "\n".join(lines) + "\n"
+
+
+# LOGIC
+
+def _tool(command, directory):
+    try:
+        result = subprocess.run(command, cwd=directory, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise spice.SimulationError(f"{command[0]} not found") from error
+    if result.returncode != 0:
+        raise spice.SimulationError(f"{command[0]} exit {result.returncode}: {result.stderr.strip()[:400]}")
+    return result.stdout
+
+
+def rtl_sources():
+    if not RTL_LIST.is_file():
+        raise spice.SimulationError(f"{RTL_LIST} missing: no RTL for the settling run")
+    sources = [spice.ROOT / line.strip() for line in RTL_LIST.read_text().splitlines()
+               if line.strip() and not line.strip().startswith(("#", "//"))]
+    for source in sources:
+        if not source.is_file():
+            raise spice.SimulationError(f"{source} missing")
+    return sources
+
+
+def kit_verilog():
+    folder = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    files = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for path in files:
+        if not path.is_file():
+            raise spice.SimulationError(f"{path} missing")
+    return files
+
+
+def compile_logic(corner, override=-1):
+    """logic.vvp in the corner's folder: the RTL behind the d_cosim wrapper."""
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", "punvo_logic_cosim",
+               f"-Ppunvo_logic_cosim.OVERRIDE_BAND={int(override)}",
+               "-o", "logic.vvp", *map(str, rtl_sources()), str(WRAPPER), *map(str, kit_verilog())]
+    _tool(command, corner.directory)
+    return corner.directory / "logic.vvp"
+
+
+def parse_tables(text):
+    """(preset band for N = 16, {band: pump code}) from the tables dump."""
+    preset = None
+    codes = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(preset_band|pump_code_(\d+))\s*=\s*(\d+)\s*", line)
+        if not match:
+            raise ValueError(f"tables dump: does not parse: {line!r}")
+        if match.group(2) is None:
+            preset = int(match.group(3))
+        else:
+            codes[int(match.group(2))] = int(match.group(3))
+    if preset is None or sorted(codes) != list(range(32)):
+        raise ValueError("tables dump: preset band or a pump code missing")
+    if not 0 <= preset <= 31 or any(not 0 <= code <= 7 for code in codes.values()):
+        raise ValueError("tables dump: value out of range")
+    return preset, codes
+
+
+def tables(corner):
+    sources = [spice.ROOT / "rtl" / "punvo_tables.sv", TABLES_DUMP]
+    for source in sources:
+        if not source.is_file():
+            raise spice.SimulationError(f"{source} missing")
+    _tool(["iverilog", "-g2012", "-s", "punvo_tables_dump", "-o", "tables.vvp", *map(str, sources)],
+          corner.directory)
+    return parse_tables(_tool(["vvp", "-n", "tables.vvp"], corner.directory))
+
+
+# BANDS
+
+def analyse_band(data, vdd):
+    """Ring frequency at V_H, V_mid, V_L and beyond, and the mean current from V_ctrl at the
+    last three, over whole ring periods of each segment's tail."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise ValueError("band data: expected time, clock, V_ctrl and current")
+    time, clock, _, current = measure.unique_times(*data.T)
+    if time[-1] < SEGMENTS[-1] - 1e-12:
+        raise ValueError(f"band data ends at {time[-1] * 1e9:.2f} ns")
+    frequencies, currents = [], []
+    running = True
+    for end in SEGMENTS:
+        inside = (time >= end - MEASURED) & (time <= end)
+        edges = measure.crossings(time[inside], clock[inside], vdd / 2, "rise")
+        if edges.size < 2:
+            running = False
+            frequencies.append(float("nan"))
+            currents.append(float("nan"))
+            continue
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+        window_time = np.concatenate(([edges[0]], time[(time > edges[0]) & (time < edges[-1])], [edges[-1]]))
+        values = np.interp(window_time, time, current)
+        area = np.sum(np.diff(window_time) * (values[:-1] + values[1:]) / 2)
+        currents.append(float(area / (edges[-1] - edges[0])))
+    return {"f_high_v": frequencies[0], "f_mid": frequencies[1], "f_low_v": frequencies[2],
+            "f_beyond": frequencies[3], "current_mid": currents[1], "current_beyond": currents[3],
+            "oscillates": running}
+
+
+def band_rows(corner, trips, first, count):
+    first = max(0, min(31, first))
+    count = max(1, min(count, 32 - first))
+    values = {"v_high": trips["v_high_rise"], "v_mid": trips["v_mid"], "v_low": trips["v_low_fall"],
+              "v_beyond": trips["v_low_fall"] - BEYOND, "first": first, "count": count}
+    for code in range(first, first + count):
+        path = corner.directory / f"band_{code}"
+        if path.exists():
+            path.unlink()
+    (corner.directory / "bands_top.sp").write_text(bands_top(spice.TOP.read_text()))
+    files = {"bands_top.sp": corner.directory / "bands_top.sp"}
+    spice.run(corner, fill("loop_bands", corner, values, files), "loop_bands")
+    rows = {}
+    for code in range(first, first + count):
+        row = analyse_band(measure.read_wrdata(corner.directory / f"band_{code}"), corner.vdd)
+        row["code"] = code
+        rows[code] = row
+    return rows
+
+
+def neighbours(band):
+    return [code for code in (band - 1, band, band + 1) if 0 <= code <= 31]
+
+
+def find_lock_band(corner, trips, start, measure_rows=band_rows, tries=6):
+    """The band that holds the target nearest its V_mid, with its neighbours measured, searched
+    outward from start."""
+    rows = {}
+    first, count = start - 1, 3
+    for _ in range(tries):
+        rows.update(measure_rows(corner, trips, first, count))
+        running = [row for row in rows.values() if row["oscillates"]]
+        try:
+            band = lock_point(running)
+        except ValueError:
+            band = None
+        if band is not None:
+            missing = [code for code in neighbours(band) if code not in rows]
+            if not missing:
+                return band, rows
+            first, count = min(missing), max(missing) - min(missing) + 1
+            continue
+        if running and all(max(row["f_high_v"], row["f_low_v"]) < TARGET for row in running):
+            first, count = max(rows) + 1, 3
+        elif running and all(min(row["f_high_v"], row["f_low_v"]) > TARGET for row in running):
+            first, count = min(rows) - 3, 3
+        else:
+            break
+        if first > 31 or first + count <= 0:
+            break
+    raise ValueError(f"no band holds {TARGET / 1e6:g} MHz among codes {sorted(rows)}")
 
 
 # LOCK POINT
@@ -95,10 +367,14 @@ def lock_point(table, target=TARGET):
     return min(candidates)[1]
 
 
-def control_voltage(row, trips, target=TARGET):
+def _quadratic(row, trips):
     levels = [trips["v_high_rise"], trips["v_mid"], trips["v_low_fall"]]
     frequencies = [row["f_high_v"], row["f_mid"], row["f_low_v"]]
-    fit = np.polyfit(levels, frequencies, 2)
+    return np.polyfit(levels, frequencies, 2), levels
+
+
+def control_voltage(row, trips, target=TARGET):
+    fit, levels = _quadratic(row, trips)
     fit[-1] -= target
     roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9
              and levels[2] - 1e-3 <= root.real <= levels[0] + 1e-3]
@@ -107,70 +383,79 @@ def control_voltage(row, trips, target=TARGET):
     return float(roots[0])
 
 
-def well_fit(corner, trips):
-    """Diode law for the behavioural oscillator's well current, with the kit's junction
-    emission coefficient, scaled so that it is never below the current measured at V_mid
-    or just past V_L (the measured current also holds leakage that does not follow the law)."""
-    points = []
-    for level in (trips["v_mid"], trips["v_low_fall"] - well.BEYOND):
-        shifted = dict(trips, v_low_fall=level + well.BEYOND)
-        v_ctrl, currents = well.measure_current(corner, shifted)
-        largest = max(currents.values(), key=abs)
-        points.append((corner.vdd - v_ctrl, largest))
-    thermal = BOLTZMANN_EV * (corner.temp + 273.15)
-    scales = [current / (math.exp(bias / (EMISSION * thermal)) - 1) for bias, current in points]
-    return max(scales, key=abs), EMISSION, points
+def local_gain(row, trips, v_ctrl):
+    """Hz per volt of forward bias (positive when lower V_ctrl is faster) at v_ctrl."""
+    fit, _ = _quadratic(row, trips)
+    return float(-(2 * fit[0] * v_ctrl + fit[1]))
+
+
+def chord_gain(row, trips):
+    return (row["f_low_v"] - row["f_high_v"]) / (trips["v_high_rise"] - trips["v_low_fall"])
+
+
+def well_fit(temp, points):
+    """(saturation current, emission coefficient) of the wells' diode law from (forward bias,
+    current) pairs. Two currents that rise with bias no faster than a junction are met exactly.
+    Otherwise the kit's emission coefficient is kept and the law is scaled to the larger
+    current, because at low temperature the measured current is mostly leakage that does not
+    follow the law."""
+    thermal = BOLTZMANN_EV * (temp + 273.15)
+    if not points:
+        raise ValueError("no well current")
+    for bias, current in points:
+        if not (math.isfinite(bias) and math.isfinite(current)) or bias <= 0:
+            raise ValueError("well current or bias missing")
+    if len(points) == 2:
+        (low_bias, low), (high_bias, high) = sorted((bias, abs(current)) for bias, current in points)
+
+        def excess(emission):
+            return math.expm1(high_bias / (emission * thermal)) / math.expm1(low_bias / (emission * thermal)) \
+                - high / low
+
+        if 0 < low < high and high_bias > low_bias and excess(EMISSION) >= 0 > excess(EMISSION_LIMIT):
+            small, large = EMISSION, EMISSION_LIMIT
+            for _ in range(200):
+                middle = math.sqrt(small * large)
+                small, large = (middle, large) if excess(middle) > 0 else (small, middle)
+            emission = math.sqrt(small * large)
+            return low / math.expm1(low_bias / (emission * thermal)), emission
+    scales = [abs(current) / math.expm1(bias / (EMISSION * thermal)) for bias, current in points]
+    return max(scales), EMISSION
+
+
+def oscillator_fit(rows, band, trips, vdd, temp, v_lock=None):
+    """Deck values of the fitted oscillator: the lock band's law passes through the target at
+    the lock point with the measured local gain, its neighbours keep their own."""
+    row = rows[band]
+    if v_lock is None:
+        v_lock = control_voltage(row, trips)
+    gain = local_gain(row, trips, v_lock)
+    if not gain > 0:
+        raise ValueError(f"code {band}: the ring does not speed up as V_ctrl falls")
+    f_lock = TARGET + gain * (v_lock - trips["v_mid"])
+    values = {"fit_band": band, "fit_f_lock": f_lock, "fit_k_lock": gain,
+              "fit_vfb_mid": vdd - trips["v_mid"]}
+    for side, code in (("below", band - 1), ("above", band + 1)):
+        other = rows.get(code)
+        if other is None or not other["oscillates"]:
+            values[f"fit_f_{side}"], values[f"fit_k_{side}"] = f_lock, gain
+        else:
+            values[f"fit_f_{side}"], values[f"fit_k_{side}"] = other["f_mid"], chord_gain(other, trips)
+    points = [(vdd - trips["v_mid"], row["current_mid"]),
+              (vdd - trips["v_low_fall"] + BEYOND, row["current_beyond"])]
+    saturation, values["fit_n_well"] = well_fit(temp, points)
+    # vwells reads current into the wells; a forward-biased well drives current out into V_ctrl
+    larger = max((current for _, current in points), key=abs)
+    values["fit_i_sat"] = saturation if larger <= 0 else -saturation
+    return values, v_lock, gain
+
+
+def initial_phase(frequency, edge_time):
+    """phase0 in oscillator cycles that puts a feedback edge at edge_time."""
+    return float(-(frequency * edge_time) % DIVIDE)
 
 
 # SETTLING RUN
-
-def settling_deck(corner, trips, row, v_ctrl, saturation, ideality, data_path, stop=SETTLING_STOP):
-    code = row["code"]
-    v_fb_mid = corner.vdd - trips["v_mid"]
-    kv = (row["f_low_v"] - row["f_high_v"]) / (trips["v_high_rise"] - trips["v_low_fall"])
-    # phase so that the first feedback edge trails the first reference edge by PHASE_ERROR
-    delay = 5e-9
-    first_feedback = delay + REFERENCE_EDGE / 2 + PHASE_ERROR * REFERENCE_PERIOD
-    phase0 = -TARGET * first_feedback
-    return f"""* punvo settling run at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C
-{corner.includes()}
-.include {BEHAVIOURAL}
-.options method=trap
-vdd vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-
-* REFERENCE
-{reference_source(delay=delay)}
-
-* CONTROLS
-{controls(corner, code, PUMP_CODE)}
-
-* TRANSISTOR BLOCKS
-xbias pd nbias vdd 0 punvo_bias
-xvtoi pd iref_pump vdd 0 punvo_vtoi
-xwindow vctrl pd nbias vmid comp_hi comp_lo vdd 0 punvo_window
-xpfd ref_clk fb_clk comp_lo comp_hi pfd_en up upb dn dnb vdd 0 punvo_pfd
-xpump up upb dn dnb icp0 icp1 icp2 vctrl vmid preset iref_pump vdd 0 punvo_pump
-xfilter vctrl vdd punvo_filter
-cwire_vctrl vctrl 0 30f
-cwire_fb fb_clk 0 15f
-
-* OSCILLATOR AND DIVIDERS, FITTED AT THIS CORNER
-xoscillator vctrl band0 band1 band2 band3 band4 nsel0 nsel1 fb_clk vdd 0 punvo_oscillator_behavioural
-+ f{code}={row['f_mid']:.6e} k{code}={kv:.6e} vfb_mid={v_fb_mid:.5f} i_sat={saturation:.4e}
-+ n_well={ideality:.4f} f_base={TARGET:.6e} phase0={phase0:.6f}
-
-.ic v(vctrl)={v_ctrl:.5f} v(xfilter.zero)={v_ctrl:.5f}
-.control
-set num_threads=1
-option numdgt=12
-tran {SETTLING_STEP:.3e} {stop:.4e} 0 {SETTLING_STEP:.3e}
-let supply = -i(vdd)
-wrdata {data_path} v(ref_clk) v(fb_clk) v(vctrl) supply v(comp_hi) v(comp_lo)
-.endc
-.end
-"""
-
 
 def read_vectors(data_path, count):
     """Time and the written vectors, with repeated time points dropped."""
@@ -178,235 +463,388 @@ def read_vectors(data_path, count):
     return measure.unique_times(pairs[0][0], *[value for _, value in pairs])
 
 
+def settle_time(reference_edges, offsets, final):
+    outside = np.nonzero(np.abs(offsets - final) > SETTLE_BAND)[0]
+    if outside.size == 0:
+        return float(reference_edges[0])
+    if outside[-1] + 1 < reference_edges.size:
+        return float(reference_edges[outside[-1] + 1])
+    return float("nan")
+
+
 def analyse_settling(corner, data_path, stop):
-    time, reference, feedback, control, _, high, low = read_vectors(data_path, 6)
+    time, reference, feedback, control, _, high, low, enable, _ = read_vectors(data_path, 8)
     half = corner.vdd / 2
+    released = measure.crossings(time, enable, half, "rise")
+    if released.size != 1:
+        raise ValueError(f"pfd_en rose {released.size} times, expected once")
+    release = float(released[0])
     reference_edges = measure.crossings(time, reference, half, "rise")
     feedback_edges = measure.crossings(time, feedback, half, "rise")
-    # a last reference edge whose feedback edge may fall after the end is dropped
-    reference_edges = reference_edges[reference_edges < stop - REFERENCE_PERIOD / 2]
-    is_locked = measure.locked(reference_edges, feedback_edges, SETTLED_CYCLES,
-                               REFERENCE_PERIOD, TOLERANCE)
+    # compared edges only: after release, and with their feedback edge inside the run
+    reference_edges = reference_edges[(reference_edges > release) & (reference_edges < stop - REFERENCE_PERIOD / 2)]
+    if reference_edges.size < SETTLED_CYCLES:
+        raise ValueError(f"{reference_edges.size} reference edges after release, need {SETTLED_CYCLES}")
+    is_locked = measure.locked(reference_edges, feedback_edges, SETTLED_CYCLES, REFERENCE_PERIOD, TOLERANCE)
     settled = time > reference_edges[-SETTLED_CYCLES]
+    active = time > release
     comparators_clear = bool(np.all(high[settled] < half) and np.all(low[settled] < half))
     error = measure.static_phase_error(reference_edges, feedback_edges, SETTLED_CYCLES)
     offsets = measure.edge_offsets(reference_edges, feedback_edges)
-    outside = np.nonzero(np.abs(offsets - error) > 50e-12)[0]
-    if outside.size == 0:
-        settle = reference_edges[0]
-    elif outside[-1] + 1 < reference_edges.size:
-        settle = reference_edges[outside[-1] + 1]
-    else:
-        settle = float("nan")
+    settle = settle_time(reference_edges, offsets, error)
     return {
         "locked": int(is_locked and comparators_clear),
         "static_phase_error_ps": error * 1e12,
         "initial_phase_error_ps": offsets[0] * 1e12,
-        "settle_us": settle * 1e6,
+        "settle_us": (settle - release) * 1e6,
         "v_ctrl": float(np.mean(control[settled])),
+        "v_ctrl_max": float(np.max(control[active])),
+        "v_ctrl_min": float(np.min(control[active])),
+        "release_us": release * 1e6,
+        "edges": reference_edges,
+        "offsets": offsets,
     }
+
+
+def settling_run(corner, trips, values, v_start, phase_error, early, override, stop, name="settling",
+                 burst_period=BURST_PERIOD):
+    """The settling run under the RTL; values are the fitted oscillator's."""
+    compile_logic(corner, override)
+    (corner.directory / "settling_top.sp").write_text(settling_top(spice.TOP.read_text()))
+    reference_edge = REFERENCE_DELAY + REFERENCE_EDGE / 2 + (RELEASE_EDGE + 1) * REFERENCE_PERIOD
+    if early >= HOT_FAST_EARLY:
+        reference_edge = REFERENCE_DELAY + REFERENCE_EDGE / 2
+    start = values["fit_f_lock"] + values["fit_k_lock"] * (corner.vdd - v_start - values["fit_vfb_mid"])
+    values = dict(values, ref_delay=REFERENCE_DELAY, early=early, burst_period=burst_period, v_start=v_start,
+                  stop=stop, step=SETTLING_STEP,
+                  fit_phase0=initial_phase(start, reference_edge + phase_error * REFERENCE_PERIOD))
+    files = {"behavioural.sp": BEHAVIOURAL, "settling_top.sp": corner.directory / "settling_top.sp"}
+    deck = fill("loop_settling", corner, values, files).replace("settling.data", f"{name}.data")
+    spice.run(corner, deck, name)
+    return analyse_settling(corner, corner.directory / f"{name}.data", stop)
+
+
+# PUMP AND FILTER
+
+def pump_and_filter(corner, trips, v_ctrl, code):
+    values = {"v_ctrl": v_ctrl, "v_mid": trips["v_mid"]}
+    values.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 3))})
+    figures = spice.run(corner, fill("loop_pump", corner, values), "loop_pump")
+    names = ("pump_up_a", "pump_dn_a", "filter_total_f", "filter_c2_f")
+    for name in names:
+        if name not in figures or not math.isfinite(figures[name]):
+            raise ValueError(f"pump and filter run: {name} missing")
+    up, down = figures["pump_up_a"], figures["pump_dn_a"]
+    if up <= 0 or down <= 0:
+        raise ValueError("pump current is not positive")
+    c2 = figures["filter_c2_f"]
+    c1 = figures["filter_total_f"] - c2
+    if not (c1 > 0 and c2 > 0):
+        raise ValueError("filter capacitance is not positive")
+    return {"up": up, "down": down, "current": (up + down) / 2, "c1": c1, "c2": c2}
 
 
 # TRANSISTOR RUN
 
-def top_deck(corner, band, v_ctrl, data_path, stop, reference, enable="1", step=TRANSISTOR_STEP):
-    return f"""* punvo transistor loop at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C
-{corner.includes()}
-.include {spice.TOP}
-.options method=trap
-vdd vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-
-* REFERENCE
-{reference}
-
-* CONTROLS
-{controls(corner, band, PUMP_CODE, enable)}
-
-* IP
-xtop ref_clk pd bias_fast band0 band1 band2 band3 band4 icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
-+ clk_out fb_clk comp_hi comp_lo vctrl vdd 0 punvo_top
-
-* OUTPUT LOAD
-xload clk_out 0 0 vbench vbench clk_load sky130_fd_sc_hd__clkbuf_16
-cload clk_out 0 50f
-
-.ic v(vctrl)={v_ctrl:.5f} v(xtop.xfilter.zero)={v_ctrl:.5f} v(xtop.xvco.stage1_p)={corner.vdd:g} v(xtop.xvco.stage1_n)={corner.vdd - 0.4:g}
-.control
-set num_threads=1
-option numdgt=12
-tran {step:.3e} {stop:.4e} 0 {step:.3e}
-let supply = -i(vdd)
-wrdata {data_path} v(ref_clk) v(fb_clk) v(vctrl) supply v(xtop.clock) v(xtop.xfilter.zero) v(comp_hi) v(comp_lo)
-rusage all
-.endc
-.end
-"""
-
-
-def open_loop_edges(corner, band, v_ctrl):
-    """Feedback edges of the whole IP with the PFD held off and no reference."""
-    stop = OPEN_LOOP_CYCLES * REFERENCE_PERIOD
-    reference = "vreference reference_source 0 0\nrreference reference_source ref_clk 1k"
-    spice.run(corner, top_deck(corner, band, v_ctrl, "open.data", stop, reference, enable="0"), "open")
-    time, _, feedback, *_ = read_vectors(corner.directory / "open.data", 8)
-    edges = measure.crossings(time, feedback, corner.vdd / 2, "rise")
-    if edges.size < 4:
-        raise ValueError(f"{edges.size} feedback edges in {stop * 1e9:g} ns with the PFD off")
-    return edges
-
-
-def charge_slope(time, control, capacitor, reference, feedback):
+def charge_slope(time, control, capacitor, reference, feedback, c1, c2):
     """Charge into the filter per reference cycle against that cycle's edge offset.
 
     The charge of cycle k is read between the mid-points of the reference periods on either
     side of its edges, from both capacitors. The slope is minus the pump current when the
-    loop corrects in the right sense: a late feedback edge gives UP, which takes charge off.
+    pump corrects in the right sense: a late feedback edge gives UP, which takes charge off.
     """
     middles = reference[:-1] + REFERENCE_PERIOD / 2
     first = np.interp(middles, time, capacitor)
     second = np.interp(middles, time, control)
-    charge = FILTER_C1 * np.diff(first) + FILTER_C2 * np.diff(second)
+    charge = c1 * np.diff(first) + c2 * np.diff(second)
     offsets = measure.edge_offsets(reference[1:-1], feedback)
     if not np.all(np.isfinite(charge)):
         raise ValueError("filter voltage missing at a reference mid-point")
+    if offsets.size < 3:
+        raise ValueError(f"{offsets.size} compared cycles, need 3")
     slope, intercept = np.polyfit(offsets, charge, 1)
     return slope, intercept, offsets, charge
 
 
-def transistor_run(corner, band, v_ctrl, kv):
-    """Ten reference cycles on transistors, started in lock, with the reference moved early
-    and late about the feedback edges of the PFD-off run.
+def ring_slope(time, control, feedback):
+    """Feedback period against the mean V_ctrl over that period, seconds per volt. It is
+    positive when the ring slows as V_ctrl rises."""
+    feedback = np.sort(np.asarray(feedback, dtype=float))
+    if feedback.size < 4:
+        raise ValueError(f"{feedback.size} feedback edges, need 4")
+    periods = np.diff(feedback)
+    levels = []
+    for start, end in zip(feedback[:-1], feedback[1:]):
+        inside = (time > start) & (time < end)
+        grid = np.concatenate(([start], time[inside], [end]))
+        values = np.interp(grid, time, control)
+        levels.append(np.sum(np.diff(grid) * (values[:-1] + values[1:]) / 2) / (end - start))
+    levels = np.array(levels)
+    if np.ptp(levels) < 1e-6:
+        raise ValueError("V_ctrl did not move: no ring slope")
+    slope, _ = np.polyfit(levels, periods, 1)
+    return float(slope), periods, levels
 
-    The whole IP's ring runs a few percent off the VCO bench's (its d2s drives the real
-    dividers and output buffer), so V_ctrl is first moved by the bench's gain to bring the
-    PFD-off feedback period to the reference period."""
-    edges = open_loop_edges(corner, band, v_ctrl)
-    period = float(np.mean(np.diff(edges[-3:])))
-    first_frequency = DIVIDE / period
-    if abs(first_frequency / TARGET - 1) > 0.002:
-        v_ctrl += (first_frequency - TARGET) / kv
-        edges = open_loop_edges(corner, band, v_ctrl)
-        period = float(np.mean(np.diff(edges[-3:])))
-    last = edges[-1]
-    expected = last + period * np.arange(1, TRANSISTOR_CYCLES + 2)
-    pattern = np.resize(TRANSISTOR_PATTERN, expected.size)
-    reference_edges = expected - pattern
-    # the PFD is enabled once the last PFD-off edge has passed, so the run matches the
-    # PFD-off run up to then
-    enable_at = last + 2e-9
-    enable = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 100e-12:.6e} {corner.vdd:g})"
-    stop = reference_edges[-1] + REFERENCE_PERIOD / 2 + 1e-9
-    spice.run(corner, top_deck(corner, band, v_ctrl, "transistor.data", stop,
-                               reference_source(edges=reference_edges), enable), "transistor")
-    time, reference, feedback, control, supply, clock, capacitor, _, _ = \
-        read_vectors(corner.directory / "transistor.data", 8)
+
+def transistor_values(band, pump_code, v_start, first_edge, enable, stop, step=TRANSISTOR_STEP):
+    values = {f"band{index}": bit for index, bit in enumerate(bits(band, 5))}
+    values.update({f"icp{index}": bit for index, bit in enumerate(bits(pump_code, 3))})
+    values.update({"nsel0": N_SELECT & 1, "nsel1": N_SELECT >> 1, "v_start": v_start,
+                   "first_edge": first_edge, "enable": enable, "stop": stop, "step": step})
+    return values
+
+
+def place_reference(feedback_edge, lead):
+    """(first reference edge, PFD enable): one reference period after feedback_edge, lead
+    early, with the PFD leaving reset 5 ns before it."""
+    first = feedback_edge + REFERENCE_PERIOD - lead
+    return first, first - 5e-9
+
+
+def analyse_transistor(corner, data_path, first, filter_values):
+    time, reference, feedback, control, supply, clock, capacitor, high, low = read_vectors(data_path, 8)
     half = corner.vdd / 2
     reference = measure.crossings(time, reference, half, "rise")
+    reference = reference[reference > first - REFERENCE_PERIOD / 2]
+    if reference.size < TRANSISTOR_CYCLES:
+        raise ValueError(f"{reference.size} reference edges, need {TRANSISTOR_CYCLES}")
     feedback = measure.crossings(time, feedback, half, "rise")
     clock = measure.crossings(time, clock, half, "rise")
     inside = feedback[feedback > reference[0] - REFERENCE_PERIOD / 2]
-    counts = [int(np.count_nonzero((clock >= start) & (clock < end)))
-              for start, end in zip(inside[:-1], inside[1:])]
-    slope, intercept, offsets, charge = charge_slope(time, control, capacitor, reference, inside)
+    counts = [int(np.count_nonzero((clock >= start) & (clock < end))) for start, end in zip(inside[:-1], inside[1:])]
+    enabled = time > reference[0] - 5e-9
+    clear = bool(np.all(high[enabled] < half) and np.all(low[enabled] < half))
+    slope, intercept, offsets, charge = charge_slope(time, control, capacitor, reference, inside,
+                                                     filter_values["c1"], filter_values["c2"])
+    ring, periods, levels = ring_slope(time, control, inside)
     power = measure.mean_power(time, supply, corner.vdd, reference[0], reference[-1])
     return {
-        "first_frequency_mhz": first_frequency / 1e6,
-        "open_loop_frequency_mhz": DIVIDE / period / 1e6,
-        "v_ctrl": v_ctrl,
         "counts": counts,
+        "comparators_clear": clear,
         "offsets_ps": offsets * 1e12,
         "charges_fc": charge * 1e15,
         "slope_ua": slope * 1e6,
         "balance_ps": -intercept / slope * 1e12 if slope else float("nan"),
+        "ring_slope": ring,
+        "periods_ns": periods * 1e9,
+        "levels_v": levels,
         "power_mw": power * 1e3,
     }
 
 
-def full_run(corner, stop=FULL_STOP, phase_error=FULL_PHASE_ERROR):
-    """The whole transistor loop from a preset band and V_ctrl with a phase error (make target)."""
+def decide(settling_locked, transistor, pump_current, ring_expected, cycles=TRANSISTOR_CYCLES):
+    """The lock decision from the two runs: each part and the whole, 1 or 0."""
+    counts = transistor["counts"]
+    count_right = len(counts) >= cycles and all(count == DIVIDE for count in counts)
+    low, high = SLOPE_RANGE
+    pump_right = low <= -transistor["slope_ua"] * 1e-6 / pump_current <= high
+    ring_right = low <= transistor["ring_slope"] / ring_expected <= high
+    correction_right = pump_right and ring_right
+    clear = bool(transistor["comparators_clear"])
+    locked = bool(settling_locked) and count_right and correction_right and clear
+    return {"count_right": int(count_right), "pump_right": int(pump_right), "ring_right": int(ring_right),
+            "correction_right": int(correction_right), "comparators_clear": int(clear), "locked": int(locked)}
+
+
+def transistor_run(corner, band, pump_code, v_start, filter_values, top=None, name="transistor",
+                   cycles=TRANSISTOR_CYCLES, lead=TRANSISTOR_LEAD, step=TRANSISTOR_STEP):
+    """The whole IP from v_start with a true reference placed lead early on a feedback edge.
+    A first short run with the PFD in reset finds that edge."""
+    files = {"punvo_top.sp": top or spice.TOP}
+    values = transistor_values(band, pump_code, v_start, 1.0, 1.0, TRANSISTOR_LOOK, step)
+    spice.run(corner, fill("loop_transistor", corner, values, files).replace("transistor.data", f"{name}_look.data"),
+              f"{name}_look")
+    time, _, feedback, *_ = read_vectors(corner.directory / f"{name}_look.data", 8)
+    edges = measure.crossings(time, feedback, corner.vdd / 2, "rise")
+    if edges.size < 2:
+        raise ValueError(f"{name}: {edges.size} feedback edges in {TRANSISTOR_LOOK * 1e9:g} ns, need 2")
+    first, enable = place_reference(float(edges[-1]), lead)
+    stop = first + (cycles + 0.5) * REFERENCE_PERIOD
+    values = transistor_values(band, pump_code, v_start, first, enable, stop, step)
+    spice.run(corner, fill("loop_transistor", corner, values, files).replace("transistor.data", f"{name}.data"), name)
+    return analyse_transistor(corner, corner.directory / f"{name}.data", first, filter_values)
+
+
+# MODEL AGREEMENT
+
+def model_error_pct(errors, model_errors, step, least=20):
+    """Largest difference between two phase-error responses, edge by edge from the first
+    compared edge, as a percentage of the step (all in seconds)."""
+    errors = np.asarray(errors, dtype=float)
+    model_errors = np.asarray(model_errors, dtype=float)
+    count = min(errors.size, model_errors.size)
+    if count < least:
+        raise ValueError(f"{count} edges in common, need {least}")
+    if not (np.all(np.isfinite(errors[:count])) and np.all(np.isfinite(model_errors[:count]))):
+        raise ValueError("phase error missing")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError("no step")
+    return float(100 * np.max(np.abs(errors[:count] - model_errors[:count])) / abs(step))
+
+
+# BENCH
+
+def print_bands(rows, band, trips):
+    for code in sorted(rows):
+        row = rows[code]
+        print(f"# code {code:2d} f_high_v {row['f_high_v'] / 1e6:8.2f} f_mid {row['f_mid'] / 1e6:8.2f} "
+              f"f_low_v {row['f_low_v'] / 1e6:8.2f} MHz, well current {row['current_mid'] * 1e9:.3f} nA "
+              f"at V_mid, {row['current_beyond'] * 1e9:.3f} nA beyond V_L")
+    print(f"# lock band {band}, window {trips['v_high_rise']:.4f} {trips['v_mid']:.4f} {trips['v_low_fall']:.4f} V")
+
+
+def hot_fast(corner):
+    """Static phase error at ff, 125 C with the lock point just inside V_L."""
+    start = cpu_minutes()
     trips = window.measure_trips(corner)
-    table = vco.band_table(corner, trips)
-    band = lock_point(table)
-    row = table[band]
-    v_ctrl = control_voltage(row, trips)
-    kv = (row["f_low_v"] - row["f_high_v"]) / (trips["v_high_rise"] - trips["v_low_fall"])
-    # the whole IP's ring runs a few percent off the VCO bench's: preset V_ctrl from a PFD-off run
-    edges = open_loop_edges(corner, band, v_ctrl)
-    frequency = DIVIDE / float(np.mean(np.diff(edges[-3:])))
-    v_ctrl += (frequency - TARGET) / kv
-    data = "full.data"
-    reference = reference_source(delay=5e-9 + phase_error * REFERENCE_PERIOD)
-    spice.run(corner, top_deck(corner, band, v_ctrl, data, stop, reference, step=20e-12)
-              .replace(" v(xtop.clock) v(xtop.xfilter.zero) v(comp_hi) v(comp_lo)", " v(comp_hi) v(comp_lo)"),
-              "full")
-    result = analyse_settling(corner, corner.directory / data, stop)
-    print(f"band = {band}")
-    print(f"v_ctrl_start_v = {v_ctrl:.4f}")
-    for name, value in result.items():
-        print(f"full_{name} = {value:.6g}")
+    preset, codes = tables(corner)
+    band, rows = find_lock_band(corner, trips, preset)
+    print_bands(rows, band, trips)
+    # inside the hysteresis band the operating point may leave comp_lo set, which blocks UP
+    v_lock = trips["v_low_rise"] + HOT_FAST_INSIDE
+    values, v_lock, gain = oscillator_fit(rows, band, trips, corner.vdd, corner.temp, v_lock)
+    for side in ("below", "above"):
+        values[f"fit_f_{side}"], values[f"fit_k_{side}"] = values["fit_f_lock"], values["fit_k_lock"]
+    override = band if band != preset else -1
+    result = settling_run(corner, trips, values, v_lock, 0.0, HOT_FAST_EARLY, override, HOT_FAST_STOP,
+                          name="hot_fast", burst_period=HOT_FAST_BURST)
+    print(f"# CPU minutes, window, bands and settling run: {cpu_minutes() - start:.2f}")
+    print("# hot and fast: settling run started at the lock point just inside V_L, coded pump current")
+    print(f"hot_fast_band = {band}")
+    print(f"hot_fast_pump_code = {codes[band]}")
+    print(f"hot_fast_v_ctrl_start_v = {v_lock:.4f}")
+    print(f"hot_fast_v_ctrl_v = {result['v_ctrl']:.4f}")
+    print(f"hot_fast_v_low_fall_v = {trips['v_low_fall']:.4f}")
+    print(f"hot_fast_v_low_rise_v = {trips['v_low_rise']:.4f}")
+    print(f"hot_fast_well_saturation_a = {values['fit_i_sat']:.4e}")
+    print(f"hot_fast_locked = {result['locked']}")
+    print(f"static_phase_error_hot_fast_signed_ps = {result['static_phase_error_ps']:.3f}")
+    print(f"static_phase_error_hot_fast_ps = {abs(result['static_phase_error_ps']):.3f}")
+    return result
+
+
+def cpu_minutes():
+    """CPU minutes of the finished child processes so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def is_hot_fast(corner):
+    return corner.process == "ff" and corner.temp >= 100
 
 
 def run(corner):
-    trips = window.measure_trips(corner)
-    table = vco.band_table(corner, trips)
-    band = lock_point(table)
-    row = table[band]
-    v_ctrl = control_voltage(row, trips)
-    saturation, ideality, points = well_fit(corner, trips)
-    print(f"# lock point from the VCO bench at this corner: band {band}, V_ctrl {v_ctrl:.4f} V")
-    for bias, current in points:
-        print(f"# well current {current * 1e9:.3f} nA at {bias * 1e3:.1f} mV forward bias")
-    print(f"band = {band}")
-    print(f"v_ctrl_start_v = {v_ctrl:.4f}")
-    print(f"well_saturation_a = {saturation:.4e}")
-    print(f"well_ideality = {ideality:.4f}")
+    if is_hot_fast(corner):
+        return hot_fast(corner)
 
-    # settling run: behavioural oscillator and dividers, every other block transistors
-    spice.run(corner, settling_deck(corner, trips, row, v_ctrl, saturation, ideality, "settling.data"),
-              "settling")
-    settling = analyse_settling(corner, corner.directory / "settling.data", SETTLING_STOP)
-    print("# settling run: transistor bias, window, pfd, pump and filter; fitted behavioural oscillator")
+    start = cpu_minutes()
+    trips = window.measure_trips(corner)
+    preset, codes = tables(corner)
+    band, rows = find_lock_band(corner, trips, preset)
+    print_bands(rows, band, trips)
+    values, v_lock, gain = oscillator_fit(rows, band, trips, corner.vdd, corner.temp)
+    override = band if band != preset else -1
+    print(f"# CPU minutes, window and bands: {cpu_minutes() - start:.2f}")
+    print(f"band = {band}")
+    print(f"preset_band = {preset}")
+    print(f"band_override = {int(override >= 0)}")
+    print(f"pump_code = {codes[band]}")
+    print(f"v_ctrl_lock_v = {v_lock:.4f}")
+    print(f"gain_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"well_saturation_a = {values['fit_i_sat']:.4e}")
+    print(f"well_emission = {values['fit_n_well']:.4f}")
+
+    # settling run: RTL, transistor bias, window, PFD, pump and filter, fitted oscillator
+    settling = settling_run(corner, trips, values, trips["v_mid"], PHASE_ERROR, EARLY_CYCLES, override,
+                            SETTLING_STOP)
+    print("# settling run: RTL through d_cosim, transistor bias, V-to-I, window, PFD, pump and filter, "
+          "fitted oscillator and dividers")
     print(f"settling_locked = {settling['locked']}")
+    print(f"settling_release_us = {settling['release_us']:.4f}")
     print(f"settling_initial_phase_error_ps = {settling['initial_phase_error_ps']:.2f}")
     print(f"settling_time_us = {settling['settle_us']:.4f}")
     print(f"settling_v_ctrl_v = {settling['v_ctrl']:.4f}")
-    print(f"static_phase_error_signed_ps = {settling['static_phase_error_ps']:.3f}")
-    print(f"static_phase_error_ps = {abs(settling['static_phase_error_ps']):.3f}")
+    print(f"settling_v_ctrl_max_v = {settling['v_ctrl_max']:.4f}")
+    print(f"settling_v_ctrl_min_v = {settling['v_ctrl_min']:.4f}")
+    print(f"settling_static_phase_error_ps = {settling['static_phase_error_ps']:.3f}")
 
-    # transistor run: every block transistors, started in lock at the settled V_ctrl
-    kv = (row["f_low_v"] - row["f_high_v"]) / (trips["v_high_rise"] - trips["v_low_fall"])
-    transistor = transistor_run(corner, band, settling["v_ctrl"], kv)
-    counts_right = len(transistor["counts"]) >= TRANSISTOR_CYCLES and \
-        all(count == DIVIDE for count in transistor["counts"])
-    # the charge per cycle must fall with the feedback delay at about the pump current
-    expected = PUMP_CURRENT[PUMP_CODE] * 1e6
-    sign_right = 0.5 * expected < -transistor["slope_ua"] < 2 * expected
-    print("# transistor run: the whole IP from lock, reference moved early and late")
+    print(f"# CPU minutes, settling run: {cpu_minutes() - start:.2f} in all")
+
+    # pump current and filter capacitors at this corner
+    pump = pump_and_filter(corner, trips, settling["v_ctrl"], codes[band])
+    print(f"pump_up_ua = {pump['up'] * 1e6:.3f}")
+    print(f"pump_down_ua = {pump['down'] * 1e6:.3f}")
+    print(f"filter_c1_pf = {pump['c1'] * 1e12:.3f}")
+    print(f"filter_c2_pf = {pump['c2'] * 1e12:.4f}")
+
+    # transistor run: the whole IP from the settled V_ctrl
+    transistor = transistor_run(corner, band, codes[band], settling["v_ctrl"], pump)
+    ring_expected = DIVIDE * gain / TARGET ** 2
+    decision = decide(settling["locked"], transistor, pump["current"], ring_expected)
+    print(f"# CPU minutes, pump, filter and transistor run: {cpu_minutes() - start:.2f} in all")
+    print("# transistor run: the whole IP on transistors from the settled V_ctrl, true reference")
     print(f"# ring cycles per feedback cycle: {transistor['counts']}")
     print("# edge offsets ps: " + " ".join(f"{value:.1f}" for value in transistor["offsets_ps"]))
     print("# filter charge fC: " + " ".join(f"{value:.2f}" for value in transistor["charges_fc"]))
-    print(f"transistor_first_frequency_mhz = {transistor['first_frequency_mhz']:.3f}")
-    print(f"transistor_v_ctrl_v = {transistor['v_ctrl']:.4f}")
-    print(f"transistor_open_loop_frequency_mhz = {transistor['open_loop_frequency_mhz']:.3f}")
-    print(f"transistor_count_right = {int(counts_right)}")
+    print("# feedback periods ns: " + " ".join(f"{value:.4f}" for value in transistor["periods_ns"]))
+    print("# mean V_ctrl V: " + " ".join(f"{value:.5f}" for value in transistor["levels_v"]))
+    print(f"transistor_count_right = {decision['count_right']}")
+    print(f"transistor_comparators_clear = {decision['comparators_clear']}")
     print(f"transistor_charge_slope_ua = {transistor['slope_ua']:.3f}")
+    print(f"transistor_pump_right = {decision['pump_right']}")
+    print(f"transistor_ring_slope_ps_per_mv = {transistor['ring_slope'] * 1e9:.4f}")
+    print(f"transistor_ring_expected_ps_per_mv = {ring_expected * 1e9:.4f}")
+    print(f"transistor_ring_right = {decision['ring_right']}")
+    print(f"transistor_correction_right = {decision['correction_right']}")
     print(f"transistor_balance_offset_ps = {transistor['balance_ps']:.1f}")
-    print(f"transistor_correction_right = {int(sign_right)}")
     print(f"power_mw = {transistor['power_mw']:.4f}")
-    locked = settling["locked"] and counts_right and sign_right
-    print(f"locked = {int(locked)}")
+
+    error = max(abs(settling["static_phase_error_ps"]), abs(transistor["balance_ps"]))
+    print(f"static_phase_error_ps = {error:.3f}")
+    print(f"locked = {decision['locked']}")
+    return settling, transistor, decision
+
+
+# LONGER RUNS OUTSIDE CI
+
+FULL_STOP = 3e-6
+FULL_LEAD = 2e-9
+
+
+def full_run(corner, stop=FULL_STOP, lead=FULL_LEAD):
+    """The whole transistor loop from the lock band at V_mid, reference early by lead (make target)."""
+    trips = window.measure_trips(corner)
+    preset, codes = tables(corner)
+    band, rows = find_lock_band(corner, trips, preset)
+    print_bands(rows, band, trips)
+    pump = pump_and_filter(corner, trips, trips["v_mid"], codes[band])
+    cycles = int(stop / REFERENCE_PERIOD)
+    transistor_run(corner, band, codes[band], trips["v_mid"], pump, name="full", cycles=cycles, lead=lead,
+                   step=20e-12)
+    time, reference, feedback, *_ = read_vectors(corner.directory / "full.data", 8)
+    half = corner.vdd / 2
+    reference = measure.crossings(time, reference, half, "rise")
+    reference = reference[reference < time[-1] - REFERENCE_PERIOD / 2]
+    feedback = measure.crossings(time, feedback, half, "rise")
+    offsets = measure.edge_offsets(reference, feedback)
+    error = measure.static_phase_error(reference, feedback, SETTLED_CYCLES)
+    print(f"band = {band}")
+    print(f"full_pump_current_ua = {pump['current'] * 1e6:.3f}")
+    print(f"full_locked = {int(measure.locked(reference, feedback, SETTLED_CYCLES, REFERENCE_PERIOD, TOLERANCE))}")
+    print(f"full_initial_phase_error_ps = {offsets[0] * 1e12:.2f}")
+    print(f"full_settle_us = {(settle_time(reference, offsets, error) - reference[0]) * 1e6:.4f}")
+    print(f"full_static_phase_error_ps = {error * 1e12:.3f}")
 
 
 def pilot(corner, stop=1e-6):
     """Timed run of the whole transistor loop (1 us), for the run-time notes."""
     trips = window.measure_trips(corner)
-    reference = reference_source(delay=5e-9 + PHASE_ERROR * REFERENCE_PERIOD)
-    text = top_deck(corner, 16, trips["v_mid"], "pilot.data", stop, reference)
-    spice.run(corner, text, "pilot")
-    log = (corner.directory / "pilot.log").read_text()
-    for key in ("Total analysis time", "Transient time", "Transient iterations", "Transient timepoints",
-                "Circuit Equations", "Total iterations"):
-        for line in log.splitlines():
-            if line.strip().startswith(key):
-                print("# " + line.strip())
+    preset, codes = tables(corner)
+    values = transistor_values(preset, codes[preset], trips["v_mid"], 10e-9, 5e-9, stop, 20e-12)
+    spice.run(corner, fill("loop_transistor", corner, values, {"punvo_top.sp": spice.TOP})
+              .replace("transistor.data", "pilot.data"), "pilot")
+    for line in (corner.directory / "pilot.log").read_text().splitlines():
+        if line.strip().startswith(("Total analysis time", "Transient time", "Transient iterations",
+                                    "Transient timepoints", "Circuit Equations", "Total iterations",
+                                    "Total CPU time")):
+            print("# " + line.strip())

@@ -1,42 +1,81 @@
-"""Charge pump with its V-to-I converter and loop filter: currents, matching and reference spur."""
+"""Charge pump with its V-to-I converter and loop filter: coded currents, code steps and reference spur."""
 
 import math
+import re
 
 import numpy as np
 
 from punvo import measure, spice
-from punvo.benches import window
+
+BENCHES = spice.ROOT / "benches"
+TABLES = spice.ROOT / "rtl" / "punvo_tables.sv"
 
 CODE = 2                       # icp2:icp0 of the design point, about 20 uA at tt
 CODES = range(8)
+N_SEL = 2                      # N = 16
+TARGET = 800e6
 REFERENCE_PERIOD = 20e-9
 RESET_WIDTH = 200e-12          # up and dn overlap of the PFD in lock
 DRIVE_EDGE = 50e-12            # into the kit buffers, which set the real edges
-CYCLES = 20
-SETTLED_FROM = 8               # ripple is judged on cycles 8 to CYCLES
+CYCLES = 10
+SETTLED_FROM = 4               # ripple is judged on cycles 4 to CYCLES
 STEP = 20e-12
-WELL_LOAD = 0.3e-12            # stand-in for the ring's wells and the comparator inputs on vctrl
-TOLERANCE = 5e-3               # amplifier output error that still counts as working, volts
+RIPPLE_MAX_STEP = 200e-12
+WELL_LOAD = 0.3e-12            # ring wells and comparator inputs on vctrl
+
+# window edges below vdd at 1.8 V, from the ladder ratios; they scale with vdd
+BELOW_VDD = {"high": 0.135, "mid": 0.195, "low": 0.255}
+NOMINAL_VDD = 1.8
+FOLLOW_TOLERANCE = 5e-3        # largest dump error of the replica amplifier that counts as following
+HEADROOM_ABOVE = 0.1           # the amplifier must follow to V_H + 0.1 V
+
+# code steps
+STEP_HOLD = 0.4e-6             # each code is held this long
+STEP_SETTLED = 0.1e-6          # static value: mean over the last part of a hold
+STEP_EDGE = 100e-12
+STEP_MAX_STEP = 4e-9
+STEP_SEQUENCE = list(range(8)) + list(range(6, -1, -1))
+RAMP_BELOW = 0.03              # the idle pump's vctrl ramps from V_H less this
+RAMP_ABOVE = 0.13              # to V_H plus this over the code steps
+
+# VCO gain
+GAIN_SETTLE = 6e-9             # after start-up and after the step to V_L
+GAIN_MEASURE = 6e-9
+GAIN_STEP = 20e-12
 
 
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def _levels(corner, prefix, levels):
+def fill(template, values):
+    """The plain deck benches/TEMPLATE with every @NAME@ replaced."""
+    text = (BENCHES / template).read_text()
+    for name, value in values.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z_0-9]+@", text)))
+    if left:
+        raise ValueError(f"{template}: unfilled fields {', '.join(left)}")
+    return text
+
+
+def levels(corner, prefix, values):
     """Static logic levels driven through kit buffers from the bench supply."""
     lines = []
-    for name, level in levels.items():
+    for name, level in values.items():
         lines.append(f"v{prefix}{name}_set {prefix}{name}_set 0 {corner.vdd * level:g}")
         lines.append(f"xbuffer_{prefix}{name} {prefix}{name}_set 0 0 vbench vbench {prefix}{name} sky130_fd_sc_hd__buf_2")
     return lines
 
 
+_levels = levels               # older name, used by the noise bench
+
+
 def _pump(corner, prefix, code, up, dn, vctrl, preset=0):
     """One V-to-I converter and pump with static steering; the pump's supply current goes through v{prefix}supply."""
-    levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "preset": preset, "pd": 0}
-    levels.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 3))})
-    lines = _levels(corner, prefix, levels)
+    values = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "preset": preset, "pd": 0}
+    values.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 3))})
+    lines = levels(corner, prefix, values)
     p = prefix
     lines.append(f"v{p}supply vdd {p}vdd 0")
     lines.append(f"xvtoi_{p} {p}pd {p}iref vdd 0 punvo_vtoi")
@@ -44,53 +83,129 @@ def _pump(corner, prefix, code, up, dn, vctrl, preset=0):
     return lines
 
 
-def window_voltages(corner):
-    trips = window.measure_trips(corner)
-    return trips["v_high_rise"], trips["v_mid"], trips["v_low_fall"]
+def _header(corner):
+    return {"CORNER": corner.name, "VDD": f"{corner.vdd:g}", "TEMP": f"{corner.temp:g}",
+            "INCLUDES": corner.includes().rstrip()}
+
+
+def nominal_window(corner):
+    """(V_H, V_mid, V_L) from the ladder ratios at the corner's supply."""
+    scale = corner.vdd / NOMINAL_VDD
+    return tuple(corner.vdd - scale * BELOW_VDD[name] for name in ("high", "mid", "low"))
+
+
+# TABLES
+
+def table_entries(path=TABLES, n_sel=N_SEL):
+    """(band, pump code) that the logic's tables give for n_sel."""
+    text = _read(path)
+    preset = re.search(r"function\s+automatic\s+logic\s*\[4:0\]\s*preset_band.*?endfunction", text, re.S)
+    code = re.search(r"function\s+automatic\s+logic\s*\[2:0\]\s*pump_code.*?endfunction", text, re.S)
+    if not preset or not code:
+        raise ValueError(f"{path}: preset_band or pump_code not found")
+    band = re.findall(rf"2'd{n_sel}\s*:\s*preset_band\s*=\s*5'd(\d+)\s*;", preset.group(0))
+    if len(band) != 1:
+        raise ValueError(f"{path}: no single preset band for n_sel = {n_sel}")
+    band = int(band[0])
+    pump_code = re.findall(rf"5'd{band}\s*:\s*pump_code\s*=\s*3'd(\d+)\s*;", code.group(0))
+    if len(pump_code) != 1:
+        raise ValueError(f"{path}: no single pump code for band {band}")
+    pump_code = int(pump_code[0])
+    if not (0 <= band < 32 and 0 <= pump_code < 8):
+        raise ValueError(f"{path}: band {band} or pump code {pump_code} out of range")
+    return band, pump_code
+
+
+def _read(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
 
 
 # DC CURRENTS
 
-def dc_deck(corner, v_mid, data_path):
-    """Every code twice, steered up and steered down, into vctrl held by one swept source."""
-    lines = [f"* pump currents, {corner.name}", corner.includes().rstrip(),
-             "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", f"vmid vmid 0 {v_mid:g}", "vctrl vctrl 0 {vdd}"]
-    vectors = []
-    for code in CODES:
-        for mode in ("up", "dn"):
-            prefix = f"{mode}{code}_"
-            lines.append(f"vsense_{prefix} vctrl {prefix}vctrl 0")
-            lines += _pump(corner, prefix, code, int(mode == "up"), int(mode == "dn"), f"{prefix}vctrl")
-            # up sinks from vctrl (current into the pump), dn sources into it
-            sign = "" if mode == "up" else "-"
-            vectors.append((f"current_{prefix}", f"{sign}i(vsense_{prefix})"))
-    return "\n".join(lines + [
-        ".control",
-        "set num_threads=1",
-        f"dc vctrl {corner.vdd - 0.45:.4f} {corner.vdd:.4f} 0.0025",
-        *[f"let {name} = {expression}" for name, expression in vectors],
-        "wrdata " + data_path + " " + " ".join(name for name, _ in vectors),
-        ".endc",
-        ".end",
-    ]) + "\n"
+def sweep_levels(corner):
+    """(start, stop, step) of V_ctrl: one ladder step past each window edge, through V_mid."""
+    v_high, v_mid, v_low = nominal_window(corner)
+    step = v_mid - v_low
+    return v_low - step, v_high + step, step
+
+
+def sweep_deck(corner, v_mid, data_path):
+    """Two pumps, steered up and steered down, at every code (an outer sweep) and V_ctrl."""
+    start, stop, step = sweep_levels(corner)
+    steering = {"pd": 0, "preset": 0}
+    for side, up in (("up", 1), ("dn", 0)):
+        steering.update({f"{side}_up": up, f"{side}_upb": 1 - up, f"{side}_dn": 1 - up, f"{side}_dnb": up})
+    return fill("pump_dc.sp", dict(
+        _header(corner), V_MID=f"{v_mid:g}", LEVELS="\n".join(levels(corner, "", steering)),
+        V_START=f"{start:.5f}", V_STOP=f"{stop + step / 10:.5f}", V_STEP=f"{step:.5f}", DATA=data_path))
+
+
+def sweep_table(data, codes=len(CODES)):
+    """{(code, mode): (vctrl, amperes)} from the nested sweep's rows: vctrl, up, vctrl, dn,
+    vctrl, code read back."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 6 or data.shape[0] % codes or data.shape[0] < 2 * codes:
+        raise ValueError(f"pump sweep: {data.shape} values, expected rows of 6 in {codes} equal runs")
+    if not np.all(np.isfinite(data)):
+        raise ValueError("pump sweep: value missing")
+    points = data.shape[0] // codes
+    table = {}
+    for code in range(codes):
+        rows = data[code * points:(code + 1) * points]
+        sweep = rows[:, 0]
+        if not np.all(np.diff(sweep) > 0):
+            raise ValueError(f"pump sweep: vctrl does not rise within code {code}")
+        if np.any(np.abs(rows[:, 5] - code) > 0.1):
+            raise ValueError(f"pump sweep: the bits read back are not code {code}")
+        table[(code, "up")] = (sweep, rows[:, 1])
+        table[(code, "dn")] = (sweep, rows[:, 3])
+    return table
+
+
+def _sweep(corner, v_mid):
+    data_path = corner.directory / "pump_dc.data"
+    if data_path.exists():
+        data_path.unlink()
+    spice.run(corner, sweep_deck(corner, v_mid, data_path.name), "pump_dc")
+    return sweep_table(measure.read_wrdata(data_path))
+
+
+def _table(curves, voltages):
+    table = {}
+    for key, (sweep, current) in curves.items():
+        for voltage in voltages:
+            if not sweep.min() - 1e-6 <= voltage <= sweep.max() + 1e-6:
+                raise ValueError(f"vctrl {voltage:.4f} V outside the swept range")
+        table[key] = [float(np.interp(voltage, sweep, current)) for voltage in voltages]
+    return table
 
 
 def currents(corner, voltages, v_mid):
     """{(code, 'up' or 'dn'): [amperes at each of voltages]}."""
-    data_path = corner.directory / "pump_dc.data"
-    if data_path.exists():
-        data_path.unlink()
-    spice.run(corner, dc_deck(corner, v_mid, data_path.name), "pump_dc")
-    pairs = measure.columns(data_path, 2 * len(CODES))
-    table = {}
-    for index, (sweep, current) in enumerate(pairs):
-        code, mode = divmod(index, 2)
-        mode = "up" if mode == 0 else "dn"
-        for voltage in voltages:
-            if not sweep.min() <= voltage <= sweep.max():
-                raise ValueError(f"vctrl {voltage:.4f} V outside the swept range")
-        table[(code, mode)] = [float(np.interp(voltage, sweep, current)) for voltage in voltages]
-    return table
+    return _table(_sweep(corner, v_mid), voltages)
+
+
+def follow_limit(sweep, errors, tolerance=FOLLOW_TOLERANCE):
+    """Highest V_ctrl up to which every error stays within tolerance, interpolated, volts.
+    The sweep must start inside the tolerance and rise; the top of the sweep is returned
+    where the errors never leave the tolerance."""
+    sweep = np.asarray(sweep, dtype=float)
+    worst = np.max(np.abs(np.asarray(errors, dtype=float)), axis=0)
+    if sweep.size < 2 or worst.shape != sweep.shape or not np.all(np.isfinite(worst)):
+        raise ValueError("amplifier errors missing")
+    if not np.all(np.diff(sweep) > 0):
+        raise ValueError("the sweep must rise")
+    if worst[0] > tolerance:
+        raise ValueError("the amplifier does not follow at the bottom of the sweep")
+    beyond = np.nonzero(worst > tolerance)[0]
+    if beyond.size == 0:
+        return float(sweep[-1])
+    last = beyond[0]
+    fraction = (tolerance - worst[last - 1]) / (worst[last] - worst[last - 1])
+    return float(sweep[last - 1] + fraction * (sweep[last] - sweep[last - 1]))
 
 
 def mismatch_pct(up, dn):
@@ -106,6 +221,71 @@ def mismatch_pct(up, dn):
             raise ValueError("pump current is not positive")
         worst = max(worst, abs(source - sink) / mean)
     return 100 * worst
+
+
+# CODE STEPS
+
+def step_pwl(vdd, bit, sequence=STEP_SEQUENCE, hold=STEP_HOLD, edge=STEP_EDGE):
+    """PWL points of one code bit through the sequence, a code every hold."""
+    points = []
+    for index, code in enumerate(sequence):
+        level = vdd * ((code >> bit) & 1)
+        start = index * hold
+        points.append(f"{start + (edge if index else 0):.6g} {level:g}")
+        points.append(f"{start + hold:.6g} {level:g}")
+    return " ".join(points)
+
+
+def step_deck(corner, v_mid, data_path):
+    steering = {}
+    for side, up, dn in (("source", 0, 1), ("sink", 1, 0), ("idle", 0, 0)):
+        steering.update({f"{side}_up": up, f"{side}_upb": 1 - up, f"{side}_dn": dn, f"{side}_dnb": 1 - dn})
+    steering.update({f"idle_icp{index}": bit for index, bit in enumerate(bits(CODE, 3))})
+    steering.update({"preset": 0, "pd": 0})
+    v_high = nominal_window(corner)[0]
+    values = dict(_header(corner), V_MID=f"{v_mid:g}", DATA=data_path,
+                  LEVELS="\n".join(levels(corner, "", steering)),
+                  STEP=f"{STEP_EDGE / 2:g}", MAX_STEP=f"{STEP_MAX_STEP:g}",
+                  STOP=f"{len(STEP_SEQUENCE) * STEP_HOLD:g}",
+                  RAMP_START=f"{v_high - RAMP_BELOW:.5f}", RAMP_STOP=f"{v_high + RAMP_ABOVE:.5f}")
+    for bit in range(3):
+        values[f"BIT{bit}"] = step_pwl(corner.vdd, bit)
+    return fill("pump_step.sp", values)
+
+
+def step_ratio(time, current, sequence=STEP_SEQUENCE, hold=STEP_HOLD, settled=STEP_SETTLED):
+    """Least current after each code change as a share of the smaller of the static values
+    on either side of it."""
+    time, current = measure.unique_times(time, current)
+    if time[-1] < len(sequence) * hold * (1 - 1e-6):
+        raise ValueError("the code steps end early")
+    statics = []
+    for index in range(len(sequence)):
+        end = (index + 1) * hold
+        inside = (time >= end - settled) & (time < end * (1 - 1e-9))
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"code {sequence[index]}: too few points to settle on")
+        statics.append(float(np.mean(current[inside])))
+    if min(statics) <= 0:
+        raise ValueError("a static pump current is not positive")
+    worst = math.inf
+    for index in range(1, len(sequence)):
+        # the next code's edge starts at the end of this hold
+        inside = (time >= index * hold) & (time < (index + 1) * hold * (1 - 1e-9))
+        least = float(np.min(current[inside]))
+        worst = min(worst, least / min(statics[index - 1], statics[index]))
+    return worst
+
+
+def code_steps(corner, v_mid):
+    """(least source ratio, least sink ratio, highest V_ctrl that the idle amplifier follows)."""
+    data_path = corner.directory / "pump_step.data"
+    if data_path.exists():
+        data_path.unlink()
+    spice.run(corner, step_deck(corner, v_mid, data_path.name), "pump_step")
+    (time, source), (_, sink), (_, ramp), (_, follow) = measure.columns(data_path, 4)
+    ramp, follow = measure.unique_times(ramp, follow)
+    return step_ratio(time, source), step_ratio(time, sink), follow_limit(ramp, [follow])
 
 
 # RIPPLE
@@ -140,48 +320,23 @@ def spur_dbc(kv_hz_per_v, amplitude, f_reference):
     return 20 * math.log10(ratio)
 
 
-def ripple_deck(corner, v_mid, data_path):
-    """Pump, V-to-I and filter; up and dn both pulse for the reset width each reference cycle."""
+def ripple_deck(corner, v_mid, data_path, code=CODE):
     period = REFERENCE_PERIOD
-    width = RESET_WIDTH
-    start = period / 2
-    pulse = f"{start:g} {DRIVE_EDGE:g} {DRIVE_EDGE:g} {width:g} {period:g}"
-    levels = {"preset": 0, "pd": 0}
-    levels.update({f"icp{index}": bit for index, bit in enumerate(bits(CODE, 3))})
-    lines = [f"* pump ripple, {corner.name}", corner.includes().rstrip(),
-             "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", f"vmid vmid 0 {v_mid:g}",
-             "vpump vdd pump_vdd 0", "vconverter vdd converter_vdd 0"]
-    lines += _levels(corner, "", levels)
-    for name, first in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
-        low, high = (0, "{vdd}") if first == 0 else ("{vdd}", 0)
-        lines.append(f"v{name}_set {name}_set 0 pulse({low} {high} {pulse})")
-        lines.append(f"xbuffer_{name} {name}_set 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
-    lines += [
-        "xvtoi pd iref converter_vdd 0 punvo_vtoi",
-        "xpump up upb dn dnb icp0 icp1 icp2 vctrl vmid preset iref pump_vdd 0 punvo_pump",
-        "xfilter vctrl vdd punvo_filter",
-        f"cwells vctrl 0 {WELL_LOAD:g}",
-        f".ic v(vctrl)={v_mid:g} v(xfilter.zero)={v_mid:g}",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP:g} {CYCLES * period:g} 0 {STEP:g}",
-        f"meas tran pump_current avg i(vpump) from={SETTLED_FROM * period:g} to={CYCLES * period:g}",
-        f"meas tran converter_current avg i(vconverter) from={SETTLED_FROM * period:g} to={CYCLES * period:g}",
-        'echo "pump_current_a = $&pump_current"',
-        'echo "converter_current_a = $&converter_current"',
-        f"wrdata {data_path} v(vctrl)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    stop = CYCLES * period
+    values = {"preset": 0, "pd": 0}
+    values.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 3))})
+    return fill("pump_ripple.sp", dict(
+        _header(corner), V_MID=f"{v_mid:g}", LEVELS="\n".join(levels(corner, "", values)),
+        PULSE=f"{period / 2:g} {DRIVE_EDGE:g} {DRIVE_EDGE:g} {RESET_WIDTH:g} {period:g}",
+        WELL_LOAD=f"{WELL_LOAD:g}", STEP=f"{STEP:g}", MAX_STEP=f"{RIPPLE_MAX_STEP:g}", STOP=f"{stop:g}",
+        FROM=f"{SETTLED_FROM * period:g}", DATA=data_path))
 
 
-def ripple(corner, v_mid):
+def ripple(corner, v_mid, code=CODE):
     data_path = corner.directory / "pump_ripple.data"
     if data_path.exists():
         data_path.unlink()
-    figures = spice.run(corner, ripple_deck(corner, v_mid, data_path.name), "pump_ripple")
+    figures = spice.run(corner, ripple_deck(corner, v_mid, data_path.name, code), "pump_ripple")
     for name in ("pump_current_a", "converter_current_a"):
         if name not in figures:
             raise ValueError(f"pump_ripple: {name} not measured")
@@ -191,36 +346,109 @@ def ripple(corner, v_mid):
     return amplitude, figures
 
 
-def vco_gain(corner):
-    """(Kv in Hz/V, band) of the band that holds 800 MHz, from the VCO bench at this corner."""
-    from punvo.benches import vco, window
+# VCO GAIN
 
-    kv, band, _frequency = vco.gain(corner, window.measure_trips(corner))
-    return abs(kv), band
+def top_instances(exclude=(), keep=None, text=None):
+    """Instance lines of punvo_top, continuations joined, and the wire capacitors on their
+    nets: every instance in keep, or else every one not in exclude."""
+    text = spice.TOP.read_text() if text is None else text
+    body = re.search(r"^\.subckt\s+punvo_top\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise ValueError("no punvo_top in the top-level netlist")
+    lines = []
+    for line in body.group(0).splitlines()[1:-1]:
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    kept, nets = [], set()
+    for line in lines:
+        tokens = line.split()
+        name = tokens[0]
+        if name.lower().startswith("x") and name not in exclude and (keep is None or name in keep):
+            kept.append(line)
+            nets.update(token for token in tokens[1:-1] if "=" not in token)
+    missing = set(keep if keep is not None else ("xvco", "xd2s")) - {line.split()[0] for line in kept}
+    if missing:
+        raise ValueError(f"top level has no {', '.join(sorted(missing))}")
+    kept += [line for line in lines if line.lower().startswith("c") and line.split()[1] in nets]
+    return "\n".join(kept)
+
+
+RING_EXCLUDE = {"xvtoi", "xpfd", "xpump", "xfilter", "xcounter"}
+
+
+def gain_deck(corner, band, data_path):
+    v_high, _, v_low = nominal_window(corner)
+    step_at = GAIN_SETTLE + GAIN_MEASURE
+    values = {"pd": 0, "bias_fast": 0}
+    values.update({f"band{index}": bit for index, bit in enumerate(bits(band, 5))})
+    return fill("pump_gain.sp", dict(
+        _header(corner), LEVELS="\n".join(levels(corner, "", values)), RING=top_instances(exclude=RING_EXCLUDE),
+        V_HIGH=f"{v_high:.5f}", V_LOW=f"{v_low:.5f}", STEP_AT=f"{step_at:g}",
+        STEP_END=f"{step_at + 0.2e-9:g}", STEP=f"{GAIN_STEP:g}", STOP=f"{2 * step_at:g}", DATA=data_path))
+
+
+def gain_per_volt(time, clock, vdd, v_high, v_low):
+    """(Kv/f per volt, f at V_H, f at V_L) from the output clock held at V_H, then at V_L."""
+    time, clock = measure.unique_times(time, clock)
+    step_at = GAIN_SETTLE + GAIN_MEASURE
+    frequencies = []
+    for end in (step_at, 2 * step_at):
+        inside = (time >= end - GAIN_MEASURE) & (time <= end)
+        frequencies.append(measure.frequency(time[inside], clock[inside], vdd / 2))
+    f_high, f_low = frequencies
+    # lowering V_ctrl speeds the ring
+    if not f_low > f_high:
+        raise ValueError(f"ring at V_L ({f_low / 1e6:.1f} MHz) is not faster than at V_H ({f_high / 1e6:.1f} MHz)")
+    return (f_low - f_high) / (v_high - v_low) / ((f_low + f_high) / 2), f_high, f_low
+
+
+def vco_gain(corner, band):
+    data_path = corner.directory / "pump_gain.data"
+    if data_path.exists():
+        data_path.unlink()
+    spice.run(corner, gain_deck(corner, band, data_path.name), "pump_gain")
+    ((time, clock),) = measure.columns(data_path, 1)
+    v_high, _, v_low = nominal_window(corner)
+    return gain_per_volt(time, clock, corner.vdd, v_high, v_low)
 
 
 def run(corner):
-    v_high, v_mid, v_low = window_voltages(corner)
-    voltages = [v_high, v_mid, v_low]
-    table = currents(corner, voltages, v_mid)
-    up = table[(CODE, "up")]
-    dn = table[(CODE, "dn")]
+    v_high, v_mid, v_low = nominal_window(corner)
+    table = currents(corner, [v_high, v_mid, v_low], v_mid)
     figures = {}
+    up, dn = table[(CODE, "up")], table[(CODE, "dn")]
     for index, where in enumerate(("high", "mid", "low")):
         figures[f"up_ua_{where}"] = 1e6 * up[index]
         figures[f"dn_ua_{where}"] = 1e6 * dn[index]
     figures["mismatch_max_pct"] = mismatch_pct(up, dn)
     for code in CODES:
+        for mode in ("up", "dn"):
+            for index, where in enumerate(("high", "mid", "low")):
+                print(f"# code {code} {mode} {where} {1e6 * table[(code, mode)][index]:.4f} uA")
         mean = (table[(code, "up")][1] + table[(code, "dn")][1]) / 2
         figures[f"icp_ua_code{code}"] = 1e6 * mean
     figures["mismatch_all_codes_pct"] = max(mismatch_pct(table[(code, "up")], table[(code, "dn")]) for code in CODES)
 
-    amplitude, power = ripple(corner, v_mid)
-    kv, band = vco_gain(corner)
+    source, sink, top = code_steps(corner, v_mid)
+    figures["code_step_source_ratio"] = source
+    figures["code_step_sink_ratio"] = sink
+    figures["code_step_min_ratio"] = min(source, sink)
+    figures["amplifier_top_v"] = top
+    figures["amplifier_margin_mv"] = 1e3 * (top - v_high - HEADROOM_ABOVE)
+
+    band, code = table_entries()
+    amplitude, power = ripple(corner, v_mid, code)
+    kv_per_v, f_high, f_low = vco_gain(corner, band)
     figures["ripple_uv"] = 1e6 * amplitude
-    figures["kv_mhz_per_v"] = 1e-6 * kv
     figures["spur_band"] = band
-    figures["reference_spur_dbc"] = spur_dbc(kv, amplitude, 1 / REFERENCE_PERIOD)
+    figures["spur_code"] = code
+    figures["kv_per_v"] = kv_per_v
+    figures["f_high_v_mhz"] = 1e-6 * f_high
+    figures["f_low_v_mhz"] = 1e-6 * f_low
+    figures["reference_spur_dbc"] = spur_dbc(kv_per_v * TARGET, amplitude, 1 / REFERENCE_PERIOD)
     figures["pump_power_uw"] = 1e6 * corner.vdd * power["pump_current_a"]
     figures["converter_power_uw"] = 1e6 * corner.vdd * power["converter_current_a"]
     figures["v_high"], figures["v_mid"], figures["v_low"] = v_high, v_mid, v_low

@@ -1,93 +1,81 @@
-"""VCO band table: punvo_vco with punvo_replica and punvo_bias, all 32 codes in one ngspice run."""
+"""VCO band table: punvo_vco with its tail DAC, replica and bias, a run of codes in one ngspice session."""
+
+import re
 
 import numpy as np
 
 from punvo import measure, spice
 
 CODES = 32
-FIRST_PERIOD = 5e-9        # period guess for code 0, seconds; later codes use the last measured one
-START_CYCLES = 9           # first segment: start-up from the kick, then the measured cycles
-SEGMENT_CYCLES = 7         # later segments: settling, then the measured cycles
-MEASURED_CYCLES = 4.5      # tail of each segment used for frequency and swing
-STEPS_PER_CYCLE = 60
-EDGE = 0.05                # V_ctrl step time, in periods
+FIRST_PERIOD = 3.2e-9      # period guess for the first code, seconds; later codes use the last measured one
+START_CYCLES = 5           # first segment: start-up from the kick, then the measured cycles
+SEGMENT_CYCLES = 2.5       # later segments: settling, then the measured cycles
+MEASURED_CYCLES = 2        # tail of each segment used for frequency and swing
+STEPS_PER_CYCLE = 50
 MIN_SWING = 0.1            # volts, differential peak-to-peak that counts as oscillating
-RING_NODES = ["xvco.stage1_p", "xvco.stage1_n", "xvco.stage2_p", "xvco.stage2_n", "outp", "outn"]
 LEVELS = ["v_high_rise", "v_mid", "v_low_fall"]
-STAND_IN_BIAS = ("ibias_stand_in vdd nbias 10u\n"
-                 "xbias_stand_in nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 "
-                 "ad=0.58 as=0.58 pd=4.58 ps=4.58")
+DECK = spice.ROOT / "benches" / "vco.sp"
 
 
-def _has_bias(corner):
-    return ".subckt punvo_bias " in corner.netlist.read_text().lower()
+def instantiated(text):
+    """Names of the project and standard-cell subcircuits that a deck instantiates."""
+    names = []
+    for line in text.splitlines():
+        tokens = [token for token in line.split("$")[0].split() if "=" not in token]
+        if len(tokens) > 1 and tokens[0][0] in "xX" and tokens[-1].lower().startswith(("punvo_", "sky130_fd_sc_")):
+            if tokens[-1].lower() not in names:
+                names.append(tokens[-1].lower())
+    return names
 
 
-def deck(corner, window):
+def check_blocks(corner, text):
+    """Raise ValueError naming each subcircuit of the deck text that the corner's netlist does not define.
+    A missing block fails the bench; nothing stands in for it."""
+    netlist = corner.netlist.read_text().lower()
+    missing = [name for name in instantiated(text)
+               if not re.search(rf"^\.subckt\s+{re.escape(name)}\s", netlist, re.M)]
+    if missing:
+        raise ValueError(f"netlist {corner.netlist} lacks {', '.join(missing)}")
+
+
+def fill(path, corner, values):
+    """A plain deck with the corner's header and cells included and its .param or .csparam lines set."""
+    files = {"header.spice": corner.header, "cells.spice": corner.netlist}
+    used = set()
+    lines = []
+    for line in path.read_text().splitlines():
+        include = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
+        setting = re.match(r"\.(param|csparam)\s+(\w+)\s*=", line, re.I)
+        if include:
+            if include.group(1) not in files:
+                raise ValueError(f"{path.name}: no file for .include {include.group(1)}")
+            used.add(include.group(1))
+            line = f".include {files[include.group(1)]}"
+        elif setting and setting.group(2) in values:
+            value = float(values[setting.group(2)])
+            if not np.isfinite(value):
+                raise ValueError(f"{path.name}: {setting.group(2)} is not finite")
+            used.add(setting.group(2))
+            line = f".{setting.group(1).lower()} {setting.group(2)}={value:.10g}"
+        lines.append(line)
+    missing = (set(files) | set(values)) - used
+    if missing:
+        raise ValueError(f"{path.name}: no place for {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def deck(corner, window, codes=range(CODES)):
     """Bench deck: band bits through kit buffers, ring outputs into punvo_d2s, V_ctrl stepped per code."""
-    vdd = corner.vdd
-    levels = [window[name] for name in LEVELS]
-    bias = "xbias pd nbias vdd 0 punvo_bias" if _has_bias(corner) else STAND_IN_BIAS
-    lines = [
-        f"* punvo vco band table ({corner.name}, {vdd:g} V, {corner.temp:g} C)",
-        corner.includes().rstrip(),
-        "vsupply vdd 0 {vdd}",
-        "vsupply_vco vdd_vco 0 {vdd}",
-        "vpd pd 0 0",
-        bias,
-        f"vmid vmid 0 {window['v_mid']:.6g}",
-        f"vctrl vctrl 0 pwl(0 {levels[0]:.6g} 1n {levels[0]:.6g})",
-    ]
-    # BAND BITS
-    for bit in range(5):
-        lines.append(f"vband{bit} band{bit}_in 0 0")
-        lines.append(f"xbuffer{bit} band{bit}_in 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2")
-    # CIRCUIT
-    lines += [
-        "xreplica pd band0 band1 band2 band3 band4 nbias vmid vload vdd 0 punvo_replica",
-        "xvco vctrl band0 band1 band2 band3 band4 nbias vload outp outn vdd_vco 0 punvo_vco",
-        "xd2s outp outn clock vdd 0 punvo_d2s",
-        "cclock clock 0 10f $ stand-in for the divider and outbuf inputs",
-        # start-up kick on one ring output; the balanced operating point is metastable
-        "ikick outp 0 pulse(0 200u 20p 20p 20p 200p 1)",
-        ".options method=trap",
-    ]
-    vectors = " ".join(f"v({node})" for node in RING_NODES) + " v(clock) v(vctrl) i(vsupply_vco)"
-    control = [".control", "set num_threads=1", "set wr_singlescale", "option numdgt=7",
-               f"set period = {FIRST_PERIOD:g}"]
-    for code in range(CODES):
-        for bit in range(5):
-            control.append(f"alter vband{bit} dc = {vdd if (code >> bit) & 1 else 0}")
-        # segment ends and V_ctrl steps from the period of the last code
-        control += [
-            f"let per = $period",
-            f"let t1 = {START_CYCLES}*per",
-            f"let t2 = t1 + {SEGMENT_CYCLES}*per",
-            f"let t3 = t2 + {SEGMENT_CYCLES}*per",
-            f"let e1 = t1 + {EDGE}*per",
-            f"let e2 = t2 + {EDGE}*per",
-            f"let step = per/{STEPS_PER_CYCLE}",
-            f"alter @vctrl[pwl] = [ 0 {levels[0]:.6g} $&t1 {levels[0]:.6g} $&e1 {levels[1]:.6g} "
-            f"$&t2 {levels[1]:.6g} $&e2 {levels[2]:.6g} $&t3 {levels[2]:.6g} ]",
-            f'echo "per_{code} = $&per"',
-            "tran $&step $&t3 0 $&step",
-            f"wrdata code{code}.data {vectors}",
-            # period for the next code from the V_mid segment; kept when the ring is stopped
-            "let per = $period",
-            f"let t2 = {START_CYCLES + SEGMENT_CYCLES}*per",
-            "let dd = v(outp) - v(outn)",
-            "let n = length(dd)",
-            "let high = dd gt 0",
-            "let change = abs(high[1,n-1] - high[0,n-2])",
-            f"let inside = (time gt (t2 - {MEASURED_CYCLES}*per)) and (time lt t2)",
-            "let count = mean(change*inside[1,n-1])*(n-1)",
-            "if count > 4",
-            f"  let newper = 1.1*{MEASURED_CYCLES}*per/(count/2)",
-            "  set period = $&newper",
-            "end",
-        ]
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+    codes = list(codes)
+    if not codes or codes != list(range(codes[0], codes[-1] + 1)) or codes[0] < 0 or codes[-1] >= CODES:
+        raise ValueError(f"codes must be a run of consecutive codes from 0 to {CODES - 1}")
+    values = {"supply": corner.vdd, "v_high": window["v_high_rise"], "v_mid": window["v_mid"],
+              "v_low": window["v_low_fall"], "first_code": codes[0], "last_code": codes[-1],
+              "first_period": FIRST_PERIOD, "start_cycles": START_CYCLES, "segment_cycles": SEGMENT_CYCLES,
+              "measured_cycles": MEASURED_CYCLES, "steps": STEPS_PER_CYCLE}
+    text = fill(DECK, corner, values)
+    check_blocks(corner, text)
+    return text
 
 
 def _segment(data, start, stop):
@@ -96,6 +84,16 @@ def _segment(data, start, stop):
     if np.count_nonzero(inside) < 10:
         raise ValueError(f"fewer than 10 points from {start:g} to {stop:g} s")
     return data[inside]
+
+
+def half_period_frequency(time, differential):
+    """Hz from every zero crossing of a differential signal, rising and falling; NaN with fewer than 3.
+    Two measured cycles give four or five crossings, where rising edges alone would give two."""
+    edges = np.sort(np.concatenate([measure.crossings(time, differential, 0.0, "rise"),
+                                    measure.crossings(time, differential, 0.0, "fall")]))
+    if edges.size < 3:
+        return float("nan")
+    return float((edges.size - 1) / (2 * (edges[-1] - edges[0])))
 
 
 def analyse(data, period, vdd):
@@ -114,10 +112,7 @@ def analyse(data, period, vdd):
         differential = part[:, 5] - part[:, 6]
         nodes = part[:, 1:7]
         swing = float(np.min(np.ptp(nodes, axis=0)))
-        try:
-            frequency = measure.frequency(time, differential, 0.0)
-        except ValueError:
-            frequency = float("nan")
+        frequency = half_period_frequency(time, differential)
         clock = part[:, 7]
         toggles = np.ptp(clock) > 0.8 * vdd
         if not (np.isfinite(frequency) and np.ptp(differential) > MIN_SWING and toggles):
@@ -127,22 +122,23 @@ def analyse(data, period, vdd):
     return frequencies, min(swings), running
 
 
-def band_table(corner, window):
-    """Per code: f_high_v (V_H), f_mid, f_low_v (V_L) in Hz, swing in volts, oscillates."""
+def band_table(corner, window, codes=range(CODES)):
+    """Per code: f_high_v (V_H), f_mid, f_low_v (V_L) in Hz, swing in volts, oscillates, ring supply current."""
     for name in LEVELS:
         if name not in window:
             raise KeyError(f"window has no {name}")
-    for code in range(CODES):
-        path = corner.directory / f"code{code}.data"
+    codes = list(codes)
+    for code in codes:
+        path = corner.directory / f"code{code}"
         if path.exists():
             path.unlink()
-    figures = spice.run(corner, deck(corner, window), "vco_bands")
+    figures = spice.run(corner, deck(corner, window, codes), "vco_bands")
     table = []
-    for code in range(CODES):
+    for code in codes:
         key = f"per_{code}"
         if key not in figures:
             raise ValueError(f"no period printed for code {code}")
-        data = measure.read_wrdata(corner.directory / f"code{code}.data")
+        data = measure.read_wrdata(corner.directory / f"code{code}")
         if data.shape[1] != 10:
             raise ValueError(f"code {code}: {data.shape[1]} columns, expected 10")
         (f_high, f_mid, f_low), swing, running = analyse(data, figures[key], corner.vdd)
@@ -191,7 +187,7 @@ def run(corner):
     for row in table:
         print(f"# code {row['code']:2d} f_high_v {row['f_high_v'] / 1e6:8.1f} f_mid {row['f_mid'] / 1e6:8.1f} "
               f"f_low_v {row['f_low_v'] / 1e6:8.1f} MHz swing {row['swing']:.3f} V "
-              f"ring {row['supply_current'] * 1e3:.3f} mA oscillates {int(row['oscillates'])}")
+              f"ring supply {row['supply_current'] * 1e3:.3f} mA oscillates {int(row['oscillates'])}")
     print(f"span_low_mhz = {result['span_low_mhz']:.2f}")
     print(f"span_high_mhz = {result['span_high_mhz']:.2f}")
     print(f"overlap_min_pct = {result['overlap_min_pct']:.2f}")

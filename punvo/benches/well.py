@@ -10,26 +10,19 @@ CODES = [0, 31]            # slowest and fastest band
 SETTLE_CYCLES = 12
 AVERAGED_CYCLES = 20
 STEPS_PER_CYCLE = 60
-PERIOD_GUESS = {0: 2e-9, 31: 0.6e-9}   # shorter than the true period, so steps per cycle stay above 60
+PERIOD_GUESS = {0: 1.7e-9, 31: 0.55e-9}   # shorter than the true period, so steps per cycle stay above 60
+DECK = spice.ROOT / "benches" / "well.sp"
 
 
 def deck(corner, v_ctrl, v_mid):
     """The ring runs at a fixed V_ctrl for each code in turn; i(vctrl) is written out."""
-    window = {"v_high_rise": v_ctrl, "v_mid": v_mid, "v_low_fall": v_ctrl}
-    text = vco.deck(corner, window)
-    body = text[:text.index(".control")]
-    body = body.replace(f"vctrl vctrl 0 pwl(0 {v_ctrl:.6g} 1n {v_ctrl:.6g})", f"vctrl vctrl 0 {v_ctrl:.6g}")
-    control = [".control", "set num_threads=1", "set wr_singlescale", "option numdgt=8"]
-    for code in CODES:
-        period = PERIOD_GUESS[code]
-        stop = (SETTLE_CYCLES + AVERAGED_CYCLES + 4) * period
-        step = period / STEPS_PER_CYCLE
-        for bit in range(5):
-            control.append(f"alter vband{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}")
-        control += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                    f"wrdata well{code}.data v(outp) v(outn) i(vctrl)"]
-    control += [".endc", ".end"]
-    return body + "\n".join(control) + "\n"
+    values = {"supply": corner.vdd, "v_ctrl": v_ctrl, "v_mid": v_mid, "first_code": CODES[0],
+              "second_code": CODES[1], "first_period": PERIOD_GUESS[CODES[0]],
+              "second_period": PERIOD_GUESS[CODES[1]], "settle_cycles": SETTLE_CYCLES,
+              "averaged_cycles": AVERAGED_CYCLES, "steps": STEPS_PER_CYCLE}
+    text = vco.fill(DECK, corner, values)
+    vco.check_blocks(corner, text)
+    return text
 
 
 def whole_periods_mean(time, differential, current, skip):
@@ -49,15 +42,15 @@ def whole_periods_mean(time, differential, current, skip):
 def measure_current(corner, trips):
     v_ctrl = trips["v_low_fall"] - BEYOND
     for code in CODES:
-        path = corner.directory / f"well{code}.data"
+        path = corner.directory / f"well{code}"
         if path.exists():
             path.unlink()
     spice.run(corner, deck(corner, v_ctrl, trips["v_mid"]), "well")
     currents = {}
     for code in CODES:
-        data = measure.read_wrdata(corner.directory / f"well{code}.data")
+        data = measure.read_wrdata(corner.directory / f"well{code}")
         if data.shape[1] != 4:
-            raise ValueError(f"well{code}.data: {data.shape[1]} columns, expected 4")
+            raise ValueError(f"well{code}: {data.shape[1]} columns, expected 4")
         time, outp, outn, current = data.T
         keep = np.concatenate(([True], np.diff(time) > 0))
         time, outp, outn, current = time[keep], outp[keep], outn[keep], current[keep]

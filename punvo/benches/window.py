@@ -57,34 +57,15 @@ def _ramp(corner):
 
 def deck(corner, data_path):
     """The bench deck: bias and window, vctrl ramped through 1 kOhm, outputs loaded."""
+    from punvo.benches import pump
+
     points = _ramp(corner)
-    pwl = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
-    stop = points[-1][0] + 0.5e-6
-    return f"""* punvo window trip points ({corner.name}, {corner.vdd:g} V, {corner.temp:g} C)
-{corner.includes()}
-.options method=trap
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-* power-down released at 0.2 us through a logic-like source impedance
-vpd pd_source 0 pwl(0 {{vdd}} 0.2u {{vdd}} 0.2002u 0)
-rpd pd_source pd 1k
-* vctrl: slow ramp through 1 kOhm (stands in for the loop filter)
-vctrl vctrl_source 0 pwl({pwl})
-rctrl vctrl_source vctrl 1k
-xbias pd nbias vdd vss punvo_bias
-xwindow vctrl pd nbias vmid comp_hi comp_lo vdd vss punvo_window
-* loads: a kit inverter on each output stands in for the PFD gate and the synchroniser flop
-xloadhigh comp_hi vss vss vdd vdd load_high sky130_fd_sc_hd__inv_1
-xloadlow comp_lo vss vss vdd vdd load_low sky130_fd_sc_hd__inv_1
-* vmid load: stand-in for the replica well and the pump preset amplifier gate
-cvmid vmid vss 1p
-.control
-set num_threads=1
-tran 10n {stop:.6e} 0 {MAX_STEP:.1e}
-wrdata {data_path} v(vctrl) v(comp_hi) v(comp_lo) v(vmid)
-.endc
-.end
-"""
+    return pump.fill("window.sp", {
+        "CORNER": corner.name, "VDD": f"{corner.vdd:g}", "TEMP": f"{corner.temp:g}",
+        "INCLUDES": corner.includes().rstrip(),
+        "RAMP": " ".join(f"{time:.6e} {value:.6f}" for time, value in points),
+        "STOP": f"{points[-1][0] + 0.5e-6:.6e}", "MAX_STEP": f"{MAX_STEP:.1e}", "DATA": data_path,
+    })
 
 
 def _single(times, name, edge):

@@ -1,0 +1,128 @@
+.subckt punvo_tail_dac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_a load_b load_c vdd vss
+* NBIAS FILTER
+* 10 MOhm and some 9 pF (5 pF of MIM and the DAC gates) put the pole near 1.8 kHz, which keeps the
+* resistor's own noise small.
+xfilter_r1 nbias filter_mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=750
+xfilter_r2 filter_mid nbias_filtered vss sky130_fd_pr__res_xhigh_po w=0.35 l=750
+xfilter_cap nbias_filtered vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5 pF
+
+* FILTER START-UP
+* With bias_fast high the filter is charged in two steps after pd falls. For some 0.8 us a copy of nbias
+* charges it through a diode of the same size on the filtered node, while the reference starts unloaded.
+* Then the helper stops and the bypass switch ties the filtered node to nbias for the rest of BIAS, so it
+* ends on nbias itself.
+* A bypass switch alone would hang the filter capacitor on the reference and slow it past BIAS.
+xrelease_pull release_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelease_r release_top release vss sky130_fd_pr__res_xhigh_po w=0.35 l=280
+xrelease_cap vss release vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.5 pF with 2.6 MOhm
+xrelease_reset release pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelease_late_p released_late_b release vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near 1.05 V
+xrelease_late_n released_late_b release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrelease_inv_p released_late released_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelease_inv_n released_late released_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfast_invp bias_fast_b bias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfast_invn bias_fast_b bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhelper_norp1 helper_nor_mid bias_fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helper_on: bias_fast and not late
+xhelper_norp2 helper_on released_late helper_nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhelper_norn1 helper_on bias_fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhelper_norn2 helper_on released_late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhelper_invp helper_off helper_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhelper_invn helper_off helper_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbypass_norp1 bypass_nor_mid bias_fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass_on: bias_fast and late
+xbypass_norp2 bypass_on released_late_b bypass_nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypass_norn1 bypass_on bias_fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbypass_norn2 bypass_on released_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbypass nbias bypass_on nbias_filtered vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Every device on the filtered node sees nbias on its far side once the helper is off, because at
+* 125 C a nanoampere of leakage would move the node 10 mV through the filter resistor.
+xhelper_supply helper_top helper_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhelper_copy helper_sink nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ about 35 uA
+xhelper_enable helper_gate helper_on helper_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhelper_pdiode helper_gate helper_gate helper_top vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xhelper_pcopy helper_node helper_gate helper_top vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xhelper_diode_enable helper_node helper_on helper_diode_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhelper_diode helper_diode_drain nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xhelper_connect helper_node helper_on nbias_filtered vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The park switch closes some 30 ns after the helper stops, so the helper's last current does not land on nbias.
+xpark_inv1p park_b helper_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_inv1n park_b helper_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpark_inv2p park_on park_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpark_inv2n park_on park_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_cap vss park_on vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xhelper_park helper_node park_on nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SWITCH DRIVERS
+* Every DAC switch and load segment gate is driven through a weak long-channel inverter with a small
+* capacitor, so that it ramps in both directions instead of stepping.
+xband0_invp band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband0_invn band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband0_slowp band0_slow band0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband0_slown band0_slow band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband0_slowcap vss band0_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF
+xband1_invp band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband1_invn band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband1_slowp band1_slow band1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband1_slown band1_slow band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband1_slowcap vss band1_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF
+xband2_invp band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband2_invn band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband2_slowp band2_slow band2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband2_slown band2_slow band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband2_slowcap vss band2_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF
+xband3_invp band3_b band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband3_invn band3_b band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband3_slowp band3_slow band3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband3_slown band3_slow band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband3_slowcap vss band3_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF
+xband3_slowbp band3_slow_b band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband3_slowbn band3_slow_b band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband3_slowbcap vss band3_slow_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xband4_invp band4_b band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband4_invn band4_b band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband4_slowp band4_slow band4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband4_slown band4_slow band4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband4_slowcap vss band4_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF
+xband4_slowbp band4_slow_b band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband4_slowbn band4_slow_b band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband4_slowbcap vss band4_slow_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* FINE DAC
+xfine_base_1 pmirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 units of w=2 l=8 in two, 1.25 uA each
+xfine_base_2 pmirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xfine_switch0 pmirror band0_slow fine0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine_band0 fine0 nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit
+xfine_switch1 pmirror band1_slow fine1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine_band1 fine1 nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units
+xfine_switch2 pmirror band2_slow fine2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine_band2 fine2 nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units
+
+* BAND4 MIRROR
+xpmirror_diode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=2 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 $ 9 units of w=5
+xpmirror_base tailbias pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=2 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 $ one to one copy
+xpmirror_band4 pmirror4 pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=2 nf=5 ad=6.09 as=6.09 pd=43.74 ps=43.74 $ band4 adds 7 units
+xpmirror_switch4 tailbias band4_slow_b pmirror4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* TAIL DIODE
+* band3 drops 1 of the 4 diode units, so the tails copy 4/3 times more.
+xtail_diode tailbias tailbias vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=1 nf=3 ad=3.045 as=3.045 pd=22.16 ps=22.16 $ 3 units of w=5.25, always in
+xtail_diode_switch tailbias band3_slow_b diode3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_diode_band3 diode3 tailbias vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=1 nf=1 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ 1 unit
+
+* LOAD SEGMENT GATES
+xload_a_pass3 vload band3_slow load_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment a on with band3 or band4
+xload_a_pass4 vload band4_slow load_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_a_off3 load_a_off band3_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off with neither
+xload_a_off4 load_a band4_slow load_a_off vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_b_pass vload band4_slow load_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment b on with band4
+xload_b_off load_b band4_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_c_pass3 vload band3_slow load_c_pass vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment c on with band3 and band4
+xload_c_pass4 load_c_pass band4_slow load_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_c_off3 load_c band3_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off with either low
+xload_c_off4 load_c band4_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE LOADS
+ctailbias tailbias vss 5f $ 50 um spine along the three tails
+cload_a load_a vss 5f $ 50 um spine along the loads, each of three
+cload_b load_b vss 5f
+cload_c load_c vss 5f
+.ends

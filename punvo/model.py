@@ -1,0 +1,560 @@
+"""Real-number model of Punvo: block fits at a corner, and runs of model/ in Verilator."""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+from punvo import measure, spice
+
+REFERENCE_FREQUENCY = 50e6
+REFERENCE_PERIOD = 1 / REFERENCE_FREQUENCY
+MODEL = spice.ROOT / "model"
+RTL = spice.ROOT / "rtl"
+MODEL_FILES = ["punvo_model_pkg.sv", "punvo_bias.sv", "punvo_pfd.sv", "punvo_pump.sv", "punvo_filter.sv",
+               "punvo_window.sv", "punvo_vco.sv", "punvo_divider.sv", "punvo_analog.sv", "punvo.sv",
+               "punvo_testbench.sv"]
+BUILD_TIMEOUT = 900
+
+
+# VERILATOR BUILD
+
+def _kit_models():
+    """The kit's functional Verilog, which holds the clock gate of the logic."""
+    folder = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    paths = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for path in paths:
+        if not path.exists():
+            raise spice.SimulationError(f"kit Verilog {path} missing")
+    return [str(path) for path in paths]
+
+
+def build(directory, optimise=True):
+    """Compile the model testbench with the logic in Verilator; returns the executable.
+    optimise=False compiles faster and runs slower, for short runs."""
+    if shutil.which("verilator") is None:
+        raise spice.SimulationError("verilator not found")
+    directory = pathlib.Path(directory).resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+    listing = RTL / "punvo_logic.f"
+    if not listing.exists():
+        raise spice.SimulationError(f"{listing} missing: the logic is not there to wrap")
+    logic = [spice.ROOT / line.strip() for line in listing.read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    sources = _kit_models() + [str(path) for path in logic] + [str(MODEL / name) for name in MODEL_FILES]
+    command = ["verilator", "--binary", "--timing", "-O1" if optimise else "-O0", "-j", "1", "--top-module", "punvo_testbench",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--timescale", "1ns/1ps", "-DFUNCTIONAL", "-DUNIT_DELAY=",
+               "--Mdir", str(directory / "obj"),
+               "-o", "punvo_model", "-CFLAGS", "-O1" if optimise else "-O0"] + sources
+    log = directory / "verilator.log"
+    try:
+        result = subprocess.run(command, cwd=directory, capture_output=True, text=True, timeout=BUILD_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise spice.SimulationError("verilator build timed out") from error
+    log.write_text(result.stdout + result.stderr)
+    executable = directory / "obj" / "punvo_model"
+    if result.returncode != 0 or not executable.exists():
+        raise spice.SimulationError(f"verilator build failed, see {log}")
+    return executable
+
+
+# BLOCK RUNS
+
+def at_temperature(corner, celsius):
+    """The same corner at another temperature, with its own header and folder."""
+    text = pathlib.Path(corner.header).read_text()
+    lines = text.splitlines()
+    temps = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(temps) != 1:
+        raise spice.SimulationError(f"{corner.header}: {len(temps)} .temp lines, expected 1")
+    lines[temps[0]] = f".temp {celsius:g}"
+    directory = pathlib.Path(corner.directory) / f"temp_{celsius:g}"
+    directory.mkdir(parents=True, exist_ok=True)
+    header = directory / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return spice.Corner(corner.name, corner.process, corner.vdd, float(celsius), header, corner.netlist,
+                        directory, corner.seed, corner.startup)
+
+
+def vco_bands(corner, window, codes):
+    """{code: {f_high_v, f_mid, f_low_v}} in Hz for a run of codes at the corner's temperature."""
+    from punvo.benches import vco
+
+    table = {}
+    for row in vco.band_table(corner, window, codes):
+        if not row["oscillates"]:
+            raise ValueError(f"code {row['code']} does not oscillate at {corner.temp:g} C")
+        table[row["code"]] = {name: row[name] for name in ("f_high_v", "f_mid", "f_low_v")}
+    return table
+
+
+def pump_currents(corner, window):
+    """{(code, 'up' or 'dn'): [A at V_H, V_mid, V_L]} of every code, from the pump bench's sweep."""
+    from punvo.benches import pump
+
+    levels = [window["v_high_rise"], window["v_mid"], window["v_low_fall"]]
+    table = pump.currents(corner, levels, window["v_mid"])
+    for (code, mode), values in table.items():
+        if not all(np.isfinite(values)) or min(values) <= 0:
+            raise ValueError(f"pump code {code} {mode}: current missing or not positive")
+    return table
+
+
+def filter_fit(frequency, impedance):
+    """R, C1 and C2 of Z(s) = (1 + s R C1)/(s (C1 + C2)(1 + s R C1 C2/(C1 + C2))) by least squares."""
+    from scipy.optimize import least_squares
+
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.size < 4 or not np.all(np.isfinite(impedance)):
+        raise ValueError("filter impedance missing")
+
+    def model(values):
+        resistor, c1, c2 = np.exp(values)
+        s = 2j * np.pi * frequency
+        series = c1 * c2 / (c1 + c2)
+        return (1 + s * resistor * c1) / (s * (c1 + c2) * (1 + s * resistor * series))
+
+    def residual(values):
+        error = model(values) / impedance - 1
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([7.5e3, 100e-12, 3.3e-12])
+    result = least_squares(residual, start)
+    if not result.success or np.max(np.abs(residual(result.x))) > 0.02:
+        raise ValueError("filter impedance does not fit R, C1 and C2")
+    resistor, c1, c2 = np.exp(result.x)
+    # a fit far from the drawn values means the deck measured something else
+    for value, design in zip((resistor, c1, c2), (7.5e3, 100e-12, 3.3e-12)):
+        if not 0.25 < value / design < 4:
+            raise ValueError(f"filter fit R {resistor:.4g}, C1 {c1:.4g}, C2 {c2:.4g} is far from the drawn filter")
+    return float(resistor), float(c1), float(c2)
+
+
+def filter_values(corner):
+    from punvo.benches import loop
+
+    data_path = corner.directory / "model_filter.data"
+    if data_path.exists():
+        data_path.unlink()
+    spice.run(corner, loop.fill("model_filter", corner, {}), "model_filter")
+    (frequency, real), (_, imaginary) = measure.columns(data_path, 2)
+    return filter_fit(frequency, real + 1j * imaginary)
+
+
+# FIT
+
+TEMPERATURES = (-40.0, 125.0)       # with the corner's own, the VCO's measured temperatures
+DIVIDES = (12, 14, 16)
+CODE_MARGIN = 3                     # codes measured either side of the presets
+WINDOW_DELAY = 80e-9                # comparator delay, the slowest of the window's recorded 40 to 80 ns
+WINDOW_SAMPLE = 10e-9               # V_ctrl sampling of the comparators, well inside their delay
+PFD_RESET_DELAY = 300e-12           # the PFD's recorded 297 ps at tt
+PRESET_CONDUCTANCE = 1e-3
+FILTER_REFRESH = 100e-9
+CLAMP = 0.03                        # volts past the window where the fits stop
+BIAS_TAU_SLOW = 10.6e-6             # the nbias low-pass filter near 15 kHz
+BIAS_TAU_OFF = 50e-9
+BOLTZMANN_EV = 8.617e-5
+WELL_EMISSION = 1.3632              # the kit's p+ to n-well emission coefficient
+
+
+def measured_codes(presets, low=0, high=31):
+    first = max(low, min(presets.values()) - CODE_MARGIN)
+    last = min(high, max(presets.values()) + CODE_MARGIN)
+    return list(range(first, last + 1))
+
+
+def fill_codes(table, codes=range(32)):
+    """Every code from the measured ones: outside them each level steps by the ratio of the two
+    outermost measured codes, so the band steps go on geometrically."""
+    measured = sorted(table)
+    if len(measured) < 2 or measured != list(range(measured[0], measured[-1] + 1)):
+        raise ValueError(f"measured codes {measured} are not two or more in a row")
+    full = {}
+    for code in codes:
+        if code in table:
+            full[code] = dict(table[code])
+            continue
+        if code < measured[0]:
+            near, next_one, distance = measured[0], measured[1], measured[0] - code
+        else:
+            near, next_one, distance = measured[-1], measured[-2], code - measured[-1]
+        full[code] = {name: table[near][name] * (table[near][name] / table[next_one][name]) ** distance
+                      for name in ("f_high_v", "f_mid", "f_low_v")}
+    return full
+
+
+def well_saturation(corner, window):
+    """Saturation current of the wells' diode law through the current measured 20 mV past V_L."""
+    from punvo.benches import well
+
+    v_ctrl, currents = well.measure_current(corner, window)
+    largest = max(abs(value) for value in currents.values())
+    if not (np.isfinite(largest) and largest > 0):
+        raise ValueError("well current missing")
+    thermal = BOLTZMANN_EV * (corner.temp + 273.15)
+    bias = corner.vdd - v_ctrl
+    return largest / np.expm1(bias / (WELL_EMISSION * thermal)), largest, bias
+
+
+def missing_codes(table, window, targets=None):
+    """Codes to add to a measured run so that the band nearest each target among those holding
+    it inside the window has a measured neighbour on either side; [] when the run is enough."""
+    targets = targets or [divide * REFERENCE_FREQUENCY for divide in DIVIDES]
+    codes = sorted(table)
+    if not codes:
+        raise ValueError("no codes measured")
+    low = [table[code]["f_high_v"] for code in codes]
+    high = [table[code]["f_low_v"] for code in codes]
+    step = (table[codes[-1]]["f_mid"] / table[codes[0]]["f_mid"]) ** (1 / max(len(codes) - 1, 1))
+    if step <= 1:
+        raise ValueError("band frequency does not rise with the code")
+    wanted = set()
+    for target in targets:
+        holding = [code for code, bottom, top in zip(codes, low, high) if bottom <= target <= top]
+        if holding:
+            nearest = min(holding, key=lambda code: abs(np.log(table[code]["f_mid"] / target)))
+            wanted.update({max(0, nearest - 1), min(31, nearest + 1)})
+        elif low[0] <= target <= high[-1]:
+            # a gap between two measured bands, which no further code can close
+            continue
+        elif target > high[-1]:
+            wanted.add(min(31, codes[-1] + 1 + int(np.ceil(np.log(target / high[-1]) / np.log(step)))))
+        else:
+            wanted.add(max(0, codes[0] - 1 - int(np.ceil(np.log(low[0] / target) / np.log(step)))))
+    extra = []
+    if not wanted:
+        return extra
+    if min(wanted) < codes[0]:
+        extra += list(range(min(wanted), codes[0]))
+    if max(wanted) > codes[-1]:
+        extra += list(range(codes[-1] + 1, max(wanted) + 1))
+    return extra
+
+
+def ring_table(corner, window, codes, log, targets=None):
+    """Measured rows of a run of codes, extended until every target is held; at most five runs."""
+    table = vco_bands(corner, window, codes)
+    for _ in range(4):
+        extra = missing_codes(table, window, targets)
+        if not extra:
+            return table
+        below = [code for code in extra if code < min(table)]
+        above = [code for code in extra if code > max(table)]
+        # one code more than asked, because a table shifted by temperature often needs it next
+        if below and below[0] > 0:
+            below.insert(0, below[0] - 1)
+        if above and above[-1] < 31:
+            above.append(above[-1] + 1)
+        for run in (below, above):
+            if run:
+                log(f"# VCO at {corner.temp:g} C: codes {run[0]} to {run[-1]} added")
+                table.update(vco_bands(corner, window, run))
+    if missing_codes(table, window, targets):
+        raise ValueError(f"the measured bands at {corner.temp:g} C do not hold every target")
+    return table
+
+
+def show_table(table, celsius, log):
+    for code in sorted(table):
+        row = table[code]
+        log(f"# VCO at {celsius:g} C, code {code}: {row['f_high_v'] / 1e6:.1f} at V_H, "
+            f"{row['f_mid'] / 1e6:.1f} at V_mid, {row['f_low_v'] / 1e6:.1f} MHz at V_L")
+
+
+def fit(corner, presets=None, codes_of_bands=None, log=print, temperatures=None, divides=DIVIDES):
+    """Model parameters at a corner from its block runs: {'values': {key: float}, 'measured': {temp: codes},
+    'pump_codes': codes of the measured bands}. The ring is measured at temperatures (default -40 C, the corner's
+    own and 125 C) in the bands that hold N x 50 MHz for each N of divides and their neighbours."""
+    from punvo import tables
+    from punvo.benches import window as window_bench
+
+    if presets is None or codes_of_bands is None:
+        presets, codes_of_bands = tables.read()
+    trips = window_bench.measure_trips(corner)
+    values = {"vdd": corner.vdd}
+    for name in ("v_high_rise", "v_high_fall", "v_low_fall", "v_low_rise", "v_mid"):
+        values[f"window.{name}"] = trips[name]
+    values["window.delay"] = WINDOW_DELAY
+    values["window.sample"] = WINDOW_SAMPLE
+    values["pfd.reset_delay"] = PFD_RESET_DELAY
+
+    # ring at three temperatures, the corner's own first
+    temperatures = sorted(set(TEMPERATURES if temperatures is None else temperatures) | {corner.temp})
+    targets = [divide * REFERENCE_FREQUENCY for divide in divides]
+    values["vco.clamp"] = CLAMP
+    values["vco.temperatures"] = len(temperatures)
+    measured = {}
+    guesses = [presets[divide] for divide in divides]
+    codes = list(range(max(0, min(guesses) - 1), min(31, max(guesses) + 1) + 1))
+    for celsius in [corner.temp] + [other for other in temperatures if other != corner.temp]:
+        index = temperatures.index(celsius)
+        table = ring_table(at_temperature(corner, celsius), trips, codes, log, targets)
+        measured[celsius] = sorted(table)
+        codes = sorted(table)
+        values[f"vco.temperature.{index}"] = celsius
+        for code, row in fill_codes(table).items():
+            values[f"vco.{code}.{index}.high"] = row["f_high_v"]
+            values[f"vco.{code}.{index}.mid"] = row["f_mid"]
+            values[f"vco.{code}.{index}.low"] = row["f_low_v"]
+        show_table(table, celsius, log)
+
+    # pump codes of the measured bands, and filter
+    pump_codes = sorted({codes_of_bands[code] for run in measured.values() for code in run})
+    currents = pump_currents(corner, trips)
+    for (code, mode), levels in currents.items():
+        for name, current in zip(("high", "mid", "low"), levels):
+            values[f"pump.{mode}.{code}.{name}"] = current
+    log(f"# pump codes {pump_codes} of the measured bands: " + " ".join(
+        f"{(currents[(code, 'up')][1] + currents[(code, 'dn')][1]) * 0.5e6:.2f}" for code in pump_codes)
+        + " uA at V_mid")
+    values["pump.clamp"] = CLAMP
+    values["pump.preset_conductance"] = PRESET_CONDUCTANCE
+    resistor, c1, c2 = filter_values(corner)
+    values.update({"filter.resistor": resistor, "filter.c1": c1, "filter.c2": c2,
+                   "filter.refresh": FILTER_REFRESH})
+    log(f"# filter R {resistor:.1f} Ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+
+    # wells and bias
+    # The wells' current is fitted at the hottest temperature, where the junction's diode current
+    # outweighs the other leakage; a fit at -40 C scaled up by the diode law overstates it by orders.
+    hottest = max(temperatures)
+    saturation, current, bias = well_saturation(at_temperature(corner, hottest), trips)
+    values.update({"well.saturation": saturation, "well.emission": WELL_EMISSION,
+                   "well.temperature": hottest})
+    log(f"# well current {current * 1e9:.2f} nA at {bias * 1e3:.1f} mV forward bias and {hottest:g} C")
+    tau = bias_time_constant(corner)
+    values.update({"bias.tau_fast": tau, "bias.tau_slow": BIAS_TAU_SLOW, "bias.tau_off": BIAS_TAU_OFF})
+    log(f"# bias settles with {tau * 1e9:.1f} ns after pd falls")
+    return {"values": values, "measured": measured, "pump_codes": pump_codes}
+
+
+BIAS_STOP = 3e-6
+
+
+def settling_time_constant(time, value, start):
+    """Time constant equal to the time to settle within 1 % of the final value, over ln(100)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 10 or not np.all(np.isfinite(value)):
+        raise ValueError("settling waveform missing")
+    final = value[-1]
+    initial = np.interp(start, time, value)
+    if abs(final - initial) < 1e-6:
+        raise ValueError("the waveform does not move after the start")
+    outside = np.nonzero((time >= start) & (np.abs(value - final) > 0.01 * abs(final - initial)))[0]
+    if outside.size == 0:
+        return 1e-12
+    settle = time[min(outside[-1] + 1, time.size - 1)] - start
+    if settle > 0.8 * (time[-1] - start):
+        raise ValueError("the waveform has not settled by the end of the run")
+    return float(settle / np.log(100))
+
+
+def bias_time_constant(corner):
+    from punvo.benches import loop
+
+    data_path = corner.directory / "model_bias.data"
+    if data_path.exists():
+        data_path.unlink()
+    spice.run(corner, loop.fill("model_bias", corner, {"stop": BIAS_STOP}), "model_bias")
+    ((time, nbias),) = measure.columns(data_path, 1)
+    time, nbias = measure.unique_times(time, nbias)
+    return settling_time_constant(time, nbias, 0.2e-6)
+
+
+def write_parameters(values, path, extra=None):
+    merged = dict(values)
+    merged.update(extra or {})
+    lines = []
+    for key, value in sorted(merged.items()):
+        if not (isinstance(value, (int, float)) and np.isfinite(value)):
+            raise ValueError(f"parameter {key} is not a number: {value!r}")
+        lines.append(f"{key} {float(value):.12g}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+# LOCK POINTS
+
+def band_row(values, code, index):
+    return [values[f"vco.{code}.{index}.{name}"] for name in ("high", "mid", "low")]
+
+
+def temperature_index(values, celsius):
+    for index in range(int(values["vco.temperatures"])):
+        if abs(values[f"vco.temperature.{index}"] - celsius) < 1e-6:
+            return index
+    raise ValueError(f"no VCO table at {celsius:g} C")
+
+
+def lock_voltage(values, frequencies, target):
+    """V_ctrl inside the window (plus the clamp) where the quadratic through the band's three
+    points gives the target, as the model computes it; None where it does not."""
+    levels = [values["window.v_high_rise"], values["window.v_mid"], values["window.v_low_fall"]]
+    fit_ = np.polyfit(levels, frequencies, 2)
+    fit_[-1] -= target
+    roots = [root.real for root in np.roots(fit_) if abs(root.imag) < 1e-12
+             and levels[2] <= root.real <= levels[0]]
+    if len(roots) != 1:
+        return None
+    return float(roots[0])
+
+
+def gain_at(values, frequencies, voltage):
+    levels = [values["window.v_high_rise"], values["window.v_mid"], values["window.v_low_fall"]]
+    slope = np.polyder(np.polyfit(levels, frequencies, 2))
+    return float(-np.polyval(slope, voltage))    # Hz per volt of forward bias
+
+
+def pump_at(values, code, voltage):
+    levels = [values["window.v_high_rise"], values["window.v_mid"], values["window.v_low_fall"]]
+    result = []
+    for mode in ("up", "dn"):
+        points = [values[f"pump.{mode}.{code}.{name}"] for name in ("high", "mid", "low")]
+        result.append(float(np.polyval(np.polyfit(levels, points, 2), voltage)))
+    return sum(result) / 2
+
+
+def lock_points(values, measured, codes_of_bands):
+    """Every (temperature, N, band) whose band holds N x 50 MHz inside the window, among the
+    measured codes, with its V_ctrl, Kv and the pump current of its code; and the (temperature, N)
+    that no measured band holds."""
+    points = []
+    missing = []
+    for celsius, codes in measured.items():
+        index = temperature_index(values, celsius)
+        for divide in DIVIDES:
+            target = divide * REFERENCE_FREQUENCY
+            found = False
+            for code in codes:
+                row = band_row(values, code, index)
+                voltage = lock_voltage(values, row, target)
+                if voltage is None:
+                    continue
+                found = True
+                points.append({"temperature": celsius, "divide": divide, "band": code, "vctrl": voltage,
+                               "kv": gain_at(values, row, voltage),
+                               "icp": pump_at(values, codes_of_bands[code], voltage),
+                               "pump_code": codes_of_bands[code]})
+            if not found:
+                missing.append((celsius, divide))
+    if not points:
+        raise ValueError("no measured band holds a lock point")
+    return points, missing
+
+
+# MODEL RUNS
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def run_case(executable, directory, values, case, extra):
+    """Run one testbench case in directory; returns its printed figures."""
+    directory = pathlib.Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    parameters = directory / f"{case}.parameters"
+    write_parameters(values, parameters, extra)
+    log = directory / f"{case}.log"
+    result = subprocess.run([str(executable), f"+case={case}", f"+model_parameters={parameters.name}"],
+                            cwd=directory, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "%Error" in result.stdout + result.stderr or "fatal" in result.stderr.lower():
+        raise spice.SimulationError(f"model case {case} failed, see {log}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_edges(path):
+    reference, feedback = [], []
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        parts = line.split()
+        if len(parts) != 2 or parts[0] not in ("reference", "feedback"):
+            raise ValueError(f"{path}:{number}: does not parse: {line!r}")
+        (reference if parts[0] == "reference" else feedback).append(float(parts[1]))
+    if len(reference) < 2 or len(feedback) < 2:
+        raise ValueError(f"{path}: too few edges")
+    return np.array(reference), np.array(feedback)
+
+
+def step_start(values, celsius, divide, band, step_cycles):
+    """bench and initial-state keys of a phase step from lock at the band's lock point."""
+    index = temperature_index(values, celsius)
+    target = divide * REFERENCE_FREQUENCY
+    voltage = lock_voltage(values, band_row(values, band, index), target)
+    if voltage is None:
+        raise ValueError(f"band {band} does not hold {target / 1e6:g} MHz at {celsius:g} C")
+    return {"filter.initial_vctrl": voltage, "filter.initial_zero": voltage, "bias.initial": 1.0,
+            # the first feedback edge comes step_cycles after the first reference edge at one period
+            "vco.initial_phase": -divide * step_cycles}
+
+
+def phase_step(corner, step_cycles=0.3, divide=16, band=None, pump_code=None, stop=6e-6,
+               parameters=None):
+    """Phase-error response of the model to a step in the reference phase.
+
+    The model starts in lock at divide x 50 MHz at the corner's own temperature: V_ctrl and
+    the integrating capacitor sit at the voltage that gives that frequency in the band, and
+    the PFD is enabled. At time zero every later reference edge moves early by step_cycles
+    of a reference period (0.3 is 6 ns), as in the loop bench's settling run, which starts
+    with its first feedback edge that far behind the first reference edge. The logic is not
+    in this run: band, pump code and N are held.
+
+    Arguments:
+        corner: a punvo.spice.Corner (spice.from_environment() or spice.development()).
+        step_cycles: size of the step in reference cycles; positive moves the reference early.
+        divide: N, one of 12, 14 and 16.
+        band: band code; None takes the band whose V_mid frequency is nearest the target.
+        pump_code: icp code; None takes the table's code for the band (rtl/punvo_tables.sv).
+        stop: seconds of simulated time after the step.
+        parameters: a fit(corner) result to reuse; None measures the blocks at the corner
+            first (window, pump, filter, well, bias and the VCO at the corner's temperature in
+            the bands near the target), about 3 CPU-minutes with the Verilator build.
+
+    Returns:
+        (times, errors), two numpy arrays of equal length with one entry for each reference
+        rising edge after the step. times are the reference edge times in seconds from the
+        step; errors are t_feedback - t_reference in seconds for each reference edge and its
+        nearest feedback edge, as punvo.measure.edge_offsets gives them. errors[0] is about
+        step_cycles * 20 ns and decays to the static phase error.
+
+    Raises punvo.spice.SimulationError or ValueError when a block run, the Verilator build or
+    the model run fails.
+    """
+    from punvo import tables
+
+    if divide not in DIVIDES:
+        raise ValueError(f"N = {divide} is not 12, 14 or 16")
+    if parameters is None:
+        parameters = fit(corner, log=lambda text: None, temperatures=[corner.temp], divides=[divide])
+    values = parameters["values"]
+    celsius = corner.temp
+    target = divide * REFERENCE_FREQUENCY
+    if band is None:
+        index = temperature_index(values, celsius)
+        codes = parameters["measured"][celsius]
+        band = min(codes, key=lambda code: abs(np.log(values[f"vco.{code}.{index}.mid"] / target)))
+    if pump_code is None:
+        pump_code = tables.read()[1][band]
+    directory = pathlib.Path(corner.directory) / "model"
+    executable = build(directory)
+    extra = step_start(values, celsius, divide, band, step_cycles)
+    extra.update({"bench.divide": divide, "bench.jitter": 0.0, "bench.temperature": celsius,
+                  "bench.band": band, "bench.icp": pump_code, "bench.stop": stop})
+    edges = directory / "step_edges.txt"
+    if edges.exists():
+        edges.unlink()
+    figures = run_case(executable, directory, values, "step", extra)
+    if figures.get("step_done") != 1:
+        raise spice.SimulationError("model phase step did not finish")
+    reference, feedback = read_edges(edges)
+    reference = reference[reference < reference[0] + stop]
+    errors = measure.edge_offsets(reference, feedback)
+    return reference - reference[0], errors

@@ -4,24 +4,88 @@ This note records where the first transistor cut departs from the reviewed plan.
 
 ## Bias group
 
-The plan's bias block is three files, so that each can be sized and tested alone.
+The bias group is four files, so that each can be sized and tested alone. The tail DAC is one instance at the top level that feeds both the ring and the replica, so the two always carry the same coded current and see the same load segment gates.
 
 | file | content |
 |---|---|
-| cells/punvo_bias.sp | NMOS beta multiplier on res_high_po with start-up and pd; nbias is the gate of a diode nfet_01v8 w=2 l=1 at about 10 µA at tt (7.3 µA at ss and -40 °C, 15.6 µA at ff and 125 °C) |
+| cells/punvo_bias.sp | NMOS beta multiplier with start-up and pd; its degeneration is 7.2 kOhm of n-diffusion in series with 3 kOhm of isolated p-well, whose temperature coefficients cancel the mobility's |
+| cells/punvo_tail_dac.sp | nbias low-pass filter with its start-up path, the 5-bit tail DAC, the tail diode (tailbias) and the load segment gates (load_a, load_b, load_c) |
 | cells/punvo_vtoi.sp | 5/12 of VDD across ten filter resistor units in series, mirrored to the pump reference (10 µA at tt) |
-| cells/punvo_replica.sp | half-stage copy of the ring stage with the same coded tail and load segments; an OTA sets vload so the replica swing equals 5/18 of VDD (0.5 V at 1.8 V); replica load well at vmid |
+| cells/punvo_replica.sp | half-stage copy of the ring stage on tailbias and the load segment gates; an OTA sets vload so the replica swing equals 5/18 of VDD (0.5 V at 1.8 V); replica load well at vmid |
+
+The reference holds within a few percent over temperature at each corner, so the ring frequency at a fixed code is nearly flat and the 32 codes only have to cover the process and supply spread. The current below is the reference diode's copy in an operating point (development runs, schematic).
+
+| corner | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt, 1.8 V | 9.36 µA | 9.91 µA | 9.78 µA |
+| ss, 1.71 V | 7.86 µA | 8.27 µA | 8.05 µA |
+| ff, 1.89 V | 11.35 µA | 12.15 µA | 12.27 µA |
+
+### nbias filter
+
+The DAC gates sit behind 10 MOhm of res_xhigh_po and 5 pF of MIM, which with the DAC gates put the pole near 1.8 kHz. We chose a lower corner than 15 kHz because the resistor's own noise shows up as a plateau up to the loop zero that scales as 1/(R·C²). No .noise run of the new bias chain was made yet. At 125 °C a nanoampere into the filtered node moves it 10 mV, so every switch on it has nbias on its far side once it is open.
+
+While bias_fast is high the filter is charged in two steps after pd falls:
+
+- For about 0.8 µs a helper copies nbias into the filtered node through a diode of the same size on that node (about 35 µA), while the reference starts with only its own capacitance.
+- Then the helper stops and a bypass switch ties the filtered node to nbias for the rest of BIAS, so the node ends on nbias itself.
+
+A plain bypass switch hung the filter capacitor on the reference and left the ring current 10 % low at the end of BIAS at tt and 29 % low at ss, -40 °C. A helper alone ended 1 to 3 mV off, because its copy and diode drains sit at different voltages, and that is 2 to 4 % of ring current. The switch-over is timed by a 2.6 MOhm and 0.5 pF ramp that starts when pd falls, and an inverter that trips near 1.05 V on it. When the helper is off, its output node is parked on nbias some 30 ns later, so that the switch on the filtered node holds no voltage and leaks nothing, and the helper's last current does not land on nbias.
+
+The startup bench releases pd with bias_fast high and reads nbias and the ring's supply current as bias_fast falls 1.28 µs later, against an operating point with pd low (development runs, schematic, band 16):
+
+| corner | temp | nbias | ring supply current | CPU |
+|---|---|---|---|---|
+| tt, 1.8 V | 27 °C | 0.04 % | 0.08 % | 1.7 min |
+| ss, 1.71 V | -40 °C | 0.07 % | 0.55 % | 2.0 min |
+| ss, 1.71 V | 125 °C | 0.18 % | 0.86 % | 1.4 min |
+
+The timing margin is small: a ramp 40 % shorter left 4.8 % at ss, -40 °C, and one 20 % shorter left 1.2 %.
 
 ## VCO tail DAC and load segments
 
-The tail DAC is segmented rather than binary, to keep the steps near-geometric.
+The DAC is segmented into quarters, each a geometric step of the one below, with a linear fine DAC inside each quarter:
 
-- band2:band0 add 1, 2 and 4 units to 17 base units in the shared reference (steps of 5.9% of the base).
-- band3 multiplies the reference by 1.4 through a PMOS mirror.
-- band4 doubles the ring's tail current by switching in a second set of tail devices.
-- The loads of each stage are a base device plus three segments (w 0.5, 1.05 and 2.0 µm) whose gates are switched to vload by band3 and band4, so the load overdrive stays roughly constant across the four quarters of the code range.
+- band2:band0 add 1, 2 and 4 units to 24 base units (1.25 µA each at the reference's current) of the fine NMOS DAC, which sinks the PMOS mirror diode.
+- band4 adds 7/9 through the PMOS mirror (times 16/9).
+- band3 drops one of four tail diode units (times 4/3).
+- Code 8 is one fine unit above code 7, so the steps run from 1/24 to 1/31 of the current, and the whole range is (31/24)·(4/3)·(16/9) = 3.06.
 
-The loads are pfet_01v8 at L = 0.15 µm in a well at vctrl. pfet_01v8_lvt loads gave Kv/f of only 0.14 per volt.
+Each load is one row of six 1.4 µm pfet_01v8 fingers at L = 0.15 µm with shared strips: the base (two fingers, gate vload), a (one finger, on from code 8), b (one finger, on from code 16) and c (two fingers, on from code 24). The output sits on both end strips and vdd only on inner strips, so the forward-biased edge that is not a gate edge is 1.74 µm at vdd and 5.1 µm at the output for each load. The width grows 1.5, 2 and 3 times across the quarters, close to the current's 1.33, 1.78 and 2.37, so the loads' current density stays in a narrow range.
+
+With these loads the well bench reads 60.8 nA from V_ctrl into the wells at ff, 1.89 V, 125 °C, 20 mV past the measured lower trip (1.6028 V), against 100.4 nA for the previous loads (schematic, development run).
+
+The tails are one nfet_01v8 w = 28 l = 1 (four fingers) per stage on tailbias, 1.33 times the tail diode at code 0.
+
+Every DAC switch sits in a drain, never in a gate, so a band step does not disturb the filtered nbias. Every switch and segment gate is driven through a weak long-channel inverter with a small capacitor, so it ramps instead of stepping.
+
+Band steps still overshoot. The band-step bench at tt, -40 °C on these cells reads 60 % above 800 MHz for the step 15 to 16 at V_L, with one stopped ring period, and 52 % for 16 to 15 at V_H (limit 2 %). The cause is not settled yet. The load segment and the replica's vload must move together, and the ramps alone do not achieve that.
+
+### Band coverage
+
+The vco bench (schematic, development runs of the final cells) gives the following. The span is the unbroken span inside the measured comparator window, the overlap is the least over the 31 adjacent pairs, and the swing is the least single-ended peak-to-peak on any ring node.
+
+| corner | temp | span | least overlap | Kv/f | least swing | CPU |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V | -40 °C | 464 to 1495 MHz | 319 % | 1.46 to 2.33 /V | 0.27 V | 2.3 min |
+| tt, 1.8 V | 125 °C | 400 to 1239 MHz | 123 % | 1.05 to 1.87 /V | 0.24 V | 2.1 min |
+| ss, 1.71 V | -40 °C | 448 to 1442 MHz | 199 % | 1.50 to 2.62 /V | 0.23 V | 2.9 min |
+| ss, 1.71 V | 125 °C | 372 to 1162 MHz | 103 % | 1.18 to 2.09 /V | 0.20 V | 2.0 min |
+| ff, 1.89 V | -40 °C | 490 to 1549 MHz | 377 % | 1.30 to 1.86 /V | 0.32 V | 2.7 min |
+| ff, 1.89 V | 125 °C | 446 to 1339 MHz | 136 % | 0.84 to 1.45 /V | 0.29 V | 2.5 min |
+
+Every code oscillates at both window edges, and the frequency at V_mid rises with every code, at all six. Kv/f is higher than the plan's 0.8 to 1.6 per volt, because the loads now run at a low current density. The pump table must cover about 0.84 to 2.6 per volt.
+
+### Wire loads
+
+The ring's wire loads come from a floorplan sketch: three stages on one 15 µm pitch, with the DAC beside them.
+
+| node | route | load |
+|---|---|---|
+| stage1_p, stage1_n, stage2_p, stage2_n | 20 µm to the next stage | 2 fF |
+| outp, outn | 50 µm back to stage 1 and out to the d2s | 5 fF |
+| vload, tailbias, load_a, load_b, load_c | 50 µm spine along the stages | 5 fF |
+| tailbias, load_a, load_b, load_c (top level) | 100 µm to the replica | 10 fF |
 
 ## Window and comparators
 
