@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: setup test loop vco well pump window pd mismatch startup bandstep model noise loop-full pilot signoff plots clean crossings
+.PHONY: setup test loop vco well pump window pd mismatch startup bandstep model noise loop-full pilot signoff plots noise-plot clean crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -22,6 +22,10 @@ signoff: setup
 # tuning and lock PNGs in doc/ from the tt vco and loop bench folders
 plots: setup
 	$(PYTHON) -m punvo.plots --directory $(BUILD)/characterise --output doc
+
+# phase noise by source in doc/ from the ss noise bench folder (make noise CORNER=ss first)
+noise-plot: setup
+	$(PYTHON) -m punvo.noise $(BUILD)/characterise/noise/ss/budget.json --output doc/phase_noise_ss.png
 
 clean:
 	rm -rf $(BUILD)

@@ -23,8 +23,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With a beta-multiplier pump current, Icp·R moves 1.38× at ss and 0.76× at ff, and the half-period sampling delay pushes the bandwidth spread to 3.5:1 against a 3:1 window.
      - blocker
      - The pump current comes from a V-to-I converter across a res_high_po matched to the filter resistor (punvo_vtoi), so Icp·R is a resistor ratio times VDD. A 3-bit pump code per band comes from a table in the logic.
-     - pump bench prints the coded currents at every corner; the bandwidth and phase margin rows need the linear model and the pump table
-     - partly
+     - pump bench prints the coded currents at every corner; model bench rows bandwidth_low, bandwidth_high and phase_margin over every band that holds a lock point, with the generated pump table
+     - yes
    * - DR-3
      - A 420 MHz to 1.25 GHz span at tt misses 840 MHz at ss and 570 MHz at ff, and a linear DAC steps 6.25% at code 0.
      - serious
@@ -35,8 +35,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - V_ctrl has no floor during band search. At ss and 125 °C it runs to about 0.53 V of forward bias, where the wells carry the whole pump current.
      - serious
      - comp_lo blocks UP and comp_hi blocks DN inside punvo_pfd, so V_ctrl stays within about 20 mV of the window. Lock is held off while a comparator is set (logic).
-     - well bench at ff, 1.89 V, 125 °C, 20 mV past the measured lower trip; the pfd gating run; the logic's calibration-failure case is not built
-     - partly
+     - well bench at ff, 1.89 V, 125 °C, 20 mV past the measured lower trip; the pfd gating run; logic bench case calibration_failure (model)
+     - yes
    * - DR-5
      - 30 µm of junction edge cannot hold loads sized for the ring current, giving 110 to 280 nA at ff, 1.89 V, 125 °C.
      - serious
@@ -71,8 +71,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A half-cycle preset phase error moves V_ctrl about 82 mV, past a window edge, so the band machine steps within 0.1 µs of release.
      - minor
      - Entering TRACK loads the band machine's 128-cycle wait.
-     - behavioural loop excursion runs (recorded below); the model and logic cases are not built
-     - partly
+     - behavioural loop excursion runs (recorded below); model assertion that a band step comes only after the 128-cycle wait, at every corner
+     - yes
    * - R2-1
      - With freeze set, a pd pulse or an N change reloads the table band and freeze then stops the band machine, so a ring tens of percent off never relocks.
      - serious
@@ -83,8 +83,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The static phase error row never sees the worst well current. At ff, 1.89 V and 125 °C a well drawing about 65 nA adds about 93 ps at 14 µA.
      - serious
      - Judge static phase error also at ff, 1.89 V, 125 °C with the lock point inside V_L and the coded Icp; the behavioural oscillator draws the measured well current.
-     - see the results below
-     - partly
+     - loop bench row static_phase_error_hot_fast at ff, 1.89 V, 125 °C (146 ps in a development run)
+     - yes
    * - R2-3
      - With pd raised and ref_clk gated at the same time, nothing can clear lock, so it reads 1 through the whole sleep.
      - serious
@@ -114,25 +114,25 @@ A third review, of the plan as changed by the first transistor cut (doc/architec
      - At ff and 125 °C the ring's Kv/f falls to about 0.22 per volt, so a band tunes 2.3 to 2.5% across the window against steps of 4.4 to 5.9%. Most adjacent pairs leave gaps of 1.8 to 3.6%, where the band machine toggles between two codes and never locks.
      - blocker
      - Raise Kv/f at the hot fast corner to 0.70 per volt or more (lower load overdrive there) or shrink the corner spread (R3-3). Add a flag for repeated up and down reversals in the logic.
-     - vco bench rows band_overlap, band_span_low and band_span_high at ff, 125 °C (failing, listed in signoff/pending)
+     - vco bench rows at ff, 125 °C (Kv/f 0.84 to 1.45 per volt and 136% least overlap in development runs); logic bench case band_gap_toggling (model) sets the reversal flag, BAND[5]
      - yes
    * - R3-2
      - The segment boundaries step backwards: tail units go 24 to 23.8 at code 7 to 8 and 48 to 47.6 at 23 to 24. Locked at code 7 with V_ctrl at V_L, a step to code 8 lowers the frequency and the loop slips about one cycle.
      - serious
      - A base of 19 units instead of 17 makes every step positive (2.3 to 5.3%) and the span 3.83:1.
-     - vco bench (frequency at V_mid must rise with code); model ramp across codes 7 to 8 and 23 to 24, not built
-     - partly
+     - vco bench: the frequency at V_mid rises with every code at all six conditions with the new tail DAC; band-step bench
+     - yes
    * - R3-3
      - The bias current (0.73 to 1.53 of typical) and the swing set as a ratio of VDD combine to a corner spread of 2.32:1, against the plan's 2.08:1, so code 0 at ff, 125 °C and 1.71 V sits above 570 MHz unless code 0 is at 354 MHz or less at tt.
      - serious
      - Place code 0 at 354 MHz or less and code 31 at 1.21 GHz or more at tt, or take the replica's swing from the bias current across res_high_po so that the frequency follows 1/RC.
-     - vco bench band_span rows at ss and ff, both temperature ends; the 1.71 V and 1.89 V crossings are not run in CI
+     - vco bench band_span rows at every corner and both temperature ends; the crossings (doc/crossings.md) find a backward step between codes 23 and 24 at ff, -40 °C, 1.89 V with the passives high
      - partly
    * - R3-4
      - The well rule does not say whether 0.2835 V is the 100 nA point at V_L or 20 mV past it, and the loads' drains are forward biased while the outputs are high. Unused segments keep both diffusions in the well, so the effective edge is 57 µm or more.
      - serious
      - Count every segment and the drain edges at their measured duty, and judge the row at the deepest forward bias.
-     - well bench at codes 0 and 31 with the ring running; codes 8, 16 and 24 and the extracted VCO are not run yet
+     - well bench at codes 0 and 31 with the ring running (60.8 nA at code 0); the extracted VCO is not run yet
      - partly
    * - R3-5
      - The wells sit on vctrl, which carries the Icp·R ripple, and the comparators see it through 15 ns. During a search with continuous UP pulses at ff, 1.89 V the instantaneous forward bias peaks 41 to 47 mV past V_L, not 20 mV.
@@ -144,14 +144,14 @@ A third review, of the plan as changed by the first transistor cut (doc/architec
      - With Kv/f 0.22 at ff and 125 °C, pump code 2 gives 0.45 MHz of bandwidth and 45°, and even code 7 gives only 0.8 MHz.
      - blocker
      - The same fix as R3-1; otherwise a wider pump range and a pump table indexed by corner.
-     - model bench rows bandwidth_low and phase_margin, not built
-     - no
+     - model bench rows bandwidth_low and phase_margin at every corner (1.077 MHz and 61.3° at worst in development runs)
+     - yes
    * - R3-7
      - Meeting coverage at ss and -40 °C puts code 31 at 1.95 to 2.25 GHz at ff, 125 °C, 1.71 V, above the divider's 1.8 GHz target. An override or failed calibration can reach it.
      - minor
      - Bench the dividers to 2.3 GHz at ff, 125 °C, 1.71 V. The divide-by-2 was run to 4.5 GHz at ff and -40 °C and to 3.5 GHz at ss.
-     - divider runs at the crossing, not run yet
-     - no
+     - divider runs at ff, 125 °C, 1.71 V to 2.8 GHz, every count right (doc/crossings.md)
+     - yes
    * - R3-8
      - The lock accumulator has no start point. A cold start ten codes off accumulates hundreds of counts before the band is right, so lock either falls at once or never sets.
      - serious

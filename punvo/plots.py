@@ -10,32 +10,37 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from punvo import measure  # noqa: E402
+from punvo import measure, spice  # noqa: E402
 from punvo.benches import loop, vco  # noqa: E402
 
 
-def window_levels(log_path):
+def window_levels(deck_path):
     """V_H, V_mid and V_L as the VCO deck set them."""
-    text = pathlib.Path(log_path).read_text()
-    match = re.search(r"alter @vctrl\[pwl\] = \[ 0 (\S+) \S+ \S+ \S+ (\S+) \S+ \S+ \S+ (\S+)", text)
-    if not match:
-        raise ValueError(f"{log_path}: no V_ctrl levels")
-    return [float(value) for value in match.groups()]
+    text = pathlib.Path(deck_path).read_text()
+    levels = []
+    for name in ("v_high", "v_mid", "v_low"):
+        match = re.search(rf"^\.csparam {name}=(\S+)", text, re.M)
+        if not match:
+            raise ValueError(f"{deck_path}: no {name}")
+        levels.append(float(match.group(1)))
+    return levels
 
 
-def tuning(folder, output):
+def tuning(folder, output, vdd=1.8):
     folder = pathlib.Path(folder)
     levels = window_levels(folder / "vco_bands.sp")
+    periods = spice.FIGURE
+    printed = {}
+    for line in (folder / "vco_bands.log").read_text().splitlines():
+        match = periods.match(line)
+        if match:
+            printed[match.group(1)] = float(match.group(2))
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
     for code in range(vco.CODES):
-        data = measure.read_wrdata(folder / f"code{code}.data")
-        period = None
-        for line in (folder / "vco_bands.log").read_text().splitlines():
-            if line.startswith(f"per_{code} ="):
-                period = float(line.split("=")[1])
-        if period is None:
+        if f"per_{code}" not in printed:
             raise ValueError(f"code {code}: no period in the log")
-        frequencies, _, running = vco.analyse(data, period, 1.8)
+        data = measure.read_wrdata(folder / f"code{code}")
+        frequencies, _, running = vco.analyse(data, printed[f"per_{code}"], vdd)
         if running:
             axes.plot(levels, np.array(frequencies) / 1e6, marker=".", linewidth=0.8, color=plt.cm.viridis(code / 31))
     axes.axhspan(570, 840, color="0.9", zorder=0)

@@ -2,69 +2,86 @@
 
 Punvo is an integer-N charge-pump PLL for a system on chip, designed on SKY130 for 1.8 V ±5% and -40 to 125 °C. It multiplies a 50 MHz reference by 12, 14 or 16 to give 600, 700 or 800 MHz. Its three-stage differential ring is tuned through the n-wells of its PMOS loads (bulk-driven), a 5-bit tail DAC selects one of 32 bands, and two window comparators on the control voltage let the logic step the band while the die heats and cools.
 
-This is a schematic design. Every analog block is a hand-written ngspice subcircuit of kit devices in cells/, joined by netlist/punvo_top.sp. The logic, the real-number model, the noise budget and the drawn VCO are not built yet (signoff/pending lists them).
+This is a schematic design. Every analog block is a hand-written ngspice subcircuit of kit devices in cells/, joined by netlist/punvo_top.sp. The logic is synthesisable SystemVerilog in rtl/, and the real-number model that wraps it is in model/. The drawn VCO, the logic's OpenROAD flow and the integration package are not built yet (signoff/pending lists them).
 
 ```
- ref_clk ─┬─► pfd ─up/dn─► pump ─► vctrl ─┬─► vco (ring + tail DAC) ─► d2s ─┬─► outbuf ─► clk_out
-          │    ▲  gated by comp_lo/comp_hi │ filter   ▲ wells = vctrl       │
-          │    └── fb_clk ◄─ counter /6,7,8 ◄─ div2 ◄──────────────────────┘
+ ref_clk ─┬─► pfd ─up/dn─► pump ─► vctrl ─┬─► vco (ring) ─► d2s ─┬─► outbuf ─► clk_out
+          │    ▲  gated by comp_lo/comp_hi │ filter  ▲ wells = vctrl │
+          │    └── fb_clk ◄─ counter /6,7,8 ◄─ div2 ◄───────────────┘
           │                                └─► window (ladder, two comparators) ─► comp_hi, comp_lo
-          └─► logic (not built): sequencer, band machine, pump table, lock detector, registers
-              bias: beta multiplier (ring, comparators), V-to-I (pump), load replica (vload)
+          └─► logic: sequencer, band machine, pump table, lock detector, watchdog, registers
+              bias: beta multiplier ─► tail DAC (filtered nbias, band[4:0]) ─► ring and load replica (vload)
+                    V-to-I (pump reference)
 ```
 
 ## Blocks
 
 | block | file | content |
 |---|---|---|
-| bias | cells/punvo_bias.sp | NMOS beta multiplier on res_high_po with start-up; nbias for the ring, replica and comparators |
+| bias | cells/punvo_bias.sp | NMOS beta multiplier with start-up, its degeneration n-diffusion in series with isolated p-well so that its current is nearly flat over temperature |
+| tail DAC | cells/punvo_tail_dac.sp | nbias low-pass filter (10 MΩ, about 9 pF) with a start-up helper and a bypass on bias_fast; 5-bit tail DAC and load segment gates, shared by the ring and the replica |
 | V-to-I | cells/punvo_vtoi.sp | a fixed fraction of VDD across res_high_po matched to the filter resistor; pump reference |
-| load replica | cells/punvo_replica.sp | half-stage replica with a coded tail; sets vload for a fixed load swing |
+| load replica | cells/punvo_replica.sp | half-stage replica on the coded tail; sets vload for a fixed load swing |
 | window | cells/punvo_window.sp | res_high_po ladder (V_H, V_mid, V_L as ratios of VDD) and two comparators with 10 mV hysteresis |
 | pfd | cells/punvo_pfd.sp | two kit flops with a delayed NAND reset; UP gated by comp_lo, DN by comp_hi |
-| pump | cells/punvo_pump.sp | current-steering pump, 3-bit code, replica amplifier on the dump node, preset to V_mid |
+| pump | cells/punvo_pump.sp | current-steering pump, 3-bit code with legs switched at their drains, replica amplifier on the dump node, preset to V_mid |
 | filter | cells/punvo_filter.sp | 7.5 kΩ res_high_po, 100 pF and 3.3 pF cap_mim_m3_1, returned to VDD |
-| vco | cells/punvo_vco.sp | three differential stages with bulk-driven PMOS loads in a well at vctrl, NMOS latch, 5-bit tail DAC |
-| d2s | cells/punvo_d2s.sp | differential to full-swing converter |
+| vco | cells/punvo_vco.sp | three differential stages with bulk-driven PMOS loads in a well at vctrl, NMOS latch |
+| d2s | cells/punvo_d2s.sp | differential to full-swing converter with pd |
 | div2 | cells/punvo_div2.sp | TSPC divide-by-2 |
 | counter | cells/punvo_counter.sp | /6, /7, /8 counter of transmission-gate flops |
 | outbuf | cells/punvo_outbuf.sp | inverter chain into a kit clkbuf_16 and 50 fF |
+| logic | rtl/punvo_logic.sv | sequencer, band machine with freeze and override, pump table, lock detector, watchdog, registers; doc/logic.md |
+| model | model/punvo.sv | real-number pump, filter with the wells' current, VCO, dividers, PFD, comparators and bias around the real logic |
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it. CI is `.ci/run`, which runs `signoff run signoff/punvo.toml`; "development" runs were made outside CI with `make BENCH CORNER=...`.
+Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) unless the run column names a development run (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). No block is drawn yet.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| band span, tt, -40 °C | 325 to 1292 MHz | 570 to 840 MHz | vco bench, CI |
-| band span, tt, 125 °C | 457 to 847 MHz | 570 to 840 MHz | vco bench, CI |
-| band span, tt, 27 °C | 390 to 1412 MHz | | vco bench, development |
-| least band overlap, tt, -40 / 27 / 125 °C | 136% / 95.5% / -2.7% | 25% or more | vco bench, CI and development |
-| bands oscillating at both window edges | 32 at every corner and temperature | 32 | vco bench, CI |
-| Kv/f, tt, -40 / 27 / 125 °C | 0.93 to 1.74 / 0.61 to 1.21 / 0.31 to 0.67 per volt | | vco bench, CI and development |
-| least stage swing, tt, -40 / 125 °C | 0.295 / 0.333 V | | vco bench, CI |
-| well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 100.4 nA | 100 nA or less | well bench, CI |
-| lock at 800 MHz, tt | locked (settling run settles in 2.7 µs; transistor run counts 16 ring cycles a feedback cycle, and its filter charge falls 14.8 fC a cycle for each ns of feedback delay) | locked | loop bench, CI |
-| lock at 800 MHz, ss, 1.71 V, 125 °C | locked (settles in 3.9 µs; 10.4 fC a cycle for each ns) | locked | loop bench, CI |
-| lock at 800 MHz, ff, 1.89 V, -40 °C | locked (settles in 2.0 µs) | locked | loop bench, `signoff sim` at ff after the CI run |
-| static phase error, tt / ss / ff | 67 / 96 / 51 ps (settling run); 57 / 90 ps at tt / ss where the transistor run's charge per cycle balances | 200 ps or less | loop bench, CI (ff: `signoff sim` after the CI run) |
-| whole transistor loop, tt, 3 µs | locked from 711 ps of phase error, settled within 50 ps by 1.39 µs, 24 ps static phase error | locked | `make loop-full`, development (doc/loop_runtime.md) |
-| power at 800 MHz, tt | 2.82 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less | loop bench transistor run, CI |
-| pump current, code 2, tt / ss / ff | 18.1 / 14.5 / 22.7 µA, up and down within 0.4% at tt | | pump bench, development |
+| figure | value | limit | source | run |
+|---|---|---|---|---|
+| band span, -40 °C (tt / ss / ff) | 463 to 1495 / 448 to 1442 / 490 to 1548 MHz | 570 to 840 MHz | schematic | vco bench, CI |
+| band span, 125 °C (tt / ss / ff) | 400 to 1239 / 371 to 1162 / 446 to 1339 MHz | 570 to 840 MHz | schematic | vco bench, CI |
+| least band overlap, -40 °C (tt / ss / ff) | 319 / 199 / 377% | 25% or more | schematic | vco bench, CI |
+| least band overlap, 125 °C (tt / ss / ff) | 122 / 103 / 136% | 25% or more | schematic | vco bench, CI |
+| bands oscillating at both window edges | 32 at every corner and temperature | 32 | schematic | vco bench, CI |
+| band span and least overlap, tt 27 °C | 444 to 1401 MHz, 211% | | schematic | vco bench, development (doc/tuning_tt.png) |
+| well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 60.8 nA | 100 nA or less | schematic | well bench, CI |
+| lock at 800 MHz (tt / ss / ff) | locked at each: every feedback cycle holds 16 ring cycles, comparators clear, charge slope -8.1 / -9.5 / -15.3 µA against the pump current measured in the same run | locked | schematic | loop bench, CI |
+| static phase error (tt / ss / ff) | 40 / 74 / 34 ps (settling run); transistor run balance 9 / 32 / 20 ps | 200 ps or less | schematic | loop bench, CI |
+| static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 146 ps | 200 ps or less | schematic | loop bench, CI |
+| power at 800 MHz (tt / ss / ff) | 2.83 / 2.37 / 3.54 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
+| loop bandwidth over every lock band (tt / ss / ff) | 1.21 to 2.49 / 1.21 to 2.49 / 1.08 to 2.18 MHz | 1 to 3 MHz | model | model bench, CI |
+| least phase margin (tt / ss / ff) | 63.6 / 61.9 / 61.3° | 55° or more | model | model bench, CI |
+| drift -40 to 125 °C and back at 20 °C/ms: slips, lock drops (every corner) | 0, 0 | 0, 0 | model | model bench, CI |
+| drift: in-lock band steps, largest error from target (tt / ss / ff) | 1, 10.4% / 5, 9.5% / 4, 6.9% | 12% or less | model | model bench, CI |
+| cold start, worst over N (tt / ss / ff) | 9.7 / 22.5 / 14.9 µs | 100 µs or less | model | model bench, CI |
+| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 59.7 ps: ring 44.9, bias 30.8, vload 24.3, loop resistor 3.7, pump 1.1 ps | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, CI (doc/phase_noise_ss.png) |
+| reference spur (tt / ss / ff, estimate) | -62.2 / -60.1 / -62.8 dBc | -35 dBc or less (stretch) | schematic | pump bench, CI |
+| comparator offsets, mean ± 3 sigma over 20 samples, tt | lower -5.3 to +7.9 mV, upper -5.4 to +4.2 mV | ±10 mV | schematic | mismatch bench, CI |
+| pump up and down mismatch, worst of 20 samples, tt | 2.1% | 10% or less | schematic | mismatch bench, CI |
+| pump current, code 2 (tt / ss / ff) | 18.1 / 14.5 / 22.7 µA, up and down within 1.1% over every code at tt | | schematic | pump bench, CI |
+| least pump current during a code step, share of static (tt / ss / ff) | 0.85 / 0.88 / 0.77 | 0.5 or more | schematic | pump bench, CI |
+| analog supply current in pd (tt / ss / ff) | 0.95 / 1.32 / 1.02 µA | 10 µA or less | schematic | pd bench, CI |
+| band step excursion beyond the static frequencies, share of 800 MHz | 60.2% (tt -40 °C), 28.5% (tt 125 °C), 21.0% (ss), 79.4% (ff); one missed ring cycle at tt -40 °C | 2% or less, no stop | schematic | band-step bench, CI |
+| nbias and ring current at the end of BIAS, from final | 0.08% (tt 27 °C), 0.55% (ss -40 °C), 0.86% (ss 125 °C) | 1% or less | schematic | startup bench, development |
+| logic | 0 lint warnings, 579 cells in Yosys, 0 unknown outputs after reset, 20 cases and 0 failures around the model | | RTL and model | logic bench, CI |
 
-The loop figures come from two runs, because the whole transistor loop takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted to the VCO and well benches at the same corner. The transistor run starts the whole IP, every analog block as transistors, in lock for ten reference cycles with the reference moved 300 ps early and late, and checks that every feedback cycle holds 16 ring cycles and that the filter charge per cycle falls with the feedback delay at about the pump current. Locked means both. Band coverage at 125 °C, the well current and the rows of the parts not built yet are open and stand in signoff/pending.
+The loop figures come from the two runs that stand in for the whole transistor loop, because that takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted at the same corner, the wells' measured current included. The transistor run starts the whole IP at the settling run's control voltage with the true reference and runs ten reference cycles. Locked means the settling run locks and the transistor run holds the count, keeps both comparators clear, and moves the filter charge and the ring's edge with the right sign and size.
 
-Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C) and doc/lock_tt.png (settling run at tt), both from the CI loop bench folder at tt and made by `punvo.plots`.
+Open, and listed in signoff/pending: the jitter estimate, the band steps, the model's agreement with the transistor loop (not printed yet), the startup bench at ff, the logic's flow, the drawn VCO and the integration package. The bench time table is in doc/bench_times.md.
+
+Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C, development run), doc/lock_tt.png (settling run at tt, development run of the loop bench) and doc/phase_noise_ss.png (noise budget at ss, 125 °C, development run of the noise bench), made by `make plots` and `make noise-plot`.
 
 ## Running it
 
-The project needs ngspice, Python 3 with numpy and scipy, and the sign-off command `signoff`, which is installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs ngspice, Icarus Verilog, Verilator, Yosys, Python 3 with numpy, scipy and matplotlib, and the sign-off command `signoff`, which is installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 From a fresh machine:
 
 ```
 make loop      # the closed loop at the typical corner, outside signoff
-make test      # unit tests of the measurements
+make test      # unit tests of the measurements, the benches, the logic and the model
 ```
 
-Other benches run the same way at one corner (`make vco CORNER=ss TEMP=-40`). `signoff run signoff/punvo.toml` runs every bench at every corner, and `.ci/run` does that after the unit tests and prints signoff/pending. `make loop-full` runs the whole transistor loop at one corner for 3 µs, about 70 minutes of CPU at tt (doc/loop_runtime.md).
+Other benches run the same way at one corner (`make vco CORNER=ss TEMP=-40`), with ngspice's start-up settings as signoff sets them. `make lint` and `make synth` check the logic, `make crossings` runs each block's shortest bench at the corner crossings (doc/crossings.md), and `make loop-full` runs the whole transistor loop at one corner for 3 µs (doc/loop_runtime.md). `signoff run signoff/punvo.toml` runs every bench at every corner, and `.ci/run` does that after the unit tests and prints signoff/pending.

@@ -23,7 +23,7 @@ The reference holds within a few percent over temperature at each corner, so the
 
 ### nbias filter
 
-The DAC gates sit behind 10 MOhm of res_xhigh_po and 5 pF of MIM, which with the DAC gates put the pole near 1.8 kHz. We chose a lower corner than 15 kHz because the resistor's own noise shows up as a plateau up to the loop zero that scales as 1/(R·C²). No .noise run of the new bias chain was made yet. At 125 °C a nanoampere into the filtered node moves it 10 mV, so every switch on it has nbias on its far side once it is open.
+The DAC gates sit behind 10 MOhm of res_xhigh_po and 5 pF of MIM, which with the DAC gates put the pole near 1.8 kHz. We chose a lower corner than 15 kHz because the resistor's own noise shows up as a plateau up to the loop zero that scales as 1/(R·C²). The noise bench at ss, 125 °C reads the bias line at 30.8 ps, of which the filter resistor gives 2.0 ps; the rest comes from the DAC devices after the filter. At 125 °C a nanoampere into the filtered node moves it 10 mV, so every switch on it has nbias on its far side once it is open.
 
 While bias_fast is high the filter is charged in two steps after pd falls:
 

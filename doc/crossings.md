@@ -21,7 +21,7 @@ Each crossing is a development corner from `spice.development()` with the same n
 | pump | the DC part of the pump bench: every code steered up and down into a swept V_ctrl | up and down agree within 10% at V_H, V_mid and V_L for every code |
 | vco | the VCO bench's band table at V_H, V_mid and V_L | 32 bands oscillate, the span covers 570 to 840 MHz and adjacent bands overlap by 25% of a step |
 
-The dividers at the top band's frequency at ff, 125 °C and 1.71 V are run by their own owner and are not part of this table.
+The dividers are run separately at the top band's frequency at ff, 125 °C and 1.71 V (below).
 
 ## Results
 
@@ -44,3 +44,11 @@ The whole pass took 805 s of CPU (13.4 minutes), most of it in the VCO band tabl
 ## Earlier runs
 
 A trial pass at ss_cold on the netlists of 23:33 UTC (tail DAC) found 29 of 32 bands oscillating, and one at 00:37 UTC on the tail DAC of 00:10 UTC could not find the VCO deck's operating point ("Transient op failed, timestep too small"). Both designs were replaced before the pass above. In the first trial the pump bench's DC sweep at 2.5 mV steps was stopped unfinished after 10.7 CPU-minutes at ss and -40 °C. The pump bench now sweeps V_ctrl in ladder steps, and its pump run here takes 8 to 33 s.
+
+## Dividers at the top band's frequency
+
+The d2s, the divide-by-2 and the counter were run at ff, 125 °C and 1.71 V, driven by a 0.4 V differential sine like the ring's output (development runs, schematic, 44 to 70 s of CPU each). The counts were right in every run: 2.0 GHz at N = 16, 2.4 GHz at N = 12, 14 and 16, and 2.8 GHz at N = 16, with a divide-by-2 ratio of 2.000. The top band reaches 1339 MHz at ff, 125 °C, 1.89 V and 1346 MHz at 1.71 V, well inside that.
+
+## Power-down at the hot fast crossing
+
+The pd bench at ff, 125 °C and 1.89 V reads 14.6 µA in power-down, against the 10 µA row that holds at the three sign-off corners (0.95 to 1.32 µA). It is subthreshold leakage spread over many blocks: counter 4.0 µA, PFD 2.1, window 1.5, outbuf 1.5, tail DAC 1.4, d2s 1.0, replica 0.9, V-to-I 0.9, pump 0.7 and divide-by-2 0.5. It is listed in signoff/pending as crossing_pd_ff_hot.
