@@ -6,6 +6,7 @@ import pytest
 
 from punvo import spice
 from punvo.benches import loop, window
+from benchtools import write_vectors
 
 WINDOW = {"v_high_rise": 1.665, "v_high_fall": 1.655, "v_mid": 1.605, "v_low_fall": 1.555, "v_low_rise": 1.565}
 LOOP_DECKS = ["loop_bands", "loop_pump", "loop_settling", "loop_transistor"]
@@ -19,12 +20,6 @@ def make_corner(tmp_path, vdd=1.8, temp=27.0, process="tt"):
     header.write_text(f".temp {temp:g}\n")
     return spice.Corner(name=process, process=process, vdd=vdd, temp=temp, header=header,
                         netlist=netlist, directory=tmp_path)
-
-
-def write_vectors(path, time, *vectors):
-    """wrdata layout: time and value for each vector."""
-    data = np.column_stack([item for vector in vectors for item in (time, vector)])
-    np.savetxt(path, data, fmt="%.15e")
 
 
 def pwl(corners, time):

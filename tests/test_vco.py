@@ -5,6 +5,7 @@ import pytest
 
 from punvo import spice
 from punvo.benches import vco
+from benchtools import fake_run
 
 # every subcircuit the decks instantiate, as empty stand-ins for the text checks
 NAMES = vco.instantiated(vco.DECK.read_text())
@@ -18,14 +19,6 @@ def make_corner(tmp_path, vdd=1.8, temp=27.0, cells=BLOCKS):
     header.write_text("* models\n")
     return spice.Corner(name="tt", process="tt", vdd=vdd, temp=temp, header=header,
                         netlist=netlist, directory=tmp_path)
-
-
-def fake_run(monkeypatch, writer, figures=None):
-    """spice.run that writes data files instead of running ngspice."""
-    def run(corner, deck, name, timeout=None):
-        writer(corner, name)
-        return dict(figures or {})
-    monkeypatch.setattr(spice, "run", run)
 
 
 WINDOW = {"v_high_rise": 1.665, "v_mid": 1.605, "v_low_fall": 1.555}

@@ -3,6 +3,7 @@ import pytest
 
 from punvo import spice
 from punvo.benches import window
+from benchtools import fake_run, write_vectors
 
 
 def make_corner(tmp_path, vdd=1.8, temp=27.0):
@@ -10,20 +11,6 @@ def make_corner(tmp_path, vdd=1.8, temp=27.0):
     netlist.write_text("* no cells\n")
     return spice.Corner(name="tt", process="tt", vdd=vdd, temp=temp, header=tmp_path / "header.spice",
                         netlist=netlist, directory=tmp_path)
-
-
-def write_vectors(path, time, *vectors):
-    """wrdata layout: time and value for each vector."""
-    data = np.column_stack([item for vector in vectors for item in (time, vector)])
-    np.savetxt(path, data, fmt="%.15e")
-
-
-def fake_run(monkeypatch, writer, figures=None):
-    """spice.run that writes data files instead of running ngspice."""
-    def run(corner, deck, name, timeout=None):
-        writer(corner, name)
-        return dict(figures or {})
-    monkeypatch.setattr(spice, "run", run)
 
 
 def pwl(corners, time):
