@@ -95,12 +95,16 @@ xminmidn amp_in preset vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xminmidp amp_in preset_b vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REPLICA AMPLIFIER
+* The first stage is long (L = 4 um) for gain, so the output device can be sized
+* for the top of the range: it follows to V_H + 0.1 V with about 30 mV across it at
+* 1.71 V. A wider output gives more range but a larger offset inside the window,
+* and that offset lands on vctrl at every DN pulse, so it is held near 0.5 mV.
 xmatail amp_tail sink_gate vss vss sky130_fd_pr__nfet_01v8 w=35 l=4 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ 10 uA
-xmainp amp_first amp_in amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmainn amp_mirror dump amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmaloadd amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ lvt for inputs up to VDD
-xmaloado amp_first amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmaout dump amp_first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8  $ gate at the mirror's level with 0.2 V across it, no offset
+xmainp amp_first amp_in amp_tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ long, for gain
+xmainn amp_mirror dump amp_tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmaloadd amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22  $ lvt for inputs up to VDD, long for gain
+xmaloado amp_first amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xmaout dump amp_first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xcdump dump vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF holds dump while the current is steered
 xmasink dump sink_gate vss vss sky130_fd_pr__nfet_01v8 w=175 l=4 nf=35 ad=26.1 as=26.1 pd=190.4 ps=190.4  $ 50 uA, above the largest source current
 xcmiller amp_first dump sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.47 pF

@@ -53,9 +53,49 @@ xrconv9 sense9 vss vdd sky130_fd_pr__res_high_po w=1.41 l=31.31
 
 * OUTPUT MIRRORS
 xmpdiode follow follow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt keeps the follower out of triode
-xmpcopy ndiode follow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpcopy ndiode follow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=2 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38  $ 4.6 uA, the supply share
 xmpoff follow pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmndiode ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmnout iref_pump ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 10 uA, saturated above 0.3 V
+xmnout iref_pump ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ saturated above 0.3 V
 xmnoff ndiode pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PTAT CORE
+* A beta multiplier in weak inversion puts n VT ln(8) across six filter resistor units,
+* so its share of Icp times the filter resistor rises with absolute temperature.
+xmptatp1 ptat_gate ptat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmptatp2 ptat_mirror ptat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmptatn1 ptat_gate ptat_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1.8 uA at tt, 27 C
+xmptatn2_0 ptat_mirror ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ K = 8
+xmptatn2_1 ptat_mirror ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmptatn2_2 ptat_mirror ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmptatn2_3 ptat_mirror ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmptatn2_4 ptat_mirror ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmptatn2_5 ptat_mirror ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmptatn2_6 ptat_mirror ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmptatn2_7 ptat_mirror ptat_gate ptat_source vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrptat0 ptat_source ptat1 vdd sky130_fd_pr__res_high_po w=1.41 l=31.31  $ 6 x 7.5 kOhm, the filter unit
+xrptat1 ptat1 ptat2 vdd sky130_fd_pr__res_high_po w=1.41 l=31.31
+xrptat2 ptat2 ptat3 vdd sky130_fd_pr__res_high_po w=1.41 l=31.31
+xrptat3 ptat3 ptat4 vdd sky130_fd_pr__res_high_po w=1.41 l=31.31
+xrptat4 ptat4 ptat5 vdd sky130_fd_pr__res_high_po w=1.41 l=31.31
+xrptat5 ptat5 vss vdd sky130_fd_pr__res_high_po w=1.41 l=31.31
+
+* PTAT START-UP
+xmptatpull ptat_start pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, about 1.4 uA
+xmptatsense ptat_start ptat_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, the core's gate sits low in weak inversion
+xmptatkick ptat_mirror ptat_start ptat_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PTAT OUTPUT
+* three copies of the core, 5.5 uA at tt, 27 C, summed with the supply share into iref_pump
+xmptatout0 iref_pump ptat_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmptatout1 iref_pump ptat_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmptatout2 iref_pump ptat_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* PTAT POWER DOWN
+xmptatpd ptat_mirror pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmptatoff ptat_gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmptatstartoff ptat_start pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* WIRE
+cwireptat ptat_gate vss 5f  $ 50 um to the output copies
 .ends punvo_vtoi

@@ -15,11 +15,16 @@ module punvo_pump (
   import punvo_model_pkg::*;
 
   real vdd, v_high, v_mid, v_low, clamp, preset_conductance;
-  real up_current[8][3];
-  real dn_current[8][3];
+  int  temperatures;
+  real celsius[8];
+  real up_current[8][8][3];      // code, temperature, level
+  real dn_current[8][8][3];
+  string levels[3] = '{"high", "mid", "low"};
 
   // Currents are measured at V_H, V_mid and V_L and follow a quadratic through them;
   // V_ctrl is held inside clamp of the window so the quadratic is never used far outside.
+  // With pump.temperatures the points are measured at each temperature and interpolated
+  // linearly in between; without it the one set of points holds at every temperature.
   initial begin
     vdd = value("vdd");
     v_high = value("window.v_high_rise");
@@ -27,21 +32,49 @@ module punvo_pump (
     v_low = value("window.v_low_fall");
     clamp = value("pump.clamp");
     preset_conductance = value("pump.preset_conductance");
-    for (int code = 0; code < 8; code++) begin
-      up_current[code][0] = value($sformatf("pump.up.%0d.high", code));
-      up_current[code][1] = value($sformatf("pump.up.%0d.mid", code));
-      up_current[code][2] = value($sformatf("pump.up.%0d.low", code));
-      dn_current[code][0] = value($sformatf("pump.dn.%0d.high", code));
-      dn_current[code][1] = value($sformatf("pump.dn.%0d.mid", code));
-      dn_current[code][2] = value($sformatf("pump.dn.%0d.low", code));
+    temperatures = has("pump.temperatures") ? int'(value("pump.temperatures")) : 0;
+    if (temperatures < 0 || temperatures > 8) $fatal(1, "model: %0d pump temperatures", temperatures);
+    for (int k = 0; k < (temperatures > 0 ? temperatures : 1); k++) begin
+      if (temperatures > 0) begin
+        celsius[k] = value($sformatf("pump.temperature.%0d", k));
+        if (k > 0 && celsius[k] <= celsius[k - 1]) $fatal(1, "model: pump temperatures out of order");
+      end
+      for (int code = 0; code < 8; code++)
+        for (int level = 0; level < 3; level++) begin
+          up_current[code][k][level] = value(key("up", code, level, k));
+          dn_current[code][k][level] = value(key("dn", code, level, k));
+        end
     end
     target = vdd - v_mid;
     change = 0;
     update();
   end
 
-  function automatic real at(real points[3], real voltage);
+  function automatic string key(string mode, int code, int level, int k);
+    if (temperatures == 0) return $sformatf("pump.%s.%0d.%s", mode, code, levels[level]);
+    return $sformatf("pump.%s.%0d.%s.%0d", mode, code, levels[level], k);
+  endfunction
+
+  // POINTS AT THE DIE TEMPERATURE
+  function automatic real across(real column[8]);
+    int k;
+    real share;
+    if (temperatures <= 1 || temperature <= celsius[0]) return column[0];
+    if (temperature >= celsius[temperatures - 1]) return column[temperatures - 1];
+    k = 0;
+    while (temperature > celsius[k + 1]) k++;
+    share = (temperature - celsius[k]) / (celsius[k + 1] - celsius[k]);
+    return column[k] + share * (column[k + 1] - column[k]);
+  endfunction
+
+  function automatic real at(real points_by_temperature[8][3], real voltage);
     real held;
+    real points[3];
+    real column[8];
+    for (int level = 0; level < 3; level++) begin
+      for (int k = 0; k < 8; k++) column[k] = points_by_temperature[k][level];
+      points[level] = across(column);
+    end
     held = voltage;
     if (held > v_high + clamp) held = v_high + clamp;
     if (held < v_low - clamp) held = v_low - clamp;
@@ -57,6 +90,6 @@ module punvo_pump (
     change = change + 1;
   endfunction
 
-  always @(up or dn or icp or preset or pd) update();
+  always @(up or dn or icp or preset or pd or temperature_change) update();
 
 endmodule

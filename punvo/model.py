@@ -91,10 +91,17 @@ def vco_bands(corner, window, codes):
     return table
 
 
-def pump_currents(corner, window):
-    """{(code, 'up' or 'dn'): [A at V_H, V_mid, V_L]} of every code, from the pump bench's sweep."""
+def pump_currents(corner, window, temperatures=None):
+    """{(code, 'up' or 'dn'): [A at V_H, V_mid, V_L]} of every code, from the pump bench's sweep
+    at the corner's temperature. With temperatures, {celsius: that table} at each of them."""
     from punvo.benches import pump
 
+    if temperatures is not None:
+        if not temperatures:
+            raise ValueError("no pump temperature given")
+        return {float(celsius): pump_currents(at_temperature(corner, celsius) if celsius != corner.temp
+                                              else corner, window)
+                for celsius in sorted(set(temperatures))}
     levels = [window["v_high_rise"], window["v_mid"], window["v_low_fall"]]
     table = pump.currents(corner, levels, window["v_mid"])
     for (code, mode), values in table.items():
@@ -410,11 +417,26 @@ def gain_at(values, frequencies, voltage):
     return float(-np.polyval(slope, voltage))    # Hz per volt of forward bias
 
 
-def pump_at(values, code, voltage):
+def pump_at(values, code, voltage, celsius=None):
+    """Mean of the up and down currents of a code at V_ctrl, as the model computes them. Where
+    the pump was measured at several temperatures (pump.temperatures), the points are interpolated
+    linearly to celsius and held beyond the end temperatures, so celsius is then required."""
     levels = [values["window.v_high_rise"], values["window.v_mid"], values["window.v_low_fall"]]
+    count = int(values.get("pump.temperatures", 0))
+    if count and celsius is None:
+        raise ValueError("the pump was measured at several temperatures: give the temperature")
+    if count:
+        temperatures = [values[f"pump.temperature.{index}"] for index in range(count)]
+        if any(later <= earlier for earlier, later in zip(temperatures, temperatures[1:])):
+            raise ValueError("pump temperatures out of order")
     result = []
     for mode in ("up", "dn"):
-        points = [values[f"pump.{mode}.{code}.{name}"] for name in ("high", "mid", "low")]
+        if count:
+            points = [float(np.interp(celsius, temperatures,
+                                      [values[f"pump.{mode}.{code}.{name}.{index}"] for index in range(count)]))
+                      for name in ("high", "mid", "low")]
+        else:
+            points = [values[f"pump.{mode}.{code}.{name}"] for name in ("high", "mid", "low")]
         result.append(float(np.polyval(np.polyfit(levels, points, 2), voltage)))
     return sum(result) / 2
 

@@ -123,6 +123,70 @@ def test_pump_at_mean_of_up_and_down():
     assert model.pump_at(values, 2, 1.6) == pytest.approx(19e-6)
 
 
+def pump_over_two_temperatures(cold, hot, temperatures=(-40.0, 125.0)):
+    values = dict(LEVELS, **{"pump.temperatures": 2, "pump.temperature.0": temperatures[0],
+                             "pump.temperature.1": temperatures[1]})
+    for index, current in enumerate((cold, hot)):
+        for mode in ("up", "dn"):
+            for name in ("high", "mid", "low"):
+                values[f"pump.{mode}.2.{name}.{index}"] = current
+    return values
+
+
+def test_pump_at_follows_temperature():
+    values = pump_over_two_temperatures(10e-6, 20e-6)
+    assert model.pump_at(values, 2, 1.6, -40.0) == pytest.approx(10e-6)
+    assert model.pump_at(values, 2, 1.6, 42.5) == pytest.approx(15e-6)
+    assert model.pump_at(values, 2, 1.6, 125.0) == pytest.approx(20e-6)
+    # held beyond the measured ends, as in the model
+    assert model.pump_at(values, 2, 1.6, 150.0) == pytest.approx(20e-6)
+    reverse = pump_over_two_temperatures(20e-6, 10e-6)
+    assert model.pump_at(reverse, 2, 1.6, 125.0) == pytest.approx(10e-6)
+
+
+def test_pump_at_needs_the_temperature():
+    with pytest.raises(ValueError):
+        model.pump_at(pump_over_two_temperatures(10e-6, 20e-6), 2, 1.6)
+
+
+def test_pump_at_temperatures_out_of_order_fail():
+    with pytest.raises(ValueError):
+        model.pump_at(pump_over_two_temperatures(10e-6, 20e-6, (125.0, -40.0)), 2, 1.6, 27.0)
+
+
+def pump_table(scale):
+    return {(code, mode): [scale * 1e-6 * (10 + code) * factor for factor in (0.98, 1.0, 1.01)]
+            for code in range(8) for mode in ("up", "dn")}
+
+
+def test_pump_over_temperature_orders_and_keeps_the_corner(tmp_path, monkeypatch):
+    corner = make_corner(tmp_path, temp=125.0)
+    asked = []
+
+    def currents(corner_, window, temperatures):
+        asked.extend(temperatures)
+        assert window["v_mid"] == pytest.approx(1.605)
+        return {float(celsius): pump_table(0.7) for celsius in temperatures}
+
+    monkeypatch.setattr(model, "pump_currents", currents)
+    values = dict(LEVELS)
+    for (code, mode), levels in pump_table(1.0).items():
+        for name, current in zip(("high", "mid", "low"), levels):
+            values[f"pump.{mode}.{code}.{name}"] = current
+    model_bench.pump_over_temperature(corner, values, log=lambda text: None)
+    assert asked == [-40.0]
+    assert values["pump.temperatures"] == 2
+    assert (values["pump.temperature.0"], values["pump.temperature.1"]) == (-40.0, 125.0)
+    assert values["pump.up.3.mid.0"] == pytest.approx(0.7 * 13e-6)
+    assert values["pump.up.3.mid.1"] == pytest.approx(13e-6)
+    assert model.pump_at(values, 3, 1.605, 125.0) == pytest.approx(13e-6)
+
+
+def test_pump_currents_at_temperatures_need_one(tmp_path):
+    with pytest.raises(ValueError):
+        model.pump_currents(make_corner(tmp_path), LEVELS, [])
+
+
 def test_lock_points_find_every_band():
     values = values_with_band([780e6, 800e6, 820e6])
     for name, frequency in zip(("high", "mid", "low"), [790e6, 815e6, 840e6]):
@@ -352,6 +416,35 @@ def test_drift_with_a_known_step(executable, tmp_path):
     assert figures["step_error_pct"] == pytest.approx(4.0, abs=0.4)
     assert figures["slips"] == 0
     assert figures["lock_drops"] == 0
+
+
+def pump_temperature_values(cold_scale, hot_scale):
+    values = typical_values()
+    values.update({"pump.temperatures": 2, "pump.temperature.0": -40.0, "pump.temperature.1": 125.0})
+    for code in range(8):
+        for mode in ("up", "dn"):
+            for name in ("high", "mid", "low"):
+                current = values[f"pump.{mode}.{code}.{name}"]
+                values[f"pump.{mode}.{code}.{name}.0"] = cold_scale * current
+                values[f"pump.{mode}.{code}.{name}.1"] = hot_scale * current
+    return values
+
+
+def test_pump_follows_the_die_temperature(executable, tmp_path):
+    # the pump is all but off at the hot end, so a cold start there cannot lock, while the same
+    # table read the other way round locks
+    hot = dict(COLD, **{"bench.temperature": 125.0, "bench.start_temperature": 125.0})
+    dead = model.run_case(executable, tmp_path / "dead", pump_temperature_values(1.0, 1e-4), "cold", hot)
+    live = model.run_case(executable, tmp_path / "live", pump_temperature_values(1e-4, 1.0), "cold", hot)
+    assert dead["locked"] == 0
+    assert live["locked"] == 1
+
+
+def test_pump_temperature_point_missing_fails(executable, tmp_path):
+    values = pump_temperature_values(1.0, 1.0)
+    del values["pump.dn.5.low.1"]
+    with pytest.raises(spice.SimulationError):
+        model.run_case(executable, tmp_path, values, "cold", COLD)
 
 
 def test_missing_codes_extend_to_the_targets():

@@ -9,7 +9,31 @@ RAMP_RATE = 20e3           # C per second
 LOW_TEMPERATURE = -40.0
 HIGH_TEMPERATURE = 125.0
 SKIPPED_EDGES = 50         # reference edges left out to plant slips
+LEVELS = ("high", "mid", "low")
 EDGE_MARGIN = 0.005        # volts inside the comparators' release points for the drift's start
+
+
+def pump_over_temperature(corner, values, log=print):
+    """Adds the pump's points at the ramp's end temperatures to the fit's points at the corner's
+    own temperature, as pump.temperatures, pump.temperature.K and pump.MODE.CODE.LEVEL.K."""
+    window = {name: values[f"window.{name}"] for name in ("v_high_rise", "v_mid", "v_low_fall")}
+    others = [celsius for celsius in (LOW_TEMPERATURE, HIGH_TEMPERATURE) if celsius != corner.temp]
+    by_temperature = model.pump_currents(corner, window, others)
+    by_temperature[float(corner.temp)] = {
+        (code, mode): [values[f"pump.{mode}.{code}.{name}"] for name in LEVELS]
+        for code in range(tables.CODES) for mode in ("up", "dn")}
+    temperatures = sorted(by_temperature)
+    values["pump.temperatures"] = len(temperatures)
+    for index, celsius in enumerate(temperatures):
+        values[f"pump.temperature.{index}"] = celsius
+        for (code, mode), currents in by_temperature[celsius].items():
+            for name, current in zip(LEVELS, currents):
+                values[f"pump.{mode}.{code}.{name}.{index}"] = current
+        table = by_temperature[celsius]
+        log(f"# pump at {celsius:g} C, codes 0 to 7: " + " ".join(
+            f"{(table[(code, 'up')][1] + table[(code, 'dn')][1]) * 0.5e6:.2f}" for code in range(tables.CODES))
+            + " uA at V_mid")
+    return values
 
 
 def loop_figures(values, points):
@@ -122,8 +146,11 @@ def run(corner):
     parameters = model.fit(corner, presets, codes)
     values, measured = parameters["values"], parameters["measured"]
 
-    # loop dynamics at every lock point
+    # loop dynamics at every lock point, with the pump at the lock point's temperature
     points, missing = model.lock_points(values, measured, codes)
+    pump_over_temperature(corner, values)
+    for point in points:
+        point["icp"] = model.pump_at(values, point["pump_code"], point["vctrl"], point["temperature"])
     for celsius, divide in missing:
         print(f"# no band holds {divide * 50} MHz inside the window at {celsius:g} C")
     rows = loop_figures(values, points)

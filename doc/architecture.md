@@ -10,7 +10,7 @@ The bias group is four files, so that each can be sized and tested alone. The ta
 |---|---|
 | cells/punvo_bias.sp | NMOS beta multiplier with start-up and pd; its degeneration is 7.2 kOhm of n-diffusion in series with 3 kOhm of isolated p-well, whose temperature coefficients cancel the mobility's |
 | cells/punvo_tail_dac.sp | nbias low-pass filter with its start-up path, the 5-bit tail DAC, the tail diode (tailbias) and the load segment gates (load_a, load_b, load_c) |
-| cells/punvo_vtoi.sp | 5/12 of VDD across ten filter resistor units in series, mirrored to the pump reference (10 µA at tt) |
+| cells/punvo_vtoi.sp | pump reference (10.0 µA at tt, 27 °C) as the sum of a supply share, 5/12 of VDD across ten filter resistor units, and a share that rises with absolute temperature from a weak-inversion NMOS beta multiplier on six filter units |
 | cells/punvo_replica.sp | half-stage copy of the ring stage on tailbias and the load segment gates; an OTA sets vload so the replica swing equals 5/18 of VDD (0.5 V at 1.8 V); replica load well at vmid |
 
 The reference holds within a few percent over temperature at each corner, so the ring frequency at a fixed code is nearly flat and the 32 codes only have to cover the process and supply spread. The current below is the reference diode's copy in an operating point (development runs, schematic).
@@ -93,7 +93,58 @@ The comparators watch vctrl through a 15 ns res_high_po filter and a Schmitt tri
 
 ## Pump
 
-The pump has a replica branch held at vctrl and a trim amplifier that matches the sink to the source at the actual vctrl. Its 3-bit code gives 10 + 4.29·code µA at tt, and the loop uses code 2 (18.1 µA at tt, 14.5 µA at ss, 22.7 µA at ff), because Icp follows VDD over the resistor.
+The pump has a replica branch held at vctrl and a trim amplifier that matches the sink to the source at the actual vctrl. Its 3-bit code gives the reference current times 1 + 0.429·code, and the table in the logic picks the code for each band.
+
+### Pump reference
+
+The ring is flat over temperature at a fixed code, but the loads' bulk sensitivity is not: Kv/f of the lock bands falls by 1.2 to 1.5 times from -40 to 125 °C (model bench, schematic VCO runs of the last CI run). A pump current that is a fraction of VDD over res_high_po gives a temperature-flat Icp·R, so a table by band left the bandwidth at 1.08 MHz at ff 125 °C and 2.49 MHz at ss -40 °C, with the ff 125 °C, 1.71 V crossing lower still. The pump reference iref_pump is therefore the sum of two shares, both in punvo_vtoi:
+
+- The supply share is the old converter, 5/12 of VDD across ten 7.5 kOhm filter units, copied at 0.43 into the NMOS output diode (4.6 µA at tt, 27 °C). Its Icp·R follows VDD and is flat over temperature.
+- The PTAT share comes from an NMOS beta multiplier in weak inversion (w = 10 l = 2 units, K = 8, pfet_01v8_lvt mirror) that puts n·VT·ln 8 (78 mV at tt, 27 °C) across six filter units. Three copies of its diode sink 5.5 µA at tt, 27 °C from iref_pump, beside the supply share's output device. Its Icp·R is n·VT·ln 8 times a resistor ratio, so it rises with absolute temperature and does not depend on VDD or the resistor corner.
+
+A weak pull-up, a sense device (nfet_01v8_lvt, because the core's gate sits low in weak inversion) and a kick device start the core, as in the ring's bias. In pd the core's mirror is pulled to vdd and its gate and start node to vss. The new branch draws about 5 µA from VDD (3.6 µA in the core, 1.4 µA in the pull-up), and its output current is part of the pump's reference branch.
+
+The share of the PTAT part was set from the measured fall of Kv/f, so that Icp·R rises 1.35 to 1.38 times from -40 to 125 °C (about 0.19 % per K). Icp·R at code 0 relative to tt, 27 °C, from operating points of the V-to-I cell into the pump's reference diode (development runs, schematic):
+
+| corner | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt, 1.8 V | 0.88 | 1.00 | 1.19 |
+| ss, 1.71 V | 0.83 | 0.95 | 1.14 |
+| ff, 1.89 V | 0.93 | 1.05 | 1.25 |
+| ff, 1.71 V | | | 1.19 |
+
+The supply share halves the pump's supply sensitivity: Icp·R moves by 5 to 6 % for a 10 % change of VDD, against 10 % before. The pump table is still generated at tt, 27 °C, where the pump's code 0 gives 9.79 µA as before, and the regenerated table is unchanged. The model measures the pump at each of its three temperatures (-40 °C, the corner's own and 125 °C) and interpolates the pump current over temperature, so the bandwidth rows and the drift run see the pump follow the die.
+
+The model bench with the pump measured at each lock point's temperature gives the bandwidth rows below (model, development runs on these cells; the ring, filter and window are fitted from schematic runs at the corner, and the last CI run gave 1.08 to 2.49 MHz with the pump held at the corner's own temperature):
+
+| corner | temp | bandwidth | least phase margin | CPU |
+|---|---|---|---|---|
+| tt, 1.8 V | -40 °C | 1.46 to 2.27 MHz | 64.3° (all three) | 9.3 min |
+| tt, 1.8 V | 27 °C | 1.47 to 2.13 MHz | | |
+| tt, 1.8 V | 125 °C | 1.35 to 2.08 MHz | | |
+| ss, 1.71 V | -40 °C | 1.67 to 2.42 MHz | 61.4° (both) | 8.3 min |
+| ss, 1.71 V | 125 °C | 1.45 to 2.60 MHz | | |
+| ff, 1.89 V | -40 °C | 1.29 to 1.93 MHz | 62.0° (both) | 7.3 min |
+| ff, 1.89 V | 125 °C | 1.15 to 1.55 MHz | | |
+| ff, 1.71 V | -40 °C | 1.27 to 1.92 MHz | 62.8° (both) | 7.9 min |
+| ff, 1.71 V | 125 °C | 1.11 to 1.51 MHz | | |
+
+The drift runs at these four conditions gave no slip and no lock drop. Within one temperature the spread comes mostly from the table's code step (1.43 between codes 0 and 1). Note that the model fits the filter at the corner's own temperature only, so at the far end of the ramp it uses the resistor of the other end. The real res_high_po is about 18 % higher at 125 °C than at -40 °C, so the model reads the hot end of the ff corner low and the cold end of the ss corner high.
+
+### Replica amplifier
+
+The replica amplifier holds the dump node at vctrl, so its output device must work with about 30 mV across it at V_H + 0.1 V and 1.71 V, while its offset inside the window stays small, because a dump error lands on vctrl at every DN pulse. Its first stage is long for gain (nfet_01v8 input pair w = 16 l = 4, pfet_01v8_lvt loads w = 64 l = 4), and the output device is pfet_01v8_lvt w = 96 l = 0.5. A wider output device follows higher but moves the offset up, by about 0.05 mV for each millivolt of range.
+
+The highest V_ctrl that the idle pump's dump node follows within 5 mV on the pump bench's ramp, against V_H + 0.1 V, with the offset at the bottom of the window (development runs, schematic; the ss 125 °C row is the pump bench itself, the others are its ramp deck run alone):
+
+| corner | temp | followed to | V_H + 0.1 V | offset |
+|---|---|---|---|---|
+| tt, 1.8 V | 27 °C | 1.784 V | 1.765 V | 0.43 mV |
+| ss, 1.71 V | -40 °C | 1.689 V | 1.682 V | 0.31 mV |
+| ss, 1.71 V | 125 °C | 1.688 V | 1.682 V | 0.50 mV |
+| ff, 1.89 V | -40 °C | above 1.878 V | 1.848 V | 0.42 mV |
+| ff, 1.89 V | 125 °C | 1.866 V | 1.848 V | |
+| ff, 1.71 V | 125 °C | 1.686 V | 1.682 V | |
 
 ## Logic
 
