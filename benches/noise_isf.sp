@@ -24,9 +24,9 @@ ikick_tail 0 @TAIL_NODE@ pwl(@TAIL_KICKS@)
 
 * SENSITIVITY STEPS
 * The ring's vload is held at the replica's operating point by a bench source, so the
-* tail bias step below is a partial sensitivity at fixed vload even where the replica
-* shares the tail bias. A small current into the tail mirror's diode node comes first,
-* then a small step of that source, each held to the end of the run.
+* tail bias step below is a partial sensitivity at fixed vload. A small current into the
+* node on the stages' tail gates comes first, then a small step of that source, each held
+* to the end of the run.
 itail_step 0 @TAILBIAS_NODE@ pwl(0 0 @TAIL_STEP_TIME@ 0 @TAIL_STEP_END@ @TAIL_STEP_CURRENT@)
 vring_load vload_ring 0 pwl(0 0.6 1n 0.6)
 

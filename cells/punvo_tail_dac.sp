@@ -1,6 +1,6 @@
 .subckt punvo_tail_dac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_a load_b load_c vdd vss
 * NBIAS FILTER
-* 10 MOhm and some 9 pF (5 pF of MIM and the DAC gates) put the pole near 1.8 kHz, which keeps the
+* 10 MOhm and some 14 pF (5 pF of MIM and the DAC gates) put the pole near 1.1 kHz, which keeps the
 * resistor's own noise small.
 xfilter_r1 nbias filter_mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=750
 xfilter_r2 filter_mid nbias_filtered vss sky130_fd_pr__res_xhigh_po w=0.35 l=750
@@ -87,26 +87,26 @@ xband4_slowbn band4_slow_b band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 xband4_slowbcap vss band4_slow_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * FINE DAC
-xfine_base_1 pmirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 units of w=2 l=8 in two, 1.25 uA each
-xfine_base_2 pmirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xfine_base_1 pmirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 24 units of w=4 l=16 in two, 1.25 uA each
+xfine_base_2 pmirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xfine_switch0 pmirror band0_slow fine0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfine_band0 fine0 nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit
+xfine_band0 fine0 nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 xfine_switch1 pmirror band1_slow fine1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfine_band1 fine1 nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units
+xfine_band1 fine1 nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 units
 xfine_switch2 pmirror band2_slow fine2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfine_band2 fine2 nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units
+xfine_band2 fine2 nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 units
 
 * BAND4 MIRROR
-xpmirror_diode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=2 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 $ 9 units of w=5
-xpmirror_base tailbias pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=2 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 $ one to one copy
-xpmirror_band4 pmirror4 pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=2 nf=5 ad=6.09 as=6.09 pd=43.74 ps=43.74 $ band4 adds 7 units
+xpmirror_diode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=4 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 $ 9 units of w=5
+xpmirror_base tailbias pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=4 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 $ one to one copy
+xpmirror_band4 pmirror4 pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=4 nf=5 ad=6.09 as=6.09 pd=43.74 ps=43.74 $ band4 adds 7 units
 xpmirror_switch4 tailbias band4_slow_b pmirror4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * TAIL DIODE
 * band3 drops 1 of the 4 diode units, so the tails copy 4/3 times more.
-xtail_diode tailbias tailbias vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=1 nf=3 ad=3.045 as=3.045 pd=22.16 ps=22.16 $ 3 units of w=5.25, always in
+xtail_diode tailbias tailbias vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=6 nf=3 ad=3.045 as=3.045 pd=22.16 ps=22.16 $ 3 units of w=5.25, always in
 xtail_diode_switch tailbias band3_slow_b diode3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_diode_band3 diode3 tailbias vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=1 nf=1 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ 1 unit
+xtail_diode_band3 diode3 tailbias vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=6 nf=1 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ 1 unit
 
 * LOAD SEGMENT GATES
 xload_a_pass3 vload band3_slow load_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment a on with band3 or band4

@@ -293,12 +293,16 @@ def test_unfilled_deck_field_fails(tmp_path, monkeypatch):
         bench.fill("deck.sp", {"LEVEL": 1})
 
 
-def synthetic_ring(schedule, output_shape, tail_shape, tail_step_hz, load_step_hz, tailbias_step, ports):
-    """Columns that analyse_isf reads: ring_p, ring_n, the stage ports and the tail."""
+def synthetic_ring(schedule, output_shape, tail_shape, tail_step_hz, load_step_hz, tailbias_step, ports,
+                   settle=0.0):
+    """Columns that analyse_isf reads: ring_p, ring_n, the stage ports and the tail. With settle
+    (seconds) the tail bias and the frequency follow the step with that time constant."""
     step = PERIOD / 200
     time = np.arange(0, schedule["stop"], step)
+    after = np.clip(time - schedule["tail_step"], 0, None)
+    shape = (time > schedule["tail_step"]) * (1 - np.exp(-after / settle) if settle else 1.0)
     frequency = np.full(time.size, F0)
-    frequency[time > schedule["tail_step"]] += tail_step_hz
+    frequency += tail_step_hz * shape
     frequency[time > schedule["load_step"]] += load_step_hz
     phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
     delay = np.zeros_like(time)
@@ -313,7 +317,7 @@ def synthetic_ring(schedule, output_shape, tail_shape, tail_step_hz, load_step_h
     for port in ports:
         value = np.full(time.size, 0.5)
         if port == "tailbias":
-            value[time > schedule["tail_step"]] += tailbias_step
+            value += tailbias_step * shape
         columns.append(value)
     columns.append(np.full(time.size, 0.3))
     return np.column_stack(columns)
@@ -339,6 +343,17 @@ def test_ring_transient_gives_known_sensitivities():
     assert result["df_dv_tailbias"] == pytest.approx(-4e6 / 1.5e-3, rel=0.01)
     assert result["df_dv_load"] == pytest.approx(3e6 / bench.LOAD_STEP_VOLTAGE, rel=0.01)
     assert result["bias"].shape == (bench.PHASES, len(ports) + 1)
+
+
+def test_slowly_settling_tail_bias_gives_its_sensitivity():
+    nodes = bench.ring_nodes(CELLS, TOP)
+    ports, _ = bench.sampled_nodes(nodes)
+    schedule = bench.kick_schedule(PERIOD)
+    # a filtered tail bias, still far from its final value at the end of the window
+    data = synthetic_ring(schedule, small_shape, lambda phase: 0 * phase, -4e6, 3e6, 1.5e-3, ports,
+                          settle=30e-9)
+    result = bench.analyse_isf(data, schedule, nodes, ports.index("tailbias"))
+    assert result["df_dv_tailbias"] == pytest.approx(-4e6 / 1.5e-3, rel=0.02)
 
 
 def test_ring_transient_with_a_still_tail_bias_fails():

@@ -26,7 +26,7 @@ KICK_WIDTH = 4e-12             # flat top, with 1 ps edges either side
 HARMONICS = {"output": 4, "tail": 4}
 STEP_SETTLE = 3                # cycles after a sensitivity step before its frequency is read
 STEP_MEASURE = 8
-TAIL_STEP_CURRENT = 0.3e-6
+TAIL_STEP_CURRENT = 1e-6
 LOAD_STEP_VOLTAGE = 5e-3
 PHASES = 16                    # bias points a cycle for the ring's .noise
 TRIM_EDGES = (6, 22)           # rising ring edges that the V_ctrl trim run times
@@ -287,6 +287,13 @@ def _frequency(time, differential, window):
     return 1 / (2 * half)
 
 
+def _mean(time, values, window):
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples from {window[0]:g} to {window[1]:g} s")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def analyse_isf(data, schedule, nodes, tail_voltage_index):
     """Sensitivities, sampled bias points and frequency steps from the ring transient."""
     data = np.asarray(data, dtype=float)
@@ -324,9 +331,11 @@ def analyse_isf(data, schedule, nodes, tail_voltage_index):
     baseline = _frequency(time, differential, schedule["baseline"])
     tail = _frequency(time, differential, schedule["tail_window"])
     load = _frequency(time, differential, schedule["load_window"])
+    # A filtered tail bias is still moving in its window, so each voltage is averaged over the
+    # window whose frequency it goes with.
     tail_voltage = columns[2 + tail_voltage_index]
-    before = np.interp(schedule["baseline"][1], time, tail_voltage)
-    after = np.interp(schedule["tail_window"][1], time, tail_voltage)
+    before = _mean(time, tail_voltage, schedule["baseline"])
+    after = _mean(time, tail_voltage, schedule["tail_window"])
     if abs(after - before) < 1e-5:
         raise ValueError("the tail step did not move the tail bias")
     return {
