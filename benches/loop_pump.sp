@@ -1,8 +1,11 @@
-* punvo loop bench: pump current steered up and down at the lock point, and the filter capacitors
+* punvo loop bench: pump current steered up and down at the lock point and the window's levels, and the filter impedance
 .include header.spice
 .include cells.spice
 .param v_ctrl=1.6
 .param v_mid=1.605
+.csparam level_high=1.665
+.csparam level_mid=1.605
+.csparam level_low=1.545
 .param icp0=0
 .param icp1=1
 .param icp2=0
@@ -56,5 +59,32 @@ echo "filter_total_f = $&filter_total_f"
 ac lin 1 1g 1g
 let filter_c2_f = -imag(i(vfilter))/(2*pi*1e9)
 echo "filter_c2_f = $&filter_c2_f"
+
+* pump at the window's levels for the model
+alter vctrl dc = $&level_high
+op
+let pump_up_high_a = i(vsense_up)
+let pump_dn_high_a = -i(vsense_dn)
+echo "pump_up_high_a = $&pump_up_high_a"
+echo "pump_dn_high_a = $&pump_dn_high_a"
+alter vctrl dc = $&level_mid
+op
+let pump_up_mid_a = i(vsense_up)
+let pump_dn_mid_a = -i(vsense_dn)
+echo "pump_up_mid_a = $&pump_up_mid_a"
+echo "pump_dn_mid_a = $&pump_dn_mid_a"
+alter vctrl dc = $&level_low
+op
+let pump_up_low_a = i(vsense_up)
+let pump_dn_low_a = -i(vsense_dn)
+echo "pump_up_low_a = $&pump_up_low_a"
+echo "pump_dn_low_a = $&pump_dn_low_a"
+
+* filter impedance for the model's R, C1 and C2
+ac dec 20 1k 100meg
+let impedance = -1/i(vfilter)
+let zr = real(impedance)
+let zi = imag(impedance)
+wrdata loop_filter.data zr zi
 .endc
 .end

@@ -76,7 +76,7 @@ set num_threads=1
 option numdgt=12
 tran $&step $&stop 0 $&step
 let supply = -i(vdd)
-wrdata settling.data v(ref_clk) v(fb_clk) v(vctrl) supply v(comp_hi) v(comp_lo) v(pfd_en) v(lock)
+wrdata settling.data v(ref_clk) v(fb_clk) v(vctrl) supply v(comp_hi) v(comp_lo) v(pfd_en) v(lock) v(xtop.xfilter.zero)
 rusage totcputime
 .endc
 .end

@@ -340,6 +340,65 @@ def fit(corner, presets=None, codes_of_bands=None, log=print, temperatures=None,
     return {"values": values, "measured": measured, "pump_codes": pump_codes}
 
 
+def measured_parameters(vdd, celsius, trips, rings, currents, filter_parts, well, bias_tau=None):
+    """Model parameters at one temperature from block figures that another bench has already
+    measured at the corner, in the form that fit() returns.
+
+    trips: the window's trip points (punvo.benches.window.measure_trips).
+    rings: {code: {'f_high_v', 'f_mid', 'f_low_v'}} in Hz at celsius, two or more codes in a row.
+    currents: {(code, 'up' or 'dn'): [A at V_H, V_mid, V_L]} of one or more pump codes.
+    filter_parts: (R, C1, C2) of the loop filter.
+    well: (saturation current, emission coefficient) of the wells' diode law at celsius.
+    bias_tau: the bias's settling time constant with the bypass closed, or None for a run that
+        starts with the bias settled and pd low (the phase step), in which it never acts.
+    """
+    values = {"vdd": vdd}
+    for name in ("v_high_rise", "v_high_fall", "v_low_fall", "v_low_rise", "v_mid"):
+        values[f"window.{name}"] = trips[name]
+    values["window.delay"] = WINDOW_DELAY
+    values["window.sample"] = WINDOW_SAMPLE
+    values["pfd.reset_delay"] = PFD_RESET_DELAY
+
+    # ring at the one temperature
+    values["vco.clamp"] = CLAMP
+    values["vco.temperatures"] = 1
+    values["vco.temperature.0"] = celsius
+    for code, row in fill_codes(rings).items():
+        values[f"vco.{code}.0.high"] = row["f_high_v"]
+        values[f"vco.{code}.0.mid"] = row["f_mid"]
+        values[f"vco.{code}.0.low"] = row["f_low_v"]
+
+    # pump
+    # The model reads every code. A code that was not measured takes the currents of the nearest
+    # measured one; a run that holds icp at a measured code never uses them.
+    measured = sorted({code for code, _ in currents})
+    if not measured:
+        raise ValueError("no pump current")
+    for code in range(8):
+        nearest = min(measured, key=lambda other: abs(other - code))
+        for mode in ("up", "dn"):
+            levels = currents.get((nearest, mode))
+            if levels is None or len(levels) != 3 or not all(np.isfinite(levels)) or min(levels) <= 0:
+                raise ValueError(f"pump code {nearest} {mode}: current missing or not positive")
+            for name, current in zip(("high", "mid", "low"), levels):
+                values[f"pump.{mode}.{code}.{name}"] = float(current)
+    values["pump.clamp"] = CLAMP
+    values["pump.preset_conductance"] = PRESET_CONDUCTANCE
+
+    # filter, wells and bias
+    resistor, c1, c2 = filter_parts
+    values.update({"filter.resistor": resistor, "filter.c1": c1, "filter.c2": c2,
+                   "filter.refresh": FILTER_REFRESH})
+    saturation, emission = well
+    values.update({"well.saturation": saturation, "well.emission": emission, "well.temperature": celsius})
+    values.update({"bias.tau_fast": BIAS_TAU_OFF if bias_tau is None else bias_tau,
+                   "bias.tau_slow": BIAS_TAU_SLOW, "bias.tau_off": BIAS_TAU_OFF})
+    for key, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"model parameter {key} is missing")
+    return {"values": values, "measured": {celsius: sorted(rings)}, "pump_codes": measured}
+
+
 BIAS_STOP = 3e-6
 
 
@@ -519,15 +578,19 @@ def step_start(values, celsius, divide, band, step_cycles):
 
 
 def phase_step(corner, step_cycles=0.3, divide=16, band=None, pump_code=None, stop=6e-6,
-               parameters=None):
+               parameters=None, start=None, optimise=True):
     """Phase-error response of the model to a step in the reference phase.
 
-    The model starts in lock at divide x 50 MHz at the corner's own temperature: V_ctrl and
-    the integrating capacitor sit at the voltage that gives that frequency in the band, and
-    the PFD is enabled. At time zero every later reference edge moves early by step_cycles
-    of a reference period (0.3 is 6 ns), as in the loop bench's settling run, which starts
-    with its first feedback edge that far behind the first reference edge. The logic is not
-    in this run: band, pump code and N are held.
+    Without start, the model starts in lock at divide x 50 MHz at the corner's own temperature:
+    V_ctrl and the integrating capacitor sit at the voltage that gives that frequency in the band,
+    and the PFD is enabled. At time zero every later reference edge moves early by step_cycles
+    of a reference period (0.3 is 6 ns). The logic is not in this run: band, pump code and N are
+    held.
+
+    With start, a dict of 'v_ctrl' and 'zero' (V_ctrl and the integrating capacitor, volts) and
+    'error' (seconds, feedback less reference edge), the model starts from that state instead,
+    and its first compared feedback edge is placed error from the first reference edge. This is
+    the step of a loop run released with a phase error, such as the loop bench's settling run.
 
     Arguments:
         corner: a punvo.spice.Corner (spice.from_environment() or spice.development()).
@@ -536,16 +599,20 @@ def phase_step(corner, step_cycles=0.3, divide=16, band=None, pump_code=None, st
         band: band code; None takes the band whose V_mid frequency is nearest the target.
         pump_code: icp code; None takes the table's code for the band (rtl/punvo_tables.sv).
         stop: seconds of simulated time after the step.
-        parameters: a fit(corner) result to reuse; None measures the blocks at the corner
-            first (window, pump, filter, well, bias and the VCO at the corner's temperature in
-            the bands near the target), about 3 CPU-minutes with the Verilator build.
+        parameters: a fit(corner) or measured_parameters() result to reuse; None measures the
+            blocks at the corner first (window, pump, filter, well, bias and the VCO at the
+            corner's temperature in the bands near the target), about 3 CPU-minutes with the
+            Verilator build.
+        start: the released state described above, or None for a step from lock.
+        optimise: False builds the model unoptimised, which is quicker for one short run.
 
     Returns:
         (times, errors), two numpy arrays of equal length with one entry for each reference
         rising edge after the step. times are the reference edge times in seconds from the
         step; errors are t_feedback - t_reference in seconds for each reference edge and its
-        nearest feedback edge, as punvo.measure.edge_offsets gives them. errors[0] is about
-        step_cycles * 20 ns and decays to the static phase error.
+        nearest feedback edge, as punvo.measure.edge_offsets gives them. From lock, errors[0]
+        is about step_cycles * 20 ns and decays to the static phase error; from start it is
+        start['error'].
 
     Raises punvo.spice.SimulationError or ValueError when a block run, the Verilator build or
     the model run fails.
@@ -566,10 +633,50 @@ def phase_step(corner, step_cycles=0.3, divide=16, band=None, pump_code=None, st
     if pump_code is None:
         pump_code = tables.read()[1][band]
     directory = pathlib.Path(corner.directory) / "model"
-    executable = build(directory)
-    extra = step_start(values, celsius, divide, band, step_cycles)
-    extra.update({"bench.divide": divide, "bench.jitter": 0.0, "bench.temperature": celsius,
-                  "bench.band": band, "bench.icp": pump_code, "bench.stop": stop})
+    executable = build(directory, optimise)
+    bench = {"bench.divide": divide, "bench.jitter": 0.0, "bench.temperature": celsius,
+             "bench.band": band, "bench.icp": pump_code, "bench.stop": stop}
+    if start is None:
+        extra = step_start(values, celsius, divide, band, step_cycles)
+        extra.update(bench)
+        return _step_run(executable, directory, values, extra, stop)
+
+    # released state
+    # The first edge is placed from the start frequency and then corrected by the model's own
+    # first offset, because the wells move V_ctrl a little before the first reference edge.
+    frequency = frequency_at(values, celsius, band, start["v_ctrl"])
+    phase = released_phase(frequency, STEP_START + start["error"], divide)
+    for _ in range(3):
+        extra = {"filter.initial_vctrl": start["v_ctrl"], "filter.initial_zero": start["zero"],
+                 "bias.initial": 1.0, "vco.initial_phase": phase}
+        extra.update(bench)
+        times, errors = _step_run(executable, directory, values, extra, stop)
+        miss = errors[0] - start["error"]
+        if abs(miss) < PLACEMENT:
+            return times, errors
+        phase = (phase + miss * frequency) % divide
+    raise ValueError(f"model step: first edge {miss * 1e12:.1f} ps from the released state's")
+
+
+STEP_START = 10 * REFERENCE_PERIOD      # first reference edge of the model's step case
+PLACEMENT = 1e-12                       # first edge of a released step, against the asked error
+
+
+def frequency_at(values, celsius, band, voltage):
+    """Ring frequency of the model in a band at V_ctrl, at a measured temperature."""
+    row = band_row(values, band, temperature_index(values, celsius))
+    levels = [values["window.v_high_rise"], values["window.v_mid"], values["window.v_low_fall"]]
+    return float(np.polyval(np.polyfit(levels, row, 2), voltage))
+
+
+def released_phase(frequency, edge_time, divide):
+    """vco.initial_phase in ring cycles that puts a feedback edge at edge_time."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError("no ring frequency for the released state")
+    return float(-(frequency * edge_time) % divide)
+
+
+def _step_run(executable, directory, values, extra, stop):
     edges = directory / "step_edges.txt"
     if edges.exists():
         edges.unlink()

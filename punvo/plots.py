@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from punvo import measure, spice  # noqa: E402
+from punvo import measure, model, spice  # noqa: E402
 from punvo.benches import loop, vco  # noqa: E402
 
 
@@ -54,7 +54,7 @@ def tuning(folder, output, vdd=1.8):
 
 def lock(folder, output, vdd=1.8):
     folder = pathlib.Path(folder)
-    time, reference, feedback, control, _, _, _, enable, _ = loop.read_vectors(folder / "settling.data", 8)
+    time, reference, feedback, control, _, _, _, enable, _, _ = loop.read_vectors(folder / "settling.data", 9)
     release = measure.crossings(time, enable, vdd / 2, "rise")
     if release.size != 1:
         raise ValueError(f"{folder}: pfd_en rose {release.size} times")
@@ -62,15 +62,21 @@ def lock(folder, output, vdd=1.8):
     reference_edges = reference_edges[reference_edges > release[0]]
     feedback_edges = measure.crossings(time, feedback, vdd / 2, "rise")
     offsets = measure.edge_offsets(reference_edges, feedback_edges)
+    model_reference, model_feedback = model.read_edges(folder / "model" / "step_edges.txt")
+    model_offsets = measure.edge_offsets(model_reference, model_feedback)[:reference_edges.size]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     top.plot(time * 1e6, control, linewidth=0.6)
     top.axvline(release[0] * 1e6, color="0.6", linewidth=0.6)
     top.set_ylabel("V_ctrl (V)")
-    bottom.plot(reference_edges * 1e6, offsets * 1e12, marker=".", linewidth=0.8)
+    bottom.plot(reference_edges * 1e6, offsets * 1e12, marker=".", markersize=3, linewidth=0.8,
+                label="settling run")
+    bottom.plot(reference_edges[:model_offsets.size] * 1e6, model_offsets * 1e12, linewidth=0.8,
+                label="model, same step")
+    bottom.legend(fontsize=8)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_yscale("symlog", linthresh=100)
     bottom.set_xlabel("time (us)")
-    top.set_title("Lock after PFD release under the RTL, tt 27 °C (loop bench, settling run)", fontsize=10)
+    top.set_title("Lock after PFD release under the RTL, tt 27 °C (loop bench, settling run and model)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from punvo import spice
+from punvo import model, spice
 from punvo.benches import loop, window
 from benchtools import write_vectors
 
@@ -314,7 +314,9 @@ def test_find_lock_band_upward():
     assert band == 18
     assert {17, 18, 19} <= set(rows)
     assert requests[0] == (9, 3)
-    assert requests[1] == (12, 3)
+    # 615.8 MHz at code 11 is 6.7 steps of 4 % below the target
+    assert requests[1] == (17, 3)
+    assert len(requests) == 2
 
 
 def test_find_lock_band_downward():
@@ -322,7 +324,8 @@ def test_find_lock_band_downward():
     band, rows = loop.find_lock_band(None, WINDOW, 24, fake_measure(requests))
     assert band == 18
     assert {17, 18, 19} <= set(rows)
-    assert requests[1] == (20, 3)
+    assert requests[1] == (17, 3)
+    assert len(requests) == 2
 
 
 def test_find_lock_band_missing_neighbour():
@@ -330,6 +333,21 @@ def test_find_lock_band_missing_neighbour():
     band, rows = loop.find_lock_band(None, WINDOW, 20, fake_measure(requests), tries=6)
     assert band == 18
     assert 17 in rows and 19 in rows
+
+
+def test_find_lock_band_jumps_to_the_nearest():
+    # code 15 holds 800 MHz at its slow end, but code 12 is nearest at V_mid
+    requests = []
+
+    def measure_rows(corner, trips, first, count):
+        requests.append((first, count))
+        return {code: geometric_row(code, ratio=1.03, spread=0.09, base=803e6 / 1.03 ** 12)
+                for code in range(first, first + count)}
+
+    band, rows = loop.find_lock_band(None, WINDOW, 16, measure_rows)
+    assert band == 12
+    assert {11, 12, 13} <= set(rows)
+    assert requests == [(15, 3), (11, 3)]
 
 
 def test_find_lock_band_out_of_reach():
@@ -517,7 +535,7 @@ def test_initial_phase_puts_an_edge(edge):
 
 # SETTLING ANALYSIS
 
-def settling_file(path, offsets, release=103e-9, stop=3.0e-6, vdd=1.8, high=None, low=None, vectors=8,
+def settling_file(path, offsets, release=103e-9, stop=3.0e-6, vdd=1.8, high=None, low=None, vectors=9,
                   enable=True):
     """Reference from 5 ns, feedback edges at the given offsets; pfd_en rises at release;
     comparator pulses (start, end)."""
@@ -535,6 +553,7 @@ def settling_file(path, offsets, release=103e-9, stop=3.0e-6, vdd=1.8, high=None
         waves.append(np.zeros(time.size) if pulse is None else vdd * ((time > pulse[0]) & (time < pulse[1])))
     waves.append(vdd * (time > release) if enable else np.zeros(time.size))
     waves.append(np.zeros(time.size))
+    waves.append(pwl([(0, 1.607), (1.2e-6, 1.601), (stop, 1.601)], time))
     write_vectors(path, time, *waves[:vectors])
     return reference + EDGE / 2
 
@@ -560,6 +579,9 @@ def test_settling_known(tmp_path):
     assert result["settle_us"] == pytest.approx((settled - release) * 1e6, abs=1e-6)
     assert result["release_us"] == pytest.approx(0.1035, abs=1e-6)
     assert result["v_ctrl"] == pytest.approx(1.6, abs=1e-9)
+    # V_ctrl and the integrating capacitor at release, each from its own column
+    assert result["release_v_ctrl"] == pytest.approx(1.605 - 0.005 * 103.5 / 1200, abs=1e-9)
+    assert result["release_zero"] == pytest.approx(1.607 - 0.006 * 103.5 / 1200, abs=1e-9)
 
 
 def test_settling_feedback_late(tmp_path):
@@ -598,7 +620,7 @@ def test_settling_never_released(tmp_path):
 
 
 def test_settling_wrong_column_count(tmp_path):
-    settling_file(tmp_path / "settling.data", decaying(), vectors=7)
+    settling_file(tmp_path / "settling.data", decaying(), vectors=8)
     with pytest.raises(ValueError):
         loop.analyse_settling(make_corner(tmp_path), tmp_path / "settling.data", 3.0e-6)
 
@@ -819,7 +841,7 @@ def test_analyse_transistor_short(tmp_path):
 
 # BENCH FIGURES
 
-def fake_bench(monkeypatch, settling_error, balance, locked=1, ring_slope=2.0e-8, override=False):
+def fake_bench(monkeypatch, settling_error, balance, locked=1, ring_slope=2.0e-8, override=False, model_miss=0.6e-9):
     rows = {code: dict(quadratic_row(middle=800e6 * 1.04 ** (code - 17)), code=code) for code in (16, 17, 18)}
     monkeypatch.setattr(window, "measure_trips", lambda corner: dict(WINDOW))
     codes = {band: 2 for band in range(32)}
@@ -833,11 +855,20 @@ def fake_bench(monkeypatch, settling_error, balance, locked=1, ring_slope=2.0e-8
         calls["settling"] = (v_start, phase_error, early, override_band, stop)
         calls["burst"] = burst_period
         return {"locked": locked, "static_phase_error_ps": settling_error, "initial_phase_error_ps": -6000.0,
-                "settle_us": 2.5, "v_ctrl": 1.6011, "v_ctrl_max": 1.61, "v_ctrl_min": 1.59, "release_us": 0.11}
+                "settle_us": 2.5, "v_ctrl": 1.6011, "v_ctrl_max": 1.61, "v_ctrl_min": 1.59, "release_us": 0.11,
+                "release_v_ctrl": 1.6052, "release_zero": 1.6049, "offsets": step_response()}
 
     def pump_and_filter(corner, trips, v_ctrl, code):
         calls["pump"] = (v_ctrl, code)
-        return {"up": 18.0e-6, "down": 19.0e-6, "current": 18.5e-6, "c1": 98e-12, "c2": 3.2e-12}
+        return {"up": 18.0e-6, "down": 19.0e-6, "current": 18.5e-6, "c1": 98e-12, "c2": 3.2e-12,
+                "window": {(code, "up"): [17e-6, 18e-6, 18.5e-6], (code, "dn"): [19.5e-6, 19e-6, 18e-6]},
+                "filter": (7.4e3, 99e-12, 3.25e-12)}
+
+    def model_step(corner, parameters, band, code, settling):
+        calls["model"] = (parameters, band, code, settling["release_v_ctrl"])
+        errors = step_response()
+        errors[40] += model_miss
+        return errors
 
     def transistor_run(corner, band, code, v_start, filter_values):
         calls["transistor"] = (band, code, v_start, filter_values["c1"])
@@ -848,6 +879,7 @@ def fake_bench(monkeypatch, settling_error, balance, locked=1, ring_slope=2.0e-8
     monkeypatch.setattr(loop, "settling_run", settling_run)
     monkeypatch.setattr(loop, "pump_and_filter", pump_and_filter)
     monkeypatch.setattr(loop, "transistor_run", transistor_run)
+    monkeypatch.setattr(loop, "model_step", model_step)
     return calls
 
 
@@ -1007,3 +1039,222 @@ def test_analyse_transistor_uses_the_corner_capacitors(tmp_path):
     assert result["slope_ua"] == pytest.approx(-18.0, rel=1e-3)
     assert result["balance_ps"] == pytest.approx(12.0, abs=0.05)
     assert result["charges_fc"] == pytest.approx(charge * 1e15, rel=1e-3)
+
+
+# MODEL FROM THIS BENCH'S BLOCK RUNS
+
+@pytest.mark.parametrize("miss, expected", [(0.6e-9, 10.0), (1.2e-9, 20.0), (-0.3e-9, 5.0)])
+def test_run_model_agreement(tmp_path, monkeypatch, capsys, miss, expected):
+    calls = fake_bench(monkeypatch, 10.0, 10.0, model_miss=miss)
+    loop.run(make_corner(tmp_path))
+    printed = figures(capsys.readouterr().out)
+    step = abs(step_response()[0])
+    assert printed["model_error_pct"] == pytest.approx(expected * 6e-9 / step, rel=1e-3)
+    parameters, band, code, v_ctrl = calls["model"]
+    assert (band, code, v_ctrl) == (17, 3, 1.6052)
+    values = parameters["values"]
+    assert values["filter.resistor"] == 7.4e3
+    assert values["filter.c1"] == 99e-12
+    assert values["pump.up.3.low"] == 18.5e-6
+    assert values["pump.dn.3.high"] == 19.5e-6
+    assert values["vco.17.0.mid"] == pytest.approx(800e6 * 1.04 ** 0)
+    assert values["vco.18.0.mid"] == pytest.approx(800e6 * 1.04)
+    assert values["window.v_low_fall"] == WINDOW["v_low_fall"]
+    assert values["well.temperature"] == 27.0
+
+
+def test_run_model_curves_in_the_log(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, 10.0, 10.0)
+    loop.run(make_corner(tmp_path))
+    out = capsys.readouterr().out
+    settled = [line for line in out.splitlines() if line.startswith("# phase error ps, settling run:")]
+    modelled = [line for line in out.splitlines() if line.startswith("# phase error ps, model:")]
+    assert len(settled) == 1 and len(modelled) == 1
+    assert len(settled[0].split(":")[1].split()) == 150
+    assert float(modelled[0].split(":")[1].split()[40]) == pytest.approx((step_response()[40] + 0.6e-9) * 1e12, abs=0.06)
+
+
+def test_model_error_factor_of_two():
+    transistor = step_response()
+    assert loop.model_error_pct(transistor, 2 * transistor, transistor[0]) == pytest.approx(100.0, rel=1e-9)
+    assert loop.model_error_pct(transistor, transistor / 2, transistor[0]) == pytest.approx(50.0, rel=1e-9)
+
+
+def test_model_error_garbled_curve():
+    with pytest.raises(ValueError):
+        loop.model_error_pct(step_response(), np.array([]), -6e-9)
+    with pytest.raises(ValueError):
+        loop.model_error_pct(step_response(), np.full(150, math.inf), -6e-9)
+
+
+def measured(currents=None, rings=None):
+    rings = rings or {code: {"f_high_v": 760e6 * 1.04 ** (code - 17), "f_mid": 800e6 * 1.04 ** (code - 17),
+                             "f_low_v": 845e6 * 1.04 ** (code - 17)} for code in (16, 17, 18)}
+    currents = currents or {(2, "up"): [9e-6, 10e-6, 10.5e-6], (2, "dn"): [11e-6, 10e-6, 9.5e-6]}
+    return model.measured_parameters(1.8, 27.0, WINDOW, rings, currents, (7.5e3, 100e-12, 3.3e-12),
+                                     (1e-15, 1.3632))
+
+
+def test_measured_parameters_known():
+    parameters = measured()
+    values = parameters["values"]
+    assert parameters["measured"] == {27.0: [16, 17, 18]}
+    assert values["vco.17.0.high"] == pytest.approx(760e6)
+    # outside the measured codes the band step goes on
+    assert values["vco.20.0.mid"] == pytest.approx(800e6 * 1.04 ** 3)
+    assert values["vco.temperatures"] == 1
+    assert values["pump.up.2.high"] == 9e-6
+    assert values["pump.dn.2.low"] == 9.5e-6
+    # every code is written, from the nearest measured one
+    assert values["pump.up.7.mid"] == 10e-6
+    assert values["well.saturation"] == 1e-15
+    assert values["well.temperature"] == 27.0
+    assert values["window.v_high_fall"] == WINDOW["v_high_fall"]
+
+
+def test_measured_parameters_nearest_code():
+    currents = {(1, "up"): [1e-6] * 3, (1, "dn"): [1e-6] * 3, (5, "up"): [5e-6] * 3, (5, "dn"): [5e-6] * 3}
+    values = measured(currents)["values"]
+    assert values["pump.up.0.mid"] == 1e-6
+    assert values["pump.up.2.mid"] == 1e-6
+    assert values["pump.up.4.mid"] == 5e-6
+    assert values["pump.dn.7.mid"] == 5e-6
+
+
+@pytest.mark.parametrize("currents", [
+    {(2, "up"): [9e-6, 10e-6, 10.5e-6]},
+    {(2, "up"): [9e-6, 10e-6], (2, "dn"): [11e-6, 10e-6, 9.5e-6]},
+    {(2, "up"): [9e-6, math.nan, 10.5e-6], (2, "dn"): [11e-6, 10e-6, 9.5e-6]},
+    {(2, "up"): [9e-6, -10e-6, 10.5e-6], (2, "dn"): [11e-6, 10e-6, 9.5e-6]}])
+def test_measured_parameters_bad_pump(currents):
+    with pytest.raises(ValueError):
+        measured(currents)
+
+
+def test_measured_parameters_single_ring_code():
+    with pytest.raises(ValueError):
+        measured(rings={17: {"f_high_v": 760e6, "f_mid": 800e6, "f_low_v": 845e6}})
+
+
+def test_model_frequency_at_known():
+    values = measured()["values"]
+    assert model.frequency_at(values, 27.0, 17, WINDOW["v_mid"]) == pytest.approx(800e6)
+    assert model.frequency_at(values, 27.0, 17, WINDOW["v_low_fall"]) == pytest.approx(845e6)
+    assert model.frequency_at(values, 27.0, 18, WINDOW["v_high_rise"]) == pytest.approx(760e6 * 1.04)
+    with pytest.raises(ValueError):
+        model.frequency_at(values, 125.0, 17, WINDOW["v_mid"])
+
+
+@pytest.mark.parametrize("edge", [194.1e-9, 205.9e-9, 0.0])
+def test_released_phase_puts_an_edge(edge):
+    frequency = 801.3e6
+    phase = model.released_phase(frequency, edge, 16)
+    assert 0 <= phase < 16
+    # the model's divided edge falls where the phase reaches a multiple of N
+    assert (phase + frequency * edge) / 16 == pytest.approx(round((phase + frequency * edge) / 16), abs=1e-9)
+    assert model.released_phase(frequency, edge + 1 / frequency, 16) == pytest.approx((phase - 1) % 16, abs=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1e6, math.nan])
+def test_released_phase_without_frequency(frequency):
+    with pytest.raises(ValueError):
+        model.released_phase(frequency, 194e-9, 16)
+
+
+# TRANSISTOR RUN PLACEMENT
+
+def fake_transistor_decks(monkeypatch, feedback_edges):
+    runs = []
+
+    def run(corner, deck, name, timeout=None):
+        stop = float(re.search(r"^\.csparam stop=(\S+)", deck, re.M).group(1))
+        first = float(re.search(r"^\.param first_edge=(\S+)", deck, re.M).group(1))
+        runs.append((name, stop, first))
+        time = np.arange(0, stop, 50e-12)
+        edges = [edge for edge in feedback_edges if edge < stop - 1e-9]
+        feedback = clock(edges, time, 1.8, high=10e-9)[0]
+        waves = [np.zeros(time.size), feedback] + [np.zeros(time.size)] * 6
+        write_vectors(corner.directory / f"{name}.data", time, *waves)
+        return {}
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(loop, "analyse_transistor", lambda corner, path, first, filter_values: first)
+    return runs
+
+
+def test_transistor_reference_on_the_second_edge(tmp_path, monkeypatch):
+    runs = fake_transistor_decks(monkeypatch, [4e-9, 19e-9, 39e-9])
+    first = loop.transistor_run(make_corner(tmp_path), 16, 0, 1.61, {"c1": 1e-10, "c2": 3.3e-12})
+    assert [run[0] for run in runs] == ["transistor_look", "transistor"]
+    assert runs[0][1] == pytest.approx(30e-9)
+    assert first == pytest.approx(19e-9 + EDGE / 2 + 20e-9 - 300e-12, abs=1e-12)
+    assert runs[1][1] == pytest.approx(first + 10.5 * 20e-9)
+
+
+def test_transistor_look_extends_when_one_edge(tmp_path, monkeypatch):
+    runs = fake_transistor_decks(monkeypatch, [12e-9, 32e-9])
+    first = loop.transistor_run(make_corner(tmp_path), 16, 0, 1.61, {"c1": 1e-10, "c2": 3.3e-12})
+    assert [run[:2] for run in runs[:2]] == [("transistor_look", pytest.approx(30e-9)),
+                                             ("transistor_look", pytest.approx(50e-9))]
+    assert first == pytest.approx(32e-9 + EDGE / 2 + 20e-9 - 300e-12, abs=1e-12)
+
+
+def test_transistor_look_without_edges_fails(tmp_path, monkeypatch):
+    fake_transistor_decks(monkeypatch, [45e-9])
+    with pytest.raises(ValueError, match="feedback edges"):
+        loop.transistor_run(make_corner(tmp_path), 16, 0, 1.61, {"c1": 1e-10, "c2": 3.3e-12})
+
+
+# PUMP AND FILTER
+
+PUMP_FIGURES = {"pump_up_a": 9.7e-6, "pump_dn_a": 9.8e-6, "filter_total_f": 103.3e-12, "filter_c2_f": 3.3e-12,
+                "pump_up_high_a": 9.6e-6, "pump_up_mid_a": 9.75e-6, "pump_up_low_a": 9.8e-6,
+                "pump_dn_high_a": 9.9e-6, "pump_dn_mid_a": 9.8e-6, "pump_dn_low_a": 9.5e-6}
+
+
+def fake_pump_deck(monkeypatch, figures, resistor=7.5e3, c1=100e-12, c2=3.3e-12):
+    decks = []
+
+    def run(corner, deck, name, timeout=None):
+        decks.append(deck)
+        frequency = np.logspace(3, 8, 101)
+        s = 2j * np.pi * frequency
+        impedance = (1 + s * resistor * c1) / (s * (c1 + c2) * (1 + s * resistor * c1 * c2 / (c1 + c2)))
+        write_vectors(corner.directory / "loop_filter.data", frequency, impedance.real, impedance.imag)
+        return dict(figures)
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_pump_and_filter_known(tmp_path, monkeypatch):
+    decks = fake_pump_deck(monkeypatch, PUMP_FIGURES, resistor=9.0e3, c1=112e-12)
+    result = loop.pump_and_filter(make_corner(tmp_path), WINDOW, 1.6011, 5)
+    assert result["current"] == pytest.approx(9.75e-6)
+    assert result["c1"] == pytest.approx(100e-12)
+    assert result["window"] == {(5, "up"): [9.6e-6, 9.75e-6, 9.8e-6], (5, "dn"): [9.9e-6, 9.8e-6, 9.5e-6]}
+    assert result["filter"] == pytest.approx((9.0e3, 112e-12, 3.3e-12), rel=1e-3)
+    lines = decks[0].splitlines()
+    assert f".csparam level_high={WINDOW['v_high_rise']:.10g}" in lines
+    assert f".csparam level_low={WINDOW['v_low_fall']:.10g}" in lines
+    assert ".param icp0=1" in lines and ".param icp2=1" in lines
+
+
+@pytest.mark.parametrize("name", ["pump_dn_low_a", "pump_up_high_a", "filter_c2_f"])
+def test_pump_and_filter_missing_figure(tmp_path, monkeypatch, name):
+    figures = dict(PUMP_FIGURES)
+    del figures[name]
+    fake_pump_deck(monkeypatch, figures)
+    with pytest.raises(ValueError, match=name):
+        loop.pump_and_filter(make_corner(tmp_path), WINDOW, 1.6011, 5)
+
+
+def test_pump_and_filter_reversed_current(tmp_path, monkeypatch):
+    fake_pump_deck(monkeypatch, dict(PUMP_FIGURES, pump_up_low_a=-9.8e-6))
+    with pytest.raises(ValueError, match="not positive"):
+        loop.pump_and_filter(make_corner(tmp_path), WINDOW, 1.6011, 5)
+
+
+def test_pump_and_filter_double_resistor_is_seen(tmp_path, monkeypatch):
+    fake_pump_deck(monkeypatch, PUMP_FIGURES, resistor=15e3)
+    assert loop.pump_and_filter(make_corner(tmp_path), WINDOW, 1.6011, 5)["filter"][0] == pytest.approx(15e3, rel=1e-3)

@@ -7,7 +7,7 @@ import subprocess
 
 import numpy as np
 
-from punvo import measure, spice
+from punvo import measure, model, spice
 from punvo.benches import window
 
 # LOOP
@@ -27,11 +27,11 @@ EARLY_CYCLES = 160             # burst edges that leave the sequencer a few cycl
 RELEASE_EDGE = 5               # reference edge, from 0, that the RTL releases the PFD on after that burst
 PHASE_ERROR = -0.3             # feedback edge at release, in reference cycles; negative is early
 SETTLING_STOP = 3.5e-6
-SETTLING_STEP = 200e-12        # largest step; the edges set the step near them
+SETTLING_STEP = 500e-12        # largest step; the edges set the step near them
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_LOOK = 45e-9        # PFD in reset; two feedback edges, as the counter's first cycle is short
+TRANSISTOR_LOOKS = (30e-9, 50e-9)   # PFD in reset; two feedback edges, as the counter's first cycle is short
 TRANSISTOR_LEAD = 300e-12      # reference early at the first compared edge
 TRANSISTOR_STEP = 25e-12
 
@@ -319,6 +319,19 @@ def neighbours(band):
     return [code for code in (band - 1, band, band + 1) if 0 <= code <= 31]
 
 
+def predicted_band(running):
+    """Code whose V_mid frequency is nearest the target, from the band step of the measured rows;
+    one code past them when their step is not known."""
+    codes = sorted(row["code"] for row in running)
+    middle = {row["code"]: row["f_mid"] for row in running}
+    below = middle[codes[-1]] < TARGET
+    if len(codes) > 1 and middle[codes[-1]] > middle[codes[0]] > 0:
+        ratio = (middle[codes[-1]] / middle[codes[0]]) ** (1 / (codes[-1] - codes[0]))
+        near = codes[-1] if below else codes[0]
+        return near + round(math.log(TARGET / middle[near]) / math.log(ratio))
+    return codes[-1] + 1 if below else codes[0] - 1
+
+
 def find_lock_band(corner, trips, start, measure_rows=band_rows, tries=6):
     """The band that holds the target nearest its V_mid, with its neighbours measured, searched
     outward from start."""
@@ -335,12 +348,16 @@ def find_lock_band(corner, trips, start, measure_rows=band_rows, tries=6):
             missing = [code for code in neighbours(band) if code not in rows]
             if not missing:
                 return band, rows
+            # a band at the edge of a wide window may hold the target far from the nearest one
+            predicted = predicted_band(running)
+            if 0 <= predicted <= 31 and predicted not in rows:
+                missing = [code for code in neighbours(predicted) if code not in rows]
             first, count = min(missing), max(missing) - min(missing) + 1
             continue
         if running and all(max(row["f_high_v"], row["f_low_v"]) < TARGET for row in running):
-            first, count = max(rows) + 1, 3
+            first, count = max(max(rows) + 1, predicted_band(running) - 1), 3
         elif running and all(min(row["f_high_v"], row["f_low_v"]) > TARGET for row in running):
-            first, count = min(rows) - 3, 3
+            first, count = min(min(rows) - 1, predicted_band(running) + 1) - 2, 3
         else:
             break
         if first > 31 or first + count <= 0:
@@ -473,7 +490,7 @@ def settle_time(reference_edges, offsets, final):
 
 
 def analyse_settling(corner, data_path, stop):
-    time, reference, feedback, control, _, high, low, enable, _ = read_vectors(data_path, 8)
+    time, reference, feedback, control, _, high, low, enable, _, zero = read_vectors(data_path, 9)
     half = corner.vdd / 2
     released = measure.crossings(time, enable, half, "rise")
     if released.size != 1:
@@ -501,6 +518,8 @@ def analyse_settling(corner, data_path, stop):
         "v_ctrl_max": float(np.max(control[active])),
         "v_ctrl_min": float(np.min(control[active])),
         "release_us": release * 1e6,
+        "release_v_ctrl": float(np.interp(release, time, control)),
+        "release_zero": float(np.interp(release, time, zero)),
         "edges": reference_edges,
         "offsets": offsets,
     }
@@ -527,21 +546,34 @@ def settling_run(corner, trips, values, v_start, phase_error, early, override, s
 # PUMP AND FILTER
 
 def pump_and_filter(corner, trips, v_ctrl, code):
-    values = {"v_ctrl": v_ctrl, "v_mid": trips["v_mid"]}
+    """Pump current of the code at v_ctrl and at V_H, V_mid and V_L, the filter capacitors, and
+    R, C1 and C2 fitted to the filter's impedance."""
+    data_path = corner.directory / "loop_filter.data"
+    if data_path.exists():
+        data_path.unlink()
+    values = {"v_ctrl": v_ctrl, "v_mid": trips["v_mid"], "level_high": trips["v_high_rise"],
+              "level_mid": trips["v_mid"], "level_low": trips["v_low_fall"]}
     values.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 3))})
     figures = spice.run(corner, fill("loop_pump", corner, values), "loop_pump")
-    names = ("pump_up_a", "pump_dn_a", "filter_total_f", "filter_c2_f")
+    levels = ("high", "mid", "low")
+    names = ["pump_up_a", "pump_dn_a", "filter_total_f", "filter_c2_f"]
+    names += [f"pump_{mode}_{level}_a" for mode in ("up", "dn") for level in levels]
     for name in names:
         if name not in figures or not math.isfinite(figures[name]):
             raise ValueError(f"pump and filter run: {name} missing")
     up, down = figures["pump_up_a"], figures["pump_dn_a"]
-    if up <= 0 or down <= 0:
+    window_levels = {mode: [figures[f"pump_{mode}_{level}_a"] for level in levels] for mode in ("up", "dn")}
+    if min(up, down, *window_levels["up"], *window_levels["dn"]) <= 0:
         raise ValueError("pump current is not positive")
     c2 = figures["filter_c2_f"]
     c1 = figures["filter_total_f"] - c2
     if not (c1 > 0 and c2 > 0):
         raise ValueError("filter capacitance is not positive")
-    return {"up": up, "down": down, "current": (up + down) / 2, "c1": c1, "c2": c2}
+    (frequency, real), (_, imaginary) = measure.columns(data_path, 2)
+    resistor, fit_c1, fit_c2 = model.filter_fit(frequency, real + 1j * imaginary)
+    return {"up": up, "down": down, "current": (up + down) / 2, "c1": c1, "c2": c2,
+            "window": {(code, mode): window_levels[mode] for mode in ("up", "dn")},
+            "filter": (resistor, fit_c1, fit_c2)}
 
 
 # TRANSISTOR RUN
@@ -651,13 +683,16 @@ def transistor_run(corner, band, pump_code, v_start, filter_values, top=None, na
     """The whole IP from v_start with a true reference placed lead early on a feedback edge.
     A first short run with the PFD in reset finds that edge."""
     files = {"punvo_top.sp": top or spice.TOP}
-    values = transistor_values(band, pump_code, v_start, 1.0, 1.0, TRANSISTOR_LOOK, step)
-    spice.run(corner, fill("loop_transistor", corner, values, files).replace("transistor.data", f"{name}_look.data"),
-              f"{name}_look")
-    time, _, feedback, *_ = read_vectors(corner.directory / f"{name}_look.data", 8)
-    edges = measure.crossings(time, feedback, corner.vdd / 2, "rise")
-    if edges.size < 2:
-        raise ValueError(f"{name}: {edges.size} feedback edges in {TRANSISTOR_LOOK * 1e9:g} ns, need 2")
+    for look in TRANSISTOR_LOOKS:
+        values = transistor_values(band, pump_code, v_start, 1.0, 1.0, look, step)
+        deck = fill("loop_transistor", corner, values, files).replace("transistor.data", f"{name}_look.data")
+        spice.run(corner, deck, f"{name}_look")
+        time, _, feedback, *_ = read_vectors(corner.directory / f"{name}_look.data", 8)
+        edges = measure.crossings(time, feedback, corner.vdd / 2, "rise")
+        if edges.size >= 2:
+            break
+    else:
+        raise ValueError(f"{name}: {edges.size} feedback edges in {TRANSISTOR_LOOKS[-1] * 1e9:g} ns, need 2")
     first, enable = place_reference(float(edges[-1]), lead)
     stop = first + (cycles + 0.5) * REFERENCE_PERIOD
     values = transistor_values(band, pump_code, v_start, first, enable, stop, step)
@@ -680,6 +715,26 @@ def model_error_pct(errors, model_errors, step, least=20):
     if not (math.isfinite(step) and step != 0):
         raise ValueError("no step")
     return float(100 * np.max(np.abs(errors[:count] - model_errors[:count])) / abs(step))
+
+
+def model_parameters(corner, trips, rows, band, values, pump):
+    """The model's parameters from this bench's own block runs at the corner: window trips,
+    the lock band's rows with its neighbours, the pump code at V_H, V_mid and V_L, the filter
+    fit and the wells' law of the fitted oscillator."""
+    rings = {code: rows[code] for code in neighbours(band) if code in rows and rows[code]["oscillates"]}
+    return model.measured_parameters(corner.vdd, corner.temp, trips, rings, pump["window"], pump["filter"],
+                                     (values["fit_i_sat"], values["fit_n_well"]))
+
+
+def model_step(corner, parameters, band, pump_code, settling):
+    """The model's phase-error response to the settling run's own step: the same band, pump code
+    and N, V_ctrl and integrating capacitor at release, and the same first compared edge."""
+    offsets = settling["offsets"]
+    start = {"v_ctrl": settling["release_v_ctrl"], "zero": settling["release_zero"], "error": float(offsets[0])}
+    _, errors = model.phase_step(corner, divide=DIVIDE, band=band, pump_code=pump_code,
+                                 stop=(offsets.size - 0.5) * REFERENCE_PERIOD, parameters=parameters,
+                                 start=start, optimise=False)
+    return errors
 
 
 # BENCH
@@ -776,12 +831,25 @@ def run(corner):
     print(f"pump_down_ua = {pump['down'] * 1e6:.3f}")
     print(f"filter_c1_pf = {pump['c1'] * 1e12:.3f}")
     print(f"filter_c2_pf = {pump['c2'] * 1e12:.4f}")
+    print(f"filter_r_kohm = {pump['filter'][0] / 1e3:.4f}")
+    print("# pump uA at V_H, V_mid, V_L: up " + " ".join(f"{value * 1e6:.3f}" for value in pump["window"][(codes[band], "up")])
+          + ", down " + " ".join(f"{value * 1e6:.3f}" for value in pump["window"][(codes[band], "dn")]))
+
+    # model: the settling run's step, with this bench's block runs
+    parameters = model_parameters(corner, trips, rows, band, values, pump)
+    model_errors = model_step(corner, parameters, band, codes[band], settling)
+    error_pct = model_error_pct(settling["offsets"], model_errors, settling["offsets"][0])
+    print(f"# CPU minutes, pump, filter and model: {cpu_minutes() - start:.2f} in all")
+    print("# phase error ps, settling run: " + " ".join(f"{value * 1e12:.1f}" for value in settling["offsets"]))
+    print("# phase error ps, model: " + " ".join(f"{value * 1e12:.1f}" for value in model_errors))
+    print(f"model_static_phase_error_ps = {np.mean(model_errors[-SETTLED_CYCLES:]) * 1e12:.3f}")
+    print(f"model_error_pct = {error_pct:.3f}")
 
     # transistor run: the whole IP from the settled V_ctrl
     transistor = transistor_run(corner, band, codes[band], settling["v_ctrl"], pump)
     ring_expected = DIVIDE * gain / TARGET ** 2
     decision = decide(settling["locked"], transistor, pump["current"], ring_expected)
-    print(f"# CPU minutes, pump, filter and transistor run: {cpu_minutes() - start:.2f} in all")
+    print(f"# CPU minutes, transistor run: {cpu_minutes() - start:.2f} in all")
     print("# transistor run: the whole IP on transistors from the settled V_ctrl, true reference")
     print(f"# ring cycles per feedback cycle: {transistor['counts']}")
     print("# edge offsets ps: " + " ".join(f"{value:.1f}" for value in transistor["offsets_ps"]))
