@@ -3,12 +3,15 @@
 .include cells.spice
 .param pd_fall=100n
 .param bias_end=1.38u
+.param hold=200u
 .csparam supply=1.8
 .csparam pd_fall=100n
 .csparam band=16
 .csparam bias_end=1.38u
-.csparam stop=1.4u
+.csparam hold=200u
+.csparam release_lead=60n
 .csparam settle_window=20n
+.csparam swing_window=5n
 .options method=trap
 
 * SUPPLIES
@@ -49,10 +52,14 @@ cwire_load_b load_b 0 10f
 cwire_load_c load_c 0 10f
 
 * RING LOAD
-* The ring is not kicked: its balanced operating point carries the same tail current and needs no
-* picosecond steps over the whole microsecond.
 xd2s outp outn pd clock vdd 0 punvo_d2s_pd
-cclock clock 0 10f
+cclock clock 0 10f $ divider and output buffer inputs
+
+* START-UP KICK
+* The kick of the VCO bench, held: it pins outp low until release_lead before the end of BIAS, and its
+* 200 ps fall starts the ring. A free ring starts by itself at ff and -40 C as the tail current arrives,
+* and running it through the whole of BIAS took over 8 CPU-minutes.
+ikick outp 0 pwl(0 {hold} 1 {hold})
 
 .control
 set num_threads=1
@@ -68,38 +75,54 @@ let level = $&supply*(floor(code/8) - 2*floor(code/16))
 alter vband3 dc = $&level
 let level = $&supply*floor(code/16)
 alter vband4 dc = $&level
-
-* final values: pd low
-* bias_fast stays high here because the solver can leave the 10 MOhm filter node astray when the
-* bypass is open. At DC the filtered node sits on nbias either way.
-alter @vpd[pwl] = [ 0 0 1 0 ]
-alter @vbias_fast[pwl] = [ 0 $&supply 1 $&supply ]
-op
-let final_nbias = v(nbias)
-let final_filtered = v(xdac.nbias_filtered)
-let final_ring = i(vsupply_ring)
-echo "final_nbias = $&final_nbias"
-echo "final_filtered = $&final_filtered"
-echo "final_ring = $&final_ring"
-
-* release from pd
 let high = $&supply
+let hold = $&hold
+
+* FINAL VALUES
+* pd low from the start and the kick released after 5 ns, so that the window sits as far from the kick's
+* release as in the run from pd. bias_fast stays high because the solver can leave the 10 MOhm filter
+* node astray when the bypass is open; at DC the filtered node sits on nbias either way.
+let release = 5n
+let release_end = release + 200p
+let window_end = release + $&release_lead
+let window_start = window_end - $&settle_window
+let swing_start = window_end - $&swing_window
+alter @vpd[pwl] = [ 0 0 1 0 ]
+alter @vbias_fast[pwl] = [ 0 $&high 1 $&high ]
+alter @ikick[pwl] = [ 0 $&hold $&release $&hold $&release_end 0 ]
+tran 1n $&window_end 0 1n
+let ring_diff = v(outp) - v(outn)
+meas tran final_nbias avg v(nbias) from=$&window_start to=$&window_end
+meas tran final_ring avg i(vsupply_ring) from=$&window_start to=$&window_end
+meas tran final_swing pp ring_diff from=$&swing_start to=$&window_end
+meas tran final_clock pp v(clock) from=$&swing_start to=$&window_end
+echo "final_nbias = $&final_nbias"
+echo "final_ring = $&final_ring"
+echo "final_swing = $&final_swing"
+echo "final_clock = $&final_clock"
+
+* RELEASE FROM PD
 let pd_start = $&pd_fall
 let pd_end = pd_start + 200p
 let fast_start = $&bias_end
 let fast_end = fast_start + 200p
-alter @vpd[pwl] = [ 0 $&high $&pd_start $&high $&pd_end 0 ]
-alter @vbias_fast[pwl] = [ 0 $&high $&fast_start $&high $&fast_end 0 ]
-tran 1n $&stop 0 1n
-
-* averages over the window that ends as bias_fast falls
+let release = fast_start - $&release_lead
+let release_end = release + 200p
 let window_end = $&bias_end
 let window_start = window_end - $&settle_window
+let swing_start = window_end - $&swing_window
+alter @vpd[pwl] = [ 0 $&high $&pd_start $&high $&pd_end 0 ]
+alter @vbias_fast[pwl] = [ 0 $&high $&fast_start $&high $&fast_end 0 ]
+alter @ikick[pwl] = [ 0 $&hold $&release $&hold $&release_end 0 ]
+tran 1n $&window_end 0 1n
+let ring_diff = v(outp) - v(outn)
 meas tran nbias_end avg v(nbias) from=$&window_start to=$&window_end
-meas tran filtered_end avg v(xdac.nbias_filtered) from=$&window_start to=$&window_end
 meas tran ring_end avg i(vsupply_ring) from=$&window_start to=$&window_end
+meas tran swing_end pp ring_diff from=$&swing_start to=$&window_end
+meas tran clock_end pp v(clock) from=$&swing_start to=$&window_end
 echo "nbias_end = $&nbias_end"
-echo "filtered_end = $&filtered_end"
 echo "ring_end = $&ring_end"
+echo "swing_end = $&swing_end"
+echo "clock_end = $&clock_end"
 .endc
 .end

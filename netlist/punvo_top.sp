@@ -9,7 +9,7 @@ xreplica pd tailbias load_a load_b load_c nbias vmid vload vdd vss punvo_replica
 
 * CONTROL VOLTAGE
 xwindow vctrl pd nbias vmid comp_hi comp_lo vdd vss punvo_window
-xpfd ref_clk fb_clk comp_lo comp_hi pfd_en up upb dn dnb vdd vss punvo_pfd
+xpfd ref_clk fb_clk comp_lo comp_hi pfd_en pd up upb dn dnb vdd vss punvo_pfd
 xpump up upb dn dnb icp0 icp1 icp2 vctrl vmid preset iref_pump vdd vss punvo_pump
 xfilter vctrl vdd punvo_filter
 
