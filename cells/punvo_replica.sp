@@ -2,7 +2,7 @@
 * HALF STAGE
 xpair replica vdd tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ input device fully on
 xlatch replica vdd tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ latch device fully on
-xload_base vdd amp_out replica vmid sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.609 pd=3.38 ps=5.07 $ fingers 1 and 2 of 6
+xload_base vdd vload replica vmid sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.609 pd=3.38 ps=5.07 $ fingers 1 and 2 of 6
 xload_a vdd load_a replica vmid sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.69 ps=1.69 $ finger 3, on from code 8
 xload_b vdd load_b replica vmid sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.69 ps=1.69 $ finger 4, on from code 16
 xload_c vdd load_c replica vmid sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.609 pd=3.38 ps=5.07 $ fingers 5 and 6, on from code 24
@@ -43,15 +43,8 @@ xamp_left_diode amp_left amp_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 
 xamp_right_diode amp_right amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt diode for 1.4 V input
 xamp_left_copy amp_sink amp_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ times 2
 xamp_sink_diode amp_sink amp_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output sink mirror
-xamp_sink amp_out amp_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output sink, vload down to 0.05 V
-xamp_source amp_out amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output source, times 2
-xvload_cap vdd amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.5 pF to vdd, dominant pole of the replica loop
+xamp_sink vload amp_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output sink, vload down to 0.05 V
+xamp_source vload amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output source, times 2
+xvload_cap vdd vload vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.5 pF to vdd, dominant pole of the replica loop
 xpd_vload vload pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vload low in pd
-
-* VLOAD FILTER
-* The ring's loads see vload through some 12 kOhm and 23 pF (a 0.27 us time constant), so the noise of
-* the replica and of the tail DAC that the amplifier copies onto vload stays below the loop bandwidth.
-xfilter_r amp_out vload vss sky130_fd_pr__res_high_po w=0.35 l=40
-xfilter_cap1 vdd vload vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=20 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xfilter_cap2 vdd vload vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=20 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 .ends

@@ -52,39 +52,73 @@ xpark_cap vss park_on vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.
 xhelper_park helper_node park_on nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SWITCH DRIVERS
-* Every DAC switch and load segment gate is driven through a weak long-channel inverter with a small
-* capacitor, so that it ramps in both directions instead of stepping.
+* A tail current that changes faster than the replica's vload loop first moves the ring the wrong way,
+* so each switch gate is charged and discharged through its own kit resistor onto a MIM capacitor and
+* crosses its switching window in 10 to 20 ns. The resistors also set the order within a step: every
+* change that lowers the ring current crosses its window about 10 ns before every change that raises
+* it, so the ring dips before it rises. The band4 window moves most with temperature, which sets the
+* resistors of the down step.
 xband0_invp band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband0_invn band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband0_slowp band0_slow band0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband0_slown band0_slow band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband0_slowcap vss band0_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF
 xband1_invp band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband1_invn band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband1_slowp band1_slow band1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband1_slown band1_slow band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband1_slowcap vss band1_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF
 xband2_invp band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband2_invn band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband2_slowp band2_slow band2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband2_slown band2_slow band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband2_slowcap vss band2_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF
 xband3_invp band3_b band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband3_invn band3_b band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband3_slowp band3_slow band3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband3_slown band3_slow band3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband3_slowcap vss band3_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF
-xband3_slowbp band3_slow_b band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband3_slowbn band3_slow_b band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband3_slowbcap vss band3_slow_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xband4_invp band4_b band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband4_invn band4_b band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband4_slowp band4_slow band4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband4_slown band4_slow band4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband4_slowcap vss band4_slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 75 fF
-xband4_slowbp band4_slow_b band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband4_slowbn band4_slow_b band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xband4_slowbcap vss band4_slow_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* fine bits, on raises the current
+xband0_upp band0_up band0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband0_rise band0_up band0_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=47 $ about 320 kOhm, 35 ns with the capacitor
+xband0_downn band0_down band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband0_fall band0_down band0_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=56
+xband0_cap band0_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 110 fF
+xband0_dumpp band0_dump band0_slow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near 1 V
+xband0_dumpn band0_dump band0_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband1_upp band1_up band1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband1_rise band1_up band1_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=47
+xband1_downn band1_down band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband1_fall band1_down band1_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=56
+xband1_cap band1_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xband1_dumpp band1_dump band1_slow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near 1 V
+xband1_dumpn band1_dump band1_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xband2_upp band2_up band2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband2_rise band2_up band2_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=47
+xband2_downn band2_down band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband2_fall band2_down band2_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=56
+xband2_cap band2_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xband2_dumpp band2_dump band2_slow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near 1 V
+xband2_dumpn band2_dump band2_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* band3 diode unit, off raises the current
+xband3_upp band3_up band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband3_rise band3_up band3_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=67
+xband3_downn band3_down band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband3_fall band3_down band3_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xband3_cap band3_slow_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* band4 mirror, on raises the current
+xband4_upp band4_up band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xband4_rise band4_up band4_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=51
+xband4_downn band4_down band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xband4_fall band4_down band4_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=72
+xband4_cap band4_slow_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* segment enables
+xsegment_a_norp1 segment_a_mid band3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsegment_a_norp2 segment_a_off band4 segment_a_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsegment_a_norn1 segment_a_off band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment_a_norn2 segment_a_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment_a_invp segment_a_on segment_a_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment_a_invn segment_a_on segment_a_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment_c_nandp1 segment_c_off band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment_c_nandp2 segment_c_off band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment_c_nandn1 segment_c_off band3 segment_c_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment_c_nandn2 segment_c_mid band4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment_c_invp segment_c_on segment_c_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment_c_invn segment_c_on segment_c_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * FINE DAC
 xfine_base_1 pmirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 24 units of w=4 l=16 in two, 1.25 uA each
@@ -109,20 +143,42 @@ xtail_diode_switch tailbias band3_slow_b diode3 vss sky130_fd_pr__nfet_01v8 w=2 
 xtail_diode_band3 diode3 tailbias vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=6 nf=1 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ 1 unit
 
 * LOAD SEGMENT GATES
-xload_a_pass3 vload band3_slow load_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment a on with band3 or band4
-xload_a_pass4 vload band4_slow load_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_a_off3 load_a_off band3_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off with neither
-xload_a_off4 load_a band4_slow load_a_off vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_b_pass vload band4_slow load_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment b on with band4
-xload_b_off load_b band4_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_c_pass3 vload band3_slow load_c_pass vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment c on with band3 and band4
-xload_c_pass4 load_c_pass band4_slow load_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_c_off3 load_c band3_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off with either low
-xload_c_off4 load_c band4_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Segments a (band3 or band4) and c (band3 and band4) are decoded from the buffered bits, so neither
+* glitches when band3 and band4 swap. Each segment gate moves through a resistor onto a capacitor, so
+* the replica's vload loop can follow the added or removed load. A gate leaving vload cuts the load
+* fastest at first, so it takes the larger resistor. The capacitor is large because it also holds the
+* ring's edges off the gate, which with 80 fF raised the static frequency of codes 24 to 31 by 1 %.
+xload_a_off vdd load_a_up vss sky130_fd_pr__res_xhigh_po w=2.85 l=107
+xload_a_offp load_a segment_a_on load_a_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_a_on vload load_a_down vss sky130_fd_pr__res_xhigh_po w=2.85 l=49
+xload_a_pass load_a_down segment_a_on load_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_a_cap load_a vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ about 1.1 pF
+xload_b_off vdd load_b_up vss sky130_fd_pr__res_xhigh_po w=2.85 l=107
+xload_b_offp load_b band4 load_b_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_b_on vload load_b_down vss sky130_fd_pr__res_xhigh_po w=2.85 l=49
+xload_b_pass load_b_down band4 load_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_b_cap load_b vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xload_c_off vdd load_c_up vss sky130_fd_pr__res_xhigh_po w=2.85 l=107
+xload_c_offp load_c segment_c_on load_c_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_c_on vload load_c_down vss sky130_fd_pr__res_xhigh_po w=2.85 l=49
+xload_c_pass load_c_down segment_c_on load_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_c_cap load_c vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * WIRE LOADS
 ctailbias tailbias vss 5f $ 50 um spine along the three tails
 cload_a load_a vss 5f $ 50 um spine along the loads, each of three
 cload_b load_b vss 5f
 cload_c load_c vss 5f
+
+* FINE LEG STEERING
+* An unselected fine leg runs into a dump diode instead of stopping at its drain. A stopped leg takes its
+* channel charge from nbias_filtered, which moved that node 7 mV (5 % of the ring current) at each band4
+* step, and the node recovers only through the 10 MOhm filter.
+xdump_diode1 dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ three mirror diode units
+xdump_diode2 dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdump_diode3 dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfine_dump0 dump band0_dump fine0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine_dump1 dump band1_dump fine1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfine_dump2 dump band2_dump fine2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cdump dump vss 2f $ 20 um along the fine legs
 .ends

@@ -1,8 +1,8 @@
 .subckt punvo_vco vctrl tailbias load_a load_b load_c vload outp outn vdd vss
 * RING
-xstage1 outn outp stage1_p stage1_n vctrl vload load_a load_b load_c tail_gate vdd vss punvo_vco_stage
-xstage2 stage1_p stage1_n stage2_p stage2_n vctrl vload load_a load_b load_c tail_gate vdd vss punvo_vco_stage
-xstage3 stage2_p stage2_n outp outn vctrl vload load_a load_b load_c tail_gate vdd vss punvo_vco_stage
+xstage1 outn outp stage1_p stage1_n vctrl vload load_a load_b load_c tailbias vdd vss punvo_vco_stage
+xstage2 stage1_p stage1_n stage2_p stage2_n vctrl vload load_a load_b load_c tailbias vdd vss punvo_vco_stage
+xstage3 stage2_p stage2_n outp outn vctrl vload load_a load_b load_c tailbias vdd vss punvo_vco_stage
 
 * WIRE LOADS
 * Three stages on one 15 um pitch with the tail DAC beside them.
@@ -13,13 +13,6 @@ cstage2_n stage2_n vss 2f
 coutp outp vss 5f $ 50 um, back to stage 1 and out to the d2s
 coutn outn vss 5f
 cvload vload vss 5f $ 50 um spine along the loads
-
-* TAIL FILTER
-* Some 9 kOhm and 27 pF on the tail gates (a 0.24 us time constant) keep the tail DAC's noise out of
-* the ring near the loop bandwidth, because at fixed vload the ring slows as its tail current rises.
-xtail_filter_r tailbias tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=30
-xtail_filter_cap1 vss tail_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xtail_filter_cap2 vss tail_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=20 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * LOAD WELL
 xwell vss vctrl sky130_fd_pr__model__parasitic__diode_pd2nw area=300 perim=70 $ drawn well about 20 um by 15 um

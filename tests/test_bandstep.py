@@ -145,6 +145,19 @@ def test_known_step_and_overshoot():
     assert not up["stopped"]
     assert down["excursion_pct"] == pytest.approx(0.0, abs=0.05)
     assert not down["stopped"]
+    assert up["least_pct"] == pytest.approx(100.0, abs=0.3)
+
+
+def test_least_frequency_is_a_share_of_the_slower_static():
+    # 560 MHz for 5 ns after the up step and 630 MHz after the down step, against 700 MHz
+    data = run_of(700e6, 750e6, overshoot=560e6, back_overshoot=630e6)
+    (_, _, up), (_, _, down) = bandstep.analyse(data, static_of(750e6), 15, "both")
+    assert up["least_pct"] == pytest.approx(80.0, abs=0.5)
+    assert down["least_pct"] == pytest.approx(90.0, abs=0.5)
+    assert up["excursion_pct"] == pytest.approx(0.0, abs=0.05)
+    assert not up["stopped"] and not down["stopped"]
+    for steps in ([up, down], [down, up]):
+        assert bandstep.summary(steps)["least_pct"] == pytest.approx(80.0, abs=0.5)
 
 
 def test_excursion_is_judged_against_the_larger_static_frequency():
@@ -259,6 +272,8 @@ def test_run_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert float(lines["excursion_pct"]) == pytest.approx(18.75, abs=0.2)
     assert float(lines["ring_stops"]) == 0
     assert float(lines["settle_max_pct"]) == pytest.approx(0.0, abs=0.05)
+    # the fake runs never fall below 700 MHz or rise past 750 MHz after a step
+    assert 100.0 - 0.3 < float(lines["least_pct"]) < 100 * 750 / 700
     assert (lines["worst_from"], lines["worst_to"]) == ("15", "16")
 
 

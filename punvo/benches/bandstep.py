@@ -11,11 +11,12 @@ from punvo.benches import window
 DECK = spice.ROOT / "benches" / "bandstep.sp"
 TARGET = 800e6
 CODES = 32
-# The tail DAC ramps every switch over about 0.1 us, so one step with its settling fills 200 ns and
-# only the band4 step fits the bench's 3 CPU-minutes. full_run() takes every boundary.
+# Each step gets 160 ns, and the band4 step alone keeps the bench within its CPU budget. At the
+# slow corner the ring is still rising towards its static frequency by then. full_run() takes
+# every boundary.
 BOUNDARIES = [15]               # code k and k + 1
 FIRST = 10e-9                   # start-up and static reading at the first code
-SEGMENT = 200e-9                # after each step
+SEGMENT = 160e-9                # after each step
 STATIC = 5e-9                   # tail of each segment that gives its static frequency
 MAX_STEP = 20e-12               # 50 points a cycle at 1 GHz
 EDGE = 100e-12                  # band bit edges into the kit buffers
@@ -176,14 +177,16 @@ def static_frequency(times, frequencies, start, stop):
 
 def judge_step(times, frequencies, step, end, before, after):
     """Excursion beyond the larger static frequency (share of TARGET, %), whether the ring
-    stopped or missed cycles, the peak, the longest period after the step, and how far the
-    end of the run still lies from the static frequency after the step (share of TARGET, %)."""
+    stopped or missed cycles, the peak, the least frequency (share of the smaller static
+    frequency, %), the longest period after the step, and how far the end of the run still
+    lies from the static frequency after the step (share of TARGET, %)."""
     statics = [value for value in (before, after) if math.isfinite(value)]
     inside = (times > step) & (times <= end)
     if not statics or not np.any(inside):
-        return {"excursion_pct": math.nan, "stopped": True, "peak": math.nan, "longest": math.inf,
-                "settle_pct": math.nan}
+        return {"excursion_pct": math.nan, "stopped": True, "peak": math.nan, "least_pct": math.nan,
+                "longest": math.inf, "settle_pct": math.nan}
     peak = float(np.max(frequencies[inside]))
+    least = 100 * float(np.min(frequencies[inside])) / min(statics)
     slower = STOP_RATIO / min(statics)
     # the last crossing must also be recent at the end of the run
     periods = 1.0 / frequencies[inside]
@@ -193,8 +196,8 @@ def judge_step(times, frequencies, step, end, before, after):
     excursion = max(0.0, 100 * (peak - max(statics)) / TARGET)
     final = static_frequency(times, frequencies, end - STATIC, end)
     settle = 100 * abs(final - after) / TARGET if math.isfinite(after) else math.nan
-    return {"excursion_pct": excursion, "stopped": stopped, "peak": peak, "longest": longest,
-            "settle_pct": settle}
+    return {"excursion_pct": excursion, "stopped": stopped, "peak": peak, "least_pct": least,
+            "longest": longest, "settle_pct": settle}
 
 
 def _frequencies(data, stop):
@@ -227,8 +230,8 @@ def analyse(data, static_data, boundary, direction):
 
 
 def summary(steps):
-    """Worst excursion, its step, the count of steps that stopped the ring, and the worst
-    distance from the static frequency at the end of a run."""
+    """Worst excursion, its step, the count of steps that stopped the ring, the least frequency
+    after any step, and the worst distance from the static frequency at the end of a run."""
     if not steps:
         raise ValueError("no band steps")
     judged = [item for item in steps if math.isfinite(item["excursion_pct"])]
@@ -236,8 +239,10 @@ def summary(steps):
         raise ValueError("no band step has an excursion")
     worst = max(judged, key=lambda item: item["excursion_pct"])
     settles = [item["settle_pct"] for item in steps if math.isfinite(item["settle_pct"])]
+    leasts = [item["least_pct"] for item in steps if math.isfinite(item.get("least_pct", math.nan))]
     return {"excursion_pct": worst["excursion_pct"], "worst": worst,
             "ring_stops": sum(1 for item in steps if item["stopped"]),
+            "least_pct": min(leasts) if leasts else math.nan,
             "settle_max_pct": max(settles) if settles else math.nan}
 
 
@@ -268,7 +273,8 @@ def run(corner, boundaries=BOUNDARIES, directions=DIRECTIONS):
     for item in steps:
         print(f"# {item['level']} {item['from']:2d} to {item['to']:2d}: static {item['before'] / 1e6:7.1f} "
               f"to {item['after'] / 1e6:7.1f} MHz, peak {item['peak'] / 1e6:7.1f} MHz, "
-              f"excursion {item['excursion_pct']:6.2f} %, longest period {item['longest'] * 1e9:.3f} ns, "
+              f"excursion {item['excursion_pct']:6.2f} %, least {item['least_pct']:5.1f} % of the slower static, "
+              f"longest period {item['longest'] * 1e9:.3f} ns, "
               f"stopped {int(item['stopped'])}, end of run {item['settle_pct']:.2f} % from static")
     result = summary(steps)
     worst = result["worst"]
@@ -276,6 +282,8 @@ def run(corner, boundaries=BOUNDARIES, directions=DIRECTIONS):
           f"({voltages[worst['level']]:.4f} V, ladder ratio of VDD)")
     print(f"excursion_pct = {result['excursion_pct']:.3f}")
     print(f"ring_stops = {result['ring_stops']}")
+    if math.isfinite(result["least_pct"]):
+        print(f"least_pct = {result['least_pct']:.2f}")
     if math.isfinite(result["settle_max_pct"]):
         print(f"settle_max_pct = {result['settle_max_pct']:.3f}")
     print(f"worst_from = {worst['from']}")
