@@ -115,7 +115,16 @@ module punvo_logic
   // The watchdog holds V_ctrl at V_mid while the reference is missing, so that it
   // does not run to V_H and the band machine does not step the wrong way on its return.
   assign preset    = state == STATE_PRESET || state == STATE_HOLD || watchdog_fired;
-  assign pfd_en    = (state == STATE_RELEASE || state == STATE_TRACK) && !watchdog_fired;
   assign bias_fast = pd || state == STATE_BIAS;
+
+  // pfd_en follows the state on the falling reference edge. Released with the state, it rose a few
+  // hundred picoseconds after a rising edge and raced that edge through the PFD's input gate.
+  logic pfd_release;
+
+  always_ff @(negedge core_clock or negedge core_reset_n)
+    if (!core_reset_n) pfd_release <= 1'b0;
+    else               pfd_release <= state == STATE_RELEASE || state == STATE_TRACK;
+
+  assign pfd_en = pfd_release && !watchdog_fired;
 
 endmodule
