@@ -242,13 +242,13 @@ The first closed loop on transistors was reviewed once more, on its netlists and
    * - R4-2
      - A band step across a segment boundary overshoots (code 15 to 16 at V_L, tt, +36% for about 10 ns), a step 23 to 24 at tt 125 °C stops the ring for 17 ns, and a pump code step drops the source current from 18 to 0.9 µA for 300 ns.
      - serious
-     - Pump: code legs switched at their drains, least current 0.77 of static at every corner. Ring: DAC switches in the drains and every switch and segment gate ramped over about 0.1 µs; this did not cure the overshoot (60% at tt -40 °C on the final cells), so the band-step rows stay open.
-     - band-step bench rows bandstep_excursion and bandstep_ring_stops (failing, listed in signoff/pending); pump bench row pump_code_step
+     - Pump: code legs switched at their drains, least current 0.77 of static at every corner. Ring: DAC switches in the drains, idle fine legs steered into a dump diode, segments decoded from the buffered bits, and each switch gate ramped through its own rise and fall resistors so that changes lowering the current lead by about 10 ns. The band4 step now stays within 0.41% at all four conditions with no stop (development runs). The segment a and c boundaries (7 to 8 and 23 to 24) still overshoot outside CI and are listed.
+     - band-step bench rows bandstep_excursion, bandstep_excursion_corners, bandstep_ring_stops and bandstep_ring_stops_corners; the segment boundaries by a longer run outside CI (listed in signoff/pending); pump bench row pump_code_step
      - partly
    * - R4-3
      - Flicker noise of the bias reaches the ring tails unfiltered, 73 to 314 ps from the bias alone.
      - blocker
-     - nbias is filtered by 10 MΩ of res_xhigh_po and about 9 pF (pole near 1.8 kHz) before the DAC. The noise bench now reads the bias line at 30.8 ps, set by the DAC devices after the filter; the ring's own pair and latch (44.9 ps) and the replica tail (24.3 ps) are larger, so the estimate is 59.7 ps against 15 ps.
+     - nbias is filtered by 10 MΩ of res_xhigh_po and about 14 pF (pole near 1.1 kHz) before the DAC, and the tails, the tail diode, the BAND4 mirror and the fine DAC units are longer. The noise bench reads the bias line at 13.9 ps and vload at 13.0 ps, but the ring's own pair, latch and loads give 39.7 ps, so the estimate is 44.2 ps against 15 ps (development run). Three attempts are recorded in signoff/pending.
      - noise bench at ss, 125 °C (failing, listed in signoff/pending)
      - partly
    * - R4-4
@@ -314,15 +314,15 @@ The first closed loop on transistors was reviewed once more, on its netlists and
    * - R4-14
      - A limit on the bias noise at one frequency does not bound the jitter, because the loop passes the VCO's noise almost flat between its zero and crossover.
      - serious
-     - The bias line is integrated through the closed loop in the noise budget, and the filter pole sits near 1.8 kHz instead of 15 kHz.
-     - noise bench line jitter_bias_ps
-     - yes
+     - The bias line is integrated through the closed loop in the noise budget, and the filter pole sits near 1.1 kHz instead of 15 kHz. The line is 13.9 ps, over its 5 ps. Filters of about 0.25 µs on the tail gates and vload brought it to 4.9 ps but left the ring stopped at the end of BIAS, and were removed.
+     - noise bench line jitter_bias_ps (over its share, with the jitter row in signoff/pending)
+     - partly
    * - R4-15
      - A filtered nbias with an 11 µs time constant has not settled when BIAS ends, so cold start fails.
      - serious
-     - While bias_fast is high a helper copies nbias onto the filtered node and a bypass switch then ties them, so nbias and the ring current are within 0.86% of final when BIAS ends at tt 27 °C, ss -40 °C and ss 125 °C.
-     - startup bench (development runs; not in CI, because the ff -40 °C run did not finish in 8 CPU-minutes, listed in signoff/pending)
-     - partly
+     - While bias_fast is high a helper copies nbias onto the filtered node and a bypass switch then ties them, so nbias and the ring current are within 0.93% of final when BIAS ends at every corner (development runs). The bench holds the ring's start-up kick until 60 ns before the window, so that its ff -40 °C run takes about 1 CPU-minute.
+     - startup bench row startup_settle at every corner
+     - yes
    * - R4-16
      - The drift row could pass with no in-lock band step measured, and a step judged against its final frequency can pass 14.5% over target.
      - serious
@@ -354,9 +354,9 @@ The bias and VCO plan changed for R4-1 and R4-3, and a reviewer who had only the
    * - BR-1
      - Once the ring is flat over temperature, a pump table indexed by band cannot absorb the change of the loads' bulk sensitivity with temperature and supply. With the table's ±20%, the loop bandwidth sits on 1.00 MHz at ss 125 °C and 3.0 MHz at ff -40 °C, and 0.89 MHz at the ff 125 °C crossing.
      - blocker
-     - A part of the pump current that rises with absolute temperature would hold Icp·Kv/f. Not built: the pump current is still a fraction of VDD across res_high_po.
-     - model bench rows bandwidth_low, bandwidth_high and phase_margin at every corner
-     - partly
+     - The pump reference is the sum of a supply share and a share from a weak-inversion beta multiplier that rises with absolute temperature, so Icp·R rises 1.35 to 1.38 times from -40 to 125 °C. The model measures the pump at -40 °C, the corner's temperature and 125 °C and follows it over the die temperature. This change had its own review (PR-1 to PR-3).
+     - model bench rows bandwidth_low, bandwidth_high and phase_margin at every corner; the model bench at the ff 125 °C 1.71 V crossing (development run, 1.11 to 1.92 MHz)
+     - yes
    * - BR-2
      - No mix of res_high_po and res_xhigh_po gives the +1400 ppm/K a flat beta multiplier needs, and an n-well resistor's ±27% sheet tolerance widens the six-run spread to 2.26×.
      - serious
@@ -379,8 +379,8 @@ The bias and VCO plan changed for R4-1 and R4-3, and a reviewer who had only the
      - BIAS is too short for the beta multiplier with the filter capacitor bypassed onto its node (1.30 µs with 10 pF at ss -40 °C).
      - serious
      - The filter is charged by a helper copy of nbias and only then bypassed, so the reference starts unloaded. BIAS stays 64 cycles.
-     - startup bench (development runs, not in CI)
-     - partly
+     - startup bench row startup_settle at every corner
+     - yes
    * - BR-6
      - A DAC unit switched by its gate disturbs the filtered nbias for 10 µs, four times the band machine's wait.
      - serious
@@ -405,3 +405,38 @@ The bias and VCO plan changed for R4-1 and R4-3, and a reviewer who had only the
      - The noise bench reads the resistor's line at 3.7 ps in the 800 MHz lock band at ss 125 °C, inside the 15 ps total; the line is kept at 4 ps.
      - noise bench line jitter_resistor_ps
      - yes
+
+Review of the changed pump reference
+------------------------------------
+
+The pump reference gained a share that rises with absolute temperature for BR-1, and a reviewer who had only the specification and the changed plan worked cases through it by hand, in Python and in about two CPU-minutes of single-device ngspice runs of its own rebuild of the new core. No cell, bench or model of the project was run in that review. Its findings are PR-1 to PR-3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - PR-1
+     - The bias line of the jitter budget (30.8 ps at ss 125 °C) is far over its 3 to 6 ps share, and the higher hot bandwidth from the new reference (crossover 1.20 to 1.43 MHz) can at best bring the total to about 26 ps, 21.5 ps with the loop at its 3 MHz edge.
+     - blocker
+     - The bias line was cut where it starts, with longer tails, tail diode and mirror and larger DAC units behind the filter (30.8 to 13.9 ps, development run). The estimate is 44.2 ps, now set by the ring's own pair, latch and loads (39.7 ps), and stays in signoff/pending after three recorded attempts.
+     - noise bench row jitter at ss
+     - partly
+   * - PR-2
+     - A start-up pull-up that stays on in pd would draw about 1.4 µA (2 µA at ff, -40 °C) through the pd pull-down, in both the new core and the ring's bias.
+     - minor
+     - None needed in the cells: both pull-ups have their gates on pd, so they are off in power-down.
+     - pd bench row pd_supply_current at every corner
+     - yes
+   * - PR-3
+     - At ff, 1.71 V, 125 °C with res_high_po at its low corner the replica amplifier's new output device may follow only to 1.6817 V, under V_H + 0.1 V, and its random offset adds about 3.4 mV at 3 sigma.
+     - minor
+     - No row fails, because the loop never drives V_ctrl above V_H + 20 mV. The pump bench's own row pump_amplifier_range judges the margin at each corner; the crossing with the passives at their opposite corner is not run.
+     - pump bench row pump_amplifier_range; the ramp deck at ff 125 °C 1.71 V (development run, 1.686 V)
+     - partly
+

@@ -19,11 +19,11 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 | block | file | content |
 |---|---|---|
 | bias | cells/punvo_bias.sp | NMOS beta multiplier with start-up, its degeneration n-diffusion in series with isolated p-well so that its current is nearly flat over temperature |
-| tail DAC | cells/punvo_tail_dac.sp | nbias low-pass filter (10 MΩ, about 9 pF) with a start-up helper and a bypass on bias_fast; 5-bit tail DAC and load segment gates, shared by the ring and the replica |
-| V-to-I | cells/punvo_vtoi.sp | a fixed fraction of VDD across res_high_po matched to the filter resistor; pump reference |
+| tail DAC | cells/punvo_tail_dac.sp | nbias low-pass filter (10 MΩ, about 14 pF) with a start-up helper and a bypass on bias_fast; 5-bit tail DAC with steered fine legs and decoded load segment gates, every switch ramped so that a band step lowers the current first; shared by the ring and the replica |
+| V-to-I | cells/punvo_vtoi.sp | pump reference: a fraction of VDD across res_high_po matched to the filter resistor, plus a share from a weak-inversion beta multiplier that rises with absolute temperature |
 | load replica | cells/punvo_replica.sp | half-stage replica on the coded tail; sets vload for a fixed load swing |
 | window | cells/punvo_window.sp | res_high_po ladder (V_H, V_mid, V_L as ratios of VDD) and two comparators with 10 mV hysteresis |
-| pfd | cells/punvo_pfd.sp | two kit flops with a delayed NAND reset; UP gated by comp_lo, DN by comp_hi |
+| pfd | cells/punvo_pfd.sp | two kit flops with a delayed NAND reset; UP gated by comp_lo, DN by comp_hi; both inputs gated in pd |
 | pump | cells/punvo_pump.sp | current-steering pump, 3-bit code with legs switched at their drains, replica amplifier on the dump node, preset to V_mid |
 | filter | cells/punvo_filter.sp | 7.5 kΩ res_high_po, 100 pF and 3.3 pF cap_mim_m3_1, returned to VDD |
 | vco | cells/punvo_vco.sp | three differential stages with bulk-driven PMOS loads in a well at vctrl, NMOS latch |
@@ -69,7 +69,7 @@ Every figure below is from the schematic or from the model, as the source column
 
 The loop figures come from the two runs that stand in for the whole transistor loop, because that takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted at the same corner, the wells' measured current included. The transistor run starts the whole IP at the settling run's control voltage with the true reference and runs ten reference cycles. Locked means the settling run locks and the transistor run holds the count, keeps both comparators clear, and moves the filter charge and the ring's edge with the right sign and size.
 
-Open, and listed in signoff/pending: the jitter estimate, the band steps, the model's agreement with the transistor loop (not printed yet), the startup bench at ff, the logic's flow, the drawn VCO and the integration package. The bench time table is in doc/bench_times.md.
+Open, and listed in signoff/pending: the jitter estimate (three attempts recorded), the band steps across the segment a and c boundaries (run outside CI), two VCO crossings with the passives at the opposite corner, the logic's flow, the drawn VCO and the integration package. The bench time table is in doc/bench_times.md.
 
 Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C, development run), doc/lock_tt.png (settling run at tt, development run of the loop bench) and doc/phase_noise_ss.png (noise budget at ss, 125 °C, development run of the noise bench), made by `make plots` and `make noise-plot`.
 

@@ -23,7 +23,7 @@ The reference holds within a few percent over temperature at each corner, so the
 
 ### nbias filter
 
-The DAC gates sit behind 10 MOhm of res_xhigh_po and 5 pF of MIM, which with the DAC gates put the pole near 1.8 kHz. We chose a lower corner than 15 kHz because the resistor's own noise shows up as a plateau up to the loop zero that scales as 1/(R·C²). The noise bench at ss, 125 °C reads the bias line at 30.8 ps, of which the filter resistor gives 2.0 ps; the rest comes from the DAC devices after the filter. At 125 °C a nanoampere into the filtered node moves it 10 mV, so every switch on it has nbias on its far side once it is open.
+The DAC gates sit behind 10 MOhm of res_xhigh_po and 5 pF of MIM, which with the DAC gates (about 9 pF of them since the fine DAC units grew to w = 4, l = 16) put the pole near 1.1 kHz. We chose a lower corner than 15 kHz because the resistor's own noise shows up as a plateau up to the loop zero that scales as 1/(R·C²). The noise bench at ss, 125 °C reads the bias line at 13.9 ps, of which the filter resistor gives 0.6 ps; the rest comes from the DAC devices after the filter and the tails (development run of this cut, schematic). At 125 °C a nanoampere into the filtered node moves it 10 mV, so every switch on it has nbias on its far side once it is open.
 
 While bias_fast is high the filter is charged in two steps after pd falls:
 
@@ -32,49 +32,60 @@ While bias_fast is high the filter is charged in two steps after pd falls:
 
 A plain bypass switch hung the filter capacitor on the reference and left the ring current 10 % low at the end of BIAS at tt and 29 % low at ss, -40 °C. A helper alone ended 1 to 3 mV off, because its copy and diode drains sit at different voltages, and that is 2 to 4 % of ring current. The switch-over is timed by a 2.6 MOhm and 0.5 pF ramp that starts when pd falls, and an inverter that trips near 1.05 V on it. When the helper is off, its output node is parked on nbias some 30 ns later, so that the switch on the filtered node holds no voltage and leaks nothing, and the helper's last current does not land on nbias.
 
-The startup bench releases pd with bias_fast high and reads nbias and the ring's supply current as bias_fast falls 1.28 µs later, against an operating point with pd low (development runs, schematic, band 16):
+The startup bench releases pd with bias_fast high and reads nbias and the ring's supply current over the last 20 ns of BIAS (1.28 µs after pd falls), against a second run with pd low throughout. In both runs the VCO bench's start-up kick holds the ring until 60 ns before the window, so that the ring runs in both and a ring or reference that never starts fails the bench. Band 16, schematic:
 
-| corner | temp | nbias | ring supply current | CPU |
+| corner | temp | nbias | ring supply current | run |
 |---|---|---|---|---|
-| tt, 1.8 V | 27 °C | 0.04 % | 0.08 % | 1.7 min |
-| ss, 1.71 V | -40 °C | 0.07 % | 0.55 % | 2.0 min |
-| ss, 1.71 V | 125 °C | 0.18 % | 0.86 % | 1.4 min |
+| tt, 1.8 V | 27 °C | 0.04 % | 0.59 % | development, this cut |
+| ss, 1.71 V | 125 °C | 0.19 % | 0.93 % | development, this cut |
+| ff, 1.89 V | -40 °C | 0.00 % | 0.11 % | development, this cut |
+| ss, 1.71 V | -40 °C | 0.07 % | 0.71 % | development, before the tails were lengthened |
+| ff, 1.89 V | 125 °C | 0.13 % | 0.63 % | development, before the tails were lengthened |
 
-The timing margin is small: a ramp 40 % shorter left 4.8 % at ss, -40 °C, and one 20 % shorter left 1.2 %.
+The timing margin is small at ss, 125 °C. When the start-up switches from the helper to the bypass near 1.0 µs, nbias dips some 3 mV, and it is still about 1.4 mV low when BIAS ends. Filters of about 0.25 µs on the tail gates and on vload, tried for noise, left the ring stopped at the end of BIAS and were removed (doc/failures.md).
 
 ## VCO tail DAC and load segments
 
 The DAC is segmented into quarters, each a geometric step of the one below, with a linear fine DAC inside each quarter:
 
-- band2:band0 add 1, 2 and 4 units to 24 base units (1.25 µA each at the reference's current) of the fine NMOS DAC, which sinks the PMOS mirror diode.
-- band4 adds 7/9 through the PMOS mirror (times 16/9).
-- band3 drops one of four tail diode units (times 4/3).
+- band2:band0 add 1, 2 and 4 units to 24 base units (1.25 µA each at the reference's current, w = 4, l = 16) of the fine NMOS DAC, which sinks the PMOS mirror diode. An unselected unit steers into a dump diode, so its gate charge stays off the filtered nbias.
+- band4 adds 7/9 through the PMOS mirror (times 16/9, l = 4).
+- band3 drops one of four tail diode units (times 4/3, l = 6).
 - Code 8 is one fine unit above code 7, so the steps run from 1/24 to 1/31 of the current, and the whole range is (31/24)·(4/3)·(16/9) = 3.06.
 
 Each load is one row of six 1.4 µm pfet_01v8 fingers at L = 0.15 µm with shared strips: the base (two fingers, gate vload), a (one finger, on from code 8), b (one finger, on from code 16) and c (two fingers, on from code 24). The output sits on both end strips and vdd only on inner strips, so the forward-biased edge that is not a gate edge is 1.74 µm at vdd and 5.1 µm at the output for each load. The width grows 1.5, 2 and 3 times across the quarters, close to the current's 1.33, 1.78 and 2.37, so the loads' current density stays in a narrow range.
 
 With these loads the well bench reads 60.8 nA from V_ctrl into the wells at ff, 1.89 V, 125 °C, 20 mV past the measured lower trip (1.6028 V), against 100.4 nA for the previous loads (schematic, development run).
 
-The tails are one nfet_01v8 w = 28 l = 1 (four fingers) per stage on tailbias, 1.33 times the tail diode at code 0.
+The tails are one nfet_01v8 w = 28 l = 6 (four fingers) per stage on tailbias, 1.33 times the tail diode at code 0. The long tails and the larger DAC units cut the bias line of the jitter estimate from 30.8 to 13.9 ps at ss, 125 °C, with the higher pump current at hot also in that figure.
 
-Every DAC switch sits in a drain, never in a gate, so a band step does not disturb the filtered nbias. Every switch and segment gate is driven through a weak long-channel inverter with a small capacitor, so it ramps instead of stepping.
+Every DAC switch sits in a drain, never in a gate, so a band step does not disturb the filtered nbias. Each switch gate charges and discharges through its own res_xhigh_po onto a small MIM capacitor, so a change crosses its switching window in 10 to 20 ns, and the changes that lower the ring current lead those that raise it by about 10 ns. In both directions of a step the ring therefore dips before it rises and never passes the larger of its static frequencies. Segments a and c are decoded from the buffered bits with kit-sized NOR and NAND gates, so they do not glitch when band3 and band4 swap, and each segment gate moves through a resistor onto about 1.1 pF.
 
-Band steps still overshoot. The band-step bench at tt, -40 °C on these cells reads 60 % above 800 MHz for the step 15 to 16 at V_L, with one stopped ring period, and 52 % for 16 to 15 at V_H (limit 2 %). The cause is not settled yet. The load segment and the replica's vload must move together, and the ramps alone do not achieve that.
+The band-step bench (schematic, development runs of this cut) reads the band4 step, 15 to 16 at V_L and 16 to 15 at V_H:
+
+| condition | excursion beyond the static frequencies | stops | least frequency, share of the slower static |
+|---|---|---|---|
+| tt, 1.8 V, -40 °C | 0.00 % | 0 | 79.3 % |
+| tt, 1.8 V, 125 °C | 0.00 % | 0 | 85.9 % |
+| ss, 1.71 V, 125 °C | 0.00 % | 0 | 85.3 % |
+| ff, 1.89 V, -40 °C | 0.41 % | 0 | 82.2 % |
+
+The segment a and c boundaries (7 to 8 and 23 to 24) still overshoot, because segment a or c adds half again the load width faster than the vload loop follows. They are run outside CI and listed in signoff/pending.
 
 ### Band coverage
 
-The vco bench (schematic, development runs of the final cells) gives the following. The span is the unbroken span inside the measured comparator window, the overlap is the least over the 31 adjacent pairs, and the swing is the least single-ended peak-to-peak on any ring node.
+The vco bench (schematic, development runs with the ring sizes of this cut) gives the following. The span is the unbroken span inside the measured comparator window and the overlap is the least over the 31 adjacent pairs. These runs were made before the band-step switch timing changed, which moves no code by more than 0.35 % at tt, 27 °C (433 to 1385 MHz and 245 % there after the change).
 
-| corner | temp | span | least overlap | Kv/f | least swing | CPU |
-|---|---|---|---|---|---|---|
-| tt, 1.8 V | -40 °C | 464 to 1495 MHz | 319 % | 1.46 to 2.33 /V | 0.27 V | 2.3 min |
-| tt, 1.8 V | 125 °C | 400 to 1239 MHz | 123 % | 1.05 to 1.87 /V | 0.24 V | 2.1 min |
-| ss, 1.71 V | -40 °C | 448 to 1442 MHz | 199 % | 1.50 to 2.62 /V | 0.23 V | 2.9 min |
-| ss, 1.71 V | 125 °C | 372 to 1162 MHz | 103 % | 1.18 to 2.09 /V | 0.20 V | 2.0 min |
-| ff, 1.89 V | -40 °C | 490 to 1549 MHz | 377 % | 1.30 to 1.86 /V | 0.32 V | 2.7 min |
-| ff, 1.89 V | 125 °C | 446 to 1339 MHz | 136 % | 0.84 to 1.45 /V | 0.29 V | 2.5 min |
+| corner | temp | span | least overlap | CPU |
+|---|---|---|---|---|
+| tt, 1.8 V | -40 °C | 450 to 1470 MHz | 383 % | 2.4 min |
+| tt, 1.8 V | 125 °C | 394 to 1232 MHz | 137 % | 2.4 min |
+| ss, 1.71 V | -40 °C | 436 to 1421 MHz | 213 % | 3.7 min |
+| ss, 1.71 V | 125 °C | 367 to 1155 MHz | 111 % | 2.9 min |
+| ff, 1.89 V | -40 °C | 472 to 1514 MHz | 445 % | 2.7 min |
+| ff, 1.89 V | 125 °C | 436 to 1327 MHz | 155 % | 2.4 min |
 
-Every code oscillates at both window edges, and the frequency at V_mid rises with every code, at all six. Kv/f is higher than the plan's 0.8 to 1.6 per volt, because the loads now run at a low current density. The pump table must cover about 0.84 to 2.6 per volt.
+Every code oscillates at both window edges, and the frequency at V_mid rises with every code, at all six. Kv/f is higher than the plan's 0.8 to 1.6 per volt, because the loads run at a low current density, and it falls 1.2 to 1.5 times from -40 to 125 °C in a band, which the pump reference's PTAT share follows.
 
 ### Wire loads
 
@@ -152,4 +163,4 @@ The logic follows the plan with the rules of doc/logic.md: PRESET always loads t
 
 ## Loop bench
 
-The whole transistor loop runs at about 26 minutes of CPU for each microsecond at ss, so the loop bench uses the two split runs of the specification (doc/loop_runtime.md). The settling run keeps the transistor PFD, pump, filter, window and bias around a behavioural oscillator and dividers fitted at the same corner, including the wells' measured current. The transistor run starts the whole IP in lock, corrects V_ctrl by the measured gain until the PFD-off feedback period is the reference period, and moves the reference early and late for ten cycles.
+The whole transistor loop runs at about 26 minutes of CPU for each microsecond at ss, so the loop bench uses the two split runs of the specification (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and keeps the transistor PFD, pump, filter, window and bias around a behavioural oscillator and dividers fitted at the same corner, including the wells' measured current. The transistor run starts the whole IP at the settling run's V_ctrl with the true reference and runs ten reference cycles after a 30 ns look run. The model is started from the settling run's state at release, with parameters from what the bench has measured at that corner, and the two phase-error responses are compared edge by edge.

@@ -25,21 +25,22 @@ The dividers are run separately at the top band's frequency at ff, 125 °C and 1
 
 ## Results
 
-All figures are from the schematic. The runs were made on 21 December 2026 between 00:46 and 01:00 UTC in one pass of `python3 -m punvo.crossings`, which is what `make crossings` runs. The ring netlists in the tree at the start of each crossing were cells/punvo_vco.sp of 00:43 UTC and cells/punvo_tail_dac.sp of 00:43 UTC, except ff_rc_high, which ran with cells/punvo_tail_dac.sp of 00:55 UTC.
+All figures are from the schematic. The pass below was made on 21 December 2026 between 05:44 and 05:53 UTC, one `python3 -m punvo.crossings --crossing NAME` run for each crossing, on cells/punvo_vco.sp of 05:23 UTC and cells/punvo_tail_dac.sp of 05:38 UTC, with the pump reference that rises with absolute temperature. The pump column is code 2.
 
 | crossing | bias reference | window V_L, V_H (largest offset) | pump code 2 up, down at V_mid (worst mismatch, any code) | VCO span, least overlap, bands | result | CPU s |
 |---|---|---|---|---|---|---|
-| ss_cold | 7.87 µA | 1.468, 1.582 V (0.48 mV) | 15.02, 15.07 µA (0.67%) | 448 to 1442 MHz, 199%, 32 | works | 208 |
-| ff_hot_1v71 | 11.70 µA | 1.468, 1.582 V (0.85 mV) | 19.25, 19.30 µA (3.11%) | 454 to 1346 MHz, 87.8%, 32 | works | 136 |
-| ff_hot_1v89 | 12.27 µA | 1.623, 1.749 V (0.87 mV) | 21.63, 21.70 µA (2.07%) | 446 to 1339 MHz, 136%, 32 | works | 138 |
-| ss_rc_low | 12.81 µA | 1.468, 1.582 V (0.93 mV) | 19.14, 19.14 µA (4.42%) | 509 to 1475 MHz, 29.4%, 32 | works | 129 |
-| ff_rc_high | 7.74 µA | 1.622, 1.749 V (0.45 mV) | 17.09, 17.17 µA (0.83%) | 358 to 1211 MHz, -100%, 32 | VCO fails | 199 |
+| ss_cold | 7.87 µA | 1.468, 1.582 V (0.48 mV) | 14.13, 14.18 µA (0.66%) | 437 to 1421 MHz, 212%, 32 | works | 322 |
+| ff_hot_1v71 | 11.70 µA | 1.468, 1.582 V (0.85 mV) | 22.68, 22.71 µA (4.58%) | 447 to 1313 MHz, 93.7%, 32 | works | 252 |
+| ff_hot_1v89 | 12.27 µA | 1.623, 1.749 V (0.87 mV) | 24.21, 24.27 µA (2.79%) | 437 to 1322 MHz, 157%, 32 | works | 271 |
+| ss_rc_low | 12.81 µA | 1.468, 1.582 V (0.93 mV) | 22.48, 22.45 µA (6.38%) | 501 to 1379 MHz, 22.1%, 32 | VCO fails | 240 |
+| ff_rc_high | 7.74 µA | 1.622, 1.749 V (0.45 mV) | 15.45, 15.52 µA (0.87%) | 345 to 1186 MHz, -100%, 32 | VCO fails | 320 |
 
-The whole pass took 805 s of CPU (13.4 minutes), most of it in the VCO band tables.
+The pass took about 1400 s of CPU, most of it in the VCO band tables, with the five crossings run side by side on a loaded machine. The pass of 00:46 to 01:00 UTC on the cells of that time failed only ff_rc_high, with the same step.
 
 ## Failures
 
-- ff_rc_high, VCO: at V_mid code 24 runs at 847.2 MHz, below code 23 at 849.9 MHz, so the band step 23 to 24 goes backwards there and the overlap figure reads -100% (the specification's band overlap asks for 25%). Every code oscillates and the span still covers 570 to 840 MHz. Its pending row is crossing_vco_ff_rc_high.
+- ff_rc_high, VCO: at V_mid code 24 runs below code 23, so the band step 23 to 24 goes backwards and the overlap figure reads -100% (the specification's band overlap asks for 25%). Every code oscillates and the span still covers 570 to 840 MHz. Its pending row is crossing_vco_ff_rc_high.
+- ss_rc_low, VCO: the least overlap is 22.1%, under 25%, with every code oscillating and the span covering 570 to 840 MHz. It passed at 29.4% before the tails were lengthened. Its pending row is crossing_vco_ss_rc_low.
 
 ## Earlier runs
 
@@ -47,8 +48,8 @@ A trial pass at ss_cold on the netlists of 23:33 UTC (tail DAC) found 29 of 32 b
 
 ## Dividers at the top band's frequency
 
-The d2s, the divide-by-2 and the counter were run at ff, 125 °C and 1.71 V, driven by a 0.4 V differential sine like the ring's output (development runs, schematic, 44 to 70 s of CPU each). The counts were right in every run: 2.0 GHz at N = 16, 2.4 GHz at N = 12, 14 and 16, and 2.8 GHz at N = 16, with a divide-by-2 ratio of 2.000. The top band reaches 1339 MHz at ff, 125 °C, 1.89 V and 1346 MHz at 1.71 V, well inside that.
+The d2s, the divide-by-2 and the counter were run at ff, 125 °C and 1.71 V, driven by a 0.4 V differential sine like the ring's output (development runs, schematic, 44 to 70 s of CPU each). The counts were right in every run: 2.0 GHz at N = 16, 2.4 GHz at N = 12, 14 and 16, and 2.8 GHz at N = 16, with a divide-by-2 ratio of 2.000. After the counter and output buffer moved to hvt PMOS they were run again from scratch decks that are not kept, driven by a 0.3 V differential sine through 1 kΩ: at ff, 125 °C, 1.71 V the counts were right at 1346 MHz for N = 12, 14 and 16 and at 2.0 GHz for N = 16, and at ss, -40 °C, 1.71 V at 1.5 GHz for N = 12 and 16. The top band reaches 1322 MHz at ff, 125 °C, 1.89 V and 1313 MHz at 1.71 V, inside that.
 
 ## Power-down at the hot fast crossing
 
-The pd bench at ff, 125 °C and 1.89 V reads 14.6 µA in power-down, against the 10 µA row that holds at the three sign-off corners (0.95 to 1.32 µA). It is subthreshold leakage spread over many blocks: counter 4.0 µA, PFD 2.1, window 1.5, outbuf 1.5, tail DAC 1.4, d2s 1.0, replica 0.9, V-to-I 0.9, pump 0.7 and divide-by-2 0.5. It is listed in signoff/pending as crossing_pd_ff_hot.
+The pd bench at ff, 125 °C and 1.89 V read 14.6 µA in power-down before the counter, PFD and output buffer moved to hvt PMOS and the PFD's reference input was gated in pd. It now reads 8.94 µA on the cells of this pass, against the 10 µA row (development run). What is left is subthreshold leakage spread over the analog blocks (window, tail DAC, d2s, replica, V-to-I and pump, each 0.7 to 1.5 µA in a run on the cells before the tails were lengthened) and the divide-by-2.

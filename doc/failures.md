@@ -22,6 +22,8 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - Segment switches and DAC legs switched in under a nanosecond while vload and nbias took tens of nanoseconds to recover, so band steps overshot by 21 to 70% and the ring missed cycles. The switches now sit in the drains and every gate ramps over about 0.1 µs, which has not cured it (60% at tt, -40 °C). The band-step rows are listed in signoff/pending.
 - The d2s tails had their gates on vdd and no pd input, 742 µA in pd at ff. The tails now gate on pd and the second stage is held high.
 - The first d2s duty moved from 52 to 78% across the input common mode, a second version died at a 1.8 V common mode, and at ss and -40 °C the input pair went into triode at 1.65 V. A longer input pair, wide lvt diode loads and a weaker first inverter fixed it.
+- Ring pair and latch at l = 0.45 µm lost their swing at code 31 at ss and 125 °C (0.035 V) and the ring stopped, and at w = 5 µm the band table moved so far that no band from 15 to 28 held 800 MHz there. Both stay at w = 3.5, l = 0.3.
+- Longer mirror devices cut flicker noise but not the thermal noise of the tail DAC, whose gm/I is fixed by the reference. Filters of about 0.25 µs on the tail gates and on vload brought the bias line from 13.9 to 4.9 ps, but they held the tail current and vload far from final when BIAS ended (46 against 281 µA of ring current at ss, 125 °C, and the ring did not start), because the replica amplifier slews 23 pF with 20 µA. Both filters were taken out again, and the longer tails (l = 6), the longer BAND4 mirror and the larger fine DAC stay.
 
 ## Pump, filter and V-to-I
 
@@ -32,6 +34,8 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - The replica amplifier stopped following at 1.63 to 1.645 V at ss, short of the 1.677 V that DR-8 asks for. Its output PMOS lacked drive with 50 mV across it, and was widened from 40 to 120 µm.
 - The loop locked at tt with 140 ps of static phase error, 226 ps at ss on a short bench. The pump's DN switch works in triode, so any difference between the dump node and vctrl was dumped onto vctrl at each DN pulse (0.93 fC a cycle too much at tt). Three things opened the gap: a 2 mV offset of the replica amplifier from an oversized output device, no capacitance on the dump node, and DN steering 70 to 100 ps after UP. The output device went from 120 to 64 µm, the dump node got 1.8 pF, and dummy gate loads match the steering delays. The settling run at tt now reads 49 ps and the short bench 73 ps at ss. The smaller output device cut the amplifier's highest common mode from 1.685 to 1.665 V at ss, short of the plan's V_H + 0.1 V.
 - A comment after a device written with `*` is read by ngspice as part of the instance line. Device comments now use `$`.
+- The start-up sense device of the pump reference's new PTAT core, copied from the ring's bias (nfet_01v8 w = 1 l = 0.5), could not pull the start node down against the pull-up while the core's gate sat in weak inversion. The kick stayed on and the core ran at about 40 µA instead of 7 µA. It is now nfet_01v8_lvt w = 4 l = 0.5.
+- With the PTAT share the pump currents at ss and 125 °C rose 18%, and the old replica amplifier followed only to 1.671 V. Widening its loads and output gained about 1.5 mV a step for 0.15 mV more offset each time, and its ramp lagged a DC sweep by about 10 mV. A long first stage (L = 4) gave the range with a 96 µm output device (1.688 V at ss, 125 °C, against 1.682 V).
 
 ## Window and bias
 
@@ -51,6 +55,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - With 1.26 µm output PMOS, up and upb crossed at 0.74 V at ff with 20 ps of skew. They are now 1.47 µm, crossing within 0.1 V of mid-rail.
 - The divide-by-2 and counter failed to find a DC operating point at ff because the TSPC stored node floats while clk is low. A weak keeper on that node fixed it, for 13 µW more at 800 MHz.
 - The first output buffer gave 190 ps rising edges. It is now a NOR and two inverters with a PMOS to NMOS ratio of 3, and it inverts.
+- In pd at ff, 1.89 V, 125 °C the whole top drew 14.6 µA, because an off pfet_01v8 at L = 0.15 µm leaks about 175 nA per µm there. The PMOS of the counter, the PFD and the output buffer are now pfet_01v8_hvt, 1.37 times as wide for the same drive at tt (7.25 µA). The running ref_clk also clocked the PFD's up flop in pd (0.93 µA at tt), so ref is gated with pd ahead of it, with an equal gate on fb to keep the paths matched.
 
 ## Measurements and benches
 
@@ -63,6 +68,9 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - `wrdata ... -i(x)` merged the minus sign with the neighbouring vector. Supply currents are written through `let` first.
 - A test signal that ended exactly on a whole cycle gave an extra crossing from rounding. The test now ends mid-cycle.
 - In the first CI run of the pd bench, signoff read clk_out's 0.013 mV in power-down as a figure that lacks its unit prefix and failed the row. clk_out really rests within microvolts of ground, so the bench lists the figure in as_printed.
+- The startup bench's final values came from an operating point of a balanced ring, so a ring that never started still passed. Both of its runs must now show swing at the ring and a toggling d2s. At ff and -40 °C the free ring started by itself as the tail current arrived and ran through all of BIAS (over 8 CPU-minutes), so the bench holds the VCO bench's kick until 60 ns before BIAS ends.
+- signoff read a pd supply current of 6 nA, printed as 0.0062 µA, as a figure that lacks its unit prefix. The pd bench lists it in as_printed.
+- The noise bench read the tail voltage of its tail-step run at the end of the window, which understated df/dV by about a third behind a slow node. It now averages over the same window as the frequency.
 
 ## Loop
 
@@ -74,10 +82,13 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - stop, alter and resume in the transistor deck printed "doAnalyses: Too many iterations". A 45 ns look run followed by the main run replaced them.
 - The band netlist derived from the top level left PFD and counter wire loads floating, so the operating point was singular. Loads on nets that no kept block touches are dropped.
 - At the hot fast crossing a lock point inside the comparator hysteresis left comp_lo set at the operating point, so UP was blocked and the lag ran away (6.1 ns and 7.9 ns of static phase error). The lock point is now 5 mV above the rising trip.
-- The RTL raises pfd_en just after a rising reference edge, so the PFD misses that edge and reads a feedback edge that lags as a lead. The settling run starts with the feedback 0.3 of a cycle early. Releasing pfd_en on the falling reference edge would remove this, and is not done yet.
+- The RTL raised pfd_en about 170 ps after a rising reference edge. Once the PFD's reference input was gated with pd, that edge reached the flop after the release at ss, 125 °C, so the PFD caught it, read a 13.8 ns lag, drove V_ctrl below V_L and the settling run slipped a cycle (the model comparison read 193%). pfd_en now follows the sequencer on the falling reference edge, half a period from the edges the PFD compares.
 
 - The whole transistor loop runs at about 25 minutes of CPU for each microsecond of simulated time at tt, and it needs 4 to 8 µs to settle from a preset phase error, because the filter zero (212 kHz) lies far below the 1.2 MHz crossover. The loop bench therefore uses the two split runs, and the whole run is a make target (doc/loop_runtime.md).
 - The first fit of the wells' diode law from two measured currents failed because the current fell with forward bias at tt. At 27 °C the forward junction current is below the other leakage of the wells. The settling run now uses the kit's emission coefficient and scales the law so that it never falls below either measured current.
+- A digital burst source in the settling run made Icarus report time reversal when ngspice rejected an analog step after the logic had moved on. The analog burst source stays.
+- The band search at ff walked one code at a time through five band runs, because code 15 held 800 MHz at its window edge. It now jumps to the band that the measured band step predicts.
+- A 40 ps step in the transistor run ran the ring 0.5% fast against the 25 ps band run, and a relative tolerance of 2e-3 in the settling run moved its trajectory by 3.9 ns. Neither is used.
 
 ## Logic
 
@@ -91,6 +102,8 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - The window model missed pd's release at time 0, so comp_lo stayed high and blocked UP. Its outputs now follow the sampled decision once it has held for the delay.
 - A one-cycle slip threshold missed a one-edge planted slip, and a half-cycle threshold counted a half-cycle error twice every cycle. The threshold is 0.75 of a cycle against the ideal reference grid, and the planted slip is 50 missing edges.
 - The well current fitted at -40 °C (mostly leakage) and scaled up by the diode law gave tens of microamperes at hot, which overwhelmed the pump at ff. It is fitted at 125 °C.
+- Verilator rejected an argument named `table`, a SystemVerilog keyword.
+- The first model run with the pump measured at three temperatures stopped, because the lock points asked for the pump current without a temperature. The temperature keys are now added after the lock points.
 
 ## Noise budget
 
@@ -102,3 +115,10 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 
 - A stopped ring resting near zero gave crossings 40 ps apart, read as 25 GHz. Crossings count only after ±50 mV on the new side.
 - The ring settles 4 to 7% of 800 MHz away from the frequency its code gives when started there, for 130 ns or more after a step. The static frequency after a step is therefore read from a run started at the destination code.
+- Segment a's two pass gates followed the band3 and band4 ramps and were both low for about 60 ns in the band4 step, so segments a and b came back in 5 ns with vload still set for two fingers (1457 MHz and a missed cycle at tt, -40 °C). The segments are now decoded from the buffered bits, and each segment gate moves through a resistor onto a capacitor.
+- Fine legs stopped at their drains took channel charge from the filtered nbias (±7.5 mV), and a step ended 6% off its static frequency. Idle legs now steer into a dump diode.
+- A tail current stepped faster than the vload loop first moves the ring the other way (+14% when band4 was released in 2 ns). Each switch gate now ramps through its own rise and fall resistors, and changes that lower the current lead by about 10 ns.
+- The band4 switch window moves about 0.4 V from -40 to 125 °C, so a lead that suits one end overshoots at the other (band3 led by 1.1% at 125 °C when band4 led by 10 ns at -40 °C), and a 20 ns lag dropped the ring to 63% of its static frequency. The resistors are a compromise.
+- A res_xhigh_po between an off switch and a segment node stopped the 125 °C operating point, and a 5 µm one put a segment node at -234 V, because the kit's body expression turns negative past about 77 V. The resistors sit on the supply or vload side of their switches and are at least 40 µm long.
+- 80 fF segment gate capacitors behind 350 kΩ let the ring's edges ride on the load gates (codes 24 to 31 up to 1.0% fast at tt, 27 °C). They are now 1.1 pF behind 34 kΩ.
+- The segment a and c boundaries still overshoot (7 to 8 and 23 to 24 at tt, -40 °C: 5.8 to 25.5%), because segment a or c adds half again the load width faster than the vload loop follows. The CI bench runs the band4 step only. These boundaries are listed in signoff/pending.

@@ -24,6 +24,8 @@ We assert the core reset from pd directly, so a pd pulse between two reference e
 | TRACK | 3 | pfd_en, band machine and lock detector active | reference lost, restart |
 | HOLD | 4 | preset, PFD off, band kept | 100 reference cycles after the watchdog flag clears |
 
+pfd_en follows RELEASE and TRACK on the falling edge of the reference, so that it never changes near a rising edge that the PFD compares. The watchdog still drops it at once.
+
 bias_fast is also high for as long as pd is high. A write of a new N restarts at PRESET from any state but BIAS, and a fall of pd restarts at BIAS. Every restart clears cal_fail, the reversal flag and the lock detector.
 
 ## Band machine
