@@ -12,7 +12,7 @@ package punvo_tables;
 
   function automatic logic [2:0] pump_code(input logic [4:0] band);
     case (band)
-      5'd0: pump_code = 3'd0;
+      5'd0: pump_code = 3'd1;
       5'd1: pump_code = 3'd1;
       5'd2: pump_code = 3'd1;
       5'd3: pump_code = 3'd1;
