@@ -160,6 +160,9 @@ def run(corner, deck, name, timeout=None):
     # a failed gmin or source stepping that a later stepping completes is no failure
     checked = re.sub(r"^Warning: (Dynamic gmin|True gmin|gmin|source) stepping failed\n"
                      r"(?=(?:.*\n)*?Note: .*stepping completed)", "", text, flags=re.M)
+    # so is an expression driven out of range by a trial solution of that search
+    checked = re.sub(r"^Error: .* out of range for .*\n\s+in line .*\n"
+                     r"(?=(?:.*\n)*?Note: .*stepping completed)", "", checked, flags=re.M)
     for pattern in (r"^Error", r"[Ee]rror:", r"failed", r"Simulation interrupted", r"doAnalyses:"):
         hit = re.search(pattern, checked, re.M)
         if hit:

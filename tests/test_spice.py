@@ -33,6 +33,27 @@ def test_gmin_stepping_that_never_completes_fails(monkeypatch, tmp_path):
         spice.run(corner(tmp_path), "* deck\n", "deck")
 
 
+RANGE_ERROR = "Error: 4.48179e+226, 2 out of range for ^\n    in line b.xtop.xdac.xfilter_r2.brbody\n"
+
+
+def test_range_error_of_a_trial_solution_rescued_by_a_stepping(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, RANGE_ERROR + "Note: Starting dynamic gmin stepping\n" + RANGE_ERROR
+                 + "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                 "Note: True gmin stepping completed\nsupply = 2\n")
+    assert spice.run(corner(tmp_path), "* deck\n", "deck") == {"supply": 2.0}
+
+
+@pytest.mark.parametrize("output", [
+    RANGE_ERROR + "supply = 2\n",
+    "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n" + RANGE_ERROR + "supply = 2\n",
+    RANGE_ERROR + "Note: Starting source stepping\nWarning: source stepping failed\nsupply = 2\n",
+])
+def test_range_error_without_a_later_completed_stepping_fails(monkeypatch, tmp_path, output):
+    fake_ngspice(monkeypatch, output)
+    with pytest.raises(spice.SimulationError, match="out of range"):
+        spice.run(corner(tmp_path), "* deck\n", "deck")
+
+
 @pytest.mark.parametrize("output", ["Error: unknown subckt: x1\n", "doAnalyses: TRAN:  Timestep too small\n",
                                     "Warning: Transient solution failed\n"])
 def test_errors_fail(monkeypatch, tmp_path, output):
