@@ -36,36 +36,39 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 
 ## Results
 
-Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) unless the run column names a development run (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). No block is drawn yet.
+Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit dbcb064 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) unless the run column names a development run (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). No block is drawn yet.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| band span, -40 °C (tt / ss / ff) | 463 to 1495 / 448 to 1442 / 490 to 1548 MHz | 570 to 840 MHz | schematic | vco bench, CI |
-| band span, 125 °C (tt / ss / ff) | 400 to 1239 / 371 to 1162 / 446 to 1339 MHz | 570 to 840 MHz | schematic | vco bench, CI |
-| least band overlap, -40 °C (tt / ss / ff) | 319 / 199 / 377% | 25% or more | schematic | vco bench, CI |
-| least band overlap, 125 °C (tt / ss / ff) | 122 / 103 / 136% | 25% or more | schematic | vco bench, CI |
+| band span, -40 °C (tt / ss / ff) | 450 to 1472 / 437 to 1421 / 473 to 1518 MHz | 570 to 840 MHz | schematic | vco bench, CI |
+| band span, 125 °C (tt / ss / ff) | 394 to 1228 / 368 to 1153 / 437 to 1322 MHz | 570 to 840 MHz | schematic | vco bench, CI |
+| least band overlap, -40 °C (tt / ss / ff) | 378 / 212 / 440% | 25% or more | schematic | vco bench, CI |
+| least band overlap, 125 °C (tt / ss / ff) | 138 / 110 / 157% | 25% or more | schematic | vco bench, CI |
 | bands oscillating at both window edges | 32 at every corner and temperature | 32 | schematic | vco bench, CI |
-| band span and least overlap, tt 27 °C | 444 to 1401 MHz, 211% | | schematic | vco bench, development (doc/tuning_tt.png) |
-| well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 60.8 nA | 100 nA or less | schematic | well bench, CI |
-| lock at 800 MHz (tt / ss / ff) | locked at each: every feedback cycle holds 16 ring cycles, comparators clear, charge slope -8.1 / -9.5 / -15.3 µA against the pump current measured in the same run | locked | schematic | loop bench, CI |
-| static phase error (tt / ss / ff) | 40 / 74 / 34 ps (settling run); transistor run balance 9 / 32 / 20 ps | 200 ps or less | schematic | loop bench, CI |
-| static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 146 ps | 200 ps or less | schematic | loop bench, CI |
-| power at 800 MHz (tt / ss / ff) | 2.83 / 2.37 / 3.54 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
-| loop bandwidth over every lock band (tt / ss / ff) | 1.21 to 2.49 / 1.21 to 2.49 / 1.08 to 2.18 MHz | 1 to 3 MHz | model | model bench, CI |
-| least phase margin (tt / ss / ff) | 63.6 / 61.9 / 61.3° | 55° or more | model | model bench, CI |
+| band span and least overlap, tt 27 °C | 433 to 1385 MHz, 245% | | schematic | vco bench, development |
+| well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 60.9 nA | 100 nA or less | schematic | well bench, CI |
+| lock at 800 MHz (tt / ss / ff) | locked at each: every feedback cycle holds 16 ring cycles, comparators clear, filter charge and ring edge move with the right sign and size against the pump current measured in the same run | locked | schematic | loop bench, CI |
+| static phase error (tt / ss / ff) | 51 / 86 / 29 ps (settling run); transistor run balance 16 / 35 / 17 ps | 200 ps or less | schematic | loop bench, CI |
+| static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 111 ps | 200 ps or less | schematic | loop bench, CI |
+| model against the settling run, same release state (tt / ss / ff) | 2.1 / 3.8 / 1.9% of the step | 20% or less | model and schematic | loop bench, CI |
+| power at 800 MHz (tt / ss / ff) | 2.88 / 2.43 / 3.56 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
+| loop bandwidth over every lock band (tt / ss / ff) | 1.34 to 2.21 / 1.39 to 2.75 / 1.13 to 1.91 MHz | 1 to 3 MHz | model | model bench, CI |
+| least phase margin (tt / ss / ff) | 64.5 / 60.6 / 61.9° | 55° or more | model | model bench, CI |
 | drift -40 to 125 °C and back at 20 °C/ms: slips, lock drops (every corner) | 0, 0 | 0, 0 | model | model bench, CI |
-| drift: in-lock band steps, largest error from target (tt / ss / ff) | 1, 10.4% / 5, 9.5% / 4, 6.9% | 12% or less | model | model bench, CI |
-| cold start, worst over N (tt / ss / ff) | 9.7 / 22.5 / 14.9 µs | 100 µs or less | model | model bench, CI |
-| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 59.7 ps: ring 44.9, bias 30.8, vload 24.3, loop resistor 3.7, pump 1.1 ps | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, CI (doc/phase_noise_ss.png) |
-| reference spur (tt / ss / ff, estimate) | -62.2 / -60.1 / -62.8 dBc | -35 dBc or less (stretch) | schematic | pump bench, CI |
-| comparator offsets, mean ± 3 sigma over 20 samples, tt | lower -5.3 to +7.9 mV, upper -5.4 to +4.2 mV | ±10 mV | schematic | mismatch bench, CI |
-| pump up and down mismatch, worst of 20 samples, tt | 2.1% | 10% or less | schematic | mismatch bench, CI |
-| pump current, code 2 (tt / ss / ff) | 18.1 / 14.5 / 22.7 µA, up and down within 1.1% over every code at tt | | schematic | pump bench, CI |
-| least pump current during a code step, share of static (tt / ss / ff) | 0.85 / 0.88 / 0.77 | 0.5 or more | schematic | pump bench, CI |
-| analog supply current in pd (tt / ss / ff) | 0.95 / 1.32 / 1.02 µA | 10 µA or less | schematic | pd bench, CI |
-| band step excursion beyond the static frequencies, share of 800 MHz | 60.2% (tt -40 °C), 28.5% (tt 125 °C), 21.0% (ss), 79.4% (ff); one missed ring cycle at tt -40 °C | 2% or less, no stop | schematic | band-step bench, CI |
-| nbias and ring current at the end of BIAS, from final | 0.08% (tt 27 °C), 0.55% (ss -40 °C), 0.86% (ss 125 °C) | 1% or less | schematic | startup bench, development |
-| logic | 0 lint warnings, 579 cells in Yosys, 0 unknown outputs after reset, 20 cases and 0 failures around the model | | RTL and model | logic bench, CI |
+| drift: in-lock band steps, largest error from target (tt / ss / ff) | 5, 7.5% / 3, 9.1% / 3, 6.0% | 12% or less | model | model bench, CI |
+| cold start, worst over N (tt / ss / ff) | 9.7 / 20.0 / 12.3 µs | 100 µs or less | model | model bench, CI |
+| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 45.8 ps: ring 40.4, vload 17.3, bias 12.3, nbias filter 7.1, loop resistor 3.4, pump 1.2 ps, loop bandwidth 1.72 MHz | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, CI (doc/phase_noise_ss.png from a development run) |
+| reference spur (tt / ss / ff, estimate) | -62.7 / -59.2 / -63.3 dBc | -35 dBc or less (stretch) | schematic | pump bench, CI |
+| pump replica amplifier, highest V_ctrl followed within 5 mV, above V_H + 0.1 V (tt / ss / ff) | 19.3 / 5.8 / 30 mV | 0 mV or more | schematic | pump bench, CI |
+| comparator offsets, mean ± 3 sigma over 20 samples, tt | lower -5.3 to +7.7 mV, upper -5.3 to +4.1 mV | ±10 mV | schematic | mismatch bench, CI |
+| pump up and down mismatch, worst of 20 samples, tt | 1.9% | 10% or less | schematic | mismatch bench, CI |
+| pump current at the lock band's code (tt / ss / ff) | 9.8 / 13.1 / 15.7 µA | | schematic | loop bench, CI |
+| least pump current during a code step, share of static (tt / ss / ff) | 0.80 / 0.86 / 0.77 | 0.5 or more | schematic | pump bench, CI |
+| analog supply current in pd (tt / ss / ff) | 0.017 / 0.30 / 0.007 µA | 10 µA or less | schematic | pd bench, CI |
+| band step 15 to 16 at V_L and back at V_H, excursion beyond the static frequencies (tt -40 °C / tt 125 °C / ss / ff) | 0 / 0 / 0 / 0.41% of 800 MHz, no stop | 2% or less, no stop | schematic | band-step bench, CI |
+| band steps across segment boundaries, tt -40 °C | 15.0% (23 to 24 at V_H), 6.5% (7 to 8 at V_H), no stop | 2% or less | schematic | band-step bench on boundaries 7 and 23, development |
+| nbias and ring current at the end of BIAS, from final (tt / ss / ff) | 0.51 / 0.93 / 0.08% | 1% or less | schematic | startup bench, CI |
+| logic | 0 lint warnings, 0 unknown outputs after reset, 20 cases and 0 failures around the model | | RTL and model | logic bench, CI |
 
 The loop figures come from the two runs that stand in for the whole transistor loop, because that takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted at the same corner, the wells' measured current included. The transistor run starts the whole IP at the settling run's control voltage with the true reference and runs ten reference cycles. Locked means the settling run locks and the transistor run holds the count, keeps both comparators clear, and moves the filter charge and the ring's edge with the right sign and size.
 
