@@ -112,4 +112,17 @@ package punvo_model_pkg;
          + yc * (x - xa) * (x - xb) / ((xc - xa) * (xc - xb));
   endfunction
 
+  // TEMPERATURE INTERPOLATION
+  // Linear between the measured temperatures, held at the end points.
+  function automatic real across_temperature(real column[8], real celsius[8], int count, real temperature);
+    int k;
+    real share;
+    if (count <= 1 || temperature <= celsius[0]) return column[0];
+    if (temperature >= celsius[count - 1]) return column[count - 1];
+    k = 0;
+    while (temperature > celsius[k + 1]) k++;
+    share = (temperature - celsius[k]) / (celsius[k + 1] - celsius[k]);
+    return column[k] + share * (column[k + 1] - column[k]);
+  endfunction
+
 endpackage

@@ -57,14 +57,7 @@ module punvo_pump (
 
   // POINTS AT THE DIE TEMPERATURE
   function automatic real across(real column[8]);
-    int k;
-    real share;
-    if (temperatures <= 1 || temperature <= celsius[0]) return column[0];
-    if (temperature >= celsius[temperatures - 1]) return column[temperatures - 1];
-    k = 0;
-    while (temperature > celsius[k + 1]) k++;
-    share = (temperature - celsius[k]) / (celsius[k + 1] - celsius[k]);
-    return column[k] + share * (column[k + 1] - column[k]);
+    return across_temperature(column, celsius, temperatures, temperature);
   endfunction
 
   function automatic real at(real points_by_temperature[8][3], real voltage);

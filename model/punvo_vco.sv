@@ -63,14 +63,7 @@ module punvo_vco #(
 
   // BAND TABLE AT THIS TEMPERATURE
   function automatic real across(real column[8]);
-    int k;
-    real share;
-    if (temperatures == 1 || temperature <= celsius[0]) return column[0];
-    if (temperature >= celsius[temperatures - 1]) return column[temperatures - 1];
-    k = 0;
-    while (temperature > celsius[k + 1]) k++;
-    share = (temperature - celsius[k]) / (celsius[k + 1] - celsius[k]);
-    return column[k] + share * (column[k + 1] - column[k]);
+    return across_temperature(column, celsius, temperatures, temperature);
   endfunction
 
   // FREQUENCY ALONG THE SEGMENT
