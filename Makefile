@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD ?= build
 
-.PHONY: setup test loop vco well pump window pd mismatch startup bandstep model noise loop-full pilot signoff plots noise-plot clean crossings
+.PHONY: setup test loop vco well pump window pd mismatch startup bandstep model noise loop-full pilot bandstep-segments signoff plots noise-plot clean crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -13,7 +13,8 @@ test: setup
 
 # one bench at one corner, outside signoff (CORNER=tt|ss|ff, TEMP=...)
 # loop-full and pilot run the whole transistor loop: over an hour, never in CI
-loop vco well pump window pd mismatch startup bandstep model noise loop-full pilot: setup
+# bandstep-segments steps every load segment boundary, outside CI
+loop vco well pump window pd mismatch startup bandstep model noise loop-full pilot bandstep-segments: setup
 	$(PYTHON) -m punvo.characterise $@ --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --directory $(BUILD)/characterise
 
 signoff: setup

@@ -1,4 +1,5 @@
-.subckt punvo_tail_dac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_a load_b load_c vdd vss
+.subckt punvo_tail_dac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_1 load_2 load_3 load_4
++ load_5 load_6 vdd vss
 * NBIAS FILTER
 * 10 MOhm and some 14 pF (5 pF of MIM and the DAC gates) put the pole near 1.1 kHz, which keeps the
 * resistor's own noise small.
@@ -53,11 +54,11 @@ xhelper_park helper_node park_on nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf
 
 * SWITCH DRIVERS
 * A tail current that changes faster than the replica's vload loop first moves the ring the wrong way,
-* so each switch gate is charged and discharged through its own kit resistor onto a MIM capacitor and
-* crosses its switching window in 10 to 20 ns. The resistors also set the order within a step: every
-* change that lowers the ring current crosses its window about 10 ns before every change that raises
-* it, so the ring dips before it rises. The band4 window moves most with temperature, which sets the
-* resistors of the down step.
+* so each switch gate is charged and discharged through its own kit resistor onto a MIM capacitor.
+* The resistors set the order within a step, because each switch acts at its own point on its ramp
+* (the fine legs near 0.5 V). In a step up the fine legs turn off first and the band3 unit leaves
+* after them, and in a step down band4 and the band3 unit lower the current before the fine legs
+* return, so the ring dips before it rises.
 xband0_invp band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband0_invn band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband1_invp band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,21 +74,21 @@ xband4_invn band4_b band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0
 xband0_upp band0_up band0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband0_rise band0_up band0_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=47 $ about 320 kOhm, 35 ns with the capacitor
 xband0_downn band0_down band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband0_fall band0_down band0_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=56
+xband0_fall band0_down band0_slow vss sky130_fd_pr__res_xhigh_po w=0.69 l=56
 xband0_cap band0_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 110 fF
 xband0_dumpp band0_dump band0_slow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near 1 V
 xband0_dumpn band0_dump band0_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xband1_upp band1_up band1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband1_rise band1_up band1_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=47
 xband1_downn band1_down band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband1_fall band1_down band1_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=56
+xband1_fall band1_down band1_slow vss sky130_fd_pr__res_xhigh_po w=0.69 l=56
 xband1_cap band1_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xband1_dumpp band1_dump band1_slow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near 1 V
 xband1_dumpn band1_dump band1_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xband2_upp band2_up band2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband2_rise band2_up band2_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=47
 xband2_downn band2_down band2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband2_fall band2_down band2_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=56
+xband2_fall band2_down band2_slow vss sky130_fd_pr__res_xhigh_po w=0.69 l=56
 xband2_cap band2_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xband2_dumpp band2_dump band2_slow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near 1 V
 xband2_dumpn band2_dump band2_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -96,7 +97,7 @@ xband2_dumpn band2_dump band2_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf
 xband3_upp band3_up band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband3_rise band3_up band3_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=67
 xband3_downn band3_down band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband3_fall band3_down band3_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xband3_fall band3_down band3_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=45
 xband3_cap band3_slow_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * band4 mirror, on raises the current
@@ -106,19 +107,49 @@ xband4_downn band4_down band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 
 xband4_fall band4_down band4_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=72
 xband4_cap band4_slow_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* segment enables
-xsegment_a_norp1 segment_a_mid band3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsegment_a_norp2 segment_a_off band4 segment_a_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsegment_a_norn1 segment_a_off band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment_a_norn2 segment_a_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment_a_invp segment_a_on segment_a_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment_a_invn segment_a_on segment_a_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment_c_nandp1 segment_c_off band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment_c_nandp2 segment_c_off band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment_c_nandn1 segment_c_off band3 segment_c_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment_c_nandn2 segment_c_mid band4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment_c_invp segment_c_on segment_c_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment_c_invn segment_c_on segment_c_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* SEGMENT ENABLES
+* Segment k is on from code 4k, a thermometer of band4:band2. A glitch while the bits swap lasts far
+* less than the line's ramp.
+xsegment1_nor_p1 segment1_mid1 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ segment1_off: not (band2 or band3 or band4)
+xsegment1_nor_p2 segment1_mid2 band3 segment1_mid1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsegment1_nor_p3 segment1_off band2 segment1_mid2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsegment1_nor_n1 segment1_off band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment1_nor_n2 segment1_off band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment1_nor_n3 segment1_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment2_nor_p1 segment2_mid band4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment2_off: not (band3 or band4)
+xsegment2_nor_p2 segment2_off band3 segment2_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsegment2_nor_n1 segment2_off band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment2_nor_n2 segment2_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment3_aoi_p1 segment3_mid_p band4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment3_off: not (band4 or band3 and band2)
+xsegment3_aoi_p2 segment3_off band3 segment3_mid_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsegment3_aoi_p3 segment3_off band2 segment3_mid_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsegment3_aoi_n1 segment3_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment3_aoi_n2 segment3_off band3 segment3_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment3_aoi_n3 segment3_mid_n band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment4_not_p segment4_off band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment4_off: not band4
+xsegment4_not_n segment4_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment5_oai_p1 segment5_off band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment5_off: not (band4 and (band3 or band2))
+xsegment5_oai_p2 segment5_mid_p band3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsegment5_oai_p3 segment5_off band2 segment5_mid_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsegment5_oai_n1 segment5_off band4 segment5_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment5_oai_n2 segment5_mid_n band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment5_oai_n3 segment5_mid_n band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment6_nand_p1 segment6_off band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment6_off: not (band3 and band4)
+xsegment6_nand_p2 segment6_off band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment6_nand_n1 segment6_off band3 segment6_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment6_nand_n2 segment6_mid band4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment1_inv_p segment1_on segment1_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment1_inv_n segment1_on segment1_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment2_inv_p segment2_on segment2_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment2_inv_n segment2_on segment2_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment3_inv_p segment3_on segment3_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment3_inv_n segment3_on segment3_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment4_inv_p segment4_on segment4_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment4_inv_n segment4_on segment4_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment5_inv_p segment5_on segment5_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment5_inv_n segment5_on segment5_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment6_inv_p segment6_on segment6_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment6_inv_n segment6_on segment6_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * FINE DAC
 xfine_base_1 pmirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 24 units of w=4 l=16 in two, 1.25 uA each
@@ -143,32 +174,56 @@ xtail_diode_switch tailbias band3_slow_b diode3 vss sky130_fd_pr__nfet_01v8 w=2 
 xtail_diode_band3 diode3 tailbias vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=6 nf=1 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ 1 unit
 
 * LOAD SEGMENT GATES
-* Segments a (band3 or band4) and c (band3 and band4) are decoded from the buffered bits, so neither
-* glitches when band3 and band4 swap. Each segment gate moves through a resistor onto a capacitor, so
-* the replica's vload loop can follow the added or removed load. A gate leaving vload cuts the load
-* fastest at first, so it takes the larger resistor. The capacitor is large because it also holds the
-* ring's edges off the gate, which with 80 fF raised the static frequency of codes 24 to 31 by 1 %.
-xload_a_off vdd load_a_up vss sky130_fd_pr__res_xhigh_po w=2.85 l=107
-xload_a_offp load_a segment_a_on load_a_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_a_on vload load_a_down vss sky130_fd_pr__res_xhigh_po w=2.85 l=49
-xload_a_pass load_a_down segment_a_on load_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_a_cap load_a vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ about 1.1 pF
-xload_b_off vdd load_b_up vss sky130_fd_pr__res_xhigh_po w=2.85 l=107
-xload_b_offp load_b band4 load_b_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_b_on vload load_b_down vss sky130_fd_pr__res_xhigh_po w=2.85 l=49
-xload_b_pass load_b_down band4 load_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_b_cap load_b vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xload_c_off vdd load_c_up vss sky130_fd_pr__res_xhigh_po w=2.85 l=107
-xload_c_offp load_c segment_c_on load_c_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_c_on vload load_c_down vss sky130_fd_pr__res_xhigh_po w=2.85 l=49
-xload_c_pass load_c_down segment_c_on load_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_c_cap load_c vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* Each segment gate moves through a resistor onto a capacitor, so the replica's vload loop can follow
+* the added or removed load. A gate leaving vload cuts the load fastest at first, so it takes the larger
+* resistor. A transmission gate joins the line to vload, so the line starts to fall as soon as the
+* segment is enabled. The capacitor also holds the ring's edges off the gate. The switches are 0.5 um
+* long because in pd each line leaks from vdd through both of them into vload.
+xload_1_off vdd load_1_up vss sky130_fd_pr__res_xhigh_po w=1.41 l=107 $ about 150 kOhm
+xload_1_offp load_1 segment1_on load_1_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_1_on vload load_1_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49 $ about 70 kOhm, 38 ns with the capacitor
+xload_1_pass_n load_1_down segment1_on load_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_1_pass_p load_1_down segment1_off load_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_1_cap load_1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.55 pF
+xload_2_off vdd load_2_up vss sky130_fd_pr__res_xhigh_po w=1.41 l=107
+xload_2_offp load_2 segment2_on load_2_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_2_on vload load_2_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
+xload_2_pass_n load_2_down segment2_on load_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_2_pass_p load_2_down segment2_off load_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_2_cap load_2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xload_3_off vdd load_3_up vss sky130_fd_pr__res_xhigh_po w=1.41 l=107
+xload_3_offp load_3 segment3_on load_3_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_3_on vload load_3_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
+xload_3_pass_n load_3_down segment3_on load_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_3_pass_p load_3_down segment3_off load_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_3_cap load_3 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xload_4_off vdd load_4_up vss sky130_fd_pr__res_xhigh_po w=1.41 l=107
+xload_4_offp load_4 segment4_on load_4_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_4_on vload load_4_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
+xload_4_pass_n load_4_down segment4_on load_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_4_pass_p load_4_down segment4_off load_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_4_cap load_4 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xload_5_off vdd load_5_up vss sky130_fd_pr__res_xhigh_po w=1.41 l=107
+xload_5_offp load_5 segment5_on load_5_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_5_on vload load_5_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
+xload_5_pass_n load_5_down segment5_on load_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_5_pass_p load_5_down segment5_off load_5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_5_cap load_5 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xload_6_off vdd load_6_up vss sky130_fd_pr__res_xhigh_po w=1.41 l=107
+xload_6_offp load_6 segment6_on load_6_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_6_on vload load_6_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
+xload_6_pass_n load_6_down segment6_on load_6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_6_pass_p load_6_down segment6_off load_6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_6_cap load_6 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * WIRE LOADS
 ctailbias tailbias vss 5f $ 50 um spine along the three tails
-cload_a load_a vss 5f $ 50 um spine along the loads, each of three
-cload_b load_b vss 5f
-cload_c load_c vss 5f
+cload_1 load_1 vss 5f $ 50 um spine along the loads, each of six
+cload_2 load_2 vss 5f
+cload_3 load_3 vss 5f
+cload_4 load_4 vss 5f
+cload_5 load_5 vss 5f
+cload_6 load_6 vss 5f
 
 * FINE LEG STEERING
 * An unselected fine leg runs into a dump diode instead of stopping at its drain. A stopped leg takes its

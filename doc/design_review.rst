@@ -242,9 +242,9 @@ The first closed loop on transistors was reviewed once more, on its netlists and
    * - R4-2
      - A band step across a segment boundary overshoots (code 15 to 16 at V_L, tt, +36% for about 10 ns), a step 23 to 24 at tt 125 °C stops the ring for 17 ns, and a pump code step drops the source current from 18 to 0.9 µA for 300 ns.
      - serious
-     - Pump: code legs switched at their drains, least current 0.77 of static at every corner. Ring: DAC switches in the drains, idle fine legs steered into a dump diode, segments decoded from the buffered bits, and each switch gate ramped through its own rise and fall resistors so that changes lowering the current lead by about 10 ns. The band4 step now stays within 0.41% at all four conditions with no stop (development runs). The segment a and c boundaries (7 to 8 and 23 to 24) still overshoot outside CI and are listed.
-     - band-step bench rows bandstep_excursion, bandstep_excursion_corners, bandstep_ring_stops and bandstep_ring_stops_corners; the segment boundaries by a longer run outside CI (listed in signoff/pending); pump bench row pump_code_step
-     - partly
+     - Pump: code legs switched at their drains, least current 0.77 of static at every corner. Ring: DAC switches in the drains, idle fine legs steered into a dump diode, the loads in six segments of 1.14 to 1.25 times with a transmission gate onto vload for each line, and each switch gate ramped through its own resistors so that the fine legs turn off before the band3 unit leaves. Every segment boundary stays within 0.91% at all four conditions with no stop (development runs, 160 ns a step). The dips that remain are CR-1.
+     - band-step bench rows bandstep_excursion, bandstep_excursion_corners, bandstep_ring_stops and bandstep_ring_stops_corners on 15 to 16 and 23 to 24; make bandstep-segments for the other segment boundaries (development runs); pump bench row pump_code_step
+     - yes
    * - R4-3
      - Flicker noise of the bias reaches the ring tails unfiltered, 73 to 314 ps from the bias alone.
      - blocker
@@ -440,3 +440,60 @@ The pump reference gained a share that rises with absolute temperature for BR-1,
      - pump bench row pump_amplifier_range; the ramp deck at ff 125 °C 1.71 V (development run, 1.686 V)
      - partly
 
+Review of the changed load segments
+-----------------------------------
+
+The loads went from three segments to six, one every four codes, with a transmission gate onto vload for each line and new resistors in the band-bit ramps, to mend two VCO crossings and the segment boundaries' band steps. A reviewer who had only the specification and the changed plan (doc/architecture.md and the ring, replica, tail DAC and top netlists) worked cases through it by hand, in Python and in 25 single-threaded ngspice runs of its own decks: the tail DAC and replica with frozen ring load rows (load conductance standing in for frequency), single devices, and a well deck. No ring, pump or closed loop was simulated in that review. Its findings are CR-1 to CR-7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - CR-1
+     - In-lock band steps dip the output far below target (the plan's own table gives 76.6 to 84.2% of the slower static frequency), so the output leaves 12% of target during a step and the phase lost per step is 0.38 to 0.99 reference cycles in the reviewer's open-loop estimate. The model's static band step does not see it.
+     - blocker
+     - Not mended. The planned fix is a common low-pass on the tail current after every DAC leg, bypassed through BIAS, and the measured step transient in the model.
+     - band-step bench prints least_pct; listed in signoff/pending as bandstep_dip
+     - no
+   * - CR-2
+     - At 125 °C the band4 mirror turns on before the band3 unit joins in the step 15 to 16, and the tail current overshoots the larger static value by 6.8 to 7.2% in the reviewer's tail DAC and replica decks.
+     - serious
+     - None in the cells. The ring frequency, which the row judges, follows vload and reads 0.91% at tt, 125 °C and 0.11% at ss, 125 °C on the whole ring (development runs). The ff, 125 °C step and the passives at both ends are not run.
+     - band-step bench rows bandstep_excursion_corners at tt 125 °C and ss
+     - partly
+   * - CR-3
+     - The 82.6 nA of well current holds only for one shared row of mixed 0.7 and 1.4 µm fingers with seven gate nets, which the kit's Magic device generator does not draw in one call (seven generator devices give 275 nA), and the shared row reaches 100 nA 8.9 mV below the bench point.
+     - serious
+     - Left to the drawn VCO, whose row, perimeters and well bench point come from its extraction.
+     - well bench row well_current (schematic); listed in signoff/pending as vco_layout
+     - partly
+   * - CR-4
+     - At every step up across a segment boundary the transmission gate puts the line's charge onto vload before any DAC leg moves: vload rises 10 to 21 mV and the ring dips 3 to 9% within 12 ns.
+     - serious
+     - Not mended. It adds to the dip of CR-1 and is covered by its fix.
+     - band-step bench prints least_pct; listed in signoff/pending as bandstep_dip
+     - no
+   * - CR-5
+     - One replica finger per segment sets vload for six ring rows, so random mismatch spreads the static step at a segment boundary by about 1.5 to 2.7% (estimate), and a step at V_mid can fall on some dies at ff. Band coverage holds, because the overlap is above 98%.
+     - minor
+     - Not mended. No mismatch run covers the ring and replica.
+     - listed in signoff/pending as vco_mismatch
+     - no
+   * - CR-6
+     - The six 70 kΩ line resistors add an estimated 1.3 to 8.3 ps of jitter at ss, 125 °C, and the noise bench does not include them.
+     - minor
+     - Not mended. The jitter row is already in signoff/pending.
+     - noise bench (not in its sources yet)
+     - no
+   * - CR-7
+     - The architecture note disagreed with the netlists: line capacitor, segment names, wire-load names, a boundary named as a segment boundary that changes no segment, and the output edge (2.9 against 7.1 µm).
+     - minor
+     - The note now follows the netlists: 0.55 pF lines, six decoded segments, load_1 to load_6, the six boundaries named, and 2.3 µm at vdd and 7.1 µm at the output.
+     - doc/architecture.md
+     - yes

@@ -12,7 +12,8 @@ from punvo import spice
 BENCHES = sorted(path.stem for path in (pathlib.Path(__file__).parent / "benches").glob("*.py")
                  if not path.stem.startswith("_"))
 # longer runs outside CI: bench name, module, function
-EXTRA = {"loop-full": ("loop", "full_run"), "pilot": ("loop", "pilot")}
+EXTRA = {"loop-full": ("loop", "full_run"), "pilot": ("loop", "pilot"),
+         "bandstep-segments": ("bandstep", "segment_run")}
 
 
 def main(arguments=None):

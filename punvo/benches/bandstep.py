@@ -11,10 +11,11 @@ from punvo.benches import window
 DECK = spice.ROOT / "benches" / "bandstep.sp"
 TARGET = 800e6
 CODES = 32
-# Each step gets 160 ns, and the band4 step alone keeps the bench within its CPU budget. At the
-# slow corner the ring is still rising towards its static frequency by then. full_run() takes
-# every boundary.
-BOUNDARIES = [15]               # code k and k + 1
+# Each step gets 160 ns. The band4 carry and the band3 carry at the top of the range, each with a
+# load segment, keep the bench within its CPU budget; segment_run() adds the other segment boundaries
+# and full_run() takes every multi-bit step.
+BOUNDARIES = [15, 23]           # code k and k + 1
+SEGMENT_BOUNDARIES = [3, 7, 11, 15, 19, 23]
 FIRST = 10e-9                   # start-up and static reading at the first code
 SEGMENT = 160e-9                # after each step
 STATIC = 5e-9                   # tail of each segment that gives its static frequency
@@ -289,6 +290,11 @@ def run(corner, boundaries=BOUNDARIES, directions=DIRECTIONS):
     print(f"worst_from = {worst['from']}")
     print(f"worst_to = {worst['to']}")
     return result
+
+
+def segment_run(corner):
+    """Every load segment boundary at both window edges."""
+    return run(corner, SEGMENT_BOUNDARIES)
 
 
 def full_run(corner):

@@ -9,7 +9,7 @@ The bias group is four files, so that each can be sized and tested alone. The ta
 | file | content |
 |---|---|
 | cells/punvo_bias.sp | NMOS beta multiplier with start-up and pd; its degeneration is 7.2 kOhm of n-diffusion in series with 3 kOhm of isolated p-well, whose temperature coefficients cancel the mobility's |
-| cells/punvo_tail_dac.sp | nbias low-pass filter with its start-up path, the 5-bit tail DAC, the tail diode (tailbias) and the load segment gates (load_a, load_b, load_c) |
+| cells/punvo_tail_dac.sp | nbias low-pass filter with its start-up path, the 5-bit tail DAC, the tail diode (tailbias) and the six load segment gates (load_1 to load_6) |
 | cells/punvo_vtoi.sp | pump reference (10.0 µA at tt, 27 °C) as the sum of a supply share, 5/12 of VDD across ten filter resistor units, and a share that rises with absolute temperature from a weak-inversion NMOS beta multiplier on six filter units |
 | cells/punvo_replica.sp | half-stage copy of the ring stage on tailbias and the load segment gates; an OTA sets vload so the replica swing equals 5/18 of VDD (0.5 V at 1.8 V); replica load well at vmid |
 
@@ -53,39 +53,49 @@ The DAC is segmented into quarters, each a geometric step of the one below, with
 - band3 drops one of four tail diode units (times 4/3, l = 6).
 - Code 8 is one fine unit above code 7, so the steps run from 1/24 to 1/31 of the current, and the whole range is (31/24)·(4/3)·(16/9) = 3.06.
 
-Each load is one row of six 1.4 µm pfet_01v8 fingers at L = 0.15 µm with shared strips: the base (two fingers, gate vload), a (one finger, on from code 8), b (one finger, on from code 16) and c (two fingers, on from code 24). The output sits on both end strips and vdd only on inner strips, so the forward-biased edge that is not a gate edge is 1.74 µm at vdd and 5.1 µm at the output for each load. The width grows 1.5, 2 and 3 times across the quarters, close to the current's 1.33, 1.78 and 2.37, so the loads' current density stays in a narrow range.
+Each load is one row of eight pfet_01v8 fingers at L = 0.15 µm with shared strips. Two 1.4 µm fingers (gate vload) are always on, and one segment joins every four codes from code 4 to code 24 as a thermometer of band4:band2. Segments 1 to 4 are one 0.7 µm finger each (on from codes 4, 8, 12 and 16), and segments 5 and 6 one 1.4 µm finger each (on from codes 20 and 24). The width over the groups of four codes is 2.8, 3.5, 4.2, 4.9, 5.6, 7.0 and 8.4 µm (codes 24 to 31), so each step is 1.14 to 1.25 times, while the current grows 3.06 times over the 32 codes. The quarters' widths are those of the earlier plan of three segments (2.8, 4.2, 5.6 and 8.4 µm), so the loads' current density stays in the same range.
 
-With these loads the well bench reads 60.8 nA from V_ctrl into the wells at ff, 1.89 V, 125 °C, 20 mV past the measured lower trip (1.6028 V), against 100.4 nA for the previous loads (schematic, development run).
+The earlier plan added a half again of width at once at codes 8 and 24 (and a third at 16), at a current step of one fine unit. What such a width step does to the ring depends on the corner: with the passives high at ff, -40 °C, 1.89 V it adds load capacitance at low current density, and code 24 ran below code 23 at V_mid; with the passives low at ss, 125 °C, 1.71 V the ring is slew-limited and the step added some 7 %, leaving 22 % of overlap between codes 7 and 8 (make crossings, schematic). Steps of 1.14 to 1.25 times keep every step rising and the overlap wide at both ends (make crossings' VCO block, both with the band-step timing below):
+
+| condition | rise of the frequency at V_mid across the six segment boundaries | least overlap of adjacent codes | run |
+|---|---|---|---|
+| ff, 1.89 V, -40 °C, passives high | 1.2 to 3.1 % (least 23 to 24) | 548 % | development, this cut |
+| ss, 1.71 V, 125 °C, passives low | 4.6 to 6.8 % (most 23 to 24) | 98.0 % (7 to 8) | development, this cut |
+
+The output sits on both end strips and vdd only on inner strips. Each row has four vdd strips, one more than the earlier row of six 1.4 µm fingers, and its forward-biased edge that is not a gate edge is 2.3 µm at vdd and 7.1 µm at the output (from the netlist's strip perimeters). A row of twelve 0.7 µm fingers, tried first, has six vdd strips and drew 96.5 nA from V_ctrl into the wells at ff, 1.89 V, 125 °C. The row of eight draws 82.6 nA there, 20 mV past the measured lower trip, with code 0 the worst, against 60.9 nA for the earlier row (well bench, schematic, development runs).
 
 The tails are one nfet_01v8 w = 28 l = 6 (four fingers) per stage on tailbias, 1.33 times the tail diode at code 0. The long tails and the larger DAC units cut the bias line of the jitter estimate from 30.8 to 13.9 ps at ss, 125 °C, with the higher pump current at hot also in that figure.
 
-Every DAC switch sits in a drain, never in a gate, so a band step does not disturb the filtered nbias. Each switch gate charges and discharges through its own res_xhigh_po onto a small MIM capacitor, so a change crosses its switching window in 10 to 20 ns, and the changes that lower the ring current lead those that raise it by about 10 ns. In both directions of a step the ring therefore dips before it rises and never passes the larger of its static frequencies. Segments a and c are decoded from the buffered bits with kit-sized NOR and NAND gates, so they do not glitch when band3 and band4 swap, and each segment gate moves through a resistor onto about 1.1 pF.
+Every DAC switch sits in a drain, never in a gate, so a band step does not disturb the filtered nbias. Each switch gate charges and discharges through its own res_xhigh_po onto a small MIM capacitor, and these resistors set the order of the changes within a step. The ring follows vload, so a change that asks the replica for a lower vload before the step is complete (more current, or a new segment's width still missing) takes the ring above its final frequency. In a step up the fine legs therefore turn off first, the band3 diode unit leaves after them and the band4 mirror last, while each new segment line moves from vdd to vload through a transmission gate and 70 kΩ onto about 0.55 pF, over some 100 ns, and the replica follows it (at tt, -40 °C, 7 to 8, the tail voltage falls 14 mV by 45 ns and the band3 unit has left by 80 ns). In a step down the band4 mirror and the band3 unit lower the current before the fine legs return. In both directions the ring dips before it rises. Each segment enable is decoded from the band2 to band4 inputs with kit-sized NOR, AOI, OAI and NAND gates, so a glitch while the bits swap lasts far less than the line's ramp.
 
-The band-step bench (schematic, development runs of this cut) reads the band4 step, 15 to 16 at V_L and 16 to 15 at V_H:
+The band-step bench steps 15 to 16 (the band4 carry) and 23 to 24 (the band3 carry at the top of the range), up at V_L and down at V_H, each with its load segment. `make bandstep-segments` adds 3 to 4, 7 to 8, 11 to 12 and 19 to 20. The largest excursion beyond the larger static frequency, as a share of 800 MHz, and the least frequency as a share of the slower static (schematic, development runs on the final cells of this cut, 160 ns after each step):
 
-| condition | excursion beyond the static frequencies | stops | least frequency, share of the slower static |
-|---|---|---|---|
-| tt, 1.8 V, -40 °C | 0.00 % | 0 | 79.3 % |
-| tt, 1.8 V, 125 °C | 0.00 % | 0 | 85.9 % |
-| ss, 1.71 V, 125 °C | 0.00 % | 0 | 85.3 % |
-| ff, 1.89 V, -40 °C | 0.41 % | 0 | 82.2 % |
+| condition | 7 to 8, 15 to 16, 23 to 24 | least | 3 to 4, 11 to 12, 19 to 20 | least | stops |
+|---|---|---|---|---|---|
+| tt, 1.8 V, -40 °C | 0.75 % (15 to 16) | 76.6 % (16 to 15) | 0.01 % | 91.1 % | 0 |
+| tt, 1.8 V, 125 °C | 0.91 % (15 to 16) | 82.4 % (8 to 7) | 0.02 % | 89.6 % | 0 |
+| ss, 1.71 V, 125 °C | 0.11 % (15 to 16) | 84.2 % (16 to 15) | 0.04 % | 90.4 % | 0 |
+| ff, 1.89 V, -40 °C | 0.64 % (23 to 24) | 79.4 % (16 to 15) | 0.05 % | 92.3 % | 0 |
 
-The segment a and c boundaries (7 to 8 and 23 to 24) still overshoot, because segment a or c adds half again the load width faster than the vload loop follows. They are run outside CI and listed in signoff/pending.
+Each run took 8.3 to 9.6 CPU-minutes for three boundaries on a loaded machine, which is why the CI bench keeps two. The largest excursion comes from a slow offset rather than a peak: 160 ns after a step up the ring still sits up to about 1 % above its static frequency, and runs of 300 ns at tt, -40 °C read 0.99 % (15 to 16) and 1.35 % (23 to 24), with the ring 1.0 and 1.3 % above static at their end. A line resistor four times smaller changed neither figure.
+
+The dips are deep. A step takes the ring to 76.6 to 84.2 % of the slower static frequency for some tens of nanoseconds, which the model's static band step does not carry into the drift row (design review CR-1, listed in signoff/pending).
+
 
 ### Band coverage
 
-The vco bench (schematic, development runs with the ring sizes of this cut) gives the following. The span is the unbroken span inside the measured comparator window and the overlap is the least over the 31 adjacent pairs. These runs were made before the band-step switch timing changed, which moves no code by more than 0.35 % at tt, 27 °C (433 to 1385 MHz and 245 % there after the change).
+The vco bench (schematic, development runs with the loads in six segments) gives the following. The span is the unbroken span inside the measured comparator window and the overlap is the least over the 31 adjacent pairs.
 
 | corner | temp | span | least overlap | CPU |
 |---|---|---|---|---|
-| tt, 1.8 V | -40 °C | 450 to 1470 MHz | 383 % | 2.4 min |
-| tt, 1.8 V | 125 °C | 394 to 1232 MHz | 137 % | 2.4 min |
-| ss, 1.71 V | -40 °C | 436 to 1421 MHz | 213 % | 3.7 min |
-| ss, 1.71 V | 125 °C | 367 to 1155 MHz | 111 % | 2.9 min |
-| ff, 1.89 V | -40 °C | 472 to 1514 MHz | 445 % | 2.7 min |
-| ff, 1.89 V | 125 °C | 436 to 1327 MHz | 155 % | 2.4 min |
+| tt, 1.8 V | -40 °C | 446 to 1458 MHz | 418 % | 4.2 min |
+| tt, 1.8 V | 125 °C | 390 to 1210 MHz | 215 % | 4.1 min |
+| ss, 1.71 V | -40 °C | 433 to 1396 MHz | 348 % | 5.3 min |
+| ss, 1.71 V | 125 °C | 363 to 1133 MHz | 203 % | 4.2 min |
+| ff, 1.89 V | -40 °C | 469 to 1510 MHz | 454 % | 4.5 min |
+| ff, 1.89 V | 125 °C | 432 to 1309 MHz | 214 % | 4.2 min |
 
-Every code oscillates at both window edges, and the frequency at V_mid rises with every code, at all six. Kv/f is higher than the plan's 0.8 to 1.6 per volt, because the loads run at a low current density, and it falls 1.2 to 1.5 times from -40 to 125 °C in a band, which the pump reference's PTAT share follows.
+Every code oscillates at both window edges, and the frequency at V_mid rises with every code, at all six. The CPU figures come from a machine loaded with twelve runs. Kv/f is higher than the plan's 0.8 to 1.6 per volt, because the loads run at a low current density, and it falls 1.2 to 1.5 times from -40 to 125 °C in a band, which the pump reference's PTAT share follows.
 
 ### Wire loads
 
@@ -95,8 +105,8 @@ The ring's wire loads come from a floorplan sketch: three stages on one 15 µm p
 |---|---|---|
 | stage1_p, stage1_n, stage2_p, stage2_n | 20 µm to the next stage | 2 fF |
 | outp, outn | 50 µm back to stage 1 and out to the d2s | 5 fF |
-| vload, tailbias, load_a, load_b, load_c | 50 µm spine along the stages | 5 fF |
-| tailbias, load_a, load_b, load_c (top level) | 100 µm to the replica | 10 fF |
+| vload, tailbias, load_1 to load_6 | 50 µm spine along the stages | 5 fF |
+| tailbias, load_1 to load_6 (top level) | 100 µm to the replica | 10 fF |
 
 ## Window and comparators
 

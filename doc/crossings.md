@@ -25,22 +25,26 @@ The dividers are run separately at the top band's frequency at ff, 125 °C and 1
 
 ## Results
 
-All figures are from the schematic. The pass below was made on 21 December 2026 between 05:44 and 05:53 UTC, one `python3 -m punvo.crossings --crossing NAME` run for each crossing, on cells/punvo_vco.sp of 05:23 UTC and cells/punvo_tail_dac.sp of 05:38 UTC, with the pump reference that rises with absolute temperature. The pump column is code 2.
+All figures are from the schematic. The pass below was made on 21 December 2026 between 10:21 and 10:35 UTC, one `python3 -m punvo.crossings --crossing NAME` run for each crossing, on cells/punvo_vco.sp of 10:01 UTC and cells/punvo_tail_dac.sp of 10:14 UTC (the loads in six segments, one every four codes). The band-step ramps changed once more after it (the band3 unit's turn-off ramp), which moves no static figure. The pump column is code 2.
 
 | crossing | bias reference | window V_L, V_H (largest offset) | pump code 2 up, down at V_mid (worst mismatch, any code) | VCO span, least overlap, bands | result | CPU s |
 |---|---|---|---|---|---|---|
-| ss_cold | 7.87 µA | 1.468, 1.582 V (0.48 mV) | 14.13, 14.18 µA (0.66%) | 437 to 1421 MHz, 212%, 32 | works | 322 |
-| ff_hot_1v71 | 11.70 µA | 1.468, 1.582 V (0.85 mV) | 22.68, 22.71 µA (4.58%) | 447 to 1313 MHz, 93.7%, 32 | works | 252 |
-| ff_hot_1v89 | 12.27 µA | 1.623, 1.749 V (0.87 mV) | 24.21, 24.27 µA (2.79%) | 437 to 1322 MHz, 157%, 32 | works | 271 |
-| ss_rc_low | 12.81 µA | 1.468, 1.582 V (0.93 mV) | 22.48, 22.45 µA (6.38%) | 501 to 1379 MHz, 22.1%, 32 | VCO fails | 240 |
-| ff_rc_high | 7.74 µA | 1.622, 1.749 V (0.45 mV) | 15.45, 15.52 µA (0.87%) | 345 to 1186 MHz, -100%, 32 | VCO fails | 320 |
+| ss_cold | 7.87 µA | 1.468, 1.582 V (0.48 mV) | 14.13, 14.18 µA (0.66%) | 433 to 1396 MHz, 348%, 32 | works | 355 |
+| ff_hot_1v71 | 11.70 µA | 1.468, 1.582 V (0.85 mV) | 22.68, 22.71 µA (4.58%) | 442 to 1298 MHz, 166%, 32 | works | 306 |
+| ff_hot_1v89 | 12.27 µA | 1.623, 1.749 V (0.87 mV) | 24.21, 24.27 µA (2.79%) | 432 to 1308 MHz, 214%, 32 | works | 292 |
+| ss_rc_low | 12.81 µA | 1.468, 1.582 V (0.93 mV) | 22.48, 22.45 µA (6.38%) | 495 to 1354 MHz, 98.0%, 32 | works | 287 |
+| ff_rc_high | 7.74 µA | 1.622, 1.749 V (0.45 mV) | 15.45, 15.52 µA (0.87%) | 342 to 1188 MHz, 548%, 32 | works | 353 |
 
-The pass took about 1400 s of CPU, most of it in the VCO band tables, with the five crossings run side by side on a loaded machine. The pass of 00:46 to 01:00 UTC on the cells of that time failed only ff_rc_high, with the same step.
+The pass took about 1600 s of CPU, most of it in the VCO band tables, with the five crossings run side by side on a loaded machine. Every block works at every crossing.
 
-## Failures
+## Mended failures
 
-- ff_rc_high, VCO: at V_mid code 24 runs below code 23, so the band step 23 to 24 goes backwards and the overlap figure reads -100% (the specification's band overlap asks for 25%). Every code oscillates and the span still covers 570 to 840 MHz. Its pending row is crossing_vco_ff_rc_high.
-- ss_rc_low, VCO: the least overlap is 22.1%, under 25%, with every code oscillating and the span covering 570 to 840 MHz. It passed at 29.4% before the tails were lengthened. Its pending row is crossing_vco_ss_rc_low.
+The pass of 05:44 to 05:53 UTC, on the loads of three segments (a row of six 1.4 µm fingers, segments on from codes 8, 16 and 24), failed the VCO at two crossings:
+
+- ff_rc_high: at V_mid code 24 ran below code 23, so the overlap figure read -100% (span 345 to 1186 MHz, 32 bands).
+- ss_rc_low: the least overlap was 22.1%, between codes 7 and 8 (span 501 to 1379 MHz, 32 bands).
+
+Both came from a segment that added half again the load width at a one-unit current step. The loads now grow in six steps of 1.14 to 1.25 times (doc/architecture.md, VCO tail DAC and load segments), and the two crossings read 548% and 98.0% above.
 
 ## Earlier runs
 
