@@ -124,6 +124,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - A res_xhigh_po between an off switch and a segment node stopped the 125 °C operating point, and a 5 µm one put a segment node at -234 V, because the kit's body expression turns negative past about 77 V. The resistors sit on the supply or vload side of their switches and are at least 40 µm long.
 - 80 fF segment gate capacitors behind 350 kΩ let the ring's edges ride on the load gates (codes 24 to 31 up to 1.0% fast at tt, 27 °C). They are now 1.1 pF behind 34 kΩ.
 - The segment a and c boundaries overshot (7 to 8 and 23 to 24 at tt, -40 °C: up to 15% of 800 MHz), for two reasons. Each segment line was joined to vload by an NMOS alone, which barely conducts with the line near vdd, so a segment took some 200 ns to come on. And the band3 diode unit left before the fine legs were off, because the fine switches turn off only near 0.5 V on their ramps, so the tail current rose about 3 % above its final value. Each segment line now has a transmission gate, the fine legs' turn-off ramps are twice as fast, and the band3 unit's is 1.5 times slower. Making the segment lines four times faster instead gave 14.7 %.
+- A band step still dips the ring to 76.6 to 84.2 % of the slower static frequency for some tens of nanoseconds (design review CR-1), because the changes that lower the current lead. A low-pass between the tail diode and the tails (28 kΩ or 56 kΩ of res_xhigh_po onto 1.8 pF of MIM and the tail gates, bypassed on bias_fast) was tried at tt, -40 °C on 15 to 16 and 23 to 24: the least frequency rose to 95.2 % at V_L and 98.2 % at V_H with no excursion, but the ring was still 2.5 to 4.4 % below its static frequency 160 ns after a step up, past the end of the bench's window (development runs, not adopted). It needs a longer window and its own review before it goes in; bandstep_dip stays in signoff/pending.
 - A row of twelve 0.7 µm load fingers, tried for six small segments, drew 96.5 nA into the wells at ff, 1.89 V, 125 °C against 60.9 nA for the six 1.4 µm fingers, because the forward-biased edge grows with the number of vdd strips rather than with the width. The row is now eight fingers with four vdd strips (82.6 nA).
 
 ## Crossings
