@@ -32,12 +32,9 @@ xbuffer_bias_fast bias_fast_in 0 0 vdd vdd bias_fast sky130_fd_sc_hd__buf_2
 cwire_nbias nbias 0 20f         $ 200 um to the tail DAC and window
 cwire_vload vload 0 10f         $ 100 um replica to ring
 cwire_tailbias tailbias 0 10f   $ 100 um tail DAC to replica
-cwire_load_1 load_1 0 10f   $ 100 um tail DAC to replica, each of six
+cwire_load_1 load_1 0 10f   $ 100 um tail DAC to replica, each of three
 cwire_load_2 load_2 0 10f
 cwire_load_3 load_3 0 10f
-cwire_load_4 load_4 0 10f
-cwire_load_5 load_5 0 10f
-cwire_load_6 load_6 0 10f
 
 * RING LOAD
 xd2s outp outn clock vdd 0 punvo_d2s

@@ -40,18 +40,15 @@ xbuffer_bias_fast bias_fast_in 0 0 vdd vdd bias_fast sky130_fd_sc_hd__buf_2
 
 * RING, TAIL DAC, REPLICA AND BIAS
 xbias pd nbias vdd 0 punvo_bias
-xdac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_1 load_2 load_3 load_4 load_5 load_6 vdd 0 punvo_tail_dac
-xreplica pd tailbias load_1 load_2 load_3 load_4 load_5 load_6 nbias vmid vload vdd 0 punvo_replica
-xvco vctrl tailbias load_1 load_2 load_3 load_4 load_5 load_6 vload outp outn vdd_ring 0 punvo_vco
+xdac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_1 load_2 load_3 vdd 0 punvo_tail_dac
+xreplica pd tailbias load_1 load_2 load_3 nbias vmid vload vdd 0 punvo_replica
+xvco vctrl tailbias load_1 load_2 load_3 vload outp outn vdd_ring 0 punvo_vco
 cwire_nbias nbias 0 20f
 cwire_vload vload 0 10f
 cwire_tailbias tailbias 0 10f
 cwire_load_1 load_1 0 10f
 cwire_load_2 load_2 0 10f
 cwire_load_3 load_3 0 10f
-cwire_load_4 load_4 0 10f
-cwire_load_5 load_5 0 10f
-cwire_load_6 load_6 0 10f
 
 * RING LOAD
 xd2s outp outn pd clock vdd 0 punvo_d2s_pd

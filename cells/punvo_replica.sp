@@ -1,14 +1,11 @@
-.subckt punvo_replica pd tailbias load_1 load_2 load_3 load_4 load_5 load_6 nbias vmid vload vdd vss
+.subckt punvo_replica pd tailbias load_1 load_2 load_3 nbias vmid vload vdd vss
 * HALF STAGE
 xpair replica vdd tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ input device fully on
 xlatch replica vdd tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.3 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ latch device fully on
-xload_base vdd vload replica vmid sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.609 pd=3.38 ps=5.07 $ fingers 1 and 2 of 8
-xload_1 vdd load_1 replica vmid sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.1015 as=0.203 pd=0.99 ps=1.69 $ finger 3, on from code 4
-xload_2 vdd load_2 replica vmid sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.1015 as=0.1015 pd=0.99 ps=0.99 $ finger 4, on from code 8
-xload_3 vdd load_3 replica vmid sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.1015 as=0.1015 pd=0.99 ps=0.99 $ finger 5, on from code 12
-xload_4 vdd load_4 replica vmid sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.1015 as=0.203 pd=0.99 ps=1.69 $ finger 6, on from code 16
-xload_5 vdd load_5 replica vmid sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.69 ps=1.69 $ finger 7, on from code 20
-xload_6 vdd load_6 replica vmid sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.203 as=0.406 pd=1.69 ps=3.38 $ finger 8, on from code 24
+xload_base vdd vload replica vmid sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.609 pd=3.38 ps=5.07 $ fingers 1 and 2 of 6
+xload_1 vdd load_1 replica vmid sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 nf=1 ad=0.1305 as=0.203 pd=1.19 ps=1.69 $ finger 3, on from code 8
+xload_2 vdd load_2 replica vmid sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 nf=1 ad=0.1305 as=0.1305 pd=1.19 ps=1.19 $ finger 4, on from code 16
+xload_3 vdd load_3 replica vmid sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 nf=2 ad=0.1595 as=0.29 pd=1.68 ps=2.87 $ fingers 5 and 6, on from code 24
 creplica replica vss 2f $ 20 um of route
 
 * TAIL

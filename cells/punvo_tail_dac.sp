@@ -1,5 +1,4 @@
-.subckt punvo_tail_dac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_1 load_2 load_3 load_4
-+ load_5 load_6 vdd vss
+.subckt punvo_tail_dac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_1 load_2 load_3 vdd vss
 * NBIAS FILTER
 * 10 MOhm and some 14 pF (5 pF of MIM and the DAC gates) put the pole near 1.1 kHz, which keeps the
 * resistor's own noise small.
@@ -108,48 +107,24 @@ xband4_fall band4_down band4_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=72
 xband4_cap band4_slow_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * SEGMENT ENABLES
-* Segment k is on from code 4k, a thermometer of band4:band2. A glitch while the bits swap lasts far
-* less than the line's ramp.
-xsegment1_nor_p1 segment1_mid1 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ segment1_off: not (band2 or band3 or band4)
-xsegment1_nor_p2 segment1_mid2 band3 segment1_mid1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsegment1_nor_p3 segment1_off band2 segment1_mid2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsegment1_nor_n1 segment1_off band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment1_nor_n2 segment1_off band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment1_nor_n3 segment1_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment2_nor_p1 segment2_mid band4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment2_off: not (band3 or band4)
-xsegment2_nor_p2 segment2_off band3 segment2_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsegment2_nor_n1 segment2_off band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment2_nor_n2 segment2_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment3_aoi_p1 segment3_mid_p band4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment3_off: not (band4 or band3 and band2)
-xsegment3_aoi_p2 segment3_off band3 segment3_mid_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsegment3_aoi_p3 segment3_off band2 segment3_mid_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsegment3_aoi_n1 segment3_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment3_aoi_n2 segment3_off band3 segment3_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment3_aoi_n3 segment3_mid_n band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment4_not_p segment4_off band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment4_off: not band4
-xsegment4_not_n segment4_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment5_oai_p1 segment5_off band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment5_off: not (band4 and (band3 or band2))
-xsegment5_oai_p2 segment5_mid_p band3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsegment5_oai_p3 segment5_off band2 segment5_mid_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsegment5_oai_n1 segment5_off band4 segment5_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment5_oai_n2 segment5_mid_n band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment5_oai_n3 segment5_mid_n band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment6_nand_p1 segment6_off band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment6_off: not (band3 and band4)
-xsegment6_nand_p2 segment6_off band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment6_nand_n1 segment6_off band3 segment6_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment6_nand_n2 segment6_mid band4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Segments 1, 2 and 3 are on from codes 8, 16 and 24. A glitch while the bits swap lasts far less
+* than the line's ramp.
+xsegment1_nor_p1 segment1_mid band4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ segment1_off: not (band3 or band4)
+xsegment1_nor_p2 segment1_off band3 segment1_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsegment1_nor_n1 segment1_off band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment1_nor_n2 segment1_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment2_not_p segment2_off band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment2_off: not band4
+xsegment2_not_n segment2_off band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsegment3_nand_p1 segment3_off band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment3_off: not (band3 and band4)
+xsegment3_nand_p2 segment3_off band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment3_nand_n1 segment3_off band3 segment3_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsegment3_nand_n2 segment3_mid band4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsegment1_inv_p segment1_on segment1_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsegment1_inv_n segment1_on segment1_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsegment2_inv_p segment2_on segment2_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsegment2_inv_n segment2_on segment2_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsegment3_inv_p segment3_on segment3_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsegment3_inv_n segment3_on segment3_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment4_inv_p segment4_on segment4_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment4_inv_n segment4_on segment4_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment5_inv_p segment5_on segment5_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment5_inv_n segment5_on segment5_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsegment6_inv_p segment6_on segment6_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsegment6_inv_n segment6_on segment6_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * FINE DAC
 xfine_base_1 pmirror nbias_filtered vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 24 units of w=4 l=16 in two, 1.25 uA each
@@ -197,33 +172,12 @@ xload_3_on vload load_3_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
 xload_3_pass_n load_3_down segment3_on load_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_3_pass_p load_3_down segment3_off load_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_3_cap load_3 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xload_4_off vdd load_4_up vss sky130_fd_pr__res_xhigh_po w=1.41 l=107
-xload_4_offp load_4 segment4_on load_4_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_4_on vload load_4_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
-xload_4_pass_n load_4_down segment4_on load_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_4_pass_p load_4_down segment4_off load_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_4_cap load_4 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xload_5_off vdd load_5_up vss sky130_fd_pr__res_xhigh_po w=1.41 l=107
-xload_5_offp load_5 segment5_on load_5_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_5_on vload load_5_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
-xload_5_pass_n load_5_down segment5_on load_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_5_pass_p load_5_down segment5_off load_5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_5_cap load_5 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xload_6_off vdd load_6_up vss sky130_fd_pr__res_xhigh_po w=1.41 l=107
-xload_6_offp load_6 segment6_on load_6_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_6_on vload load_6_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49
-xload_6_pass_n load_6_down segment6_on load_6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_6_pass_p load_6_down segment6_off load_6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_6_cap load_6 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * WIRE LOADS
 ctailbias tailbias vss 5f $ 50 um spine along the three tails
-cload_1 load_1 vss 5f $ 50 um spine along the loads, each of six
+cload_1 load_1 vss 5f $ 50 um spine along the loads, each of three
 cload_2 load_2 vss 5f
 cload_3 load_3 vss 5f
-cload_4 load_4 vss 5f
-cload_5 load_5 vss 5f
-cload_6 load_6 vss 5f
 
 * FINE LEG STEERING
 * An unselected fine leg runs into a dump diode instead of stopping at its drain. A stopped leg takes its

@@ -242,8 +242,8 @@ The first closed loop on transistors was reviewed once more, on its netlists and
    * - R4-2
      - A band step across a segment boundary overshoots (code 15 to 16 at V_L, tt, +36% for about 10 ns), a step 23 to 24 at tt 125 °C stops the ring for 17 ns, and a pump code step drops the source current from 18 to 0.9 µA for 300 ns.
      - serious
-     - Pump: code legs switched at their drains, least current 0.77 of static at every corner. Ring: DAC switches in the drains, idle fine legs steered into a dump diode, the loads in six segments of 1.14 to 1.25 times with a transmission gate onto vload for each line, and each switch gate ramped through its own resistors so that the fine legs turn off before the band3 unit leaves. Every segment boundary stays within 0.91% at all four conditions with no stop (development runs, 160 ns a step). The dips that remain are CR-1.
-     - band-step bench rows bandstep_excursion, bandstep_excursion_corners, bandstep_ring_stops and bandstep_ring_stops_corners on 15 to 16 and 23 to 24; make bandstep-segments for the other segment boundaries (development runs); pump bench row pump_code_step
+     - Pump: code legs switched at their drains, least current 0.77 of static at every corner. Ring: DAC switches in the drains, idle fine legs steered into a dump diode, segments of about a quarter of the width with a transmission gate onto vload for each line, and each switch gate ramped through its own resistors so that the fine legs turn off before the band3 unit leaves. Every segment boundary stays within 1.34% at all four conditions with no stop (development runs, 160 ns a step). The dips that remain are CR-1.
+     - band-step bench rows bandstep_excursion, bandstep_excursion_corners, bandstep_ring_stops and bandstep_ring_stops_corners on 15 to 16, and 23 to 24 at -40 °C; make bandstep-segments for every segment boundary (development runs); pump bench row pump_code_step
      - yes
    * - R4-3
      - Flicker noise of the bias reaches the ring tails unfiltered, 73 to 314 ps from the bias alone.
@@ -440,10 +440,10 @@ The pump reference gained a share that rises with absolute temperature for BR-1,
      - pump bench row pump_amplifier_range; the ramp deck at ff 125 °C 1.71 V (development run, 1.686 V)
      - partly
 
-Review of the changed load segments
------------------------------------
+Review of the six-segment loads
+-------------------------------
 
-The loads went from three segments to six, one every four codes, with a transmission gate onto vload for each line and new resistors in the band-bit ramps, to mend two VCO crossings and the segment boundaries' band steps. A reviewer who had only the specification and the changed plan (doc/architecture.md and the ring, replica, tail DAC and top netlists) worked cases through it by hand, in Python and in 25 single-threaded ngspice runs of its own decks: the tail DAC and replica with frozen ring load rows (load conductance standing in for frequency), single devices, and a well deck. No ring, pump or closed loop was simulated in that review. Its findings are CR-1 to CR-7.
+To mend two VCO crossings and the segment boundaries' band steps, the loads first went from three segments to six, one every four codes, with a transmission gate onto vload for each line and new resistors in the band-bit ramps. A reviewer who had only the specification and the changed plan (doc/architecture.md and the ring, replica, tail DAC and top netlists) worked cases through it by hand, in Python and in 25 single-threaded ngspice runs of its own decks: the tail DAC and replica with frozen ring load rows (load conductance standing in for frequency), single devices, and a well deck. No ring, pump or closed loop was simulated in that review. Its findings are CR-1 to CR-7. The six segments were then dropped for their simulation time, and the final loads keep three segments of about a quarter each, with the transmission gates and ramp resistors of this plan (next section). The fix column says where each finding stands on the final loads.
 
 .. list-table::
    :header-rows: 1
@@ -456,9 +456,9 @@ The loads went from three segments to six, one every four codes, with a transmis
      - test or run that covers it
      - exists
    * - CR-1
-     - In-lock band steps dip the output far below target (the plan's own table gives 76.6 to 84.2% of the slower static frequency), so the output leaves 12% of target during a step and the phase lost per step is 0.38 to 0.99 reference cycles in the reviewer's open-loop estimate. The model's static band step does not see it.
+     - In-lock band steps dip the output far below target (the six-segment plan's own table gives 76.6 to 84.2% of the slower static frequency), so the output leaves 12% of target during a step and the phase lost per step is 0.38 to 0.99 reference cycles in the reviewer's open-loop estimate. The model's static band step does not see it.
      - blocker
-     - Not mended. The planned fix is a common low-pass on the tail current after every DAC leg, bypassed through BIAS, and the measured step transient in the model.
+     - Not mended. On the final loads the least is 76.6 to 84.6% (make bandstep-segments, development runs). A low-pass between the tail diode and the tails, bypassed on bias_fast, raised it to 95.2% on the six-segment loads but left the ring several percent from static at the end of the bench's window, and was not adopted (doc/failures.md). The measured step transient is not in the model.
      - band-step bench prints least_pct; listed in signoff/pending as bandstep_dip
      - no
    * - CR-2
@@ -468,9 +468,9 @@ The loads went from three segments to six, one every four codes, with a transmis
      - band-step bench rows bandstep_excursion_corners at tt 125 °C and ss
      - partly
    * - CR-3
-     - The 82.6 nA of well current holds only for one shared row of mixed 0.7 and 1.4 µm fingers with seven gate nets, which the kit's Magic device generator does not draw in one call (seven generator devices give 275 nA), and the shared row reaches 100 nA 8.9 mV below the bench point.
+     - The 82.6 nA of well current of the six-segment loads holds only for one shared row of mixed 0.7 and 1.4 µm fingers with seven gate nets, which the kit's Magic device generator does not draw in one call (seven generator devices give 275 nA), and the shared row reaches 100 nA 8.9 mV below the bench point.
      - serious
-     - Left to the drawn VCO, whose row, perimeters and well bench point come from its extraction.
+     - The final loads have four devices a side with three vdd strips and draw 65.8 nA (development run). How the row is drawn, its perimeters and the well bench point are left to the drawn VCO and its extraction.
      - well bench row well_current (schematic); listed in signoff/pending as vco_layout
      - partly
    * - CR-4
@@ -480,13 +480,13 @@ The loads went from three segments to six, one every four codes, with a transmis
      - band-step bench prints least_pct; listed in signoff/pending as bandstep_dip
      - no
    * - CR-5
-     - One replica finger per segment sets vload for six ring rows, so random mismatch spreads the static step at a segment boundary by about 1.5 to 2.7% (estimate), and a step at V_mid can fall on some dies at ff. Band coverage holds, because the overlap is above 98%.
+     - One replica finger per segment sets vload for the six ring rows, so random mismatch spreads the static step at a segment boundary by about 1.5 to 2.7% (estimate), and a step at V_mid can fall on some dies at ff. Band coverage holds, because the overlap is above 98%.
      - minor
      - Not mended. No mismatch run covers the ring and replica.
      - listed in signoff/pending as vco_mismatch
      - no
    * - CR-6
-     - The six 70 kΩ line resistors add an estimated 1.3 to 8.3 ps of jitter at ss, 125 °C, and the noise bench does not include them.
+     - The six 70 kΩ line resistors (three on the final loads) add an estimated 1.3 to 8.3 ps of jitter at ss, 125 °C, and the noise bench does not include them.
      - minor
      - Not mended. The jitter row is already in signoff/pending.
      - noise bench (not in its sources yet)
@@ -494,6 +494,46 @@ The loads went from three segments to six, one every four codes, with a transmis
    * - CR-7
      - The architecture note disagreed with the netlists: line capacitor, segment names, wire-load names, a boundary named as a segment boundary that changes no segment, and the output edge (2.9 against 7.1 µm).
      - minor
-     - The note now follows the netlists: 0.55 pF lines, six decoded segments, load_1 to load_6, the six boundaries named, and 2.3 µm at vdd and 7.1 µm at the output.
+     - The note follows the final netlists: 0.55 pF lines, three decoded segments, load_1 to load_3, the three boundaries named, and the strip edges from the netlist (1.9 µm at vdd and 5.3 µm at the output).
      - doc/architecture.md
      - yes
+
+Review of the final load segments
+---------------------------------
+
+The final loads keep three segments, at codes 8, 16 and 24, each adding about a quarter of the width (2.8, 3.5, 4.4 and 5.5 µm), with the transmission gates and ramp resistors of the six-segment plan. A second reviewer who had only the specification and this plan (doc/architecture.md and the ring, replica, tail DAC and top netlists) worked cases through it by hand, in Python and in 11 single-threaded ngspice runs of its own decks of the tail DAC and replica, with one ring tail's current over the replica's swing standing in for the ring frequency. No ring, pump or closed loop was simulated in that review, and the reviewer assumed V_mid at VDD - 0.29 V. Its findings are SR-1 to SR-4. It found no fault in the segment lines' noise (the replica shares the lines and its vload loop cancels them below 3 MHz by over 30 times) or in the decode's glitches (9 to 12 mV on load_1 with band4 0.3 ns late), and it did not check the static steps at V_mid, the replica-to-ring mismatch, pd by simulation, or the overlap row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - SR-1
+     - In the step 15 to 16 at 125 °C the band4 switch conducts about 15 ns after the step and the band3 unit is fully back only after 60 to 100 ns, so the tail current peaks 4.2 to 6.2% above its final value at ss and at ff, 1.71 V, and the proxy stays more than 2% above the faster static for 31 to 53 ns.
+     - serious
+     - None in the cells. The bench reads the peak over the whole window after the step, not its end, and on the whole ring, whose frequency follows vload, the step peaks 0.25% (ss, 125 °C) and 0.90% (tt, 125 °C) above the larger static frequency (development runs). The ff, 125 °C step at 1.71 V with the passives low is not run.
+     - band-step bench row bandstep_excursion_corners on 15 to 16 at tt 125 °C and ss
+     - partly
+   * - SR-2
+     - Every carry step dips (proxy 76.9% for 38 ns at tt, -40 °C, 15 to 16), so the feedback edge falls up to about 15 ns behind within 60 ns, the output leaves 12% of target, and a slip or a lock drop is at risk. The model's static band step does not include the dip.
+     - blocker
+     - Not mended; the same fault as CR-1. The whole ring reads 76.6 to 84.6% of the slower static frequency (development runs).
+     - band-step bench prints least_pct; listed in signoff/pending as bandstep_dip
+     - no
+   * - SR-3
+     - The well current of the new loads was missing from the plan (a placeholder), and the new rows draw about 7% more than the earlier ones at every forward bias.
+     - minor
+     - The well bench reads 65.8 nA at ff, 1.89 V, 125 °C on the final loads (development run), against 60.9 nA for the earlier loads, and the plan gives it.
+     - well bench row well_current
+     - yes
+   * - SR-4
+     - The filtered nbias rises 0.24 to 0.48 mV at codes 8, 16 and 24 because the fine drains move between the mirror and dump voltages, and it recovers only through its 10 MOhm filter over about 145 µs, so the bench compares a step with a static the ring has not reached.
+     - minor
+     - Not mended. It explains the slow offset of 0.5 to 1.3% at the end of a step up, which the bench counts in its excursion.
+     - band-step bench row bandstep_excursion; listed in signoff/pending as nbias_fine_shift
+     - no

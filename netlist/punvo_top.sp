@@ -4,8 +4,8 @@
 * BIAS
 xbias pd nbias vdd vss punvo_bias
 xvtoi pd iref_pump vdd vss punvo_vtoi
-xdac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_1 load_2 load_3 load_4 load_5 load_6 vdd vss punvo_tail_dac
-xreplica pd tailbias load_1 load_2 load_3 load_4 load_5 load_6 nbias vmid vload vdd vss punvo_replica
+xdac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_1 load_2 load_3 vdd vss punvo_tail_dac
+xreplica pd tailbias load_1 load_2 load_3 nbias vmid vload vdd vss punvo_replica
 
 * CONTROL VOLTAGE
 xwindow vctrl pd nbias vmid comp_hi comp_lo vdd vss punvo_window
@@ -14,7 +14,7 @@ xpump up upb dn dnb icp0 icp1 icp2 vctrl vmid preset iref_pump vdd vss punvo_pum
 xfilter vctrl vdd punvo_filter
 
 * OSCILLATOR
-xvco vctrl tailbias load_1 load_2 load_3 load_4 load_5 load_6 vload ring_p ring_n vdd vss punvo_vco
+xvco vctrl tailbias load_1 load_2 load_3 vload ring_p ring_n vdd vss punvo_vco
 xd2s ring_p ring_n pd clock vdd vss punvo_d2s_pd
 
 * FEEDBACK AND OUTPUT
@@ -28,12 +28,9 @@ cwire_nbias nbias vss 20f     $ 200 um to the ring, replica and window
 cwire_vmid vmid vss 15f       $ 150 um to the pump and the replica
 cwire_vload vload vss 10f     $ 100 um replica to ring
 cwire_tailbias tailbias vss 10f $ 100 um tail DAC to replica
-cwire_load_1 load_1 vss 10f   $ 100 um tail DAC to replica, each of six
+cwire_load_1 load_1 vss 10f   $ 100 um tail DAC to replica, each of three
 cwire_load_2 load_2 vss 10f
 cwire_load_3 load_3 vss 10f
-cwire_load_4 load_4 vss 10f
-cwire_load_5 load_5 vss 10f
-cwire_load_6 load_6 vss 10f
 cwire_clock clock vss 8f      $ 80 um d2s to divider and output buffer
 cwire_half half vss 5f        $ 50 um
 cwire_fb fb_clk vss 15f       $ 150 um counter back to the pfd

@@ -277,6 +277,20 @@ def test_run_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert (lines["worst_from"], lines["worst_to"]) == ("15", "16")
 
 
+@pytest.mark.parametrize("temp, expected", [(-40.0, [15, 23]), (27.0, [15, 23]), (99.0, [15, 23]),
+                                            (100.0, [15]), (125.0, [15])])
+def test_hot_conditions_step_the_band4_carry_alone(tmp_path, monkeypatch, temp, expected):
+    corner = spice.Corner(name="tt", process="tt", vdd=1.8, temp=temp, header=tmp_path / "header.spice",
+                          netlist=tmp_path / "cells.spice", directory=tmp_path)
+    assert bandstep.bench_boundaries(corner) == expected
+    asked = []
+    monkeypatch.setattr(bandstep, "measure_steps",
+                        lambda corner, boundaries, directions: asked.append(boundaries) or ({}, []))
+    with pytest.raises(ValueError):
+        bandstep.run(corner)
+    assert asked == [expected]
+
+
 @pytest.mark.parametrize("content", [None, "", "0 1 2\n0 1\n"])
 def test_missing_or_empty_data_fails(tmp_path, monkeypatch, content):
     def writer(corner):

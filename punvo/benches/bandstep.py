@@ -12,10 +12,13 @@ DECK = spice.ROOT / "benches" / "bandstep.sp"
 TARGET = 800e6
 CODES = 32
 # Each step gets 160 ns. The band4 carry and the band3 carry at the top of the range, each with a
-# load segment, keep the bench within its CPU budget; segment_run() adds the other segment boundaries
-# and full_run() takes every multi-bit step.
+# load segment, keep the bench within its CPU budget. At 125 C, where the band3 carry moved the ring
+# least in development runs, the band4 carry runs alone. segment_run() takes every segment boundary
+# and full_run() every multi-bit step.
 BOUNDARIES = [15, 23]           # code k and k + 1
-SEGMENT_BOUNDARIES = [3, 7, 11, 15, 19, 23]
+HOT_BOUNDARIES = [15]
+HOT = 100.0                     # degrees C
+SEGMENT_BOUNDARIES = [7, 15, 23]
 FIRST = 10e-9                   # start-up and static reading at the first code
 SEGMENT = 160e-9                # after each step
 STATIC = 5e-9                   # tail of each segment that gives its static frequency
@@ -269,7 +272,13 @@ def measure_steps(corner, boundaries=BOUNDARIES, directions=DIRECTIONS):
     return voltages, steps
 
 
-def run(corner, boundaries=BOUNDARIES, directions=DIRECTIONS):
+def bench_boundaries(corner):
+    return HOT_BOUNDARIES if corner.temp >= HOT else BOUNDARIES
+
+
+def run(corner, boundaries=None, directions=DIRECTIONS):
+    if boundaries is None:
+        boundaries = bench_boundaries(corner)
     voltages, steps = measure_steps(corner, boundaries, directions)
     for item in steps:
         print(f"# {item['level']} {item['from']:2d} to {item['to']:2d}: static {item['before'] / 1e6:7.1f} "

@@ -36,28 +36,28 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 
 ## Results
 
-Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit dbcb064 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) unless the run column names a development run (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). After that run the ring's loads went from three segments to six (doc/architecture.md, VCO tail DAC and load segments). Rows marked "this cut" were rerun on the six-segment loads in development runs, and the other CI rows describe the loads of three segments. No block is drawn yet.
+Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit dbcb064 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) unless the run column names a development run (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). After that run the ring's load segments changed from steps of half again to steps of a quarter (doc/architecture.md, VCO tail DAC and load segments). Rows marked "this cut" were rerun on the new loads in development runs, and the other CI rows describe the earlier loads. No block is drawn yet.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| band span, -40 °C (tt / ss / ff) | 446 to 1458 / 433 to 1396 / 469 to 1510 MHz | 570 to 840 MHz | schematic | vco bench, development, this cut |
-| band span, 125 °C (tt / ss / ff) | 390 to 1210 / 363 to 1133 / 432 to 1309 MHz | 570 to 840 MHz | schematic | vco bench, development, this cut |
-| least band overlap, -40 °C (tt / ss / ff) | 418 / 348 / 454% | 25% or more | schematic | vco bench, development, this cut |
-| least band overlap, 125 °C (tt / ss / ff) | 215 / 203 / 214% | 25% or more | schematic | vco bench, development, this cut |
+| band span, -40 °C (tt / ss / ff) | 466 to 1427 / 453 to 1335 / 489 to 1523 MHz | 570 to 840 MHz | schematic | vco bench, development, this cut |
+| band span, 125 °C (tt / ss / ff) | 409 to 1177 / 382 to 1084 / 452 to 1295 MHz | 570 to 840 MHz | schematic | vco bench, development, this cut |
+| least band overlap, -40 °C (tt / ss / ff) | 272 / 194 / 335% | 25% or more | schematic | vco bench, development, this cut |
+| least band overlap, 125 °C (tt / ss / ff) | 142 / 137 / 135% | 25% or more | schematic | vco bench, development, this cut |
 | bands oscillating at both window edges | 32 at every corner and temperature | 32 | schematic | vco bench, development, this cut |
-| VCO at the crossings (ss -40 °C, ff 125 °C at 1.71 and 1.89 V, passives at the opposite corner) | 32 bands, least overlap 98.0% (ss, 125 °C, passives low) to 548% | 25% or more | schematic | make crossings, development, this cut (doc/crossings.md) |
-| well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 82.6 nA (60.9 nA with the three-segment loads, CI) | 100 nA or less | schematic | well bench, development, this cut |
+| VCO at the crossings (ss -40 °C, ff 125 °C at 1.71 and 1.89 V, passives at the opposite corner) | 32 bands; ss, 125 °C, passives low: least overlap 40.5%; ff, -40 °C, passives high: every step rises, least overlap 490% | 25% or more | schematic | make crossings, development, this cut (doc/crossings.md) |
+| well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 65.8 nA (60.9 nA with the earlier loads, CI) | 100 nA or less | schematic | well bench, development, this cut |
 | lock at 800 MHz (tt / ss / ff) | locked at each: every feedback cycle holds 16 ring cycles, comparators clear, filter charge and ring edge move with the right sign and size against the pump current measured in the same run | locked | schematic | loop bench, CI |
 | static phase error (tt / ss / ff) | 51 / 86 / 29 ps (settling run); transistor run balance 16 / 35 / 17 ps | 200 ps or less | schematic | loop bench, CI |
 | static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 111 ps | 200 ps or less | schematic | loop bench, CI |
 | model against the settling run, same release state (tt / ss / ff) | 2.1 / 3.8 / 1.9% of the step | 20% or less | model and schematic | loop bench, CI |
 | power at 800 MHz (tt / ss / ff) | 2.88 / 2.43 / 3.56 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
-| loop bandwidth over every lock band (tt / ss / ff) | 1.26 to 2.29 MHz at tt (development, this cut); 1.39 to 2.75 / 1.13 to 1.91 MHz at ss / ff (CI) | 1 to 3 MHz | model | model bench |
-| least phase margin (tt / ss / ff) | 64.2° at tt (development, this cut); 60.6 / 61.9° at ss / ff (CI) | 55° or more | model | model bench |
+| loop bandwidth over every lock band (tt / ss / ff) | 1.33 to 2.15 MHz at tt (development, this cut); 1.39 to 2.75 / 1.13 to 1.91 MHz at ss / ff (CI) | 1 to 3 MHz | model | model bench |
+| least phase margin (tt / ss / ff) | 64.6° at tt (development, this cut); 60.6 / 61.9° at ss / ff (CI) | 55° or more | model | model bench |
 | drift -40 to 125 °C and back at 20 °C/ms: slips, lock drops (every corner) | 0, 0 | 0, 0 | model | model bench, CI |
-| drift: in-lock band steps, largest error from target (tt / ss / ff) | 5, 5.0% at tt (development, this cut); 3, 9.1% / 3, 6.0% at ss / ff (CI) | 12% or less | model | model bench |
+| drift: in-lock band steps, largest error from target (tt / ss / ff) | 3, 2.7% at tt (development, this cut); 3, 9.1% / 3, 6.0% at ss / ff (CI) | 12% or less | model | model bench |
 | cold start, worst over N (tt / ss / ff) | 9.7 / 20.0 / 12.3 µs | 100 µs or less | model | model bench, CI |
-| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 51.4 ps: ring 46.6, vload 17.0, bias 12.8, nbias filter 8.6, loop resistor 4.5, pump 1.4 ps, band 21 at pump code 0, loop bandwidth 1.48 MHz (45.8 ps at 1.72 MHz with the three-segment loads, CI) | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, development, this cut (doc/phase_noise_ss.png from a development run of the three-segment loads) |
+| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 47.1 ps: ring 39.7, vload 19.9, bias 15.4, nbias filter 7.2, loop resistor 2.5, pump 1.0 ps, band 22, loop bandwidth 1.62 MHz (45.8 ps at 1.72 MHz with the earlier loads, CI) | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, development, this cut (doc/phase_noise_ss.png from a development run of the earlier loads) |
 | reference spur (tt / ss / ff, estimate) | -62.7 / -59.2 / -63.3 dBc | -35 dBc or less (stretch) | schematic | pump bench, CI |
 | pump replica amplifier, highest V_ctrl followed within 5 mV, above V_H + 0.1 V (tt / ss / ff) | 19.3 / 5.8 / 30 mV | 0 mV or more | schematic | pump bench, CI |
 | comparator offsets, mean ± 3 sigma over 20 samples, tt | lower -5.3 to +7.7 mV, upper -5.3 to +4.1 mV | ±10 mV | schematic | mismatch bench, CI |
@@ -65,14 +65,13 @@ Every figure below is from the schematic or from the model, as the source column
 | pump current at the lock band's code (tt / ss / ff) | 9.8 / 13.1 / 15.7 µA | | schematic | loop bench, CI |
 | least pump current during a code step, share of static (tt / ss / ff) | 0.80 / 0.86 / 0.77 | 0.5 or more | schematic | pump bench, CI |
 | analog supply current in pd (tt / ss / ff) | 0.017 / 0.30 / 0.007 µA | 10 µA or less | schematic | pd bench, CI |
-| band steps 7 to 8, 15 to 16 and 23 to 24 up at V_L and back at V_H, largest excursion beyond the static frequencies 160 ns after the step (tt -40 °C / tt 125 °C / ss / ff) | 0.75 / 0.91 / 0.11 / 0.64% of 800 MHz, no stop; least 77 / 82 / 84 / 79% of the slower static | 2% or less, no stop | schematic | band-step bench with 7 to 8 added, development, this cut (CI steps 15 to 16 and 23 to 24) |
-| band steps 3 to 4, 11 to 12 and 19 to 20 (the other load segments) | 0.01 / 0.02 / 0.04 / 0.05% of 800 MHz, no stop | 2% or less, no stop | schematic | make bandstep-segments boundaries, development, this cut |
+| band steps 7 to 8, 15 to 16 and 23 to 24 up at V_L and back at V_H, largest excursion beyond the static frequencies within 160 ns of the step (tt -40 °C / tt 125 °C / ss / ff) | 1.34 / 0.90 / 0.25 / 1.00% of 800 MHz, no stop; least 76.6 / 82.9 / 84.6 / 79.0% of the slower static | 2% or less, no stop | schematic | make bandstep-segments, development, this cut (CI steps 15 to 16, and 23 to 24 at -40 °C) |
 | nbias and ring current at the end of BIAS, from final (tt / ss / ff) | 0.51 / 0.93 / 0.08% | 1% or less | schematic | startup bench, CI |
 | logic | 0 lint warnings, 0 unknown outputs after reset, 20 cases and 0 failures around the model | | RTL and model | logic bench, CI |
 
 The loop figures come from the two runs that stand in for the whole transistor loop, because that takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted at the same corner, the wells' measured current included. The transistor run starts the whole IP at the settling run's control voltage with the true reference and runs ten reference cycles. Locked means the settling run locks and the transistor run holds the count, keeps both comparators clear, and moves the filter charge and the ring's edge with the right sign and size.
 
-Open, and listed in signoff/pending: the jitter estimate (three attempts recorded), the logic's flow, the drawn VCO and the integration package. The CI band-step bench steps 15 to 16 and 23 to 24; 7 to 8 and the other segment boundaries are run by `make bandstep-segments`. The bench time table is in doc/bench_times.md.
+Open, and listed in signoff/pending: the jitter estimate (three attempts recorded), the dips of the ring during a band step (design review CR-1 and SR-2), the replica-to-ring mismatch at a segment boundary and the filtered nbias shift with the fine legs' state (not simulated or not mended), the logic's flow, the drawn VCO and the integration package. The CI band-step bench steps 15 to 16 at every condition and 23 to 24 at -40 °C; `make bandstep-segments` steps all three segment boundaries. The bench time table is in doc/bench_times.md.
 
 Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C, development run), doc/lock_tt.png (settling run at tt, development run of the loop bench) and doc/phase_noise_ss.png (noise budget at ss, 125 °C, development run of the noise bench), made by `make plots` and `make noise-plot`.
 

@@ -9,7 +9,7 @@ The bias group is four files, so that each can be sized and tested alone. The ta
 | file | content |
 |---|---|
 | cells/punvo_bias.sp | NMOS beta multiplier with start-up and pd; its degeneration is 7.2 kOhm of n-diffusion in series with 3 kOhm of isolated p-well, whose temperature coefficients cancel the mobility's |
-| cells/punvo_tail_dac.sp | nbias low-pass filter with its start-up path, the 5-bit tail DAC, the tail diode (tailbias) and the six load segment gates (load_1 to load_6) |
+| cells/punvo_tail_dac.sp | nbias low-pass filter with its start-up path, the 5-bit tail DAC, the tail diode (tailbias) and the three load segment gates (load_1 to load_3) |
 | cells/punvo_vtoi.sp | pump reference (10.0 µA at tt, 27 °C) as the sum of a supply share, 5/12 of VDD across ten filter resistor units, and a share that rises with absolute temperature from a weak-inversion NMOS beta multiplier on six filter units |
 | cells/punvo_replica.sp | half-stage copy of the ring stage on tailbias and the load segment gates; an OTA sets vload so the replica swing equals 5/18 of VDD (0.5 V at 1.8 V); replica load well at vmid |
 
@@ -53,49 +53,50 @@ The DAC is segmented into quarters, each a geometric step of the one below, with
 - band3 drops one of four tail diode units (times 4/3, l = 6).
 - Code 8 is one fine unit above code 7, so the steps run from 1/24 to 1/31 of the current, and the whole range is (31/24)·(4/3)·(16/9) = 3.06.
 
-Each load is one row of eight pfet_01v8 fingers at L = 0.15 µm with shared strips. Two 1.4 µm fingers (gate vload) are always on, and one segment joins every four codes from code 4 to code 24 as a thermometer of band4:band2. Segments 1 to 4 are one 0.7 µm finger each (on from codes 4, 8, 12 and 16), and segments 5 and 6 one 1.4 µm finger each (on from codes 20 and 24). The width over the groups of four codes is 2.8, 3.5, 4.2, 4.9, 5.6, 7.0 and 8.4 µm (codes 24 to 31), so each step is 1.14 to 1.25 times, while the current grows 3.06 times over the 32 codes. The quarters' widths are those of the earlier plan of three segments (2.8, 4.2, 5.6 and 8.4 µm), so the loads' current density stays in the same range.
+Each load is one row of six pfet_01v8 fingers at L = 0.15 µm with shared strips: the base (two 1.4 µm fingers, gate vload) and three segments, on from codes 8, 16 and 24, of one 0.7 µm finger, one 0.9 µm finger and two 0.55 µm fingers. The width over the quarters is 2.8, 3.5, 4.4 and 5.5 µm, so each segment adds about a quarter, while the current grows 1.33, 1.78 and 2.37 times. The loads' current density therefore rises by up to 1.5 times from the bottom quarter to the top one, and Kv/f of the top bands is lower at hot than it would be with the width following the current.
 
-The earlier plan added a half again of width at once at codes 8 and 24 (and a third at 16), at a current step of one fine unit. What such a width step does to the ring depends on the corner: with the passives high at ff, -40 °C, 1.89 V it adds load capacitance at low current density, and code 24 ran below code 23 at V_mid; with the passives low at ss, 125 °C, 1.71 V the ring is slew-limited and the step added some 7 %, leaving 22 % of overlap between codes 7 and 8 (make crossings, schematic). Steps of 1.14 to 1.25 times keep every step rising and the overlap wide at both ends (make crossings' VCO block, both with the band-step timing below):
+The earlier loads added half again of the width at codes 8 and 24 (2.8, 4.2, 5.6 and 8.4 µm), at a current step of one fine unit. What such a width step does to the ring depends on the corner. With the passives high at ff, -40 °C, 1.89 V it adds load capacitance at low current density, and code 24 ran below code 23 at V_mid. With the passives low at ss, 125 °C, 1.71 V the ring is slew-limited and the step added some 7 %, leaving 22 % of overlap between codes 7 and 8 (make crossings, schematic). Steps of a quarter keep every step rising and the overlap inside the limit at both ends (make crossings' VCO block, development runs of this cut):
 
-| condition | rise of the frequency at V_mid across the six segment boundaries | least overlap of adjacent codes | run |
-|---|---|---|---|
-| ff, 1.89 V, -40 °C, passives high | 1.2 to 3.1 % (least 23 to 24) | 548 % | development, this cut |
-| ss, 1.71 V, 125 °C, passives low | 4.6 to 6.8 % (most 23 to 24) | 98.0 % (7 to 8) | development, this cut |
+| condition | rise of the frequency at V_mid across the three segment boundaries | least overlap of adjacent codes |
+|---|---|---|
+| ff, 1.89 V, -40 °C, passives high | 2.8 to 3.4 % | 490 % |
+| ss, 1.71 V, 125 °C, passives low | 6.8 to 7.1 % | 40.5 % (15 to 16) |
 
-The output sits on both end strips and vdd only on inner strips. Each row has four vdd strips, one more than the earlier row of six 1.4 µm fingers, and its forward-biased edge that is not a gate edge is 2.3 µm at vdd and 7.1 µm at the output (from the netlist's strip perimeters). A row of twelve 0.7 µm fingers, tried first, has six vdd strips and drew 96.5 nA from V_ctrl into the wells at ff, 1.89 V, 125 °C. The row of eight draws 82.6 nA there, 20 mV past the measured lower trip, with code 0 the worst, against 60.9 nA for the earlier row (well bench, schematic, development runs).
+We also tried six segments, one every four codes, with the quarters' widths of the earlier loads (2.8 to 8.4 µm in steps of 1.14 to 1.25). They met both crossings with more room (98 % least overlap at ss, 125 °C, passives low), but the ring's seven load devices a side took about 1.5 times the simulation time of four, which put the benches of a whole sign-off run far past their CPU budget.
+
+The output sits on both end strips and vdd only on inner strips, so each row has three vdd strips, and its forward-biased edge that is not a gate edge is 1.9 µm at vdd and 5.3 µm at the output (from the netlist's strip perimeters). The well bench reads 65.8 nA from V_ctrl into the wells at ff, 1.89 V, 125 °C, 20 mV past the measured lower trip, against 60.9 nA for the earlier loads (schematic; CI run of commit dbcb064 for the earlier loads, development run for these).
 
 The tails are one nfet_01v8 w = 28 l = 6 (four fingers) per stage on tailbias, 1.33 times the tail diode at code 0. The long tails and the larger DAC units cut the bias line of the jitter estimate from 30.8 to 13.9 ps at ss, 125 °C, with the higher pump current at hot also in that figure.
 
-Every DAC switch sits in a drain, never in a gate, so a band step does not disturb the filtered nbias. Each switch gate charges and discharges through its own res_xhigh_po onto a small MIM capacitor, and these resistors set the order of the changes within a step. The ring follows vload, so a change that asks the replica for a lower vload before the step is complete (more current, or a new segment's width still missing) takes the ring above its final frequency. In a step up the fine legs therefore turn off first, the band3 diode unit leaves after them and the band4 mirror last, while each new segment line moves from vdd to vload through a transmission gate and 70 kΩ onto about 0.55 pF, over some 100 ns, and the replica follows it (at tt, -40 °C, 7 to 8, the tail voltage falls 14 mV by 45 ns and the band3 unit has left by 80 ns). In a step down the band4 mirror and the band3 unit lower the current before the fine legs return. In both directions the ring dips before it rises. Each segment enable is decoded from the band2 to band4 inputs with kit-sized NOR, AOI, OAI and NAND gates, so a glitch while the bits swap lasts far less than the line's ramp.
+Every DAC switch sits in a drain, never in a gate, so a band step does not disturb the filtered nbias. Each switch gate charges and discharges through its own res_xhigh_po onto a small MIM capacitor, and these resistors set the order of the changes within a step. The ring follows vload, so a change that asks the replica for a lower vload before the step is complete (more current, or a new segment's width still missing) takes the ring above its final frequency. In a step up the fine legs therefore turn off first, the band3 diode unit leaves after them and the band4 mirror last, while each new segment line moves from vdd to vload through a transmission gate and 70 kΩ onto about 0.55 pF, over some 100 ns, and the replica follows it. In a step down the band4 mirror and the band3 unit lower the current before the fine legs return. In both directions the ring dips before it rises. Each segment enable is decoded from the band3 and band4 inputs with a kit-sized NOR, inverter and NAND, so a glitch while the bits swap lasts far less than the line's ramp.
 
-The band-step bench steps 15 to 16 (the band4 carry) and 23 to 24 (the band3 carry at the top of the range), up at V_L and down at V_H, each with its load segment. `make bandstep-segments` adds 3 to 4, 7 to 8, 11 to 12 and 19 to 20. The largest excursion beyond the larger static frequency, as a share of 800 MHz, and the least frequency as a share of the slower static (schematic, development runs on the final cells of this cut, 160 ns after each step):
+The band-step bench steps 15 to 16 (the band4 carry) and, at -40 °C, 23 to 24 (the band3 carry at the top of the range), up at V_L and down at V_H, each with its load segment. At 125 °C the band4 carry runs alone to keep the bench within its CPU budget. `make bandstep-segments` steps all three segment boundaries (7 to 8, 15 to 16 and 23 to 24). The largest excursion beyond the larger static frequency over the 160 ns after each step, as a share of 800 MHz, and the least frequency as a share of the slower static (schematic, development runs of `make bandstep-segments` on the final cells of this cut):
 
-| condition | 7 to 8, 15 to 16, 23 to 24 | least | 3 to 4, 11 to 12, 19 to 20 | least | stops |
-|---|---|---|---|---|---|
-| tt, 1.8 V, -40 °C | 0.75 % (15 to 16) | 76.6 % (16 to 15) | 0.01 % | 91.1 % | 0 |
-| tt, 1.8 V, 125 °C | 0.91 % (15 to 16) | 82.4 % (8 to 7) | 0.02 % | 89.6 % | 0 |
-| ss, 1.71 V, 125 °C | 0.11 % (15 to 16) | 84.2 % (16 to 15) | 0.04 % | 90.4 % | 0 |
-| ff, 1.89 V, -40 °C | 0.64 % (23 to 24) | 79.4 % (16 to 15) | 0.05 % | 92.3 % | 0 |
+| condition | 7 to 8 | 15 to 16 | 23 to 24 | least | stops | CPU |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, -40 °C | 0.90 % | 0.94 % | 1.34 % | 76.6 % (16 to 15) | 0 | 8.7 min |
+| tt, 1.8 V, 125 °C | 0.17 % | 0.90 % | 0.33 % | 82.9 % (8 to 7) | 0 | 7.4 min |
+| ss, 1.71 V, 125 °C | 0.00 % | 0.25 % | 0.16 % | 84.6 % (16 to 15) | 0 | 7.7 min |
+| ff, 1.89 V, -40 °C | 0.69 % | 0.59 % | 1.00 % | 79.0 % (16 to 15) | 0 | 8.9 min |
 
-Each run took 8.3 to 9.6 CPU-minutes for three boundaries on a loaded machine, which is why the CI bench keeps two. The largest excursion comes from a slow offset rather than a peak: 160 ns after a step up the ring still sits up to about 1 % above its static frequency, and runs of 300 ns at tt, -40 °C read 0.99 % (15 to 16) and 1.35 % (23 to 24), with the ring 1.0 and 1.3 % above static at their end. A line resistor four times smaller changed neither figure.
+The largest excursions come from a slow offset rather than a peak. The ring ends each step up 0.5 to 1.3 % above the static frequency of a run started at its new code, because the filtered nbias moves by a fraction of a millivolt with the fine legs' state and recovers only through its 10 MOhm filter (design review SR-4).
 
-The dips are deep. A step takes the ring to 76.6 to 84.2 % of the slower static frequency for some tens of nanoseconds, which the model's static band step does not carry into the drift row (design review CR-1, listed in signoff/pending).
-
+The dips are deep. A step takes the ring to 76.6 to 84.6 % of the slower static frequency for some tens of nanoseconds, which the model's static band step does not carry into the drift row (design reviews CR-1 and SR-2, listed in signoff/pending).
 
 ### Band coverage
 
-The vco bench (schematic, development runs with the loads in six segments) gives the following. The span is the unbroken span inside the measured comparator window and the overlap is the least over the 31 adjacent pairs.
+The vco bench (schematic, development runs on the final loads of this cut) gives the following. The span is the unbroken span inside the measured comparator window and the overlap is the least over the 31 adjacent pairs.
 
 | corner | temp | span | least overlap | CPU |
 |---|---|---|---|---|
-| tt, 1.8 V | -40 °C | 446 to 1458 MHz | 418 % | 4.2 min |
-| tt, 1.8 V | 125 °C | 390 to 1210 MHz | 215 % | 4.1 min |
-| ss, 1.71 V | -40 °C | 433 to 1396 MHz | 348 % | 5.3 min |
-| ss, 1.71 V | 125 °C | 363 to 1133 MHz | 203 % | 4.2 min |
-| ff, 1.89 V | -40 °C | 469 to 1510 MHz | 454 % | 4.5 min |
-| ff, 1.89 V | 125 °C | 432 to 1309 MHz | 214 % | 4.2 min |
+| tt, 1.8 V | -40 °C | 466 to 1427 MHz | 272 % | 3.4 min |
+| tt, 1.8 V | 125 °C | 409 to 1177 MHz | 142 % | 3.4 min |
+| ss, 1.71 V | -40 °C | 453 to 1335 MHz | 194 % | 3.9 min |
+| ss, 1.71 V | 125 °C | 382 to 1084 MHz | 137 % | 3.1 min |
+| ff, 1.89 V | -40 °C | 489 to 1523 MHz | 335 % | 3.5 min |
+| ff, 1.89 V | 125 °C | 452 to 1295 MHz | 135 % | 3.2 min |
 
-Every code oscillates at both window edges, and the frequency at V_mid rises with every code, at all six. The CPU figures come from a machine loaded with twelve runs. Kv/f is higher than the plan's 0.8 to 1.6 per volt, because the loads run at a low current density, and it falls 1.2 to 1.5 times from -40 to 125 °C in a band, which the pump reference's PTAT share follows.
+Every code oscillates at both window edges, and the frequency at V_mid rises with every code, at all six. The CPU figures come from a machine loaded with eight runs. Kv/f is higher than the plan's 0.8 to 1.6 per volt, because the loads run at a low current density, and it falls 1.2 to 1.5 times from -40 to 125 °C in a band, which the pump reference's PTAT share follows.
 
 ### Wire loads
 
@@ -105,8 +106,8 @@ The ring's wire loads come from a floorplan sketch: three stages on one 15 µm p
 |---|---|---|
 | stage1_p, stage1_n, stage2_p, stage2_n | 20 µm to the next stage | 2 fF |
 | outp, outn | 50 µm back to stage 1 and out to the d2s | 5 fF |
-| vload, tailbias, load_1 to load_6 | 50 µm spine along the stages | 5 fF |
-| tailbias, load_1 to load_6 (top level) | 100 µm to the replica | 10 fF |
+| vload, tailbias, load_1 to load_3 | 50 µm spine along the stages | 5 fF |
+| tailbias, load_1 to load_3 (top level) | 100 µm to the replica | 10 fF |
 
 ## Window and comparators
 
@@ -134,7 +135,7 @@ The share of the PTAT part was set from the measured fall of Kv/f, so that Icp·
 | ff, 1.89 V | 0.93 | 1.05 | 1.25 |
 | ff, 1.71 V | | | 1.19 |
 
-The supply share halves the pump's supply sensitivity: Icp·R moves by 5 to 6 % for a 10 % change of VDD, against 10 % before. The pump table is still generated at tt, 27 °C, where the pump's code 0 gives 9.79 µA as before, and the regenerated table is unchanged. The model measures the pump at each of its three temperatures (-40 °C, the corner's own and 125 °C) and interpolates the pump current over temperature, so the bandwidth rows and the drift run see the pump follow the die.
+The supply share halves the pump's supply sensitivity: Icp·R moves by 5 to 6 % for a 10 % change of VDD, against 10 % before. The pump table is still generated at tt, 27 °C, where the pump's code 0 gives 9.79 µA as before. With the final loads the regenerated table moves the presets for N = 12 and 14 to bands 6 and 11 (16 for N = 16 as before), and every band takes code 1 or 2 (code 2 for bands 14, 15, 20 to 23 and 26 to 31, where the loads run at a higher current density and a lower Kv/f). The model measures the pump at each of its three temperatures (-40 °C, the corner's own and 125 °C) and interpolates the pump current over temperature, so the bandwidth rows and the drift run see the pump follow the die.
 
 The model bench with the pump measured at each lock point's temperature gives the bandwidth rows below (model, development runs on these cells; the ring, filter and window are fitted from schematic runs at the corner, and the last CI run gave 1.08 to 2.49 MHz with the pump held at the corner's own temperature):
 

@@ -23,4 +23,4 @@ CPU minutes of each bench run in the clean-clone CI run of commit dbcb064 (`.ci/
 
 The whole run is above the 150 CPU-minutes we aim at and below 200. The loop bench is the largest cost: its settling run takes 11 to 14 minutes a corner, because the PFD and pump edges hold the time step near 140 points a reference cycle and the static phase error is still creeping at 3 µs, and its ten cycles of the whole IP on transistors take about 8. The model comparison in it costs under a minute. The model bench grew by about 3 minutes a corner, because it now measures the pump at three temperatures, and its fault reruns it at all three corners. On a 2-core machine the benches and faults take about 95 minutes, inside CI's 120. The CPU figures move with the machine's load by 10 to 20%.
 
-After that run the ring's loads went from three segments to six, and the band-step bench went from one boundary (15 to 16) to two (15 to 16 and 23 to 24). In development runs on the new cells, on a machine loaded with 8 to 13 runs at once, the band-step bench took 8.3 to 9.6 CPU-minutes a condition for three boundaries, about 190 s a boundary, so two boundaries come to about 25 minutes over its four conditions against 8.3 before. The vco bench took 4.1 to 5.3 minutes a condition and the model bench 10.6 minutes at tt. The table above is not yet remade on the new cells, and the whole run is expected near or over 200 CPU-minutes.
+After that run the ring's load segments changed to steps of a quarter, still four load devices a side, and the band-step bench went from one boundary (15 to 16) to two at -40 °C (15 to 16 and 23 to 24) and one at 125 °C. In development runs on the final cells, on a machine loaded with about eight runs, the vco bench took 3.1 to 3.9 CPU-minutes a condition, the band-step bench about 2.5 minutes a boundary and condition (7.4 to 8.9 minutes for three boundaries), and the model bench 12.4 minutes at tt. A version with six segments and seven load devices a side took 38.6 CPU-minutes in the vco bench of a CI run that was stopped, against 17.6, and was dropped for it. The table above is not yet remade on the final cells.

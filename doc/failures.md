@@ -111,7 +111,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - The kit's res_xhigh_po body is a voltage-dependent expression that ngspice's .noise treats as noiseless, so the nbias filter resistor's own noise was missing. The bias deck adds its thermal noise back as a Norton current sized from an operating point.
 - The first impulse-sensitivity run took 13 CPU-minutes. 32 kicks five cycles apart and saving only the needed nodes bring the whole budget to about 6.
 - .noise names device vectors `onoise.m.` in one start-up mode and `onoise_m.` in another. The parser reads both.
-- With the loads in six segments the 800 MHz lock point at ss, 125 °C moved to band 21, whose pump code from the regenerated table gives 1.48 MHz of loop bandwidth instead of 1.72 MHz, and the estimate rose from 45.8 to 51.4 ps (development run). The jitter row stays in signoff/pending.
+- With the final loads the 800 MHz lock point at ss, 125 °C is band 22, whose pump code gives 1.62 MHz of loop bandwidth instead of 1.72 MHz, and the estimate is 47.1 ps against 45.8 ps for the earlier loads, with the vload and bias lines up (19.9 and 15.4 ps) and the ring's own line down (39.7 ps). The loads in six segments gave 51.4 ps at 1.48 MHz (development runs). The jitter row stays in signoff/pending.
 
 ## Band-step bench
 
@@ -124,9 +124,10 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - A res_xhigh_po between an off switch and a segment node stopped the 125 °C operating point, and a 5 µm one put a segment node at -234 V, because the kit's body expression turns negative past about 77 V. The resistors sit on the supply or vload side of their switches and are at least 40 µm long.
 - 80 fF segment gate capacitors behind 350 kΩ let the ring's edges ride on the load gates (codes 24 to 31 up to 1.0% fast at tt, 27 °C). They are now 1.1 pF behind 34 kΩ.
 - The segment a and c boundaries overshot (7 to 8 and 23 to 24 at tt, -40 °C: up to 15% of 800 MHz), for two reasons. Each segment line was joined to vload by an NMOS alone, which barely conducts with the line near vdd, so a segment took some 200 ns to come on. And the band3 diode unit left before the fine legs were off, because the fine switches turn off only near 0.5 V on their ramps, so the tail current rose about 3 % above its final value. Each segment line now has a transmission gate, the fine legs' turn-off ramps are twice as fast, and the band3 unit's is 1.5 times slower. Making the segment lines four times faster instead gave 14.7 %.
-- A band step still dips the ring to 76.6 to 84.2 % of the slower static frequency for some tens of nanoseconds (design review CR-1), because the changes that lower the current lead. A low-pass between the tail diode and the tails (28 kΩ or 56 kΩ of res_xhigh_po onto 1.8 pF of MIM and the tail gates, bypassed on bias_fast) was tried at tt, -40 °C on 15 to 16 and 23 to 24: the least frequency rose to 95.2 % at V_L and 98.2 % at V_H with no excursion, but the ring was still 2.5 to 4.4 % below its static frequency 160 ns after a step up, past the end of the bench's window (development runs, not adopted). It needs a longer window and its own review before it goes in; bandstep_dip stays in signoff/pending.
-- A row of twelve 0.7 µm load fingers, tried for six small segments, drew 96.5 nA into the wells at ff, 1.89 V, 125 °C against 60.9 nA for the six 1.4 µm fingers, because the forward-biased edge grows with the number of vdd strips rather than with the width. The row is now eight fingers with four vdd strips (82.6 nA).
+- A band step still dips the ring to 76.6 to 84.6 % of the slower static frequency for some tens of nanoseconds on the final loads (design reviews CR-1 and SR-2), because the changes that lower the current lead. A low-pass between the tail diode and the tails (28 kΩ or 56 kΩ of res_xhigh_po onto 1.8 pF of MIM and the tail gates, bypassed on bias_fast) was tried at tt, -40 °C on 15 to 16 and 23 to 24, on the six-segment loads: the least frequency rose to 95.2 % at V_L and 98.2 % at V_H with no excursion, but the ring was still 2.5 to 4.4 % below its static frequency 160 ns after a step up, past the end of the bench's window (development runs, not adopted). It needs a longer window and its own review before it goes in; bandstep_dip stays in signoff/pending.
+- A row of twelve 0.7 µm load fingers, tried for six small segments, drew 96.5 nA into the wells at ff, 1.89 V, 125 °C against 60.9 nA for the six 1.4 µm fingers, because the forward-biased edge grows with the number of vdd strips rather than with the width. A row of eight fingers in six segments drew 82.6 nA.
+- Six segments with seven load devices a side made the ring about 1.5 times slower to simulate than four devices a side (a code of the vco bench took 19 s against 12 s of CPU), and the vco bench of an aborted CI run took 38.6 CPU-minutes against 17.6, which would have put a whole sign-off run near 260 CPU-minutes. The loads are back to four devices a side, in three segments of about a quarter each.
 
 ## Crossings
 
-- With the passives high at ff, -40 °C, 1.89 V, code 24 ran below code 23 at V_mid, and with the passives low at ss, 125 °C, 1.71 V the overlap of codes 7 and 8 was 22 %. Each came from a segment that added half again the load width at a one-unit current step, which costs load capacitance at low current density and speeds a slew-limited ring at high density. The loads now grow in six steps of 1.14 to 1.25 times, one every four codes.
+- With the passives high at ff, -40 °C, 1.89 V, code 24 ran below code 23 at V_mid, and with the passives low at ss, 125 °C, 1.71 V the overlap of codes 7 and 8 was 22 %. Each came from a segment that added half again the load width at a one-unit current step, which costs load capacitance at low current density and speeds a slew-limited ring at high density. Each segment now adds about a quarter of the width (2.8, 3.5, 4.4 and 5.5 µm over the quarters).
