@@ -55,9 +55,10 @@ xhelper_park helper_node park_on nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf
 * A tail current that changes faster than the replica's vload loop first moves the ring the wrong way,
 * so each switch gate is charged and discharged through its own kit resistor onto a MIM capacitor.
 * The resistors set the order within a step, because each switch acts at its own point on its ramp
-* (the fine legs near 0.5 V). In a step up the fine legs turn off first and the band3 unit leaves
-* after them, and in a step down band4 and the band3 unit lower the current before the fine legs
-* return, so the ring dips before it rises.
+* (the fine legs near 0.5 V). At 7 to 8 and 23 to 24 the fine legs turn off before the band3 unit
+* leaves, and going back the band3 unit returns before the fine legs do. At 15 to 16 the band4 mirror
+* joins some 15 ns after the step while the band3 unit returns over 60 to 100 ns, and the replica's
+* vload loop holds the overshoot under 1 %.
 xband0_invp band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband0_invn band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xband1_invp band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,7 +74,7 @@ xband4_invn band4_b band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0
 xband0_upp band0_up band0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband0_rise band0_up band0_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=47 $ about 320 kOhm, 35 ns with the capacitor
 xband0_downn band0_down band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband0_fall band0_down band0_slow vss sky130_fd_pr__res_xhigh_po w=0.69 l=56
+xband0_fall band0_down band0_slow vss sky130_fd_pr__res_xhigh_po w=0.69 l=56 $ about 160 kOhm, off well before the band3 unit leaves
 xband0_cap band0_slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 110 fF
 xband0_dumpp band0_dump band0_slow vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trips near 1 V
 xband0_dumpn band0_dump band0_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -96,7 +97,7 @@ xband2_dumpn band2_dump band2_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf
 xband3_upp band3_up band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xband3_rise band3_up band3_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=67
 xband3_downn band3_down band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xband3_fall band3_down band3_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=45
+xband3_fall band3_down band3_slow_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=45 $ leaves after the fine legs are off
 xband3_cap band3_slow_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * band4 mirror, on raises the current
@@ -156,7 +157,7 @@ xtail_diode_band3 diode3 tailbias vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=6 nf=
 * long because in pd each line leaks from vdd through both of them into vload.
 xload_1_off vdd load_1_up vss sky130_fd_pr__res_xhigh_po w=1.41 l=107 $ about 150 kOhm
 xload_1_offp load_1 segment1_on load_1_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_1_on vload load_1_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49 $ about 70 kOhm, 38 ns with the capacitor
+xload_1_on vload load_1_down vss sky130_fd_pr__res_xhigh_po w=1.41 l=49 $ about 70 kOhm, some 55 ns with the line's capacitance
 xload_1_pass_n load_1_down segment1_on load_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_1_pass_p load_1_down segment1_off load_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_1_cap load_1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.55 pF

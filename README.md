@@ -19,7 +19,7 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 | block | file | content |
 |---|---|---|
 | bias | cells/punvo_bias.sp | NMOS beta multiplier with start-up, its degeneration n-diffusion in series with isolated p-well so that its current is nearly flat over temperature |
-| tail DAC | cells/punvo_tail_dac.sp | nbias low-pass filter (10 MΩ, about 14 pF) with a start-up helper and a bypass on bias_fast; 5-bit tail DAC with steered fine legs and decoded load segment gates, every switch ramped so that a band step lowers the current first; shared by the ring and the replica |
+| tail DAC | cells/punvo_tail_dac.sp | nbias low-pass filter (10 MΩ, about 14 pF) with a start-up helper and a bypass on bias_fast; 5-bit tail DAC with steered fine legs and three decoded load segment lines, every switch ramped through its own resistors so that the fine legs turn off before the band3 unit leaves; shared by the ring and the replica |
 | V-to-I | cells/punvo_vtoi.sp | pump reference: a fraction of VDD across res_high_po matched to the filter resistor, plus a share from a weak-inversion beta multiplier that rises with absolute temperature |
 | load replica | cells/punvo_replica.sp | half-stage replica on the coded tail; sets vload for a fixed load swing |
 | window | cells/punvo_window.sp | res_high_po ladder (V_H, V_mid, V_L as ratios of VDD) and two comparators with 10 mV hysteresis |

@@ -68,7 +68,7 @@ The output sits on both end strips and vdd only on inner strips, so each row has
 
 The tails are one nfet_01v8 w = 28 l = 6 (four fingers) per stage on tailbias, 1.33 times the tail diode at code 0. The long tails and the larger DAC units cut the bias line of the jitter estimate from 30.8 to 13.9 ps at ss, 125 °C, with the higher pump current at hot also in that figure.
 
-Every DAC switch sits in a drain, never in a gate, so a band step does not disturb the filtered nbias. Each switch gate charges and discharges through its own res_xhigh_po onto a small MIM capacitor, and these resistors set the order of the changes within a step. The ring follows vload, so a change that asks the replica for a lower vload before the step is complete (more current, or a new segment's width still missing) takes the ring above its final frequency. In a step up the fine legs therefore turn off first, the band3 diode unit leaves after them and the band4 mirror last, while each new segment line moves from vdd to vload through a transmission gate and 70 kΩ onto about 0.55 pF, over some 100 ns, and the replica follows it. In a step down the band4 mirror and the band3 unit lower the current before the fine legs return. In both directions the ring dips before it rises. Each segment enable is decoded from the band3 and band4 inputs with a kit-sized NOR, inverter and NAND, so a glitch while the bits swap lasts far less than the line's ramp.
+Every DAC switch sits in a drain, never in a gate, so a band step does not disturb the filtered nbias. Each switch gate charges and discharges through its own res_xhigh_po onto a small MIM capacitor, and these resistors set the order of the changes within a step. The ring follows vload, so a change that asks the replica for a lower vload before the step is complete (more current, or a new segment's width still missing) takes the ring above its final frequency. At 7 to 8 and 23 to 24 the fine legs therefore turn off first and the band3 diode unit leaves after them, while each new segment line moves from vdd to vload through a transmission gate and 70 kΩ onto about 0.55 pF, over some 100 ns, and the replica follows it. Going back, the band3 unit returns before the fine legs do. At 15 to 16 the order is not held: the band4 mirror joins some 15 ns after the step while the band3 unit returns over 60 to 100 ns (design review SR-1), and on the whole ring the vload loop keeps the overshoot under 1 % (table below). In both directions the ring dips. Each segment enable is decoded from the band3 and band4 inputs with a kit-sized NOR, inverter and NAND, so a glitch while the bits swap lasts far less than the line's ramp.
 
 The band-step bench steps 15 to 16 (the band4 carry) and, at -40 °C, 23 to 24 (the band3 carry at the top of the range), up at V_L and down at V_H, each with its load segment. At 125 °C the band4 carry runs alone to keep the bench within its CPU budget. `make bandstep-segments` steps all three segment boundaries (7 to 8, 15 to 16 and 23 to 24). The largest excursion beyond the larger static frequency over the 160 ns after each step, as a share of 800 MHz, and the least frequency as a share of the slower static (schematic, development runs of `make bandstep-segments` on the final cells of this cut):
 

@@ -127,6 +127,8 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - A band step still dips the ring to 76.6 to 84.6 % of the slower static frequency for some tens of nanoseconds on the final loads (design reviews CR-1 and SR-2), because the changes that lower the current lead. A low-pass between the tail diode and the tails (28 kΩ or 56 kΩ of res_xhigh_po onto 1.8 pF of MIM and the tail gates, bypassed on bias_fast) was tried at tt, -40 °C on 15 to 16 and 23 to 24, on the six-segment loads: the least frequency rose to 95.2 % at V_L and 98.2 % at V_H with no excursion, but the ring was still 2.5 to 4.4 % below its static frequency 160 ns after a step up, past the end of the bench's window (development runs, not adopted). It needs a longer window and its own review before it goes in; bandstep_dip stays in signoff/pending.
 - A row of twelve 0.7 µm load fingers, tried for six small segments, drew 96.5 nA into the wells at ff, 1.89 V, 125 °C against 60.9 nA for the six 1.4 µm fingers, because the forward-biased edge grows with the number of vdd strips rather than with the width. A row of eight fingers in six segments drew 82.6 nA.
 - Six segments with seven load devices a side made the ring about 1.5 times slower to simulate than four devices a side (a code of the vco bench took 19 s against 12 s of CPU), and the vco bench of an aborted CI run took 38.6 CPU-minutes against 17.6, which would have put a whole sign-off run near 260 CPU-minutes. The loads are back to four devices a side, in three segments of about a quarter each.
+- In pd the six-segment loads read 9.95 µA at the ff, 125 °C, 1.89 V crossing against 8.94 µA before, because each segment line leaked from vdd through its off switch and transmission gate into vload, which pd holds low. Both switches are now 0.5 µm long (8.67 µA on the final loads, development runs).
+- The first netlist of the six-segment decode named two devices xsegment4_inv_p, and ngspice stopped with "device already exists". The decoder's inverter was renamed.
 
 ## Crossings
 
