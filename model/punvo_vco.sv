@@ -130,7 +130,6 @@ module punvo_vco #(
     now = $realtime;
     remaining = modulus - phase;
     if (remaining <= 0.0) return 0.0;
-    if (frequency < 1e3) return 1.0;
     span = remaining / frequency;
     for (int iteration = 0; iteration < 30; iteration++) begin
       error = cycles(now, now + span) - remaining;
@@ -153,13 +152,18 @@ module punvo_vco #(
         phase -= modulus;
         terminal = !terminal;
       end
-      wait_time = time_to_edge();
-      if (wait_time < 1e-15) wait_time = 1e-15;
-      fork
-        #(wait_time);
-        @(filter_change or bias_change or band or modulus or temperature_change);
-      join_any
-      disable fork;
+      // A stopped ring waits for its inputs alone. Verilator keeps a disabled timer among the
+      // process's children until it expires, and every later disable fork walks them all.
+      if (frequency < 1e3) @(filter_change or bias_change or band or modulus or temperature_change);
+      else begin
+        wait_time = time_to_edge();
+        if (wait_time < 1e-15) wait_time = 1e-15;
+        fork
+          #(wait_time);
+          @(filter_change or bias_change or band or modulus or temperature_change);
+        join_any
+        disable fork;
+      end
     end
   end
 

@@ -105,6 +105,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - The well current fitted at -40 °C (mostly leakage) and scaled up by the diode law gave tens of microamperes at hot, which overwhelmed the pump at ff. It is fitted at 125 °C.
 - Verilator rejected an argument named `table`, a SystemVerilog keyword.
 - The first model run with the pump measured at three temperatures stopped, because the lock points asked for the pump current without a temperature. The temperature keys are now added after the lock points.
+- The drift case took about 175 s of CPU at tt and pushed the model bench past its 20-minute limit on a busy machine. The phase-step instance of the analog model sits in pd through the drift case, and its stopped ring waited on a 1 s timer beside its inputs. Each refresh of its filter, every 100 ns, disabled that timer, and Verilator keeps a disabled timer among the process's children until it expires, so every later disable fork walked all of them. A stopped ring now waits on its inputs alone. The drift case takes about 25 s and prints the same figures, and so do the cold starts (development runs at tt).
 
 ## Noise budget
 
