@@ -284,7 +284,7 @@ The first closed loop on transistors was reviewed once more, on its netlists and
    * - R4-9
      - CI took 47.5 minutes on 8 cores (about 240 CPU-minutes) and the pump bench timed out at every corner.
      - serious
-     - The pump bench sweeps two pumps with the code as an outer sweep (about 1 CPU-minute), the VCO table runs 10 cycles a code, and the loop bench measures only the lock band and its neighbours.
+     - The pump bench sweeps two pumps with the code as an outer sweep (about 1 CPU-minute), the VCO table runs 10 cycles a code, and the loop bench measures only the lock band and its neighbours. The model's stopped ring waits on its inputs alone, which took the drift case from about 175 to 25 s of CPU, and each bench's time limit is at least three times its CPU minutes. The CI run of commit 4440995 took about 182 CPU-minutes and 2615 s on 8 cores.
      - CI bench time table (doc/bench_times.md)
      - yes
    * - R4-10

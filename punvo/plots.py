@@ -76,7 +76,7 @@ def lock(folder, output, vdd=1.8):
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_yscale("symlog", linthresh=100)
     bottom.set_xlabel("time (us)")
-    top.set_title("Lock after PFD release under the RTL, tt 27 °C (loop bench, settling run and model)", fontsize=10)
+    top.set_title("Lock after PFD release, tt 27 °C (loop bench settling run, model)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

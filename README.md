@@ -36,44 +36,45 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 
 ## Results
 
-Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit dbcb064 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) unless the run column names a development run (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). After that run the ring's load segments changed from steps of half again to steps of a quarter (doc/architecture.md, VCO tail DAC and load segments). Rows marked "this cut" were rerun on the new loads in development runs, and the other CI rows describe the earlier loads. No block is drawn yet.
+Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit 4440995 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) unless the run column names a development run (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). No block is drawn yet.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| band span, -40 °C (tt / ss / ff) | 466 to 1427 / 453 to 1335 / 489 to 1523 MHz | 570 to 840 MHz | schematic | vco bench, development, this cut |
-| band span, 125 °C (tt / ss / ff) | 409 to 1177 / 382 to 1084 / 452 to 1295 MHz | 570 to 840 MHz | schematic | vco bench, development, this cut |
-| least band overlap, -40 °C (tt / ss / ff) | 272 / 194 / 335% | 25% or more | schematic | vco bench, development, this cut |
-| least band overlap, 125 °C (tt / ss / ff) | 142 / 137 / 135% | 25% or more | schematic | vco bench, development, this cut |
-| bands oscillating at both window edges | 32 at every corner and temperature | 32 | schematic | vco bench, development, this cut |
-| VCO at the crossings (ss -40 °C, ff 125 °C at 1.71 and 1.89 V, passives at the opposite corner) | 32 bands; ss, 125 °C, passives low: least overlap 40.5%; ff, -40 °C, passives high: every step rises, least overlap 490% | 25% or more | schematic | make crossings, development, this cut (doc/crossings.md) |
-| well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 65.8 nA (60.9 nA with the earlier loads, CI) | 100 nA or less | schematic | well bench, development, this cut |
+| band span, -40 °C (tt / ss / ff) | 466 to 1427 / 453 to 1335 / 489 to 1523 MHz | 570 to 840 MHz | schematic | vco bench, CI |
+| band span, 125 °C (tt / ss / ff) | 409 to 1177 / 382 to 1084 / 452 to 1295 MHz | 570 to 840 MHz | schematic | vco bench, CI |
+| least band overlap, -40 °C (tt / ss / ff) | 272 / 194 / 335% | 25% or more | schematic | vco bench, CI |
+| least band overlap, 125 °C (tt / ss / ff) | 142 / 137 / 135% | 25% or more | schematic | vco bench, CI |
+| bands oscillating at both window edges | 32 at every corner and temperature | 32 | schematic | vco bench, CI |
+| VCO at the crossings (ss -40 °C, ff 125 °C at 1.71 and 1.89 V, passives at the opposite corner) | 32 bands; ss, 125 °C, passives low: least overlap 40.5%; ff, -40 °C, passives high: every step rises, least overlap 490% | 25% or more | schematic | make crossings, development (doc/crossings.md) |
+| well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 65.8 nA | 100 nA or less | schematic | well bench, CI |
 | lock at 800 MHz (tt / ss / ff) | locked at each: every feedback cycle holds 16 ring cycles, comparators clear, filter charge and ring edge move with the right sign and size against the pump current measured in the same run | locked | schematic | loop bench, CI |
-| static phase error (tt / ss / ff) | 51 / 86 / 29 ps (settling run); transistor run balance 16 / 35 / 17 ps | 200 ps or less | schematic | loop bench, CI |
-| static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 111 ps | 200 ps or less | schematic | loop bench, CI |
-| model against the settling run, same release state (tt / ss / ff) | 2.1 / 3.8 / 1.9% of the step | 20% or less | model and schematic | loop bench, CI |
-| power at 800 MHz (tt / ss / ff) | 2.88 / 2.43 / 3.56 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
-| loop bandwidth over every lock band (tt / ss / ff) | 1.33 to 2.15 MHz at tt (development, this cut); 1.39 to 2.75 / 1.13 to 1.91 MHz at ss / ff (CI) | 1 to 3 MHz | model | model bench |
-| least phase margin (tt / ss / ff) | 64.6° at tt (development, this cut); 60.6 / 61.9° at ss / ff (CI) | 55° or more | model | model bench |
+| static phase error (tt / ss / ff) | 27.6 / 87.5 / 29.6 ps (settling run); transistor run balance 12.1 / 31.2 / -4.8 ps | 200 ps or less | schematic | loop bench, CI |
+| static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 93.0 ps | 200 ps or less | schematic | loop bench, CI |
+| model against the settling run, same release state (tt / ss / ff) | 2.8 / 4.6 / 1.2% of the step | 20% or less | model and schematic | loop bench, CI |
+| power at 800 MHz (tt / ss / ff) | 2.88 / 2.43 / 3.53 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
+| loop bandwidth over every lock band (tt / ss / ff) | 1.33 to 2.15 / 1.65 to 2.36 / 1.23 to 1.97 MHz | 1 to 3 MHz | model | model bench, CI |
+| least phase margin (tt / ss / ff) | 64.6 / 62.5 / 62.7° | 55° or more | model | model bench, CI |
 | drift -40 to 125 °C and back at 20 °C/ms: slips, lock drops (every corner) | 0, 0 | 0, 0 | model | model bench, CI |
-| drift: in-lock band steps, largest error from target (tt / ss / ff) | 3, 2.7% at tt (development, this cut); 3, 9.1% / 3, 6.0% at ss / ff (CI) | 12% or less | model | model bench |
-| cold start, worst over N (tt / ss / ff) | 9.7 / 20.0 / 12.3 µs | 100 µs or less | model | model bench, CI |
-| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 47.1 ps: ring 39.7, vload 19.9, bias 15.4, nbias filter 7.2, loop resistor 2.5, pump 1.0 ps, band 22, loop bandwidth 1.62 MHz (45.8 ps at 1.72 MHz with the earlier loads, CI) | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, development, this cut (doc/phase_noise_ss.png from a development run of the earlier loads) |
-| reference spur (tt / ss / ff, estimate) | -62.7 / -59.2 / -63.3 dBc | -35 dBc or less (stretch) | schematic | pump bench, CI |
+| drift: in-lock band steps, largest error from target (tt / ss / ff) | 3, 2.7% / 6, 3.2% / 4, 3.5%, with the model's static band step (the transistors' dip during a step is open, below) | 12% or less | model | model bench, CI |
+| cold start, worst over N (tt / ss / ff) | 9.7 / 22.5 / 16.1 µs | 100 µs or less | model | model bench, CI |
+| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 47.1 ps: ring 39.7, vload 19.9, bias 15.4, nbias filter 7.2, loop resistor 2.5, pump 1.0 ps, band 22, loop bandwidth 1.62 MHz | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, CI |
+| reference spur (tt / ss / ff, estimate) | -65.8 / -58.7 / -65.2 dBc | -35 dBc or less (stretch) | schematic | pump bench, CI |
 | pump replica amplifier, highest V_ctrl followed within 5 mV, above V_H + 0.1 V (tt / ss / ff) | 19.3 / 5.8 / 30 mV | 0 mV or more | schematic | pump bench, CI |
 | comparator offsets, mean ± 3 sigma over 20 samples, tt | lower -5.3 to +7.7 mV, upper -5.3 to +4.1 mV | ±10 mV | schematic | mismatch bench, CI |
 | pump up and down mismatch, worst of 20 samples, tt | 1.9% | 10% or less | schematic | mismatch bench, CI |
-| pump current at the lock band's code (tt / ss / ff) | 9.8 / 13.1 / 15.7 µA | | schematic | loop bench, CI |
+| pump current at the lock band's code (tt / ss / ff) | 13.9 / 17.1 / 15.6 µA | | schematic | loop bench, CI |
 | least pump current during a code step, share of static (tt / ss / ff) | 0.80 / 0.86 / 0.77 | 0.5 or more | schematic | pump bench, CI |
-| analog supply current in pd (tt / ss / ff) | 0.017 / 0.30 / 0.007 µA | 10 µA or less | schematic | pd bench, CI |
-| band steps 7 to 8, 15 to 16 and 23 to 24 up at V_L and back at V_H, largest excursion beyond the static frequencies within 160 ns of the step (tt -40 °C / tt 125 °C / ss / ff) | 1.34 / 0.90 / 0.25 / 1.00% of 800 MHz, no stop; least 76.6 / 82.9 / 84.6 / 79.0% of the slower static | 2% or less, no stop | schematic | make bandstep-segments, development, this cut (CI steps 15 to 16, and 23 to 24 at -40 °C) |
-| nbias and ring current at the end of BIAS, from final (tt / ss / ff) | 0.51 / 0.93 / 0.08% | 1% or less | schematic | startup bench, CI |
-| logic | 0 lint warnings, 0 unknown outputs after reset, 20 cases and 0 failures around the model | | RTL and model | logic bench, CI |
+| analog supply current in pd (tt / ss / ff) | 0.019 / 0.30 / 0.007 µA | 10 µA or less | schematic | pd bench, CI |
+| band steps 15 to 16 up at V_L and back at V_H, and 23 to 24 at -40 °C, largest excursion beyond the static frequencies within 160 ns of the step (tt -40 °C / tt 125 °C / ss / ff) | 1.34 / 0.90 / 0.25 / 1.00% of 800 MHz, no stop; least 76.6 / 85.2 / 84.6 / 79.0% of the slower static | 2% or less, no stop | schematic | bandstep bench, CI |
+| band steps 7 to 8 (tt -40 °C / tt 125 °C / ss / ff) | 0.90 / 0.17 / 0.00 / 0.69% of 800 MHz, no stop; least at tt 125 °C 82.9% of the slower static (8 to 7) | 2% or less, no stop | schematic | make bandstep-segments, development (doc/architecture.md) |
+| nbias and ring current at the end of BIAS, from final (tt / ss / ff) | 0.50 / 0.96 / 0.10% | 1% or less | schematic | startup bench, CI |
+| logic | 0 lint warnings, 591 cells in Yosys, 0 unknown outputs after reset, 20 cases and 0 failures around the model | | RTL and model | logic bench, CI |
 
 The loop figures come from the two runs that stand in for the whole transistor loop, because that takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted at the same corner, the wells' measured current included. The transistor run starts the whole IP at the settling run's control voltage with the true reference and runs ten reference cycles. Locked means the settling run locks and the transistor run holds the count, keeps both comparators clear, and moves the filter charge and the ring's edge with the right sign and size.
 
 Open, and listed in signoff/pending: the jitter estimate (three attempts recorded), the dips of the ring during a band step (design review CR-1 and SR-2), the replica-to-ring mismatch at a segment boundary and the filtered nbias shift with the fine legs' state (not simulated or not mended), the logic's flow, the drawn VCO and the integration package. The CI band-step bench steps 15 to 16 at every condition and 23 to 24 at -40 °C; `make bandstep-segments` steps all three segment boundaries. The bench time table is in doc/bench_times.md.
 
-Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C, development run), doc/lock_tt.png (settling run at tt, development run of the loop bench) and doc/phase_noise_ss.png (noise budget at ss, 125 °C, development run of the noise bench), made by `make plots` and `make noise-plot`.
+Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C, development run of the vco bench), doc/lock_tt.png (settling run at tt, loop bench of the CI run above) and doc/phase_noise_ss.png (noise budget at ss, 125 °C, noise bench of the CI run above), made by `make plots` and `make noise-plot` (punvo/plots.py and punvo/noise.py) from a bench's run folder.
 
 ## Running it
 

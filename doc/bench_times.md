@@ -1,26 +1,32 @@
 # Bench times
 
-CPU minutes of each bench run in the clean-clone CI run of commit dbcb064 (`.ci/run` with `signoff run signoff/punvo.toml` whole, 8 cores, schematic), as each bench prints them: its own process and every simulation it started, the kit's model load included. The logic bench runs its own tools and prints no CPU figure, so its 1.2 minutes (two thirds of them the Verilator build) come from a development run. A [[fault]] reruns its row at every corner, so its bench's time is spent again. No bench timed out.
+CPU minutes of each bench run in the clean-clone CI run of commit 4440995 (`.ci/run` with `signoff run signoff/punvo.toml` whole, 8 cores, schematic, no other work on the machine), as each bench prints them: its own process and every simulation it started, the kit's model load included. The logic bench runs its own tools and prints no CPU figure, so its 1.2 minutes (two thirds of them the Verilator build) come from a development run. A [[fault]] reruns its row at every corner, so its bench's time is spent again. No bench timed out. The whole CI run took 2615 s of wall time: 111 s of unit tests, 1747 s for the benches and 750 s for the faults, which signoff runs after the benches.
 
-| bench | tt | ss | ff | other runs | sum |
-|---|---|---|---|---|---|
-| vco (at -40 and 125 °C each) | 2.88 + 2.89 | 3.23 + 2.60 | 3.05 + 2.99 | | 17.6 |
-| well (ff, 125 °C) | | | | 0.71 | 0.7 |
-| pump | 1.14 | 1.06 | 1.50 | | 3.7 |
-| pd | 0.33 | 0.24 | 0.25 | | 0.8 |
-| startup | 0.55 | 0.49 | 1.46 | | 2.5 |
-| mismatch (20 samples at tt) | 0.1 to 0.3 a sample | | | | 4.5 |
-| bandstep (tt at -40 and 125 °C, ss and ff at their own) | 2.17 + 2.04 | 1.83 | 2.21 | | 8.3 |
-| loop | 21.08 | 21.30 | 26.30 | 6.30 (ff, 125 °C) | 75.0 |
-| model | 10.53 | 10.34 | 9.87 | | 30.7 |
-| noise (ss) | | 11.06 | | | 11.1 |
-| logic (no corner, development run) | | | | 1.2 | 1.2 |
-| benches | | | | | 156.1 |
-| fault pump_reference_double (model bench, three corners) | | | | about 31 | 31 |
-| fault d2s_tail_always_on (pd bench, three corners) | | | | about 0.8 | 0.8 |
-| fault logic_band_wrap (logic bench) | | | | about 1.2 | 1.2 |
-| whole run | | | | | about 189 |
+| bench | tt | ss | ff | other runs | sum | limit a run |
+|---|---|---|---|---|---|---|
+| vco (at -40 and 125 °C each) | 3.31 + 2.97 | 3.68 + 2.93 | 3.33 + 3.17 | | 19.4 | 25 |
+| well (ff, 125 °C) | | | | 0.94 | 0.9 | 60 |
+| pump | 1.28 | 1.14 | 1.50 | | 3.9 | 15 |
+| pd | 0.25 | 0.27 | 0.34 | | 0.9 | 10 |
+| startup | 0.51 | 0.45 | 1.65 | | 2.6 | 10 |
+| mismatch (20 samples at tt) | 0.19 to 0.29 a sample | | | | 4.4 | 10 |
+| bandstep (tt at -40 and 125 °C, ss and ff at their own) | 5.91 + 2.54 | 2.34 | 6.19 | | 17.0 | 40 |
+| loop | 22.18 | 21.23 | 26.00 | 6.54 (ff, 125 °C) | 76.0 | 100 |
+| model | 8.66 | 7.76 | 7.53 | | 24.0 | 40 |
+| noise (ss) | | 9.96 | | | 10.0 | 45 |
+| logic (no corner, development run) | | | | 1.2 | 1.2 | 10 |
+| benches | | | | | 160.3 | |
+| fault pump_reference_double (model bench, three corners) | 7.23 | 6.40 | 6.05 | | 19.7 | |
+| fault d2s_tail_always_on (pd bench, three corners) | 0.15 | 0.18 | 0.20 | | 0.5 | |
+| fault logic_band_wrap (logic bench) | | | | about 1.2 | 1.2 | |
+| whole run | | | | | about 182 | |
 
-The whole run is above the 150 CPU-minutes we aim at and below 200. The loop bench is the largest cost: its settling run takes 11 to 14 minutes a corner, because the PFD and pump edges hold the time step near 140 points a reference cycle and the static phase error is still creeping at 3 µs, and its ten cycles of the whole IP on transistors take about 8. The model comparison in it costs under a minute. The model bench grew by about 3 minutes a corner, because it now measures the pump at three temperatures, and its fault reruns it at all three corners. On a 2-core machine the benches and faults take about 95 minutes, inside CI's 120. The CPU figures move with the machine's load by 10 to 20%.
+Every limit is at least three times the run's CPU minutes, because a bench on a shared machine can take twice its CPU minutes of wall time. The limit of the loop bench covers its ff run, the longest.
 
-After that run the ring's load segments changed to steps of a quarter, still four load devices a side, and the band-step bench went from one boundary (15 to 16) to two at -40 °C (15 to 16 and 23 to 24) and one at 125 °C. In development runs on the final cells, on a machine loaded with about eight runs, the vco bench took 3.1 to 3.9 CPU-minutes a condition, the band-step bench about 2.5 minutes a boundary and condition (7.4 to 8.9 minutes for three boundaries), and the model bench 12.4 minutes at tt. A version with six segments and seven load devices a side took 38.6 CPU-minutes in the vco bench of a CI run that was stopped, against 17.6, and was dropped for it. The table above is not yet remade on the final cells.
+The whole run is above the 150 CPU-minutes we aim at and below 200. The loop bench is the largest cost. Its settling run takes 8.5 to 10.5 minutes a corner, because the PFD and pump edges hold the time step near 150 points a reference cycle for 3.5 µs. Its ten cycles of the whole IP on transistors take 9 to 11.5 minutes with the run that finds the first feedback edge, and its window and band runs 1 to 3.3. The model bench is counted twice, once for its fault. In a development run at tt alone, before the mend below, the ring at three temperatures took 3.3 of its 8.7 minutes and the Verilator build 1.1.
+
+The model bench took 10 to 15 minutes a corner in earlier CI runs. Its drift case alone took about 3 minutes, because disabled timers piled up in the stopped ring of its phase-step instance (doc/failures.md, Model). With that mended the drift case takes about 25 s and the bench about 7 to 9 minutes, fault reruns included. That brought the whole run from about 239 CPU-minutes (CI run of commit 6bbb849) to about 182.
+
+CPU figures move with the machine's load. With all eight cores busy they read 20 to 40% above a run alone (the loop bench at tt took 16.1 minutes alone and 22.2 in this CI run). On a 2-core machine the benches and faults take about 90 minutes at this run's figures, inside CI's 120.
+
+Tried and dropped: KLU as the linear solver. It made the whole-IP deck 30 to 40% faster at tt, but the run started from another operating point (the first compared edge offset 2.6 ns against 0.27 ns, the ring about 1% fast), and the settling deck stopped at 5 ps on a time step too small at a bias diode (development runs).
