@@ -23,10 +23,10 @@ CPU minutes of each bench run in the clean-clone CI run of commit 4440995 (`.ci/
 
 Every limit is at least three times the run's CPU minutes, because a bench on a shared machine can take twice its CPU minutes of wall time. The limit of the loop bench covers its ff run, the longest.
 
-The whole run is above the 150 CPU-minutes we aim at and below 200. The loop bench is the largest cost. Its settling run takes 8.5 to 10.5 minutes a corner, because the PFD and pump edges hold the time step near 150 points a reference cycle for 3.5 µs. Its ten cycles of the whole IP on transistors take 9 to 11.5 minutes with the run that finds the first feedback edge, and its window and band runs 1 to 3.3. The model bench is counted twice, once for its fault. In a development run at tt alone, before the mend below, the ring at three temperatures took 3.3 of its 8.7 minutes and the Verilator build 1.1.
+The whole run is above the 150 CPU-minutes we aim at and below 200. The loop bench is the largest cost. Its settling run takes 8.5 to 10.5 minutes a corner, because the PFD and pump edges hold the time step near 150 points a reference cycle for 3.5 µs. Its ten cycles of the whole IP on transistors take 9 to 11.5 minutes with the run that finds the first feedback edge, and its window and band runs 1 to 3.3. The model bench is counted twice, once for its fault. In a development run at tt beside one other bench, before the mend below, the ring at three temperatures took 3.3 of its 8.7 minutes and the Verilator build 1.1.
 
-The model bench took 10 to 15 minutes a corner in earlier CI runs. Its drift case alone took about 3 minutes, because disabled timers piled up in the stopped ring of its phase-step instance (doc/failures.md, Model). With that mended the drift case takes about 25 s and the bench about 7 to 9 minutes, fault reruns included. That brought the whole run from about 239 CPU-minutes (CI run of commit 6bbb849) to about 182.
+The model bench took 10 to 15 minutes a corner in earlier CI runs. Its drift case alone took about 3 minutes, because disabled timers piled up in the stopped ring of its phase-step instance (doc/failures.md, Model). With that mended the drift case takes about 25 s and the bench 6 to 9 minutes a corner, fault reruns included. The model bench and its fault went from 73.5 CPU-minutes in the CI run of commit 6bbb849 to 43.7 here, and the whole run from about 239 to about 182. The loop, vco, band-step and noise benches read 11 to 23% lower than in that run with no change to them, so part of the drop in the whole run is the machine's load rather than the mend.
 
-CPU figures move with the machine's load. With all eight cores busy they read 20 to 40% above a run alone (the loop bench at tt took 16.1 minutes alone and 22.2 in this CI run). On a 2-core machine the benches and faults take about 90 minutes at this run's figures, inside CI's 120.
+CPU figures move with the machine's load. With all eight cores busy they read 20 to 40% above a quieter machine (the loop bench at tt took 16.1 minutes beside one other bench in a development run, and 22.2 in this CI run). On a 2-core machine the benches and faults take about 90 minutes at this run's figures, inside CI's 120.
 
 Tried and dropped: KLU as the linear solver. It made the whole-IP deck 30 to 40% faster at tt, but the run started from another operating point (the first compared edge offset 2.6 ns against 0.27 ns, the ring about 1% fast), and the settling deck stopped at 5 ps on a time step too small at a bias diode (development runs).
