@@ -21,6 +21,8 @@ CPU minutes of each bench run in the clean-clone CI run of commit 4440995 (`.ci/
 | fault logic_band_wrap (logic bench) | | | | about 1.2 | 1.2 | |
 | whole run | | | | | about 182 | |
 
+CI ran once more on commit 1a6fe98, which changes only docs, plots and a pending reason, in the same set-up: 2398 s of wall time and every figure the same as above. Its benches and faults printed 168.4 CPU-minutes (loop 67.8, vco 24.4, model 23.0 and its fault 17.8, bandstep 13.0, noise 9.6, the rest 12.8), about 171 with the logic bench. The longest run of each bench there was at most 22.5 minutes for the loop and 8.6 for the model.
+
 Every limit is at least three times the run's CPU minutes, because a bench on a shared machine can take twice its CPU minutes of wall time. The limit of the loop bench covers its ff run, the longest.
 
 The whole run is above the 150 CPU-minutes we aim at and below 200. The loop bench is the largest cost. Its settling run takes 8.5 to 10.5 minutes a corner, because the PFD and pump edges hold the time step near 150 points a reference cycle for 3.5 µs. Its ten cycles of the whole IP on transistors take 9 to 11.5 minutes with the run that finds the first feedback edge, and its window and band runs 1 to 3.3. The model bench is counted twice, once for its fault. In a development run at tt beside one other bench, before the mend below, the ring at three temperatures took 3.3 of its 8.7 minutes and the Verilator build 1.1.

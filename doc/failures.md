@@ -71,6 +71,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - The startup bench's final values came from an operating point of a balanced ring, so a ring that never started still passed. Both of its runs must now show swing at the ring and a toggling d2s. At ff and -40 °C the free ring started by itself as the tail current arrived and ran through all of BIAS (over 8 CPU-minutes), so the bench holds the VCO bench's kick until 60 ns before BIAS ends.
 - With the d2s tail fault applied, the pd run at ss and 125 °C printed its figure (158 µA), but the first trial solutions of its operating point drove the nbias filter's res_xhigh_po body expression out of range, and the wrapper read those errors as a failed run, so the fault was not seen as caught. An expression error that a later gmin or source stepping completes past is now treated like a failed stepping that a later one completes.
 - signoff read a pd supply current of 6 nA, printed as 0.0062 µA, as a figure that lacks its unit prefix. The pd bench lists it in as_printed.
+- KLU in place of ngspice's default sparse solver made the whole-IP transistor deck 30 to 40% faster at tt, but that run settled on another operating point (the first compared edge offset 2.6 ns against 0.27 ns, the ring about 1% fast), and the settling deck stopped at 5 ps on a time step too small at a bias diode. The decks keep the default solver (development runs).
 - The noise bench read the tail voltage of its tail-step run at the end of the window, which understated df/dV by about a third behind a slow node. It now averages over the same window as the frequency.
 
 ## Loop
