@@ -40,7 +40,8 @@ xbuffer_bias_fast bias_fast_in 0 0 vdd vdd bias_fast sky130_fd_sc_hd__buf_2
 
 * RING, TAIL DAC, REPLICA AND BIAS
 xbias pd nbias vdd 0 punvo_bias
-xdac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_1 load_2 load_3 vdd 0 punvo_tail_dac
+xnbias_filter pd bias_fast nbias nbias_filtered vdd 0 punvo_nbias_filter
+xdac band0 band1 band2 band3 band4 nbias_filtered vload tailbias load_1 load_2 load_3 vdd 0 punvo_tail_dac
 xreplica pd tailbias load_1 load_2 load_3 nbias vmid vload vdd 0 punvo_replica
 xvco vctrl tailbias load_1 load_2 load_3 vload outp outn vdd_ring 0 punvo_vco
 cwire_nbias nbias 0 20f

@@ -4,7 +4,8 @@
 * BIAS
 xbias pd nbias vdd vss punvo_bias
 xvtoi pd iref_pump vdd vss punvo_vtoi
-xdac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_1 load_2 load_3 vdd vss punvo_tail_dac
+xnbias_filter pd bias_fast nbias nbias_filtered vdd vss punvo_nbias_filter
+xdac band0 band1 band2 band3 band4 nbias_filtered vload tailbias load_1 load_2 load_3 vdd vss punvo_tail_dac
 xreplica pd tailbias load_1 load_2 load_3 nbias vmid vload vdd vss punvo_replica
 
 * CONTROL VOLTAGE

@@ -105,7 +105,7 @@ BENCHES = {"bias": bias, "window": window_trips, "pump": pump_currents, "vco": b
 def design_date():
     """Modification times of the ring and tail DAC netlists, UTC."""
     dates = []
-    for name in ("punvo_vco", "punvo_tail_dac"):
+    for name in ("punvo_vco", "punvo_nbias_filter", "punvo_tail_dac"):
         path = spice.CELLS / f"{name}.sp"
         if path.exists():
             stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)

@@ -98,14 +98,15 @@ def test_deck_is_filled(tmp_path):
     assert "wrdata bandstep_v_l_15_static.data" in text
     assert "wrdata bandstep_v_h_15.data" in text and "wrdata bandstep_v_l_7.data" in text
     assert "alter vctrl dc = 1.467750" in text and "alter vctrl dc = 1.581750" in text
-    for block in ("punvo_bias", "punvo_tail_dac", "punvo_replica", "punvo_vco", "punvo_d2s"):
+    for block in ("punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco", "punvo_d2s"):
         assert f" {block}\n" in text
 
 
 TOP = """.subckt punvo_top ref_clk pd bias_fast band0 band1 band2 band3 band4
 + clk_out vctrl vdd vss
 xbias pd nbias vdd vss punvo_bias
-xdac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias
+xnbias_filter pd bias_fast nbias nbias_filtered vdd vss punvo_nbias_filter
+xdac band0 band1 band2 band3 band4 nbias_filtered vload tailbias
 + load_a load_b load_c vdd vss punvo_tail_dac
 xreplica pd tailbias load_a load_b load_c nbias vmid vload vdd vss punvo_replica $ swing reference
 xvco vctrl tailbias load_a load_b load_c vload ring_p ring_n vdd vss punvo_vco
@@ -118,7 +119,8 @@ def test_blocks_follow_the_top_level():
     lines = bandstep.blocks(TOP).splitlines()
     assert lines == [
         "xbias pd nbias vdd 0 punvo_bias",
-        "xdac pd bias_fast band0 band1 band2 band3 band4 nbias vload tailbias load_a load_b load_c vdd 0 "
+        "xnbias_filter pd bias_fast nbias nbias_filtered vdd 0 punvo_nbias_filter",
+        "xdac band0 band1 band2 band3 band4 nbias_filtered vload tailbias load_a load_b load_c vdd 0 "
         "punvo_tail_dac",
         "xreplica pd tailbias load_a load_b load_c nbias vmid vload vdd 0 punvo_replica",
         "xvco vctrl tailbias load_a load_b load_c vload outp outn vdd 0 punvo_vco",

@@ -27,14 +27,14 @@ WINDOW = {"v_high_rise": 1.665, "v_mid": 1.605, "v_low_fall": 1.555}
 # BLOCKS AND DECK
 
 def test_vco_deck_blocks():
-    assert {"punvo_bias", "punvo_tail_dac", "punvo_replica", "punvo_vco"} <= set(NAMES)
+    assert {"punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco"} <= set(NAMES)
 
 
 def test_vco_instantiated_ignores_comments():
     assert vco.instantiated("xa 1 2 punvo_a w=1 $ then punvo_b\n* xc 1 punvo_c\nxd 1 2 sky130_fd_pr__nfet_01v8 w=1\n") == ["punvo_a"]
 
 
-@pytest.mark.parametrize("missing", ["punvo_bias", "punvo_tail_dac", "punvo_replica", "punvo_vco"])
+@pytest.mark.parametrize("missing", ["punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco"])
 def test_vco_missing_block_fails(tmp_path, missing):
     cells = "".join(f".subckt {name} a b\n.ends\n" for name in NAMES if name != missing)
     corner = make_corner(tmp_path, cells=cells)

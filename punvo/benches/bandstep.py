@@ -28,7 +28,7 @@ STOP_RATIO = 1.5                # a period this much longer than the slower stat
 COLUMNS = 6                     # time, outp, outn, clock, vload, nbias
 HYSTERESIS = 0.05               # volts of differential output either side of zero
 LEVELS = {"V_L": "low_fall", "V_H": "high_rise"}
-BLOCKS = ["punvo_bias", "punvo_tail_dac", "punvo_replica", "punvo_vco"]
+BLOCKS = ["punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco"]
 NODES = {"vss": "0", "ring_p": "outp", "ring_n": "outn"}   # top level net to bench net
 # The band machine steps up only while comp_lo is set and down only while comp_hi is set.
 DIRECTIONS = {"V_L": "up", "V_H": "down"}
