@@ -16,25 +16,55 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * CONTROLS
-* Static levels through kit buffers; the band bits are set for each code below.
+* Static levels through kit buffers; the band code is set for each run below.
 vpd_set pd_set 0 0
 vbias_fast_set bias_fast_set 0 0
 vnsel0_set nsel0_set 0 0
 vnsel1_set nsel1_set 0 {vdd}
-vband0 band0_set 0 0
-vband1 band1_set 0 0
-vband2 band2_set 0 0
-vband3 band3_set 0 0
-vband4 band4_set 0 0
 xbuffer_pd pd_set 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 xbuffer_bias_fast bias_fast_set 0 0 vbench vbench bias_fast sky130_fd_sc_hd__buf_2
 xbuffer_nsel0 nsel0_set 0 0 vbench vbench nsel0 sky130_fd_sc_hd__buf_2
 xbuffer_nsel1 nsel1_set 0 0 vbench vbench nsel1 sky130_fd_sc_hd__buf_2
-xbuffer_band0 band0_set 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2
-xbuffer_band1 band1_set 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2
-xbuffer_band2 band2_set 0 0 vbench vbench band2 sky130_fd_sc_hd__buf_2
-xbuffer_band3 band3_set 0 0 vbench vbench band3 sky130_fd_sc_hd__buf_2
-xbuffer_band4 band4_set 0 0 vbench vbench band4 sky130_fd_sc_hd__buf_2
+
+vcode code 0 0
+* LEG DRIVE
+* The logic's thermometer code through the 1 kOhm of a logic output: leg j is high while the
+* code is j or more.
+.subckt leg_drive code leg supply threshold=0.5
+bdrive drive 0 v = v(code) > {threshold} ? v(supply) : 0
+rdrive drive leg 1k
+.ends
+xleg1 code leg1 vbench leg_drive threshold=0.5
+xleg2 code leg2 vbench leg_drive threshold=1.5
+xleg3 code leg3 vbench leg_drive threshold=2.5
+xleg4 code leg4 vbench leg_drive threshold=3.5
+xleg5 code leg5 vbench leg_drive threshold=4.5
+xleg6 code leg6 vbench leg_drive threshold=5.5
+xleg7 code leg7 vbench leg_drive threshold=6.5
+xleg8 code leg8 vbench leg_drive threshold=7.5
+xleg9 code leg9 vbench leg_drive threshold=8.5
+xleg10 code leg10 vbench leg_drive threshold=9.5
+xleg11 code leg11 vbench leg_drive threshold=10.5
+xleg12 code leg12 vbench leg_drive threshold=11.5
+xleg13 code leg13 vbench leg_drive threshold=12.5
+xleg14 code leg14 vbench leg_drive threshold=13.5
+xleg15 code leg15 vbench leg_drive threshold=14.5
+xleg16 code leg16 vbench leg_drive threshold=15.5
+xleg17 code leg17 vbench leg_drive threshold=16.5
+xleg18 code leg18 vbench leg_drive threshold=17.5
+xleg19 code leg19 vbench leg_drive threshold=18.5
+xleg20 code leg20 vbench leg_drive threshold=19.5
+xleg21 code leg21 vbench leg_drive threshold=20.5
+xleg22 code leg22 vbench leg_drive threshold=21.5
+xleg23 code leg23 vbench leg_drive threshold=22.5
+xleg24 code leg24 vbench leg_drive threshold=23.5
+xleg25 code leg25 vbench leg_drive threshold=24.5
+xleg26 code leg26 vbench leg_drive threshold=25.5
+xleg27 code leg27 vbench leg_drive threshold=26.5
+xleg28 code leg28 vbench leg_drive threshold=27.5
+xleg29 code leg29 vbench leg_drive threshold=28.5
+xleg30 code leg30 vbench leg_drive threshold=29.5
+xleg31 code leg31 vbench leg_drive threshold=30.5
 
 * CONTROL VOLTAGE
 * V_H for 10 ns, then V_mid, V_L and 20 mV below V_L for 6 ns each, through the filter's series resistance
@@ -44,7 +74,10 @@ rctrl vctrl_source vctrl 100
 
 * IP WITHOUT PFD, PUMP, FILTER, V-TO-I AND COUNTER
 * The inputs and output of the blocks left out are grounded.
-xtop 0 pd bias_fast band0 band1 band2 band3 band4 0 0 0 nsel0 nsel1 0 0
+xtop 0 pd bias_fast
++ leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16
++ leg17 leg18 leg19 leg20 leg21 leg22 leg23 leg24 leg25 leg26 leg27 leg28 leg29 leg30 leg31
++ 0 0 0 nsel0 nsel1 0 0
 + clk_out 0 comp_hi comp_lo vctrl vdd 0 punvo_top_bands
 cload clk_out 0 50f
 
@@ -59,16 +92,7 @@ option numdgt=12
 let code = $&first
 let last = $&first + $&count - 1
 while code <= last
-  let level = $&supply*(code - 2*floor(code/2))
-  alter vband0 dc = $&level
-  let level = $&supply*(floor(code/2) - 2*floor(code/4))
-  alter vband1 dc = $&level
-  let level = $&supply*(floor(code/4) - 2*floor(code/8))
-  alter vband2 dc = $&level
-  let level = $&supply*(floor(code/8) - 2*floor(code/16))
-  alter vband3 dc = $&level
-  let level = $&supply*floor(code/16)
-  alter vband4 dc = $&level
+  alter vcode dc = $&code
   tran 25p 28n 0 25p
   wrdata band_$&code v(xtop.clock) v(vctrl) i(v.xtop.vwells)
   let code = code + 1

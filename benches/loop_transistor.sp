@@ -3,11 +3,7 @@
 .include cells.spice
 .include punvo_top.sp
 .param v_start=1.6
-.param band0=1
-.param band1=0
-.param band2=0
-.param band3=0
-.param band4=1
+.param band=17
 .param icp0=0
 .param icp1=1
 .param icp2=0
@@ -33,11 +29,6 @@ vpd_set pd_set 0 0
 vbias_fast_set bias_fast_set 0 0
 vpreset_set preset_set 0 0
 vpfd_en_set pfd_en_set 0 pulse(0 {vdd} {enable} 100p 100p 1 2)
-vband0_set band0_set 0 {vdd*band0}
-vband1_set band1_set 0 {vdd*band1}
-vband2_set band2_set 0 {vdd*band2}
-vband3_set band3_set 0 {vdd*band3}
-vband4_set band4_set 0 {vdd*band4}
 vicp0_set icp0_set 0 {vdd*icp0}
 vicp1_set icp1_set 0 {vdd*icp1}
 vicp2_set icp2_set 0 {vdd*icp2}
@@ -47,19 +38,57 @@ xbuffer_pd pd_set 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 xbuffer_bias_fast bias_fast_set 0 0 vbench vbench bias_fast sky130_fd_sc_hd__buf_2
 xbuffer_preset preset_set 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2
 xbuffer_pfd_en pfd_en_set 0 0 vbench vbench pfd_en sky130_fd_sc_hd__buf_2
-xbuffer_band0 band0_set 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2
-xbuffer_band1 band1_set 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2
-xbuffer_band2 band2_set 0 0 vbench vbench band2 sky130_fd_sc_hd__buf_2
-xbuffer_band3 band3_set 0 0 vbench vbench band3 sky130_fd_sc_hd__buf_2
-xbuffer_band4 band4_set 0 0 vbench vbench band4 sky130_fd_sc_hd__buf_2
 xbuffer_icp0 icp0_set 0 0 vbench vbench icp0 sky130_fd_sc_hd__buf_2
 xbuffer_icp1 icp1_set 0 0 vbench vbench icp1 sky130_fd_sc_hd__buf_2
 xbuffer_icp2 icp2_set 0 0 vbench vbench icp2 sky130_fd_sc_hd__buf_2
 xbuffer_nsel0 nsel0_set 0 0 vbench vbench nsel0 sky130_fd_sc_hd__buf_2
 xbuffer_nsel1 nsel1_set 0 0 vbench vbench nsel1 sky130_fd_sc_hd__buf_2
 
+vcode code 0 {band}
+* LEG DRIVE
+* The logic's thermometer code through the 1 kOhm of a logic output: leg j is high while the
+* code is j or more.
+.subckt leg_drive code leg supply threshold=0.5
+bdrive drive 0 v = v(code) > {threshold} ? v(supply) : 0
+rdrive drive leg 1k
+.ends
+xleg1 code leg1 vbench leg_drive threshold=0.5
+xleg2 code leg2 vbench leg_drive threshold=1.5
+xleg3 code leg3 vbench leg_drive threshold=2.5
+xleg4 code leg4 vbench leg_drive threshold=3.5
+xleg5 code leg5 vbench leg_drive threshold=4.5
+xleg6 code leg6 vbench leg_drive threshold=5.5
+xleg7 code leg7 vbench leg_drive threshold=6.5
+xleg8 code leg8 vbench leg_drive threshold=7.5
+xleg9 code leg9 vbench leg_drive threshold=8.5
+xleg10 code leg10 vbench leg_drive threshold=9.5
+xleg11 code leg11 vbench leg_drive threshold=10.5
+xleg12 code leg12 vbench leg_drive threshold=11.5
+xleg13 code leg13 vbench leg_drive threshold=12.5
+xleg14 code leg14 vbench leg_drive threshold=13.5
+xleg15 code leg15 vbench leg_drive threshold=14.5
+xleg16 code leg16 vbench leg_drive threshold=15.5
+xleg17 code leg17 vbench leg_drive threshold=16.5
+xleg18 code leg18 vbench leg_drive threshold=17.5
+xleg19 code leg19 vbench leg_drive threshold=18.5
+xleg20 code leg20 vbench leg_drive threshold=19.5
+xleg21 code leg21 vbench leg_drive threshold=20.5
+xleg22 code leg22 vbench leg_drive threshold=21.5
+xleg23 code leg23 vbench leg_drive threshold=22.5
+xleg24 code leg24 vbench leg_drive threshold=23.5
+xleg25 code leg25 vbench leg_drive threshold=24.5
+xleg26 code leg26 vbench leg_drive threshold=25.5
+xleg27 code leg27 vbench leg_drive threshold=26.5
+xleg28 code leg28 vbench leg_drive threshold=27.5
+xleg29 code leg29 vbench leg_drive threshold=28.5
+xleg30 code leg30 vbench leg_drive threshold=29.5
+xleg31 code leg31 vbench leg_drive threshold=30.5
+
 * IP
-xtop ref_clk pd bias_fast band0 band1 band2 band3 band4 icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
+xtop ref_clk pd bias_fast
++ leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16
++ leg17 leg18 leg19 leg20 leg21 leg22 leg23 leg24 leg25 leg26 leg27 leg28 leg29 leg30 leg31
++ icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
 + clk_out fb_clk comp_hi comp_lo vctrl vdd 0 punvo_top
 
 * OUTPUT LOAD

@@ -14,7 +14,10 @@ rref ref_source ref_clk 1k
 @LEVELS@
 
 * ANALOG TOP
-xtop ref_clk pd bias_fast band0 band1 band2 band3 band4 icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
+xtop ref_clk pd bias_fast
++ leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16
++ leg17 leg18 leg19 leg20 leg21 leg22 leg23 leg24 leg25 leg26 leg27 leg28 leg29 leg30 leg31
++ icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
 + clk_out fb_clk comp_hi comp_lo vctrl vdd 0 punvo_top
 
 * LOADS

@@ -24,32 +24,66 @@ vpd pd 0 0
 vmid vmid 0 {v_mid}
 vctrl vctrl 0 pwl(0 {v_high} 1n {v_high})
 
-* BAND BITS AND BIAS FILTER
-* The control block sets each level before every run. The kit buffers give the real edges.
+* BAND CODE AND BIAS FILTER
+* The control block sets the code before every run. A kit buffer gives bias_fast its real edges.
 * bias_fast is high for the operating point and falls at once, so every run starts with the filtered
 * nbias settled. The solver can leave that 10 MOhm node astray when the bypass is open.
-vband0 band0_in 0 0
-vband1 band1_in 0 0
-vband2 band2_in 0 0
-vband3 band3_in 0 0
-vband4 band4_in 0 0
+vcode code 0 0
 vbias_fast bias_fast_in 0 pwl(0 {vdd} 100p {vdd} 300p 0)
-xbuffer0 band0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
-xbuffer1 band1_in 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
-xbuffer2 band2_in 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
-xbuffer3 band3_in 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
-xbuffer4 band4_in 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_2
 xbuffer_bias_fast bias_fast_in 0 0 vdd vdd bias_fast sky130_fd_sc_hd__buf_2
+
+* LEG DRIVE
+* The logic's thermometer code through the 1 kOhm of a logic output: leg j is high while the
+* code is j or more.
+.subckt leg_drive code leg supply threshold=0.5
+bdrive drive 0 v = v(code) > {threshold} ? v(supply) : 0
+rdrive drive leg 1k
+.ends
+xleg1 code leg1 vdd leg_drive threshold=0.5
+xleg2 code leg2 vdd leg_drive threshold=1.5
+xleg3 code leg3 vdd leg_drive threshold=2.5
+xleg4 code leg4 vdd leg_drive threshold=3.5
+xleg5 code leg5 vdd leg_drive threshold=4.5
+xleg6 code leg6 vdd leg_drive threshold=5.5
+xleg7 code leg7 vdd leg_drive threshold=6.5
+xleg8 code leg8 vdd leg_drive threshold=7.5
+xleg9 code leg9 vdd leg_drive threshold=8.5
+xleg10 code leg10 vdd leg_drive threshold=9.5
+xleg11 code leg11 vdd leg_drive threshold=10.5
+xleg12 code leg12 vdd leg_drive threshold=11.5
+xleg13 code leg13 vdd leg_drive threshold=12.5
+xleg14 code leg14 vdd leg_drive threshold=13.5
+xleg15 code leg15 vdd leg_drive threshold=14.5
+xleg16 code leg16 vdd leg_drive threshold=15.5
+xleg17 code leg17 vdd leg_drive threshold=16.5
+xleg18 code leg18 vdd leg_drive threshold=17.5
+xleg19 code leg19 vdd leg_drive threshold=18.5
+xleg20 code leg20 vdd leg_drive threshold=19.5
+xleg21 code leg21 vdd leg_drive threshold=20.5
+xleg22 code leg22 vdd leg_drive threshold=21.5
+xleg23 code leg23 vdd leg_drive threshold=22.5
+xleg24 code leg24 vdd leg_drive threshold=23.5
+xleg25 code leg25 vdd leg_drive threshold=24.5
+xleg26 code leg26 vdd leg_drive threshold=25.5
+xleg27 code leg27 vdd leg_drive threshold=26.5
+xleg28 code leg28 vdd leg_drive threshold=27.5
+xleg29 code leg29 vdd leg_drive threshold=28.5
+xleg30 code leg30 vdd leg_drive threshold=29.5
+xleg31 code leg31 vdd leg_drive threshold=30.5
 
 * RING, TAIL DAC, REPLICA AND BIAS
 xbias pd nbias vdd 0 punvo_bias
 xnbias_filter pd bias_fast nbias nbias_filtered vdd 0 punvo_nbias_filter
-xdac band0 band1 band2 band3 band4 nbias_filtered vload tailbias load_1 load_2 load_3 vdd 0 punvo_tail_dac
+xdac leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16
++ leg17 leg18 leg19 leg20 leg21 leg22 leg23 leg24 leg25 leg26 leg27 leg28 leg29 leg30 leg31
++ bias_fast nbias_filtered vload ring_vload tailbias ring_tailbias load_1 load_2 load_3 vdd 0 punvo_tail_dac
 xreplica pd tailbias load_1 load_2 load_3 nbias vmid vload vdd 0 punvo_replica
-xvco vctrl tailbias load_1 load_2 load_3 vload outp outn vdd_ring 0 punvo_vco
+xvco vctrl ring_tailbias load_1 load_2 load_3 ring_vload outp outn vdd_ring 0 punvo_vco
 cwire_nbias nbias 0 20f
-cwire_vload vload 0 10f
+cwire_vload vload 0 5f
+cwire_ring_vload ring_vload 0 5f
 cwire_tailbias tailbias 0 10f
+cwire_ring_tailbias ring_tailbias 0 5f
 cwire_load_1 load_1 0 10f
 cwire_load_2 load_2 0 10f
 cwire_load_3 load_3 0 10f
@@ -72,16 +106,7 @@ set code = $&first_code
 while $code <= $&last_code
   let code = $code
   let period = $period
-  let level = $&supply*(code - 2*floor(code/2))
-  alter vband0 dc = $&level
-  let level = $&supply*(floor(code/2) - 2*floor(code/4))
-  alter vband1 dc = $&level
-  let level = $&supply*(floor(code/4) - 2*floor(code/8))
-  alter vband2 dc = $&level
-  let level = $&supply*(floor(code/8) - 2*floor(code/16))
-  alter vband3 dc = $&level
-  let level = $&supply*floor(code/16)
-  alter vband4 dc = $&level
+  alter vcode dc = $&code
 
   * start-up cycles, then one segment at each V_ctrl level
   let t1 = $&start_cycles*period

@@ -18,6 +18,7 @@ module punvo #(
 
   logic       fb_clk, comp_hi, comp_lo;
   logic [4:0] band;
+  logic [31:1] leg;
   logic [2:0] icp;
   logic [1:0] n_sel;
   logic       preset, pfd_en, bias_fast;
@@ -26,7 +27,7 @@ module punvo #(
   punvo_logic logic_block (
     .ref_clk, .rst_n, .pd, .fb_clk, .comp_hi, .comp_lo,
     .reg_en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .lock, .loss_of_lock, .band, .icp, .n_sel, .preset, .pfd_en, .bias_fast
+    .lock, .loss_of_lock, .band, .leg, .icp, .n_sel, .preset, .pfd_en, .bias_fast
   );
 
   punvo_analog #(.CLOCK_OUT(CLOCK_OUT)) analog (

@@ -1,11 +1,16 @@
-.subckt punvo_top ref_clk pd bias_fast band0 band1 band2 band3 band4 icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
+.subckt punvo_top ref_clk pd bias_fast
++ leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16
++ leg17 leg18 leg19 leg20 leg21 leg22 leg23 leg24 leg25 leg26 leg27 leg28 leg29 leg30 leg31
++ icp0 icp1 icp2 nsel0 nsel1 preset pfd_en
 + clk_out fb_clk comp_hi comp_lo vctrl vdd vss
 
 * BIAS
 xbias pd nbias vdd vss punvo_bias
 xvtoi pd iref_pump vdd vss punvo_vtoi
 xnbias_filter pd bias_fast nbias nbias_filtered vdd vss punvo_nbias_filter
-xdac band0 band1 band2 band3 band4 nbias_filtered vload tailbias load_1 load_2 load_3 vdd vss punvo_tail_dac
+xdac leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 leg15 leg16
++ leg17 leg18 leg19 leg20 leg21 leg22 leg23 leg24 leg25 leg26 leg27 leg28 leg29 leg30 leg31
++ bias_fast nbias_filtered vload ring_vload tailbias ring_tailbias load_1 load_2 load_3 vdd vss punvo_tail_dac
 xreplica pd tailbias load_1 load_2 load_3 nbias vmid vload vdd vss punvo_replica
 
 * CONTROL VOLTAGE
@@ -15,7 +20,7 @@ xpump up upb dn dnb icp0 icp1 icp2 vctrl vmid preset iref_pump vdd vss punvo_pum
 xfilter vctrl vdd punvo_filter
 
 * OSCILLATOR
-xvco vctrl tailbias load_1 load_2 load_3 vload ring_p ring_n vdd vss punvo_vco
+xvco vctrl ring_tailbias load_1 load_2 load_3 ring_vload ring_p ring_n vdd vss punvo_vco
 xd2s ring_p ring_n pd clock vdd vss punvo_d2s_pd
 
 * FEEDBACK AND OUTPUT
@@ -27,8 +32,10 @@ xoutbuf clock pd clk_out vdd vss punvo_outbuf
 cwire_vctrl vctrl vss 30f     $ 300 um from pump and filter to the ring wells and the window
 cwire_nbias nbias vss 20f     $ 200 um to the ring, replica and window
 cwire_vmid vmid vss 15f       $ 150 um to the pump and the replica
-cwire_vload vload vss 10f     $ 100 um replica to ring
+cwire_vload vload vss 5f      $ 50 um replica to the ring filters
+cwire_ring_vload ring_vload vss 5f $ 50 um ring filters to the ring
 cwire_tailbias tailbias vss 10f $ 100 um tail DAC to replica
+cwire_ring_tailbias ring_tailbias vss 5f $ 50 um ring filters to the ring
 cwire_load_1 load_1 vss 10f   $ 100 um tail DAC to replica, each of three
 cwire_load_2 load_2 vss 10f
 cwire_load_3 load_3 vss 10f

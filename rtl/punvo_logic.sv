@@ -12,6 +12,7 @@ module punvo_logic
   output logic [7:0] reg_rdata,
   output logic       lock, loss_of_lock,
   output logic [4:0] band,
+  output logic [31:1] leg,                         // tail DAC, thermometer code of band
   output logic [2:0] icp,
   output logic [1:0] n_sel,
   output logic       preset, pfd_en, bias_fast
@@ -111,11 +112,33 @@ module punvo_logic
     .reference_lost(watchdog_fired && armed), .loss_of_lock
   );
 
+  // TAIL DAC LEGS
+  // The legs are registered, so a one-code step changes exactly one leg and no decode glitch
+  // reaches the DAC. bias_fast then closes the ring filters' bypass for FAST_CYCLES, so the
+  // ring shares its tail bias and vload with the replica through the step.
+  localparam int FAST_CYCLES = 16;
+
+  logic [31:1]                        leg_next;
+  logic [$clog2(FAST_CYCLES + 1)-1:0] fast_count;
+
+  always_comb
+    for (int index = 1; index <= 31; index++) leg_next[index] = band >= 5'(index);
+
+  always_ff @(posedge core_clock or negedge core_reset_n)
+    if (!core_reset_n) begin
+      leg        <= '0;
+      fast_count <= '0;
+    end else begin
+      leg <= leg_next;
+      if (leg_next != leg)        fast_count <= ($clog2(FAST_CYCLES + 1))'(FAST_CYCLES);
+      else if (fast_count != '0) fast_count <= fast_count - 1'b1;
+    end
+
   // ANALOG CONTROLS
   // The watchdog holds V_ctrl at V_mid while the reference is missing, so that it
   // does not run to V_H and the band machine does not step the wrong way on its return.
   assign preset    = state == STATE_PRESET || state == STATE_HOLD || watchdog_fired;
-  assign bias_fast = pd || state == STATE_BIAS;
+  assign bias_fast = pd || state == STATE_BIAS || fast_count != '0;
 
   // pfd_en follows the state on the falling reference edge. Released with the state, it rose a few
   // hundred picoseconds after a rising edge and raced that edge through the PFD's input gate.

@@ -30,17 +30,19 @@ module punvo_logic_bench;
   logic [2:0] open_icp;
   logic [1:0] open_n_sel;
   logic       open_preset, open_pfd_en, open_bias_fast;
+  logic [31:1] open_leg;
 
   punvo_logic open_logic (
     .ref_clk, .rst_n, .pd, .fb_clk(open_fb), .comp_hi(1'b0), .comp_lo(1'b0),
     .reg_en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata(open_rdata),
-    .lock(open_lock), .loss_of_lock(open_loss), .band(open_band), .icp(open_icp),
+    .lock(open_lock), .loss_of_lock(open_loss), .band(open_band), .leg(open_leg), .icp(open_icp),
     .n_sel(open_n_sel), .preset(open_preset), .pfd_en(open_pfd_en), .bias_fast(open_bias_fast)
   );
 
   // The cases watch whichever logic is closed around its feedback
   logic             lock, loss_of_lock, preset, pfd_en, bias_fast, fb_clk, override_enable, fired;
   logic [4:0]       band;
+  logic [31:1]      leg;
   logic [1:0]       n_sel;
   sequencer_state_t state;
 
@@ -48,6 +50,7 @@ module punvo_logic_bench;
   assign loss_of_lock    = open_loop ? open_loss : model_loss;
   assign reg_rdata       = open_loop ? open_rdata : model_rdata;
   assign band            = open_loop ? open_band : dut.logic_block.band;
+  assign leg             = open_loop ? open_leg : dut.logic_block.leg;
   assign n_sel           = open_loop ? open_n_sel : dut.logic_block.n_sel;
   assign preset          = open_loop ? open_preset : dut.logic_block.preset;
   assign pfd_en          = open_loop ? open_pfd_en : dut.logic_block.pfd_en;
@@ -115,7 +118,47 @@ module punvo_logic_bench;
     in_preset = state == STATE_PRESET;
   end
 
-  always @(posedge bias_fast) restarts++;
+  // A restart is an entry into BIAS; bias_fast also rises after band changes.
+  logic in_bias;
+
+  assign in_bias = state == STATE_BIAS;
+
+  always @(posedge in_bias) restarts++;
+
+  // The legs follow the band one reference cycle later as its thermometer code, and bias_fast stays
+  // high for FAST_CYCLES cycles from every change of the legs.
+  localparam int FAST_CYCLES = 16;
+
+  int          leg_errors = 0, fast_errors = 0, leg_changes = 0, fast_left = 0;
+  logic [4:0]  band_sampled = 5'd0;
+  logic [31:1] leg_sampled = '0, leg_expected;
+
+  always_comb
+    for (int index = 1; index <= 31; index++) leg_expected[index] = band_sampled >= 5'(index);
+
+  // pd and rst_n clear the band and the legs together, even between two samples, and a switch
+  // to the other logic copy brings its own band and legs, so those samples start afresh.
+  logic open_loop_sampled = 1'b0;
+
+  always @(negedge ref_clk) begin
+    if (pd || !rst_n || open_loop !== open_loop_sampled || (band == 5'd0 && leg == '0)) begin
+      band_sampled = band;
+      leg_sampled  = leg;
+    end else if (leg !== leg_expected) begin
+      leg_errors++;
+    end
+    open_loop_sampled = open_loop;
+    if (leg !== leg_sampled) begin
+      leg_changes++;
+      fast_left = FAST_CYCLES;
+    end
+    if (fast_left > 0) begin
+      if (bias_fast !== 1'b1) fast_errors++;
+      fast_left--;
+    end
+    band_sampled = band;
+    leg_sampled  = leg;
+  end
 
   // CHECKS
   int    failures = 0, cases = 0, case_failures = 0;
@@ -142,12 +185,16 @@ module punvo_logic_bench;
   endtask
 
   task automatic end_case();
+    check(leg_errors == 0, $sformatf("%0d cycles with the legs off the band's thermometer code", leg_errors));
+    check(fast_errors == 0, $sformatf("%0d cycles with bias_fast low within %0d cycles of a leg change",
+                                      fast_errors, FAST_CYCLES));
     $display("result %s %s", case_name, case_failures == 0 ? "pass" : "fail");
   endtask
 
   task automatic clear_monitors();
     lock_rises = 0; lock_falls = 0; loss_rises = 0; wraps = 0; holds = 0;
     restarts = 0; preset_wrong = 0; band_jumps = 0; fires = 0;
+    leg_errors = 0; fast_errors = 0; leg_changes = 0;
   endtask
 
   // REGISTER PORT

@@ -3,7 +3,7 @@
 
 module punvo_reset_test;
 
-  localparam int OUTPUT_BITS = 23;
+  localparam int OUTPUT_BITS = 54;
 
   logic       ref_clk = 1'b0, rst_n = 1'b0, pd = 1'b0;
   logic       fb_clk = 1'b0, comp_hi = 1'b0, comp_lo = 1'b0;
@@ -14,6 +14,7 @@ module punvo_reset_test;
   logic [7:0] reg_rdata;
   logic       lock, loss_of_lock, preset, pfd_en, bias_fast;
   logic [4:0] band;
+  logic [31:1] leg;
   logic [2:0] icp;
   logic [1:0] n_sel;
 
@@ -27,7 +28,7 @@ module punvo_reset_test;
   logic [OUTPUT_BITS-1:0] outputs, observed, planted, ever_unknown = '0;
   int                     checks = 0;
 
-  assign outputs = {reg_rdata, lock, loss_of_lock, band, icp, n_sel, preset, pfd_en, bias_fast};
+  assign outputs = {reg_rdata, lock, loss_of_lock, band, leg, icp, n_sel, preset, pfd_en, bias_fast};
 
   // Planted unknowns (+plant=K marks the K lowest output bits as unknown) show
   // that the count can fail.

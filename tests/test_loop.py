@@ -143,7 +143,10 @@ def test_every_deck_has_its_includes():
 
 # DERIVED TOPS
 
-TOP = """.subckt punvo_top ref_clk pd vctrl vdd vss
+LEGS = " ".join(f"leg{leg}" for leg in range(1, 32))
+TOP = """.subckt punvo_top ref_clk pd
++ LEGS_HERE
++ vctrl vdd vss
 xbias pd nbias vdd vss punvo_bias
 xvtoi pd iref_pump vdd vss punvo_vtoi
 xwindow vctrl pd nbias vmid comp_hi comp_lo vdd vss punvo_window
@@ -156,12 +159,13 @@ xd2s ring_p ring_n clock vdd vss punvo_d2s
 xcounter half nsel0 nsel1 fb_clk vdd vss punvo_counter
 cwire_vctrl vctrl vss 30f $ wire
 .ends punvo_top
-"""
+""".replace("LEGS_HERE", LEGS)
 
 
 def test_settling_top_keeps_the_loop_blocks():
     text = loop.settling_top(TOP)
-    assert text.splitlines()[0] == ".subckt punvo_top_settling ref_clk pd vctrl vdd vss"
+    assert text.splitlines()[0] == ".subckt punvo_top_settling ref_clk pd band0 band1 band2 band3 band4 vctrl vdd vss"
+    assert "leg1" not in text
     for block in ("xbias", "xvtoi", "xwindow", "xpfd", "xpump", "xfilter", "cwire_vctrl"):
         assert re.search(rf"^{block}\s", text, re.M)
     assert "+ vdd vss punvo_pump" in text
@@ -169,6 +173,17 @@ def test_settling_top_keeps_the_loop_blocks():
         assert not re.search(rf"^{block}\s", text, re.M)
     assert "punvo_oscillator_fitted" in text
     assert text.rstrip().endswith(".ends punvo_top_settling")
+
+
+def test_settling_top_needs_the_legs_in_order():
+    with pytest.raises(ValueError, match="leg1 to leg31"):
+        loop.settling_top(TOP.replace("leg7 leg8", "leg8 leg7"))
+    with pytest.raises(ValueError, match="leg1 to leg31"):
+        loop.settling_top(TOP.replace(" leg31", ""))
+
+
+def test_bands_top_keeps_the_legs():
+    assert LEGS in " ".join(loop.bands_top(TOP).replace("\n+", " ").split("\n")[0].split())
 
 
 def test_settling_top_missing_block():

@@ -30,6 +30,10 @@ def test_vco_deck_blocks():
     assert {"punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco"} <= set(NAMES)
 
 
+def test_vco_instantiated_joins_continuation_lines():
+    assert vco.instantiated("xa 1 2\n+ 3 4 punvo_a\nxb 1\n+ 2 w=1\n") == ["punvo_a"]
+
+
 def test_vco_instantiated_ignores_comments():
     assert vco.instantiated("xa 1 2 punvo_a w=1 $ then punvo_b\n* xc 1 punvo_c\nxd 1 2 sky130_fd_pr__nfet_01v8 w=1\n") == ["punvo_a"]
 

@@ -171,8 +171,16 @@ OSCILLATOR = (
 
 def settling_top(text):
     """punvo_top_settling: the bias, V-to-I, window, PFD, pump and filter of the top with its wire
-    loads, and the fitted oscillator in place of everything else."""
-    return derive_top(text, "punvo_top_settling", SETTLING_BLOCKS, SETTLING_BLOCKS, OSCILLATOR)
+    loads, and the fitted oscillator in place of everything else. The oscillator reads the band
+    code, so the tail DAC's legs give way to the five band bits in the port list."""
+    derived = derive_top(text, "punvo_top_settling", SETTLING_BLOCKS, SETTLING_BLOCKS, OSCILLATOR)
+    header = re.match(r"\.subckt punvo_top_settling\b.*?\n(?!\+)", derived, re.S | re.I)
+    legs = " ".join(f"leg{leg}" for leg in range(1, 32))
+    if not header or re.sub(r"\s*\n\+\s*", " ", header.group(0)).count(legs) != 1:
+        raise ValueError("top netlist: the port list has no leg1 to leg31 in order")
+    ports = re.sub(r"\s*\n\+\s*", " ", header.group(0).rstrip("\n"))
+    ports = ports.replace(legs, "band0 band1 band2 band3 band4")
+    return ports + "\n" + derived[header.end():]
 
 
 def bands_top(text):
@@ -619,7 +627,7 @@ def ring_slope(time, control, feedback):
 
 
 def transistor_values(band, pump_code, v_start, first_edge, enable, stop, step=TRANSISTOR_STEP):
-    values = {f"band{index}": bit for index, bit in enumerate(bits(band, 5))}
+    values = {"band": band}
     values.update({f"icp{index}": bit for index, bit in enumerate(bits(pump_code, 3))})
     values.update({"nsel0": N_SELECT & 1, "nsel1": N_SELECT >> 1, "v_start": v_start,
                    "first_edge": first_edge, "enable": enable, "stop": stop, "step": step})

@@ -7,8 +7,8 @@ REFERENCE_PERIOD = 20e-9
 CYCLES = 3                     # the last two are averaged
 MAX_STEP = 0.5e-9
 LEVELS = {"pd": 1, "bias_fast": 1, "preset": 0, "pfd_en": 0,
-          "band0": 1, "band1": 0, "band2": 0, "band3": 0, "band4": 1,      # band 17
           "icp0": 0, "icp1": 1, "icp2": 0, "nsel0": 0, "nsel1": 1}
+BAND = 17
 
 
 def deck(corner):
@@ -16,7 +16,7 @@ def deck(corner):
     values = {
         "CORNER": corner.name, "VDD": f"{corner.vdd:g}", "TEMP": f"{corner.temp:g}",
         "INCLUDES": corner.includes().rstrip() + f"\n.include {spice.TOP}",
-        "LEVELS": "\n".join(pump.levels(corner, "", LEVELS)),
+        "LEVELS": "\n".join(pump.levels(corner, "", LEVELS) + pump.leg_levels(corner, BAND)),
         "STOP": f"{stop:g}", "FROM": f"{stop - 2 * REFERENCE_PERIOD:g}", "MAX_STEP": f"{MAX_STEP:g}",
     }
     return pump.fill("pd.sp", values)

@@ -71,6 +71,18 @@ def levels(corner, prefix, values):
 _levels = levels               # older name, used by the noise bench
 
 
+def leg_levels(corner, band, prefix=""):
+    """The tail DAC's thermometer legs for a static band code: leg j at the supply while the code is
+    j or more, each through the 1 kOhm of a logic output."""
+    if not 0 <= band < 32:
+        raise ValueError(f"band {band} is not a code from 0 to 31")
+    lines = []
+    for leg in range(1, 32):
+        lines.append(f"v{prefix}leg{leg}_set {prefix}leg{leg}_set 0 {corner.vdd if band >= leg else 0:g}")
+        lines.append(f"r{prefix}leg{leg} {prefix}leg{leg}_set {prefix}leg{leg} 1k")
+    return lines
+
+
 def _pump(corner, prefix, code, up, dn, vctrl, preset=0):
     """One V-to-I converter and pump with static steering; the pump's supply current goes through v{prefix}supply."""
     values = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "preset": preset, "pd": 0}
@@ -383,9 +395,8 @@ def gain_deck(corner, band, data_path):
     v_high, _, v_low = nominal_window(corner)
     step_at = GAIN_SETTLE + GAIN_MEASURE
     values = {"pd": 0, "bias_fast": 0}
-    values.update({f"band{index}": bit for index, bit in enumerate(bits(band, 5))})
     return fill("pump_gain.sp", dict(
-        _header(corner), LEVELS="\n".join(levels(corner, "", values)), RING=top_instances(exclude=RING_EXCLUDE),
+        _header(corner), LEVELS="\n".join(levels(corner, "", values) + leg_levels(corner, band)), RING=top_instances(exclude=RING_EXCLUDE),
         V_HIGH=f"{v_high:.5f}", V_LOW=f"{v_low:.5f}", STEP_AT=f"{step_at:g}",
         STEP_END=f"{step_at + 0.2e-9:g}", STEP=f"{GAIN_STEP:g}", STOP=f"{2 * step_at:g}", DATA=data_path))
 

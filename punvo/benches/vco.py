@@ -20,6 +20,7 @@ DECK = spice.ROOT / "benches" / "vco.sp"
 def instantiated(text):
     """Names of the project and standard-cell subcircuits that a deck instantiates."""
     names = []
+    text = re.sub(r"\n\+", " ", text)
     for line in text.splitlines():
         tokens = [token for token in line.split("$")[0].split() if "=" not in token]
         if len(tokens) > 1 and tokens[0][0] in "xX" and tokens[-1].lower().startswith(("punvo_", "sky130_fd_sc_")):

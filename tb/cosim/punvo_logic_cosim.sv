@@ -16,6 +16,7 @@ module punvo_logic_cosim #(
   logic [7:0] reg_rdata, reg_wdata;
   logic [1:0] reg_addr, n_sel;
   logic [4:0] band;
+  logic [31:1] leg;                    // unused: the fitted oscillator reads band
   logic [2:0] icp;
   logic       reg_en, reg_we, lock, loss_of_lock, preset, pfd_en, bias_fast;
 
@@ -50,7 +51,7 @@ module punvo_logic_cosim #(
   punvo_logic logic_core (
     .ref_clk(ref_clk | burst), .rst_n, .pd, .fb_clk, .comp_hi, .comp_lo,
     .reg_en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .lock, .loss_of_lock, .band, .icp, .n_sel, .preset, .pfd_en, .bias_fast
+    .lock, .loss_of_lock, .band, .leg, .icp, .n_sel, .preset, .pfd_en, .bias_fast
   );
 
 endmodule
