@@ -24,8 +24,9 @@ def make_corner(tmp_path, vdd=1.8, temp=27.0, cells=BLOCKS):
 # DECK
 
 def test_well_deck_filled(tmp_path):
-    text = well.deck(make_corner(tmp_path, vdd=1.89), 1.5825, 1.6853)
-    assert ".param v_ctrl=1.5825" in text and ".param v_mid=1.6853" in text
+    text = well.deck(make_corner(tmp_path, vdd=1.89), 1.5825)
+    assert ".param v_ctrl=1.5825" in text and "v_mid" not in text
+    assert "punvo_window" in text
     assert ".csparam first_code=0" in text and ".csparam second_code=31" in text
     assert ".csparam supply=1.89" in text
 
@@ -33,7 +34,7 @@ def test_well_deck_filled(tmp_path):
 def test_well_deck_missing_ring(tmp_path):
     cells = BLOCKS.replace(".subckt punvo_vco a b", "")
     with pytest.raises(ValueError, match="punvo_vco"):
-        well.deck(make_corner(tmp_path, cells=cells), 1.5825, 1.6853)
+        well.deck(make_corner(tmp_path, cells=cells), 1.5825)
 
 
 # WELL CURRENT

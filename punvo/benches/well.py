@@ -14,9 +14,9 @@ PERIOD_GUESS = {0: 1.7e-9, 31: 0.55e-9}   # shorter than the true period, so ste
 DECK = spice.ROOT / "benches" / "well.sp"
 
 
-def deck(corner, v_ctrl, v_mid):
+def deck(corner, v_ctrl):
     """The ring runs at a fixed V_ctrl for each code in turn; i(vctrl) is written out."""
-    values = {"supply": corner.vdd, "v_ctrl": v_ctrl, "v_mid": v_mid, "first_code": CODES[0],
+    values = {"supply": corner.vdd, "v_ctrl": v_ctrl, "first_code": CODES[0],
               "second_code": CODES[1], "first_period": PERIOD_GUESS[CODES[0]],
               "second_period": PERIOD_GUESS[CODES[1]], "settle_cycles": SETTLE_CYCLES,
               "averaged_cycles": AVERAGED_CYCLES, "steps": STEPS_PER_CYCLE}
@@ -45,7 +45,7 @@ def measure_current(corner, trips):
         path = corner.directory / f"well{code}"
         if path.exists():
             path.unlink()
-    spice.run(corner, deck(corner, v_ctrl, trips["v_mid"]), "well")
+    spice.run(corner, deck(corner, v_ctrl), "well")
     currents = {}
     for code in CODES:
         data = measure.read_wrdata(corner.directory / f"well{code}")

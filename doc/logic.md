@@ -26,7 +26,7 @@ We assert the core reset from pd directly, so a pd pulse between two reference e
 
 pfd_en follows RELEASE and TRACK on the falling edge of the reference, so that it never changes near a rising edge that the PFD compares. The watchdog still drops it at once.
 
-bias_fast is also high for as long as pd is high. A write of a new N restarts at PRESET from any state but BIAS, and a fall of pd restarts at BIAS. Every restart clears cal_fail, the reversal flag and the lock detector.
+bias_fast is also high for as long as pd is high, and for 16 reference cycles after every change of the tail DAC's legs (below). A write of a new N restarts at PRESET from any state but BIAS, and a fall of pd restarts at BIAS. Every restart clears cal_fail, the reversal flag and the lock detector.
 
 ## Band machine
 
@@ -38,6 +38,12 @@ In TRACK, comp_lo steps the band up and comp_hi steps it down, one code at a tim
 - Three reversals in a row (up, down, up, down) set the reversal flag, read as BAND[5]. It stays set until a restart. It shows a lock point that falls in a gap between two bands, where the machine would otherwise toggle without any sign.
 
 The pump code is icp = pump_code(band) from the tables package, and the preset band is preset_band(n_sel).
+
+## Tail DAC legs
+
+The tail DAC is unary, so the logic sends the band as a thermometer code, leg[31:1], with leg[j] set while the band is j or more. The legs are registered one reference cycle after the band, so a one-code step changes exactly one leg and no decode glitch reaches the DAC. On the edge where any leg changes (a step, a preset, an override, a restart) a counter loads FAST_CYCLES = 16, and bias_fast stays high until it runs out. bias_fast closes the bypass switches of the ring's tail and vload filters, so the ring shares its bias with the replica through the 320 ns of a step and the filters take over with the new values settled. In pd and reset the legs are all clear.
+
+The band itself stays a 5-bit register, for the BAND read-back, the pump table and the model.
 
 ## Lock detector
 
@@ -100,22 +106,22 @@ The logic bench (`python3 -m punvo.benches.logic`, bench logic in signoff/punvo.
 | slip_after_lock | open loop, feedback 1% slow after lock | lock falls and loss_of_lock is set within 10 us |
 | feedback_half_and_quarter_rate | open loop, feedback at 25 and then 12.5 MHz for 30 us each | the watchdog never fires, lock never set |
 
-Every case of the closed loop also counts band wraps, band moves of more than one code in TRACK and a PRESET band that differs from the table or the override.
+Every case of the closed loop also counts band wraps, band moves of more than one code in TRACK and a PRESET band that differs from the table or the override. Every case of either loop also checks, at each falling reference edge outside pd and reset, that the legs equal the thermometer code of the band one cycle earlier, and that bias_fast is high for the 16 cycles that follow each change of the legs. A development copy with the legs one code low and with FAST_CYCLES at 12 failed these checks in every case with steps (985 to 1420 cycles off the code, 4 to 8 cycles of bias_fast low).
 
 ## Results
 
-From the logic bench run with `signoff sim signoff/punvo.toml logic --corner tt` (the model with the bench's parameter set, not fitted to the schematic):
+From a development run of the logic bench with the thermometer legs, `python3 -m punvo.characterise logic --corner tt` (the model with the bench's parameter set, not fitted to the schematic):
 
 | figure | value |
 |---|---|
 | lint warnings | 0 |
-| Yosys cells (generic gates and flops, one clock gate) | 581 |
-| cells mapped to sky130_fd_sc_hd at tt, 25 C (development run, outside the bench) | 534, 5513 um2 |
+| Yosys cells (generic gates and flops, one clock gate) | 765 |
+| cells mapped to sky130_fd_sc_hd at tt, 25 C (development run before the legs, outside the bench) | 534, 5513 um2 |
 | unknown outputs after reset | 0 |
 | cases run | 20 |
 | failed checks | 0 |
-| cold start at N = 12, 14 and 16 | 9.88 us each |
-| lock from ten codes off (cold start, N change, pd pulse) | 31.4 to 35.5 us |
+| cold start at N = 12, 14 and 16 | 15.00, 12.44 and 9.88 us |
+| lock from ten codes off (cold start, N change, pd pulse) | 32.7 to 40.6 us |
 | relock after 20 us without a reference | 8.7 us, same band |
 | CPU time of the bench (two thirds of it the Verilator build) | 1.2 minutes |
 
