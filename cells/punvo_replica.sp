@@ -33,18 +33,23 @@ xdivider_16 divider14 divider15 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xdivider_17 divider15 divider16 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xdivider_18 divider16 divider_bottom vss sky130_fd_pr__res_high_po w=0.35 l=10
 xdivider_switch divider_bottom pd_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the divider in pd
+xreference_cap reference vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, a pole near 2 MHz on the divider's 38 kOhm that settles within 0.1 us of pd falling
 
 * AMPLIFIER
-xamp_tail_1 amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units, 20 uA
+* The amplifier runs at 40 uA, so that vload follows a new segment line during a band step while it also
+* carries the ring's vload filter capacitor through the bypass.
+xamp_tail_1 amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four bias units, 40 uA
 xamp_tail_2 amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xamp_ref amp_left reference amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
-xamp_replica amp_right replica amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
-xamp_left_diode amp_left amp_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt diode for 1.4 V input
-xamp_right_diode amp_right amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt diode for 1.4 V input
-xamp_left_copy amp_sink amp_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ times 2
-xamp_sink_diode amp_sink amp_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output sink mirror
-xamp_sink vload amp_sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output sink, vload down to 0.05 V
-xamp_source vload amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output source, times 2
+xamp_tail_3 amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_tail_4 amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_ref amp_left reference amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ input pair, twice the width for twice the current
+xamp_replica amp_right replica amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ input pair, twice the width for twice the current
+xamp_left_diode amp_left amp_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt diode for 1.4 V input
+xamp_right_diode amp_right amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ lvt diode for 1.4 V input
+xamp_left_copy amp_sink amp_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ times 2
+xamp_sink_diode amp_sink amp_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ output sink mirror
+xamp_sink vload amp_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ output sink, vload down to 0.05 V
+xamp_source vload amp_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ output source, times 2
 xvload_cap vdd vload vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.5 pF to vdd, dominant pole of the replica loop
 xpd_vload vload pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vload low in pd
 .ends
