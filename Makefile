@@ -13,7 +13,7 @@ test: setup
 
 # one bench at one corner, outside signoff (CORNER=tt|ss|ff, TEMP=...)
 # loop-full and pilot run the whole transistor loop: over an hour, never in CI
-# bandstep-segments steps every load segment boundary, outside CI
+# bandstep-segments steps every load segment boundary and a step inside a segment, up at V_L and down at V_H, outside CI
 loop vco well pump window pd mismatch startup bandstep model noise loop-full pilot bandstep-segments: setup
 	$(PYTHON) -m punvo.characterise $@ --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --directory $(BUILD)/characterise
 

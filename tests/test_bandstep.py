@@ -8,10 +8,11 @@ from punvo import crossings, spice
 from punvo.benches import bandstep
 
 SAMPLE = 5e-12
+CYCLES = 16
 
 
-def make_corner(tmp_path, vdd=1.8):
-    return spice.Corner(name="tt", process="tt", vdd=vdd, temp=27.0, header=tmp_path / "header.spice",
+def make_corner(tmp_path, vdd=1.8, process="tt", temp=27.0):
+    return spice.Corner(name=process, process=process, vdd=vdd, temp=temp, header=tmp_path / "header.spice",
                         netlist=tmp_path / "cells.spice", directory=tmp_path)
 
 
@@ -21,7 +22,7 @@ def ring(frequency, stop):
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency(time[:-1]) * SAMPLE)))
     swing = 0.2 * np.sin(phase)
     running = np.ones_like(time)
-    return np.column_stack([time, 1.2 + swing, 1.2 - swing, 0.9 * running, 0.6 * running, 0.78 * running])
+    return np.column_stack([time, 1.2 + swing, 1.2 - swing, 0.6 * running, 0.6 * running, 0.9 * running])
 
 
 def piecewise(*pieces):
@@ -31,17 +32,10 @@ def piecewise(*pieces):
     return lambda time: values[np.searchsorted(starts, time, side="right") - 1]
 
 
-def run_of(before, after, overshoot=None, back_overshoot=None, width=5e-9):
-    """k, k + 1, k with an optional plateau after each step."""
-    _, (up, down), stop = bandstep.sequence(15, "both")
-    pieces = [(0.0, before), (up, after), (down, before)]
-    if overshoot:
-        pieces.insert(2, (up, overshoot))
-        pieces.insert(3, (up + width, after))
-    if back_overshoot:
-        pieces.append((down, back_overshoot))
-        pieces.append((down + width, before))
-    pieces.sort(key=lambda piece: piece[0])
+def run_of(before, after, boundary=15, direction="up", extra=()):
+    """One step run: before, then after from the step, with (start, Hz) pieces laid over it."""
+    _, step, _, stop = bandstep.sequence(boundary, direction, CYCLES)
+    pieces = sorted([(0.0, before), (step, after)] + list(extra), key=lambda piece: piece[0])
     return ring(piecewise(*pieces), stop)
 
 
@@ -50,37 +44,79 @@ def static_of(frequency):
     return ring(lambda time: np.full_like(time, frequency), bandstep.FIRST)
 
 
+# FAST CYCLES FROM THE LOGIC
+
+@pytest.mark.parametrize("text, cycles", [
+    ("  localparam int FAST_CYCLES = 16;  // after a band change\n", 16),
+    ("localparam int BIAS_CYCLES = 64;\nlocalparam  int  FAST_CYCLES=24 ;\n", 24),
+])
+def test_fast_cycles_come_from_the_logic(tmp_path, text, cycles):
+    path = tmp_path / "logic.sv"
+    path.write_text("module punvo_logic;\n" + text + "endmodule\n")
+    assert bandstep.fast_cycles(path) == cycles
+
+
+@pytest.mark.parametrize("text", [
+    "localparam int BIAS_CYCLES = 64;\n",
+    "localparam int FAST_CYCLES = ;\n",
+    "localparam int FAST_CYCLES = 16;\nlocalparam int FAST_CYCLES = 8;\n",
+    "localparam int FAST_CYCLES = 0;\n",
+])
+def test_missing_or_garbled_fast_cycles_fail(tmp_path, text):
+    path = tmp_path / "logic.sv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        bandstep.fast_cycles(path)
+    with pytest.raises(ValueError):
+        bandstep.fast_cycles(tmp_path / "none.sv")
+
+
 # STEP SEQUENCE
 
-def test_multi_bit_steps_are_the_odd_codes():
-    steps = bandstep.multi_bit_steps()
-    assert steps == list(range(1, 31, 2))
-    assert all(boundary in steps for boundary in bandstep.BOUNDARIES)
-    assert 15 in bandstep.BOUNDARIES
+def test_sequence_holds_bias_fast_for_the_cycles():
+    codes, step, release, stop = bandstep.sequence(15, "up", 16)
+    assert codes == [15, 16]
+    assert step == bandstep.FIRST
+    assert release == pytest.approx(bandstep.FIRST + 320e-9)
+    assert stop == pytest.approx(release + bandstep.AFTER)
+    assert bandstep.sequence(15, "down", 8)[0] == [16, 15]
+    assert bandstep.sequence(15, "down", 8)[2] == pytest.approx(bandstep.FIRST + 160e-9)
+    with pytest.raises(ValueError):
+        bandstep.sequence(31, "up", 16)
+    with pytest.raises(ValueError):
+        bandstep.sequence(15, "both", 16)
 
 
-def test_bit_waves_follow_the_codes():
-    codes, steps, _ = bandstep.sequence(15, "both")
-    assert codes == [15, 16, 15]
-    waves = bandstep.bit_waves(codes, steps, 1.8)
-    for bit, points in enumerate(waves):
-        levels = [value for time, value in points]
-        expected = [1.8 * ((code >> bit) & 1) for code in codes]
-        assert levels[0] == expected[0] and levels[2] == expected[1] and levels[4] == expected[2]
-    assert waves[4][2] == (steps[0] + bandstep.EDGE, 1.8)
+@pytest.mark.parametrize("codes, moved, level", [([15, 16], 16, 1.8), ([16, 15], 16, 0.0), ([7, 8], 8, 1.8)])
+def test_one_leg_moves_on_a_step(codes, moved, level):
+    waves = bandstep.leg_waves(codes, 10e-9, 1.8)
+    assert sorted(waves) == list(range(1, 32))
+    for leg, points in waves.items():
+        first = points[0][1]
+        assert first == (1.8 if leg <= codes[0] else 0.0)
+        if leg == moved:
+            assert points[-1] == (10e-9 + bandstep.EDGE, level)
+            assert points[-2] == (10e-9, first) and first != level
+        else:
+            assert all(value == first for _, value in points)
+
+
+def test_bias_fast_rises_with_the_leg_and_falls_at_release():
+    points = bandstep.fast_wave(1.8, 10e-9, 330e-9)
+    assert points[:3] == [(0.0, 1.8), (bandstep.START_FAST[0], 1.8), (bandstep.START_FAST[1], 0.0)]
+    assert (10e-9 + bandstep.EDGE, 1.8) in points and (330e-9 + bandstep.EDGE, 0.0) in points
+    assert (10e-9, 0.0) in points
+    assert bandstep.fast_wave(1.8)[-1] == (bandstep.START_FAST[1], 0.0)
     with pytest.raises(ValueError):
-        bandstep.sequence(31, "up")
-    with pytest.raises(ValueError):
-        bandstep.sequence(15, "sideways")
+        bandstep.fast_wave(1.8, 10e-9, 5e-9)
 
 
 def test_steps_follow_the_band_machine():
     # up while comp_lo is set (V_ctrl at V_L), down while comp_hi is set (V_H)
     assert bandstep.DIRECTIONS == {"V_L": "up", "V_H": "down"}
-    assert bandstep.sequence(15, "up")[0] == [15, 16]
-    assert bandstep.sequence(15, "down")[0] == [16, 15]
-    codes, steps, stop = bandstep.sequence(23, "up")
-    assert steps == [bandstep.FIRST] and stop == pytest.approx(bandstep.FIRST + bandstep.SEGMENT)
+    assert set(bandstep.segment_steps()) == {(level, boundary) for level in ("V_L", "V_H")
+                                             for boundary in (7, 15, 23, bandstep.INSIDE)}
+    assert bandstep.INSIDE % 8 != 7
 
 
 def test_edge_voltages_from_the_ladder(tmp_path):
@@ -90,27 +126,17 @@ def test_edge_voltages_from_the_ladder(tmp_path):
     assert voltages["V_L"] < voltages["v_mid"] < voltages["V_H"]
 
 
-def test_deck_is_filled(tmp_path):
-    corner = make_corner(tmp_path, vdd=1.71)
-    text = bandstep.deck(corner, bandstep.edge_voltages(corner), [7, 15])
-    assert not re.search(r"@[A-Z_]+@", text)
-    assert text.count("\ntran ") == 8
-    assert "wrdata bandstep_v_l_15_static.data" in text
-    assert "wrdata bandstep_v_h_15.data" in text and "wrdata bandstep_v_l_7.data" in text
-    assert "alter vctrl dc = 1.467750" in text and "alter vctrl dc = 1.581750" in text
-    for block in ("punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco", "punvo_d2s"):
-        assert f" {block}\n" in text
-
-
-TOP = """.subckt punvo_top ref_clk pd bias_fast band0 band1 band2 band3 band4
+TOP = """.subckt punvo_top ref_clk pd bias_fast leg1 leg2 leg3
 + clk_out vctrl vdd vss
 xbias pd nbias vdd vss punvo_bias
 xnbias_filter pd bias_fast nbias nbias_filtered vdd vss punvo_nbias_filter
-xdac band0 band1 band2 band3 band4 nbias_filtered vload tailbias
-+ load_a load_b load_c vdd vss punvo_tail_dac
+xdac leg1 leg2 leg3 bias_fast nbias_filtered vload ring_vload tailbias
++ ring_tailbias load_a load_b load_c vdd vss punvo_tail_dac
 xreplica pd tailbias load_a load_b load_c nbias vmid vload vdd vss punvo_replica $ swing reference
-xvco vctrl tailbias load_a load_b load_c vload ring_p ring_n vdd vss punvo_vco
+xvco vctrl ring_tailbias load_a load_b load_c ring_vload ring_p ring_n vdd vss punvo_vco
 xd2s ring_p ring_n clock vdd vss punvo_d2s
+cwire_ring_vload ring_vload vss 5f $ to the ring
+cwire_clock clock vss 8f
 .ends punvo_top
 """
 
@@ -120,10 +146,11 @@ def test_blocks_follow_the_top_level():
     assert lines == [
         "xbias pd nbias vdd 0 punvo_bias",
         "xnbias_filter pd bias_fast nbias nbias_filtered vdd 0 punvo_nbias_filter",
-        "xdac band0 band1 band2 band3 band4 nbias_filtered vload tailbias load_a load_b load_c vdd 0 "
-        "punvo_tail_dac",
+        "xdac leg1 leg2 leg3 bias_fast nbias_filtered vload ring_vload tailbias ring_tailbias load_a load_b "
+        "load_c vdd 0 punvo_tail_dac",
         "xreplica pd tailbias load_a load_b load_c nbias vmid vload vdd 0 punvo_replica",
-        "xvco vctrl tailbias load_a load_b load_c vload outp outn vdd 0 punvo_vco",
+        "xvco vctrl ring_tailbias load_a load_b load_c ring_vload outp outn vdd 0 punvo_vco",
+        "cwire_ring_vload ring_vload 0 5f",
     ]
 
 
@@ -134,188 +161,230 @@ def test_a_missing_or_doubled_block_fails():
         bandstep.blocks(TOP + "xbias2 pd nbias vdd vss punvo_bias\n")
 
 
+def test_deck_is_filled(tmp_path, monkeypatch):
+    top = tmp_path / "top.sp"
+    top.write_text(TOP)
+    monkeypatch.setattr(spice, "TOP", top)
+    corner = make_corner(tmp_path, vdd=1.71)
+    text = bandstep.deck(corner, bandstep.edge_voltages(corner), [("V_L", 7), ("V_H", 15)], CYCLES)
+    assert not re.search(r"@[A-Z_]+@", text)
+    assert text.count("\ntran ") == 4
+    assert "wrdata bandstep_v_l_7_static.data" in text
+    assert "wrdata bandstep_v_h_15.data" in text and "wrdata bandstep_v_l_7.data" in text
+    assert "alter vctrl dc = 1.467750" in text and "alter vctrl dc = 1.581750" in text
+    # kit buffers on the two stepped legs only
+    assert re.findall(r"^xbuffer_leg(\d+) ", text, re.M) == ["8", "16"]
+    assert "vleg9 leg9 0 " in text and "vleg8 leg8_in 0 " in text
+    # each step run holds bias_fast high from the step to 16 reference cycles later
+    assert "3.3000e-07 1.71 3.3010e-07 0" in text
+    for block in ("punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco", "punvo_d2s"):
+        assert f" {block}\n" in text
+
+
+def test_ci_takes_one_step_at_each_condition(tmp_path):
+    seen = set()
+    for process in ("tt", "ss", "ff"):
+        for temp in (-40.0, 125.0):
+            steps = bandstep.bench_steps(make_corner(tmp_path, process=process, temp=temp))
+            assert len(steps) == 1 and steps[0][0] in bandstep.LEVELS
+            seen.add(steps[0][1])
+    assert seen <= {7, 15, 23, bandstep.INSIDE}
+    with pytest.raises(ValueError):
+        bandstep.bench_steps(make_corner(tmp_path, process="sf", temp=27.0))
+
+
 # MEASUREMENTS
 
-def test_known_step_and_overshoot():
-    results = bandstep.analyse(run_of(700e6, 750e6, overshoot=900e6), static_of(750e6), 15, "both")
-    (start, finish, up), (_, _, down) = results
+def test_known_overshoot_and_statics():
+    _, step, _, _ = bandstep.sequence(15, "up", CYCLES)
+    data = run_of(700e6, 750e6, extra=[(step, 900e6), (step + 5e-9, 750e6)])
+    start, finish, result = bandstep.analyse(data, static_of(750e6), 15, "up", CYCLES)
     assert (start, finish) == (15, 16)
-    assert up["before"] == pytest.approx(700e6, rel=1e-3)
-    assert up["after"] == pytest.approx(750e6, rel=1e-3)
-    assert up["peak"] == pytest.approx(900e6, rel=2e-3)
-    assert up["excursion_pct"] == pytest.approx(18.75, abs=0.2)
-    assert not up["stopped"]
-    assert down["excursion_pct"] == pytest.approx(0.0, abs=0.05)
-    assert not down["stopped"]
-    assert up["least_pct"] == pytest.approx(100.0, abs=0.3)
+    assert result["before"] == pytest.approx(700e6, rel=1e-3)
+    assert result["after"] == pytest.approx(750e6, rel=1e-3)
+    assert result["excursion_pct"] == pytest.approx(18.75, abs=0.2)
+    assert result["least_pct"] == pytest.approx(100.0, abs=0.3)
+    assert not result["stopped"]
 
 
-def test_least_frequency_is_a_share_of_the_slower_static():
-    # 560 MHz for 5 ns after the up step and 630 MHz after the down step, against 700 MHz
-    data = run_of(700e6, 750e6, overshoot=560e6, back_overshoot=630e6)
-    (_, _, up), (_, _, down) = bandstep.analyse(data, static_of(750e6), 15, "both")
-    assert up["least_pct"] == pytest.approx(80.0, abs=0.5)
-    assert down["least_pct"] == pytest.approx(90.0, abs=0.5)
-    assert up["excursion_pct"] == pytest.approx(0.0, abs=0.05)
-    assert not up["stopped"] and not down["stopped"]
-    for steps in ([up, down], [down, up]):
-        assert bandstep.summary(steps)["least_pct"] == pytest.approx(80.0, abs=0.5)
+def test_known_dip_before_and_after_release():
+    _, step, release, _ = bandstep.sequence(15, "down", CYCLES)
+    # 16 to 15: 750 to 700 MHz, a 5 ns dip to 595 MHz after the step and one to 665 MHz after release
+    extra = [(step + 10e-9, 595e6), (step + 15e-9, 700e6), (release + 10e-9, 665e6), (release + 15e-9, 700e6)]
+    data = run_of(750e6, 700e6, direction="down", extra=extra)
+    start, finish, result = bandstep.analyse(data, static_of(700e6), 15, "down", CYCLES)
+    assert (start, finish) == (16, 15)
+    assert result["least_pct"] == pytest.approx(85.0, abs=0.3)
+    assert result["released_least_pct"] == pytest.approx(95.0, abs=0.3)
+    assert result["excursion_pct"] == pytest.approx(0.0, abs=0.05)
 
 
-def test_excursion_is_judged_against_the_larger_static_frequency():
-    # down step with an overshoot: 800 MHz over 750 MHz, not over the final 700 MHz
-    results = bandstep.analyse(run_of(750e6, 700e6, overshoot=800e6), static_of(700e6), 15, "both")
-    up = results[0][2]
-    assert up["before"] == pytest.approx(750e6, rel=1e-3)
-    assert up["after"] == pytest.approx(700e6, rel=1e-3)
-    assert up["excursion_pct"] == pytest.approx(6.25, abs=0.2)
-
-
-def test_clean_steps_give_zero():
-    results = bandstep.analyse(run_of(700e6, 760e6), static_of(760e6), 15, "both")
-    for _, _, result in results:
-        assert result["excursion_pct"] == pytest.approx(0.0, abs=0.05)
-        assert not result["stopped"]
-    assert bandstep.summary([result for _, _, result in results])["ring_stops"] == 0
+def test_clean_step_gives_zero():
+    start, finish, result = bandstep.analyse(run_of(700e6, 760e6), static_of(760e6), 15, "up", CYCLES)
+    assert result["excursion_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["least_pct"] == pytest.approx(100.0, abs=0.3)
+    assert result["settle_pct"] == pytest.approx(0.0, abs=0.05)
+    assert not result["stopped"]
 
 
 def test_stopped_ring_is_counted():
-    _, (up, down), stop = bandstep.sequence(15, "both")
+    _, step, _, _ = bandstep.sequence(15, "up", CYCLES)
     data = run_of(700e6, 750e6)
-    # differential held at zero for 8 ns after the first step, then the ring restarts
-    held = (data[:, 0] > up) & (data[:, 0] < up + 8e-9)
+    # differential held at zero for 8 ns after the step, then the ring restarts
+    held = (data[:, 0] > step) & (data[:, 0] < step + 8e-9)
     data[held, 1] = data[held, 2] = 1.2
-    results = bandstep.analyse(data, static_of(750e6), 15, "both")
-    assert results[0][2]["stopped"]
-    assert results[0][2]["longest"] > 8e-9
-    assert not results[1][2]["stopped"]
-    assert bandstep.summary([result for _, _, result in results])["ring_stops"] == 1
+    _, _, result = bandstep.analyse(data, static_of(750e6), 15, "up", CYCLES)
+    assert result["stopped"]
+    assert result["longest"] > 8e-9
 
 
 def test_missed_cycle_is_counted():
+    _, step, _, _ = bandstep.sequence(15, "up", CYCLES)
     # one cycle at a third of the slower frequency, then back
-    data = run_of(700e6, 750e6, back_overshoot=700e6 / 3, width=3 / 700e6)
-    results = bandstep.analyse(data, static_of(750e6), 15, "both")
-    assert not results[0][2]["stopped"]
-    assert results[1][2]["stopped"]
+    data = run_of(700e6, 750e6, extra=[(step + 20e-9, 700e6 / 3), (step + 20e-9 + 3 / 700e6, 750e6)])
+    _, _, result = bandstep.analyse(data, static_of(750e6), 15, "up", CYCLES)
+    assert result["stopped"]
 
 
 def test_ring_that_never_restarts():
-    _, (up, _), _ = bandstep.sequence(15, "both")
+    _, step, _, _ = bandstep.sequence(15, "up", CYCLES)
     data = run_of(700e6, 750e6)
-    data[data[:, 0] > up + 1e-9, 1:3] = 1.2
-    results = bandstep.analyse(data, static_of(750e6), 15, "both")
-    assert math.isnan(results[0][2]["settle_pct"])
-    assert results[0][2]["stopped"] and results[1][2]["stopped"]
+    data[data[:, 0] > step + 1e-9, 1:3] = 1.2
+    _, _, result = bandstep.analyse(data, static_of(750e6), 15, "up", CYCLES)
+    assert math.isnan(result["settle_pct"])
+    assert result["stopped"]
 
 
 def test_summary_picks_the_worst_in_either_order():
-    small = {"excursion_pct": 3.0, "stopped": False, "settle_pct": 4.0, "from": 7, "to": 8}
-    large = {"excursion_pct": 30.0, "stopped": True, "settle_pct": 0.5, "from": 15, "to": 16}
+    small = {"excursion_pct": 0.3, "stopped": False, "settle_pct": 0.4, "least_pct": 91.0, "from": 7, "to": 8}
+    large = {"excursion_pct": 3.0, "stopped": True, "settle_pct": 0.1, "least_pct": 99.0, "from": 16, "to": 15}
     for steps in ([small, large], [large, small]):
         result = bandstep.summary(steps)
-        assert result["excursion_pct"] == 30.0
-        assert (result["worst"]["from"], result["worst"]["to"]) == (15, 16)
+        assert result["excursion_pct"] == 3.0
+        assert (result["worst"]["from"], result["worst"]["to"]) == (16, 15)
+        assert result["least_pct"] == 91.0
+        assert (result["lowest"]["from"], result["lowest"]["to"]) == (7, 8)
         assert result["ring_stops"] == 1
-        assert result["settle_max_pct"] == 4.0
+        assert result["settle_max_pct"] == 0.4
 
 
 def test_truncated_or_garbled_data_fails():
     data = run_of(700e6, 750e6)
     with pytest.raises(ValueError):
-        bandstep.analyse(data[: len(data) // 2], static_of(750e6), 15, "both")
+        bandstep.analyse(data[: len(data) // 2], static_of(750e6), 15, "up", CYCLES)
     with pytest.raises(ValueError):
-        bandstep.analyse(data[:, :4], static_of(750e6), 15, "both")
+        bandstep.analyse(data[:, :4], static_of(750e6), 15, "up", CYCLES)
     with pytest.raises(ValueError):
-        bandstep.analyse(data, static_of(750e6)[:100], 15, "both")
+        bandstep.analyse(data, static_of(750e6)[:100], 15, "up", CYCLES)
     with pytest.raises(ValueError):
         bandstep.summary([])
 
 
 def test_static_frequency_after_comes_from_its_own_run():
     # the step run is still 10 MHz short when it ends; the static run gives the true 750 MHz
-    _, (up,), stop = bandstep.sequence(15, "up")
-    data = ring(piecewise((0.0, 700e6), (up, 900e6), (up + 5e-9, 740e6)), stop)
-    (start, finish, result), = bandstep.analyse(data, static_of(750e6), 15, "up")
-    assert (start, finish) == (15, 16)
-    assert result["before"] == pytest.approx(700e6, rel=1e-3)
+    _, step, _, _ = bandstep.sequence(15, "up", CYCLES)
+    data = run_of(700e6, 740e6, extra=[(step, 900e6), (step + 5e-9, 740e6)])
+    _, _, result = bandstep.analyse(data, static_of(750e6), 15, "up", CYCLES)
     assert result["after"] == pytest.approx(750e6, rel=1e-3)
     assert result["excursion_pct"] == pytest.approx(18.75, abs=0.2)
     assert result["settle_pct"] == pytest.approx(1.25, abs=0.05)
     # a static run in which the ring never starts counts the step as a stop
     dead = static_of(750e6)
     dead[:, 1:3] = 1.2
-    (_, _, result), = bandstep.analyse(data, dead, 15, "up")
+    _, _, result = bandstep.analyse(data, dead, 15, "up", CYCLES)
     assert math.isnan(result["after"]) and result["stopped"]
+
+
+def test_stopped_ring_resting_near_zero_gives_no_crossings():
+    _, step, _, _ = bandstep.sequence(15, "up", CYCLES)
+    data = run_of(700e6, 750e6)
+    after = data[:, 0] > step + 1e-9
+    # a few millivolts of ringing at 25 GHz where the ring has stopped
+    ripple = 0.003 * np.sin(2 * np.pi * 25e9 * data[after, 0])
+    data[after, 1] = 1.2 + ripple
+    data[after, 2] = 1.2 - ripple
+    _, _, result = bandstep.analyse(data, static_of(750e6), 15, "up", CYCLES)
+    assert math.isnan(result["settle_pct"])
+    assert result["stopped"]
+    # at most the 50 MHz of the ring's last nanosecond at the new code, never the ripple
+    assert result["excursion_pct"] < 6.25
+    time = np.linspace(0, 10e-9, 2001)
+    # the last rise, at 9.99 ns, never reaches the hysteresis
+    found = bandstep.zero_crossings(time, 0.3 * np.sin(2 * np.pi * 500e6 * time) + 0.01)
+    assert found.size == 9
+    assert np.diff(found[::2]) == pytest.approx(np.full(4, 2e-9), abs=1e-12)
 
 
 # BENCH
 
-def fake_run(monkeypatch, writer):
+def fake_run(monkeypatch, writer, cycles=CYCLES):
     def run(corner, deck, name, timeout=None):
         assert name == "bandstep"
         writer(corner)
         return {}
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(bandstep, "deck", lambda corner, voltages, steps, cycles: "")
+    monkeypatch.setattr(bandstep, "fast_cycles", lambda: cycles)
+
+
+def write_step(corner, level, boundary, data, static):
+    np.savetxt(corner.directory / bandstep.data_name(level, boundary), data, fmt="%.12e")
+    np.savetxt(corner.directory / bandstep.data_name(level, boundary, static=True), static, fmt="%.12e")
 
 
 def test_run_prints_the_figures(tmp_path, monkeypatch, capsys):
+    _, step, _, _ = bandstep.sequence(15, "up", CYCLES)
+
     def writer(corner):
-        for level in bandstep.LEVELS:
-            for boundary in bandstep.BOUNDARIES:
-                overshoot = 900e6 if (level, boundary) == ("V_L", 15) else None
-                data = run_of(700e6, 750e6, overshoot=overshoot)
-                np.savetxt(corner.directory / bandstep.data_name(level, boundary), data, fmt="%.12e")
-                np.savetxt(corner.directory / bandstep.data_name(level, boundary, static=True),
-                           static_of(750e6), fmt="%.12e")
+        write_step(corner, "V_L", 15, run_of(700e6, 750e6, extra=[(step, 900e6), (step + 5e-9, 750e6)]),
+                   static_of(750e6))
+        write_step(corner, "V_H", 7, run_of(750e6, 700e6, 7, "down", [(step + 20e-9, 630e6), (step + 25e-9, 700e6)]),
+                   static_of(700e6))
     fake_run(monkeypatch, writer)
-    bandstep.run(make_corner(tmp_path))
+    bandstep.run(make_corner(tmp_path), [("V_L", 15), ("V_H", 7)])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
     assert float(lines["excursion_pct"]) == pytest.approx(18.75, abs=0.2)
     assert float(lines["ring_stops"]) == 0
+    assert float(lines["least_pct"]) == pytest.approx(90.0, abs=0.3)
     assert float(lines["settle_max_pct"]) == pytest.approx(0.0, abs=0.05)
-    # the fake runs never fall below 700 MHz or rise past 750 MHz after a step
-    assert 100.0 - 0.3 < float(lines["least_pct"]) < 100 * 750 / 700
     assert (lines["worst_from"], lines["worst_to"]) == ("15", "16")
 
 
-@pytest.mark.parametrize("temp, expected", [(-40.0, [15, 23]), (27.0, [15, 23]), (99.0, [15, 23]),
-                                            (100.0, [15]), (125.0, [15])])
-def test_hot_conditions_step_the_band4_carry_alone(tmp_path, monkeypatch, temp, expected):
-    corner = spice.Corner(name="tt", process="tt", vdd=1.8, temp=temp, header=tmp_path / "header.spice",
-                          netlist=tmp_path / "cells.spice", directory=tmp_path)
-    assert bandstep.bench_boundaries(corner) == expected
+def test_run_takes_the_chosen_step_and_the_logic_cycles(tmp_path, monkeypatch):
     asked = []
+    monkeypatch.setattr(bandstep, "fast_cycles", lambda: 24)
     monkeypatch.setattr(bandstep, "measure_steps",
-                        lambda corner, boundaries, directions: asked.append(boundaries) or ({}, []))
+                        lambda corner, steps, cycles: asked.append((steps, cycles)) or ({}, []))
+    corner = make_corner(tmp_path, process="ss", temp=-40.0)
     with pytest.raises(ValueError):
         bandstep.run(corner)
-    assert asked == [expected]
+    assert asked == [(bandstep.bench_steps(corner), 24)]
+
+
+def test_missing_fast_cycles_stop_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(bandstep, "LOGIC", tmp_path / "punvo_logic.sv")
+    (tmp_path / "punvo_logic.sv").write_text("module punvo_logic;\nendmodule\n")
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("ran without FAST_CYCLES"))
+    with pytest.raises(ValueError, match="FAST_CYCLES"):
+        bandstep.run(make_corner(tmp_path))
 
 
 @pytest.mark.parametrize("content", [None, "", "0 1 2\n0 1\n"])
 def test_missing_or_empty_data_fails(tmp_path, monkeypatch, content):
     def writer(corner):
         if content is not None:
-            for level in bandstep.LEVELS:
-                for boundary in bandstep.BOUNDARIES:
-                    (corner.directory / bandstep.data_name(level, boundary)).write_text(content)
-                    np.savetxt(corner.directory / bandstep.data_name(level, boundary, static=True),
-                               static_of(750e6), fmt="%.12e")
+            (corner.directory / bandstep.data_name("V_L", 15)).write_text(content)
+            np.savetxt(corner.directory / bandstep.data_name("V_L", 15, static=True), static_of(750e6), fmt="%.12e")
     fake_run(monkeypatch, writer)
     with pytest.raises(ValueError):
-        bandstep.run(make_corner(tmp_path))
+        bandstep.run(make_corner(tmp_path), [("V_L", 15)])
 
 
 def test_old_data_is_removed_before_the_run(tmp_path, monkeypatch):
-    good = run_of(700e6, 750e6)
-    for level in bandstep.LEVELS:
-        for boundary in bandstep.BOUNDARIES:
-            np.savetxt(tmp_path / bandstep.data_name(level, boundary), good, fmt="%.12e")
-            np.savetxt(tmp_path / bandstep.data_name(level, boundary, static=True), static_of(750e6), fmt="%.12e")
+    write_step(make_corner(tmp_path), "V_L", 15, run_of(700e6, 750e6), static_of(750e6))
     fake_run(monkeypatch, lambda corner: None)
     with pytest.raises(ValueError):
-        bandstep.run(make_corner(tmp_path))
+        bandstep.run(make_corner(tmp_path), [("V_L", 15)])
 
 
 # CROSSINGS
@@ -374,26 +443,6 @@ def test_crossing_table_names_failures():
     text = crossings.table(rows)
     assert "fails: least overlap -3.0%" in text and "overlap_min_pct -3" in text
     assert set(crossings.CROSSINGS) == {"ss_cold", "ff_hot_1v71", "ff_hot_1v89", "ss_rc_low", "ff_rc_high"}
-
-
-def test_stopped_ring_resting_near_zero_gives_no_crossings():
-    _, (up, _), _ = bandstep.sequence(15, "both")
-    data = run_of(700e6, 750e6)
-    after = data[:, 0] > up + 1e-9
-    # a few millivolts of ringing at 25 GHz where the ring has stopped
-    ripple = 0.003 * np.sin(2 * np.pi * 25e9 * data[after, 0])
-    data[after, 1] = 1.2 + ripple
-    data[after, 2] = 1.2 - ripple
-    results = bandstep.analyse(data, static_of(750e6), 15, "both")
-    assert math.isnan(results[0][2]["settle_pct"])
-    assert results[0][2]["stopped"]
-    # at most the 50 MHz of the ring's last nanosecond at the new code, never the ripple
-    assert bandstep.summary([result for _, _, result in results])["excursion_pct"] < 6.25
-    time = np.linspace(0, 10e-9, 2001)
-    # the last rise, at 9.99 ns, never reaches the hysteresis
-    found = bandstep.zero_crossings(time, 0.3 * np.sin(2 * np.pi * 500e6 * time) + 0.01)
-    assert found.size == 9
-    assert np.diff(found[::2]) == pytest.approx(np.full(4, 2e-9), abs=1e-12)
 
 
 def test_crossing_band_table_names_a_backward_step(tmp_path, monkeypatch):

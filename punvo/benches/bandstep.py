@@ -1,4 +1,4 @@
-"""Band steps of the ring at the window edges: overshoot and stops from the ring's zero crossings."""
+"""Band steps of the ring at the window edges, driven as the logic drives them: dips, overshoot and stops."""
 
 import math
 import re
@@ -9,23 +9,18 @@ from punvo import measure, spice
 from punvo.benches import window
 
 DECK = spice.ROOT / "benches" / "bandstep.sp"
+LOGIC = spice.ROOT / "rtl" / "punvo_logic.sv"
 TARGET = 800e6
 CODES = 32
-# Each step gets 160 ns. The band4 carry and the band3 carry at the top of the range, each with a
-# load segment, keep the bench within its CPU budget. At 125 C, where the band3 carry moved the ring
-# least in development runs, the band4 carry runs alone. segment_run() takes every segment boundary
-# and full_run() every multi-bit step.
-BOUNDARIES = [15, 23]           # code k and k + 1
-HOT_BOUNDARIES = [15]
-HOT = 100.0                     # degrees C
-SEGMENT_BOUNDARIES = [7, 15, 23]
+REFERENCE_PERIOD = 20e-9
 FIRST = 10e-9                   # start-up and static reading at the first code
-SEGMENT = 160e-9                # after each step
-STATIC = 5e-9                   # tail of each segment that gives its static frequency
+AFTER = 60e-9                   # after bias_fast falls, while the ring filters take over
+STATIC = 5e-9                   # tail of a stretch that gives its static frequency
 MAX_STEP = 20e-12               # 50 points a cycle at 1 GHz
-EDGE = 100e-12                  # band bit edges into the kit buffers
+EDGE = 100e-12                  # leg and bias_fast edges into the kit buffers
+START_FAST = (100e-12, 300e-12)  # bias_fast high for the operating point, then low as in lock
 STOP_RATIO = 1.5                # a period this much longer than the slower static one is a stop
-COLUMNS = 6                     # time, outp, outn, clock, vload, nbias
+COLUMNS = 6                     # time, outp, outn, vload, ring_vload, ring_tailbias
 HYSTERESIS = 0.05               # volts of differential output either side of zero
 LEVELS = {"V_L": "low_fall", "V_H": "high_rise"}
 BLOCKS = ["punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco"]
@@ -33,39 +28,72 @@ NODES = {"vss": "0", "ring_p": "outp", "ring_n": "outn"}   # top level net to be
 # The band machine steps up only while comp_lo is set and down only while comp_hi is set.
 DIRECTIONS = {"V_L": "up", "V_H": "down"}
 
+# Every segment boundary and one step inside a segment, up at V_L and down at V_H, outside CI.
+SEGMENT_BOUNDARIES = [7, 15, 23]
+INSIDE = 11
+# CI takes one step at each condition, the one that came closest to a limit in the development
+# runs of make bandstep-segments, which holds the bench near 20 CPU-minutes a sign-off run.
+CI_STEPS = {
+    ("tt", "cold"): ("V_H", 15),
+    ("tt", "hot"): ("V_L", 7),
+    ("ss", "cold"): ("V_H", 15),
+    ("ss", "hot"): ("V_L", 15),
+    ("ff", "cold"): ("V_H", 23),
+    ("ff", "hot"): ("V_L", 15),
+}
+HOT = 50.0                      # degrees C
+
 
 # STEP SEQUENCE
 
-def multi_bit_steps():
-    """Codes k whose step to k + 1 flips more than one band bit."""
-    return [code for code in range(CODES - 1) if bin(code ^ (code + 1)).count("1") > 1]
+def fast_cycles(path=None):
+    """Reference cycles that the logic holds bias_fast high after a band change, from the RTL."""
+    path = LOGIC if path is None else path
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"no logic source at {path}") from error
+    found = re.findall(r"localparam\s+int\s+FAST_CYCLES\s*=\s*(\d+)\s*;", text)
+    if len(found) != 1:
+        raise ValueError(f"{path.name} gives FAST_CYCLES {len(found)} times")
+    cycles = int(found[0])
+    if cycles < 1:
+        raise ValueError(f"FAST_CYCLES of {cycles} leaves the ring filters in during a band step")
+    return cycles
 
 
-def sequence(boundary, direction):
-    """Codes, step times and stop time of one run across the boundary between k and k + 1:
-    up, down, or both (k, k + 1 and back to k)."""
+def sequence(boundary, direction, cycles):
+    """Codes, step time, fall of bias_fast and stop time of one step across the boundary
+    between k and k + 1."""
     if not 0 <= boundary < CODES - 1:
         raise ValueError(f"no band step from code {boundary}")
-    codes = {"up": [boundary, boundary + 1], "down": [boundary + 1, boundary],
-             "both": [boundary, boundary + 1, boundary]}.get(direction)
+    codes = {"up": [boundary, boundary + 1], "down": [boundary + 1, boundary]}.get(direction)
     if codes is None:
-        raise ValueError(f"direction {direction!r} is not up, down or both")
-    steps = [FIRST + index * SEGMENT for index in range(len(codes) - 1)]
-    return codes, steps, FIRST + len(steps) * SEGMENT
+        raise ValueError(f"direction {direction!r} is not up or down")
+    release = FIRST + cycles * REFERENCE_PERIOD
+    return codes, FIRST, release, release + AFTER
 
 
-def bit_waves(codes, steps, vdd):
-    """PWL points (time, volts) of each of the five band bits."""
-    if len(steps) != len(codes) - 1:
-        raise ValueError("one step time is needed between each pair of codes")
-    waves = []
-    for bit in range(5):
-        levels = [vdd * ((code >> bit) & 1) for code in codes]
-        points = [(0.0, levels[0])]
-        for time, before, after in zip(steps, levels, levels[1:]):
-            points += [(time, before), (time + EDGE, after)]
-        waves.append(points)
+def leg_waves(codes, step, vdd):
+    """PWL points (time, volts) of each leg: leg j is high while the code is j or more."""
+    waves = {}
+    for leg in range(1, CODES):
+        before, after = (vdd * (code >= leg) for code in codes)
+        points = [(0.0, before), (step, before)]
+        if after != before:
+            points.append((step + EDGE, after))
+        waves[leg] = points
     return waves
+
+
+def fast_wave(vdd, step=None, release=None):
+    """bias_fast: high for the operating point, low in lock, and high from the step to the release."""
+    points = [(0.0, vdd), (START_FAST[0], vdd), (START_FAST[1], 0.0)]
+    if step is not None:
+        if release is None or release <= step + EDGE:
+            raise ValueError("bias_fast must fall after it rises")
+        points += [(step, 0.0), (step + EDGE, vdd), (release, vdd), (release + EDGE, 0.0)]
+    return points
 
 
 def edge_voltages(corner):
@@ -83,49 +111,71 @@ def data_name(level, boundary, static=False):
 
 
 def blocks(top_text):
-    """Instance lines of the bias, tail DAC, replica and ring as the top level wires them."""
+    """Instance lines of the bias, tail DAC, replica and ring as the top level wires them,
+    and the top level's wire loads on their nets."""
     text = re.sub(r"\n\+", " ", top_text)
-    found = {}
+    found, wires, nets = {}, [], set()
     for line in text.splitlines():
         tokens = line.split("$")[0].split()
         if tokens and tokens[0].lower().startswith("x") and tokens[-1] in BLOCKS:
             if tokens[-1] in found:
                 raise ValueError(f"{tokens[-1]} is placed twice in the top level")
             found[tokens[-1]] = " ".join(NODES.get(token, token) for token in tokens)
+            nets.update(tokens[1:-1])
     missing = [name for name in BLOCKS if name not in found]
     if missing:
         raise ValueError("the top level has no " + ", ".join(missing))
-    return "\n".join(found[name] for name in BLOCKS)
+    for line in text.splitlines():
+        tokens = line.split("$")[0].split()
+        if len(tokens) == 4 and tokens[0].lower().startswith("c") and tokens[1] in nets - {"vdd", "vss"}:
+            wires.append(" ".join(NODES.get(token, token) for token in tokens))
+    return "\n".join([found[name] for name in BLOCKS] + wires)
 
 
-def _bits(codes, steps, vdd):
+def _pwl(points):
+    return " ".join(f"{time:.4e} {value:g}" for time, value in points)
+
+
+def _drive(steps):
+    """Leg sources: a kit buffer on every leg that some run of the deck steps, a plain source on the rest."""
+    stepped = {boundary + 1 for _, boundary in steps}
     lines = []
-    for bit, points in enumerate(bit_waves(codes, steps, vdd)):
-        pairs = " ".join(f"{time:.4e} {value:g}" for time, value in points)
-        lines.append(f"alter @vband{bit}[pwl] = [ {pairs} ]")
+    for leg in range(1, CODES):
+        if leg in stepped:
+            lines += [f"vleg{leg} leg{leg}_in 0 pwl(0 0 1n 0)",
+                      f"xbuffer_leg{leg} leg{leg}_in 0 0 vdd vdd leg{leg} sky130_fd_sc_hd__buf_2"]
+        else:
+            lines.append(f"vleg{leg} leg{leg} 0 pwl(0 0 1n 0)")
+    return "\n".join(lines)
+
+
+def _alters(codes, step, release, vdd):
+    lines = [f"alter @vleg{leg}[pwl] = [ {_pwl(points)} ]" for leg, points in leg_waves(codes, step, vdd).items()]
+    fast = fast_wave(vdd) if release is None else fast_wave(vdd, step, release)
+    lines.append(f"alter @vbias_fast[pwl] = [ {_pwl(fast)} ]")
     return lines
 
 
-def deck(corner, voltages, boundaries, directions=DIRECTIONS):
-    """The bench deck filled for this corner. Each boundary at each window edge gets a step run
-    and a static run that starts at the code the step ends on."""
+def deck(corner, voltages, steps, cycles):
+    """The bench deck filled for this corner. Each step (level, boundary) gets a step run and a
+    static run that starts at the code the step ends on."""
     runs = []
-    vectors = "v(outp) v(outn) v(clock) v(vload) v(nbias)"
-    for level in LEVELS:
+    vectors = "v(outp) v(outn) v(vload) v(ring_vload) v(ring_tailbias)"
+    for level, boundary in steps:
+        codes, step, release, stop = sequence(boundary, DIRECTIONS[level], cycles)
         runs.append(f"alter vctrl dc = {voltages[level]:.6f}")
-        for boundary in boundaries:
-            codes, steps, stop = sequence(boundary, directions[level])
-            runs += _bits(codes, steps, corner.vdd)
-            runs += [f"tran {MAX_STEP:.3g} {stop:.4e} 0 {MAX_STEP:.3g}",
-                     f"wrdata {data_name(level, boundary)} {vectors}"]
-            runs += _bits([codes[1], codes[1]], [FIRST], corner.vdd)
-            runs += [f"tran {MAX_STEP:.3g} {FIRST:.4e} 0 {MAX_STEP:.3g}",
-                     f"wrdata {data_name(level, boundary, static=True)} {vectors}"]
+        runs += _alters(codes, step, release, corner.vdd)
+        runs += [f"tran {MAX_STEP:.3g} {stop:.4e} 0 {MAX_STEP:.3g}",
+                 f"wrdata {data_name(level, boundary)} {vectors}"]
+        runs += _alters([codes[1], codes[1]], step, None, corner.vdd)
+        runs += [f"tran {MAX_STEP:.3g} {FIRST:.4e} 0 {MAX_STEP:.3g}",
+                 f"wrdata {data_name(level, boundary, static=True)} {vectors}"]
     text = DECK.read_text()
     values = {
         "@INCLUDES@": corner.includes().rstrip(),
         "@V_MID@": f"{voltages['v_mid']:.6f}",
         "@V_CTRL@": f"{voltages['V_L']:.6f}",
+        "@LEGS@": _drive(steps),
         "@BLOCKS@": blocks(spice.TOP.read_text()),
         "@RUNS@": "\n".join(runs),
     }
@@ -215,22 +265,22 @@ def _frequencies(data, stop):
     return instantaneous(zero_crossings(time, data[:, 1] - data[:, 2]))
 
 
-def analyse(data, static_data, boundary, direction):
-    """The steps of one run: list of (from, to, result). Each code's static frequency comes
-    from the start of a run that begins at that code."""
-    codes, steps, stop = sequence(boundary, direction)
+def analyse(data, static_data, boundary, direction, cycles):
+    """(from, to, result) of one step run. The static frequency before comes from the start of
+    the step run, the one after from the start of a run that begins at the new code, and the
+    step is judged up to the end of the run, past the fall of bias_fast."""
+    codes, step, release, stop = sequence(boundary, direction, cycles)
     times, frequencies = _frequencies(data, stop)
     static_times, static_frequencies = _frequencies(static_data, FIRST)
-    statics = {codes[0]: static_frequency(times, frequencies, FIRST - STATIC, FIRST),
-               codes[1]: static_frequency(static_times, static_frequencies, FIRST - STATIC, FIRST)}
-    ends = steps[1:] + [stop]
-    results = []
-    for index, step in enumerate(steps):
-        before, after = statics[codes[index]], statics[codes[index + 1]]
-        result = judge_step(times, frequencies, step, ends[index], before, after)
-        result.update({"before": before, "after": after})
-        results.append((codes[index], codes[index + 1], result))
-    return results
+    before = static_frequency(times, frequencies, FIRST - STATIC, FIRST)
+    after = static_frequency(static_times, static_frequencies, FIRST - STATIC, FIRST)
+    result = judge_step(times, frequencies, step, stop, before, after)
+    # the share of the window after bias_fast falls, where the filters take over
+    released = (times > release) & (times <= stop)
+    result["released_least_pct"] = (100 * float(np.min(frequencies[released])) / min(before, after)
+                                     if np.any(released) and math.isfinite(min(before, after)) else math.nan)
+    result.update({"before": before, "after": after})
+    return codes[0], codes[1], result
 
 
 def summary(steps):
@@ -243,53 +293,65 @@ def summary(steps):
         raise ValueError("no band step has an excursion")
     worst = max(judged, key=lambda item: item["excursion_pct"])
     settles = [item["settle_pct"] for item in steps if math.isfinite(item["settle_pct"])]
-    leasts = [item["least_pct"] for item in steps if math.isfinite(item.get("least_pct", math.nan))]
+    leasts = [item for item in steps if math.isfinite(item.get("least_pct", math.nan))]
+    lowest = min(leasts, key=lambda item: item["least_pct"]) if leasts else None
     return {"excursion_pct": worst["excursion_pct"], "worst": worst,
             "ring_stops": sum(1 for item in steps if item["stopped"]),
-            "least_pct": min(leasts) if leasts else math.nan,
+            "least_pct": lowest["least_pct"] if lowest else math.nan, "lowest": lowest,
             "settle_max_pct": max(settles) if settles else math.nan}
 
 
 # BENCH
 
-def measure_steps(corner, boundaries=BOUNDARIES, directions=DIRECTIONS):
+def measure_steps(corner, steps, cycles):
     voltages = edge_voltages(corner)
-    for level in LEVELS:
-        for boundary in boundaries:
-            for static in (False, True):
-                path = corner.directory / data_name(level, boundary, static)
-                if path.exists():
-                    path.unlink()
-    spice.run(corner, deck(corner, voltages, boundaries, directions), "bandstep")
-    steps = []
-    for level in LEVELS:
-        for boundary in boundaries:
-            data = measure.read_wrdata(corner.directory / data_name(level, boundary))
-            static = measure.read_wrdata(corner.directory / data_name(level, boundary, static=True))
-            for start, finish, result in analyse(data, static, boundary, directions[level]):
-                result.update({"level": level, "from": start, "to": finish})
-                steps.append(result)
-    return voltages, steps
+    for level, boundary in steps:
+        for static in (False, True):
+            path = corner.directory / data_name(level, boundary, static)
+            if path.exists():
+                path.unlink()
+    spice.run(corner, deck(corner, voltages, steps, cycles), "bandstep")
+    results = []
+    for level, boundary in steps:
+        data = measure.read_wrdata(corner.directory / data_name(level, boundary))
+        static = measure.read_wrdata(corner.directory / data_name(level, boundary, static=True))
+        start, finish, result = analyse(data, static, boundary, DIRECTIONS[level], cycles)
+        result.update({"level": level, "from": start, "to": finish})
+        results.append(result)
+    return voltages, results
 
 
-def bench_boundaries(corner):
-    return HOT_BOUNDARIES if corner.temp >= HOT else BOUNDARIES
+def bench_steps(corner):
+    """The step that CI takes at this condition."""
+    key = (corner.process, "hot" if corner.temp >= HOT else "cold")
+    if key not in CI_STEPS:
+        raise ValueError(f"no band step is chosen for {corner.process} at {corner.temp:g} C")
+    return [CI_STEPS[key]]
 
 
-def run(corner, boundaries=None, directions=DIRECTIONS):
-    if boundaries is None:
-        boundaries = bench_boundaries(corner)
-    voltages, steps = measure_steps(corner, boundaries, directions)
-    for item in steps:
+def segment_steps():
+    return [(level, boundary) for boundary in SEGMENT_BOUNDARIES + [INSIDE] for level in LEVELS]
+
+
+def run(corner, steps=None):
+    cycles = fast_cycles()
+    if steps is None:
+        steps = bench_steps(corner)
+    voltages, results = measure_steps(corner, steps, cycles)
+    print(f"# bias_fast high for {cycles} reference cycles from each step, judged to {AFTER * 1e9:g} ns after it falls")
+    for item in results:
         print(f"# {item['level']} {item['from']:2d} to {item['to']:2d}: static {item['before'] / 1e6:7.1f} "
               f"to {item['after'] / 1e6:7.1f} MHz, peak {item['peak'] / 1e6:7.1f} MHz, "
-              f"excursion {item['excursion_pct']:6.2f} %, least {item['least_pct']:5.1f} % of the slower static, "
+              f"excursion {item['excursion_pct']:6.2f} %, least {item['least_pct']:5.1f} % of the slower static "
+              f"({item['released_least_pct']:5.1f} % after bias_fast falls), "
               f"longest period {item['longest'] * 1e9:.3f} ns, "
               f"stopped {int(item['stopped'])}, end of run {item['settle_pct']:.2f} % from static")
-    result = summary(steps)
-    worst = result["worst"]
+    result = summary(results)
+    worst, lowest = result["worst"], result["lowest"]
     print(f"# worst step {worst['from']} to {worst['to']} at {worst['level']} "
           f"({voltages[worst['level']]:.4f} V, ladder ratio of VDD)")
+    if lowest is not None:
+        print(f"# least after step {lowest['from']} to {lowest['to']} at {lowest['level']}")
     print(f"excursion_pct = {result['excursion_pct']:.3f}")
     print(f"ring_stops = {result['ring_stops']}")
     if math.isfinite(result["least_pct"]):
@@ -302,10 +364,5 @@ def run(corner, boundaries=None, directions=DIRECTIONS):
 
 
 def segment_run(corner):
-    """Every load segment boundary at both window edges."""
-    return run(corner, SEGMENT_BOUNDARIES)
-
-
-def full_run(corner):
-    """Every step that flips more than one band bit, up and down at both window edges."""
-    return run(corner, multi_bit_steps(), {level: "both" for level in LEVELS})
+    """Every load segment boundary and one step inside a segment, at both window edges."""
+    return run(corner, segment_steps())
