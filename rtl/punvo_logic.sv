@@ -115,7 +115,9 @@ module punvo_logic
   // TAIL DAC LEGS
   // The legs are registered, so a one-code step changes exactly one leg and no decode glitch
   // reaches the DAC. bias_fast then closes the ring filters' bypass for FAST_CYCLES, so the
-  // ring shares its tail bias and vload with the replica through the step.
+  // ring shares its tail bias and vload with the replica through the step. bias_fast also stays
+  // high through PRESET, where V_ctrl is held, so a restart's jump to the preset band settles
+  // with the filters bypassed.
   localparam int FAST_CYCLES = 16;
 
   logic [31:1]                        leg_next;
@@ -138,7 +140,7 @@ module punvo_logic
   // The watchdog holds V_ctrl at V_mid while the reference is missing, so that it
   // does not run to V_H and the band machine does not step the wrong way on its return.
   assign preset    = state == STATE_PRESET || state == STATE_HOLD || watchdog_fired;
-  assign bias_fast = pd || state == STATE_BIAS || fast_count != '0;
+  assign bias_fast = pd || state == STATE_BIAS || state == STATE_PRESET || fast_count != '0;
 
   // pfd_en follows the state on the falling reference edge. Released with the state, it rose a few
   // hundred picoseconds after a rising edge and raced that edge through the PFD's input gate.

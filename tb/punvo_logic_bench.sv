@@ -126,7 +126,7 @@ module punvo_logic_bench;
   always @(posedge in_bias) restarts++;
 
   // The legs follow the band one reference cycle later as its thermometer code, and bias_fast stays
-  // high for FAST_CYCLES cycles from every change of the legs.
+  // high through PRESET and for FAST_CYCLES cycles from every change of the legs.
   localparam int FAST_CYCLES = 16;
 
   int          leg_errors = 0, fast_errors = 0, leg_changes = 0, fast_left = 0;
@@ -152,9 +152,9 @@ module punvo_logic_bench;
       leg_changes++;
       fast_left = FAST_CYCLES;
     end
-    if (fast_left > 0) begin
+    if (fast_left > 0 || state == STATE_PRESET) begin
       if (bias_fast !== 1'b1) fast_errors++;
-      fast_left--;
+      if (fast_left > 0) fast_left--;
     end
     band_sampled = band;
     leg_sampled  = leg;
@@ -186,7 +186,7 @@ module punvo_logic_bench;
 
   task automatic end_case();
     check(leg_errors == 0, $sformatf("%0d cycles with the legs off the band's thermometer code", leg_errors));
-    check(fast_errors == 0, $sformatf("%0d cycles with bias_fast low within %0d cycles of a leg change",
+    check(fast_errors == 0, $sformatf("%0d cycles with bias_fast low in PRESET or within %0d cycles of a leg change",
                                       fast_errors, FAST_CYCLES));
     $display("result %s %s", case_name, case_failures == 0 ? "pass" : "fail");
   endtask

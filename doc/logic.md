@@ -19,7 +19,7 @@ We assert the core reset from pd directly, so a pd pulse between two reference e
 | state | STATUS[7:5] | outputs | leaves when |
 |---|---|---|---|
 | BIAS | 0 | bias_fast | 64 reference cycles |
-| PRESET | 1 | preset, band loaded every cycle | 100 reference cycles |
+| PRESET | 1 | preset, bias_fast, band loaded every cycle | 100 reference cycles |
 | RELEASE | 2 | pfd_en, band machine wait loaded | next cycle |
 | TRACK | 3 | pfd_en, band machine and lock detector active | reference lost, restart |
 | HOLD | 4 | preset, PFD off, band kept | 100 reference cycles after the watchdog flag clears |
@@ -41,7 +41,7 @@ The pump code is icp = pump_code(band) from the tables package, and the preset b
 
 ## Tail DAC legs
 
-The tail DAC is unary, so the logic sends the band as a thermometer code, leg[31:1], with leg[j] set while the band is j or more. The legs are registered one reference cycle after the band, so a one-code step changes exactly one leg and no decode glitch reaches the DAC. On the edge where any leg changes (a step, a preset, an override, a restart) a counter loads FAST_CYCLES = 16, and bias_fast stays high until it runs out. bias_fast closes the bypass switches of the ring's tail and vload filters, so the ring shares its bias with the replica through the 320 ns of a step and the filters take over with the new values settled. In pd and reset the legs are all clear.
+The tail DAC is unary, so the logic sends the band as a thermometer code, leg[31:1], with leg[j] set while the band is j or more. The legs are registered one reference cycle after the band, so a one-code step changes exactly one leg and no decode glitch reaches the DAC. On the edge where any leg changes (a step, a preset, an override, a restart) a counter loads FAST_CYCLES = 16, and bias_fast stays high until it runs out. bias_fast is also high through PRESET, where V_ctrl is held anyway, so the jump to the preset band after an N change settles with the filters bypassed. bias_fast closes the bypass switches of the ring's tail and vload filters, so the ring shares its bias with the replica through the 320 ns of a step and the filters take over with the new values settled. In pd and reset the legs are all clear.
 
 The band itself stays a 5-bit register, for the BAND read-back, the pump table and the model.
 
@@ -106,7 +106,7 @@ The logic bench (`python3 -m punvo.benches.logic`, bench logic in signoff/punvo.
 | slip_after_lock | open loop, feedback 1% slow after lock | lock falls and loss_of_lock is set within 10 us |
 | feedback_half_and_quarter_rate | open loop, feedback at 25 and then 12.5 MHz for 30 us each | the watchdog never fires, lock never set |
 
-Every case of the closed loop also counts band wraps, band moves of more than one code in TRACK and a PRESET band that differs from the table or the override. Every case of either loop also checks, at each falling reference edge outside pd and reset, that the legs equal the thermometer code of the band one cycle earlier, and that bias_fast is high for the 16 cycles that follow each change of the legs. A development copy with the legs one code low and with FAST_CYCLES at 12 failed these checks in every case with steps (985 to 1420 cycles off the code, 4 to 8 cycles of bias_fast low).
+Every case of the closed loop also counts band wraps, band moves of more than one code in TRACK and a PRESET band that differs from the table or the override. Every case of either loop also checks, at each falling reference edge outside pd and reset, that the legs equal the thermometer code of the band one cycle earlier, and that bias_fast is high in PRESET and for the 16 cycles that follow each change of the legs. Development copies with the legs one code low, with FAST_CYCLES at 12, and with bias_fast low in PRESET failed these checks (985 to 1420 cycles off the code, 4 to 8 and 100 cycles of bias_fast low).
 
 ## Results
 
@@ -115,7 +115,7 @@ From a development run of the logic bench with the thermometer legs, `python3 -m
 | figure | value |
 |---|---|
 | lint warnings | 0 |
-| Yosys cells (generic gates and flops, one clock gate) | 765 |
+| Yosys cells (generic gates and flops, one clock gate) | 772 |
 | cells mapped to sky130_fd_sc_hd at tt, 25 C (development run before the legs, outside the bench) | 534, 5513 um2 |
 | unknown outputs after reset | 0 |
 | cases run | 20 |
