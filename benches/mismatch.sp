@@ -1,4 +1,4 @@
-* punvo comparator offsets and pump matching, one mismatch sample, @CORNER@, @VDD@ V, @TEMP@ C
+* punvo comparator offsets, pump matching and window trips, one mismatch sample, @CORNER@, @VDD@ V, @TEMP@ C
 @INCLUDES@
 .options method=trap
 vdd vdd 0 {vdd}
@@ -38,6 +38,6 @@ op
 let dn_current = i(vhold)
 echo "dn_current_a = $&dn_current"
 tran 10n @STOP@ 0 @MAX_STEP@
-wrdata @DATA@ v(xwindow.vctrl_filtered) v(xwindow.tap_high_upper) v(xwindow.tap_low_lower) v(comp_hi) v(comp_lo)
+wrdata @DATA@ v(xwindow.vctrl_filtered) v(xwindow.tap_high_upper) v(xwindow.tap_low_lower) v(comp_hi) v(comp_lo) v(vctrl) v(vmid)
 .endc
 .end

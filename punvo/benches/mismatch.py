@@ -1,16 +1,37 @@
-"""Mismatch sample: window comparator offsets and pump up/down matching at V_mid."""
+"""Mismatch sample: window comparator offsets, pump up/down matching, and the ring at its load segment boundaries."""
 
 import numpy as np
 
 from punvo import measure, spice
-from punvo.benches import pump
+from punvo.benches import pump, vco
 
 RATE = 2e3                     # V/s through each trip: 0.16 mV of lag for an 80 ns comparator
 FAST_RATE = 100e3              # V/s between trips
 SPAN = 0.02                    # slow ramp this far either side of each nominal trip, volts
 MAX_STEP = 20e-9
 WINDOW_BLOCKS = {"xbias", "xwindow"}
+WINDOW_COLUMNS = 7             # vctrl_filtered, both taps, comp_hi, comp_lo, vctrl, vmid
 
+# RING RUNS
+# Each code's run is timed in cycles of a period guess, the period at V_L of the code before less the
+# expected rise, so every level gets at least 50 points a cycle. The ring starts at V_L, where its
+# cycles are shortest. It is steady about one cycle after the kick and within half a cycle of a V_ctrl
+# step, and each level's frequency comes from the part of its segment after that.
+RING_DECK = spice.ROOT / "benches" / "mismatch_ring.sp"
+BOUNDARIES = (8, 16, 24)       # first code of each load segment
+FIRST_PERIOD = 1.85e-9         # code 7 at V_L, 1.67 ns at tt, with room for a slow sample
+FIRST_STEPS = 65               # points of that guess, for a sample 10 % fast
+PAIR_RATIO = 1.08              # rise of f at V_L across a boundary, for the guess
+SEGMENT_RATIO = 1.21           # rise from the first code of a segment to its last
+START_CYCLES = 2.6             # kick, start-up and V_L
+START_SETTLE = 1.2
+MID_CYCLES = 2.1
+HIGH_CYCLES = 2.3
+SEGMENT_SETTLE = 0.6
+STEPS_PER_CYCLE = 50
+RING_COLUMNS = 9               # time, stage1_p, stage1_n, stage2_p, stage2_n, outp, outn, clock, vctrl
+
+# WINDOW AND PUMP
 
 def ramp(corner):
     """PWL corners (time, volts) from V_mid up through V_H and down through V_L."""
@@ -36,21 +57,190 @@ def deck(corner, data_path):
         STOP=f"{points[-1][0] + 0.2e-6:.6e}", MAX_STEP=f"{MAX_STEP:g}", DATA=data_path))
 
 
-def offsets(data, vdd):
-    """(upper, lower) comparator offsets in volts: V_ctrl at the comparator's input less its
-    ladder tap, at the one rising edge of comp_hi and of comp_lo."""
-    (time, vctrl), (_, tap_high), (_, tap_low), (_, high), (_, low) = data
-    time, vctrl, tap_high, tap_low, high, low = measure.unique_times(time, vctrl, tap_high, tap_low, high, low)
-    result = []
-    for name, output, tap in (("comp_hi", high, tap_high), ("comp_lo", low, tap_low)):
+def window_levels(data, vdd):
+    """Comparator offsets and trips from the window ramp, in volts.
+    offset_high and offset_low are V_ctrl at the comparator's input less its ladder tap, at the one
+    rising edge of comp_hi and of comp_lo. v_high_rise and v_low_fall are V_ctrl at the window's pin at
+    those edges, and v_mid is the median of the window's vmid output."""
+    if len(data) != WINDOW_COLUMNS:
+        raise ValueError(f"{len(data)} window vectors, expected {WINDOW_COLUMNS}")
+    (time, filtered), (_, tap_high), (_, tap_low), (_, high), (_, low), (_, vctrl), (_, vmid) = data
+    time, filtered, tap_high, tap_low, high, low, vctrl, vmid = measure.unique_times(
+        time, filtered, tap_high, tap_low, high, low, vctrl, vmid)
+    result = {}
+    for name, output, tap, offset, trip in (("comp_hi", high, tap_high, "offset_high", "v_high_rise"),
+                                            ("comp_lo", low, tap_low, "offset_low", "v_low_fall")):
         if output[0] > vdd / 2:
             raise ValueError(f"{name} is set at V_mid")
         edges = measure.crossings(time, output, vdd / 2, "rise")
         if edges.size != 1:
             raise ValueError(f"{name}: {edges.size} rising edges, expected 1")
-        result.append(float(np.interp(edges[0], time, vctrl) - np.interp(edges[0], time, tap)))
-    return tuple(result)
+        result[offset] = float(np.interp(edges[0], time, filtered) - np.interp(edges[0], time, tap))
+        result[trip] = float(np.interp(edges[0], time, vctrl))
+    result["v_mid"] = float(np.median(vmid))
+    if not result["v_low_fall"] < result["v_mid"] < result["v_high_rise"]:
+        raise ValueError("vmid is not inside the comparator window")
+    return result
 
+
+def offsets(data, vdd):
+    """(upper, lower) comparator offsets in volts."""
+    levels = window_levels(data, vdd)
+    return levels["offset_high"], levels["offset_low"]
+
+
+# RING AT THE SEGMENT BOUNDARIES
+
+def ring_codes(boundaries=BOUNDARIES):
+    """Codes in the order the ring deck runs them: the last code of a segment, then the first of the next."""
+    codes = []
+    for boundary in boundaries:
+        if not 0 < boundary < vco.CODES:
+            raise ValueError(f"no segment boundary at code {boundary}")
+        codes += [boundary - 1, boundary]
+    if codes != sorted(set(codes)):
+        raise ValueError("boundaries must rise and be at least 2 codes apart")
+    return codes
+
+
+def ring_deck(corner, window, boundaries=BOUNDARIES):
+    """Ring, tail DAC, replica and bias deck that runs both codes of every boundary in one session,
+    so that every code sees the same mismatch sample."""
+    steps = set(np.diff(boundaries))
+    if len(boundaries) > 1 and len(steps) != 1:
+        raise ValueError("boundaries must be evenly spaced")
+    ring_codes(boundaries)
+    values = {"v_high": window["v_high_rise"], "v_mid": window["v_mid"],
+              "v_low": window["v_low_fall"], "first_boundary": boundaries[0], "last_boundary": boundaries[-1],
+              "boundary_step": steps.pop() if steps else 1, "first_period": FIRST_PERIOD, "first_steps": FIRST_STEPS,
+              "pair_ratio": PAIR_RATIO, "segment_ratio": SEGMENT_RATIO, "start_cycles": START_CYCLES,
+              "start_settle": START_SETTLE, "mid_cycles": MID_CYCLES, "high_cycles": HIGH_CYCLES,
+              "steps": STEPS_PER_CYCLE}
+    text = vco.fill(RING_DECK, corner, values)
+    vco.check_blocks(corner, text)
+    return text
+
+
+def cycle_frequency(time, differentials):
+    """Hz from whole cycles: each stage's differential from one zero crossing to the next of the same
+    sense, over every stage and both senses; NaN when no sense crosses twice. Six senses a cycle make
+    a window of 1.2 cycles enough, and an unequal duty cycle stays out of the figure."""
+    cycles, duration = 0, 0.0
+    for differential in differentials:
+        for sense in ("rise", "fall"):
+            edges = measure.crossings(time, differential, 0.0, sense)
+            if edges.size >= 2:
+                cycles += edges.size - 1
+                duration += edges[-1] - edges[0]
+    if cycles == 0:
+        return float("nan")
+    return float(cycles / duration)
+
+
+def ring_levels(data, period, window, vdd):
+    """f_low_v, f_mid and f_high_v in Hz, and whether the ring runs at all three levels. V_ctrl must sit
+    within 1 mV of its window level in each span."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != RING_COLUMNS:
+        raise ValueError(f"ring data of shape {data.shape}, expected {RING_COLUMNS} columns")
+    if not np.all(np.isfinite(data)):
+        raise ValueError("ring data not finite")
+    if not period > 0:
+        raise ValueError(f"period guess {period} is not positive")
+    data = np.column_stack(measure.unique_times(data[:, 0], *data[:, 1:].T))
+    middle = START_CYCLES + MID_CYCLES
+    spans = {"f_low_v": (START_SETTLE, START_CYCLES), "f_mid": (START_CYCLES + SEGMENT_SETTLE, middle),
+             "f_high_v": (middle + SEGMENT_SETTLE, middle + HIGH_CYCLES)}
+    # the deck hands ngspice its stop time to six digits
+    stop = spans["f_high_v"][1] * period
+    if data[-1, 0] < stop * (1 - 1e-5):
+        raise ValueError(f"ring data ends at {data[-1, 0]:g} s, before {stop:g} s")
+    frequencies, running = {}, True
+    for name, (start, end) in spans.items():
+        inside = (data[:, 0] >= start * period) & (data[:, 0] <= end * period)
+        if np.count_nonzero(inside) < 10:
+            raise ValueError(f"fewer than 10 points from {start * period:g} to {end * period:g} s")
+        part = data[inside]
+        level = window[{"f_low_v": "v_low_fall", "f_mid": "v_mid", "f_high_v": "v_high_rise"}[name]]
+        if np.max(np.abs(part[:, 8] - level)) > 1e-3:
+            raise ValueError(f"{name}: V_ctrl is not at {level:g} V from {start * period:g} to {end * period:g} s")
+        differentials = [part[:, 1] - part[:, 2], part[:, 3] - part[:, 4], part[:, 5] - part[:, 6]]
+        if not (min(np.ptp(item) for item in differentials) > vco.MIN_SWING and np.ptp(part[:, 7]) > 0.8 * vdd):
+            running = False
+            frequencies[name] = float("nan")
+            continue
+        frequencies[name] = cycle_frequency(part[:, 0], differentials)
+        if not np.isfinite(frequencies[name]):
+            raise ValueError(f"{name}: no whole cycle from {start * period:g} to {end * period:g} s")
+    return frequencies, running
+
+
+def ring_table(corner, window, boundaries=BOUNDARIES):
+    """Per code: f_high_v (V_H), f_mid, f_low_v (V_L) in Hz and oscillates."""
+    for name in vco.LEVELS:
+        if name not in window:
+            raise KeyError(f"window has no {name}")
+    codes = ring_codes(boundaries)
+    for code in codes:
+        path = corner.directory / f"ring{code}"
+        if path.exists():
+            path.unlink()
+    printed = spice.run(corner, ring_deck(corner, window, boundaries), "mismatch_ring")
+    table = []
+    for code in codes:
+        key = f"per_{code}"
+        if key not in printed:
+            raise ValueError(f"no period printed for code {code}")
+        data = measure.read_wrdata(corner.directory / f"ring{code}")
+        frequencies, running = ring_levels(data, printed[key], window, corner.vdd)
+        table.append({"code": code, **frequencies, "oscillates": running})
+    return table
+
+
+def segment_steps(table):
+    """Per boundary code k: the rise of f_mid from k - 1 to k as a share of f_mid at k - 1, and the
+    overlap of the two codes as a share of that rise, as the vco bench defines it (-100 when the rise
+    is not positive). Both in percent. A code that stops fails the sample."""
+    rows = {row["code"]: row for row in table}
+    if len(rows) != len(table):
+        raise ValueError("a code appears twice in the ring table")
+    result = {}
+    for code in sorted(rows):
+        if code - 1 not in rows:
+            continue
+        pair = (rows[code - 1], rows[code])
+        for row in pair:
+            if not row["oscillates"]:
+                raise ValueError(f"code {row['code']} does not oscillate")
+            for name in ("f_high_v", "f_mid", "f_low_v"):
+                if not (np.isfinite(row[name]) and row[name] > 0):
+                    raise ValueError(f"code {row['code']}: {name} missing")
+        result[code] = {
+            "step_pct": 100 * (pair[1]["f_mid"] - pair[0]["f_mid"]) / pair[0]["f_mid"],
+            "overlap_pct": measure.overlap_min_pct([row["f_high_v"] for row in pair], [row["f_mid"] for row in pair],
+                                                   [row["f_low_v"] for row in pair]),
+        }
+    if not result:
+        raise ValueError("no pair of adjacent codes in the ring table")
+    return result
+
+
+def boundary_figures(steps):
+    """Printed figures of the segment boundaries: each one's step and overlap, the least of each, and
+    whether f_mid rises across every boundary (1 or 0)."""
+    if not steps:
+        raise ValueError("no segment boundary measured")
+    figures = {}
+    for code, step in sorted(steps.items()):
+        figures[f"segment_step_pct_{code}"] = step["step_pct"]
+        figures[f"segment_overlap_pct_{code}"] = step["overlap_pct"]
+    figures["segment_step_min_pct"] = min(step["step_pct"] for step in steps.values())
+    figures["segment_overlap_min_pct"] = min(step["overlap_pct"] for step in steps.values())
+    figures["segment_rising"] = float(all(step["step_pct"] > 0 for step in steps.values()))
+    return figures
+
+
+# SAMPLE
 
 def run(corner):
     data_path = corner.directory / "mismatch.data"
@@ -60,14 +250,24 @@ def run(corner):
     for name in ("up_current_a", "dn_current_a"):
         if name not in printed:
             raise ValueError(f"mismatch: {name} not measured")
-    high, low = offsets(measure.columns(data_path, 5), corner.vdd)
+    window = window_levels(measure.columns(data_path, WINDOW_COLUMNS), corner.vdd)
+
+    table = ring_table(corner, window)
+    for row in table:
+        print(f"# code {row['code']:2d} f_high_v {row['f_high_v'] / 1e6:8.2f} f_mid {row['f_mid'] / 1e6:8.2f} "
+              f"f_low_v {row['f_low_v'] / 1e6:8.2f} MHz oscillates {int(row['oscillates'])}")
+
     figures = {
-        "offset_high_mv": 1e3 * high,
-        "offset_low_mv": 1e3 * low,
+        "offset_high_mv": 1e3 * window["offset_high"],
+        "offset_low_mv": 1e3 * window["offset_low"],
         "pump_mismatch_pct": pump.mismatch_pct([printed["up_current_a"]], [printed["dn_current_a"]]),
         "up_ua": 1e6 * printed["up_current_a"],
         "dn_ua": 1e6 * printed["dn_current_a"],
+        "v_high_rise": window["v_high_rise"],
+        "v_mid": window["v_mid"],
+        "v_low_fall": window["v_low_fall"],
     }
+    figures.update(boundary_figures(segment_steps(table)))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return figures
