@@ -228,6 +228,56 @@ def test_ring_deck_uneven_boundaries(tmp_path):
         mismatch.ring_deck(make_corner(tmp_path), WINDOW, boundaries=(8, 16, 20))
 
 
+def operating_log(codes, nodes=None):
+    """Ring deck log with one initial transient solution after each code's period line."""
+    nodes = nodes or {}
+    lines = []
+    for code in codes:
+        lines += [f"per_{code} = 1.7E-09", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
+                  "Initial Transient Solution", "--------------------------", "",
+                  "Node                                   Voltage", "----                                   -------",
+                  "vdd                                        1.8", f"code                      {code}",
+                  f"load_1                    {nodes.get(code, {}).get('load_1', 1.8)}",
+                  f"xdac.xload_2_off.t2       {nodes.get(code, {}).get('xdac.xload_2_off.t2', 1.79)}",
+                  "vsupply#branch            -0.0123", "", "", "No. of Data Rows : 400"]
+    return "\n".join(lines) + "\n"
+
+
+def test_operating_points_known():
+    points = mismatch.operating_points(operating_log([7, 8], {8: {"load_1": 0.81}}))
+    assert sorted(points) == [7, 8]
+    assert points[8]["load_1"] == 0.81
+    assert points[7]["load_1"] == 1.8
+    assert points[8]["code"] == 8.0
+
+
+@pytest.mark.parametrize("code, value", [(7, -2345.2), (8, 1.95), (8, -0.15)])
+def test_check_rails_off(code, value):
+    points = mismatch.operating_points(operating_log([7, 8], {code: {"xdac.xload_2_off.t2": value}}))
+    with pytest.raises(ValueError, match=f"code {code}: operating point puts xdac.xload_2_off.t2"):
+        mismatch.check_rails(points, [7, 8], 1.8)
+
+
+def test_check_rails_inside():
+    # the code node carries the band code in volts, and a branch current is no node
+    points = mismatch.operating_points(operating_log([23, 24], {24: {"xdac.xload_2_off.t2": 1.89}}))
+    mismatch.check_rails(points, [23, 24], 1.8)
+
+
+def test_check_rails_missing_code():
+    points = mismatch.operating_points(operating_log([7]))
+    with pytest.raises(ValueError, match="code 8: no operating point"):
+        mismatch.check_rails(points, [7, 8], 1.8)
+
+
+def test_operating_points_garbled():
+    text = operating_log([7]).replace("load_1                    1.8", "load_1  1.8.1")
+    with pytest.raises(ValueError, match="does not parse"):
+        mismatch.operating_points(text)
+    with pytest.raises(ValueError, match="without its code"):
+        mismatch.operating_points(operating_log([7]).split("\n", 1)[1])
+
+
 def row(code, high, middle, low, oscillates=True):
     return {"code": code, "f_high_v": high, "f_mid": middle, "f_low_v": low, "oscillates": oscillates}
 
@@ -300,7 +350,7 @@ TABLE = {7: (500e6, 550e6, 600e6), 8: (520e6, 570e6, 620e6), 15: (640e6, 700e6, 
          16: (650e6, 730e6, 800e6), 23: (800e6, 880e6, 950e6), 24: (830e6, 920e6, 1010e6)}
 
 
-def fake_spice(monkeypatch, corner, table, drop=None):
+def fake_spice(monkeypatch, corner, table, drop=None, nodes=None):
     """spice.run that writes the window and ring files of a sample with the given band table."""
     def run(corner, deck, name, timeout=None):
         if name == "mismatch":
@@ -316,6 +366,7 @@ def fake_spice(monkeypatch, corner, table, drop=None):
             np.savetxt(corner.directory / f"ring{code}", data, fmt="%.12e")
             if code != drop:
                 printed[f"per_{code}"] = period
+        (corner.directory / "mismatch_ring.log").write_text(operating_log(table, nodes))
         return printed
     monkeypatch.setattr(spice, "run", run)
 
@@ -355,4 +406,12 @@ def test_run_period_missing(tmp_path, monkeypatch):
     monkeypatch.setattr(mismatch, "ring_deck", lambda corner, window, boundaries=mismatch.BOUNDARIES: "")
     fake_spice(monkeypatch, corner, TABLE, drop=15)
     with pytest.raises(ValueError, match="no period printed for code 15"):
+        mismatch.run(corner)
+
+
+def test_run_off_the_rails(tmp_path, monkeypatch):
+    corner = make_corner(tmp_path)
+    monkeypatch.setattr(mismatch, "ring_deck", lambda corner, window, boundaries=mismatch.BOUNDARIES: "")
+    fake_spice(monkeypatch, corner, TABLE, nodes={7: {"load_1": -1.43}})
+    with pytest.raises(ValueError, match="code 7: operating point puts load_1 at -1.43 V"):
         mismatch.run(corner)

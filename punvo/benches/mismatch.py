@@ -1,5 +1,7 @@
 """Mismatch sample: window comparator offsets, pump up/down matching, and the ring at its load segment boundaries."""
 
+import re
+
 import numpy as np
 
 from punvo import measure, spice
@@ -30,6 +32,8 @@ HIGH_CYCLES = 2.3
 SEGMENT_SETTLE = 0.6
 STEPS_PER_CYCLE = 50
 RING_COLUMNS = 9               # time, stage1_p, stage1_n, stage2_p, stage2_n, outp, outn, clock, vctrl
+RAIL_MARGIN = 0.1              # volts beyond a rail that no node of an operating point may reach
+CONTROL_NODES = {"code"}       # bench nodes that carry the band code in volts
 
 # WINDOW AND PUMP
 
@@ -175,6 +179,50 @@ def ring_levels(data, period, window, vdd):
     return frequencies, running
 
 
+def operating_points(log):
+    """Node voltages of each code's operating point, from the initial transient solutions that
+    ngspice prints after each 'per_CODE' line of the ring deck."""
+    points, code, block = {}, None, None
+    for line in log.splitlines():
+        stripped = line.strip()
+        period = re.match(r"per_(\d+)\s*=", stripped)
+        if period:
+            code, block = int(period.group(1)), None
+        elif stripped == "Initial Transient Solution":
+            if code is None or code in points:
+                raise ValueError("an operating point without its code")
+            block = points[code] = {}
+        elif block is not None:
+            if not stripped or set(stripped) <= {"-", " "} or stripped.startswith("Node"):
+                continue
+            if stripped.startswith("No. of Data Rows"):
+                block = None
+                continue
+            tokens = stripped.split()
+            try:
+                value = float(tokens[1]) if len(tokens) == 2 else None
+            except ValueError:
+                value = None
+            if value is None or not np.isfinite(value):
+                raise ValueError(f"code {code}: operating point line does not parse: {stripped!r}")
+            block[tokens[0]] = value
+    return points
+
+
+def check_rails(points, codes, vdd):
+    """Raise ValueError for a code without an operating point or with a node beyond a rail by more
+    than RAIL_MARGIN. A kit resistor's body expression can converge far off the rails (some -2345 V
+    on a segment line) and leave the ring stopped, so such a sample is a failed simulation."""
+    for code in codes:
+        if not points.get(code):
+            raise ValueError(f"code {code}: no operating point in the log")
+        for node, value in points[code].items():
+            if "#" in node or node in CONTROL_NODES:
+                continue
+            if not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN:
+                raise ValueError(f"code {code}: operating point puts {node} at {value:g} V, off the rails")
+
+
 def ring_table(corner, window, boundaries=BOUNDARIES):
     """Per code: f_high_v (V_H), f_mid, f_low_v (V_L) in Hz and oscillates."""
     for name in vco.LEVELS:
@@ -186,6 +234,7 @@ def ring_table(corner, window, boundaries=BOUNDARIES):
         if path.exists():
             path.unlink()
     printed = spice.run(corner, ring_deck(corner, window, boundaries), "mismatch_ring")
+    check_rails(operating_points((corner.directory / "mismatch_ring.log").read_text()), codes, corner.vdd)
     table = []
     for code in codes:
         key = f"per_{code}"
