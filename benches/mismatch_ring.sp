@@ -23,7 +23,7 @@
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vpd pd 0 0
-vmid vmid 0 {v_mid}
+vmid vmid 0 {v_mid} $ the sample's ladder output, from the window deck, as V_mid is
 vctrl vctrl 0 pwl(0 {v_high} 1n {v_high})
 
 * BAND CODE AND BIAS FILTER
