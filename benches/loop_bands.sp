@@ -26,7 +26,7 @@ xbuffer_bias_fast bias_fast_set 0 0 vbench vbench bias_fast sky130_fd_sc_hd__buf
 xbuffer_nsel0 nsel0_set 0 0 vbench vbench nsel0 sky130_fd_sc_hd__buf_2
 xbuffer_nsel1 nsel1_set 0 0 vbench vbench nsel1 sky130_fd_sc_hd__buf_2
 
-vcode code 0 0
+vcode band_code 0 0
 * LEG DRIVE
 * The logic's thermometer code through the 1 kOhm of a logic output: leg j is high while the
 * code is j or more.
@@ -34,37 +34,37 @@ vcode code 0 0
 bdrive drive 0 v = v(code) > {threshold} ? v(supply) : 0
 rdrive drive leg 1k
 .ends
-xleg1 code leg1 vbench leg_drive threshold=0.5
-xleg2 code leg2 vbench leg_drive threshold=1.5
-xleg3 code leg3 vbench leg_drive threshold=2.5
-xleg4 code leg4 vbench leg_drive threshold=3.5
-xleg5 code leg5 vbench leg_drive threshold=4.5
-xleg6 code leg6 vbench leg_drive threshold=5.5
-xleg7 code leg7 vbench leg_drive threshold=6.5
-xleg8 code leg8 vbench leg_drive threshold=7.5
-xleg9 code leg9 vbench leg_drive threshold=8.5
-xleg10 code leg10 vbench leg_drive threshold=9.5
-xleg11 code leg11 vbench leg_drive threshold=10.5
-xleg12 code leg12 vbench leg_drive threshold=11.5
-xleg13 code leg13 vbench leg_drive threshold=12.5
-xleg14 code leg14 vbench leg_drive threshold=13.5
-xleg15 code leg15 vbench leg_drive threshold=14.5
-xleg16 code leg16 vbench leg_drive threshold=15.5
-xleg17 code leg17 vbench leg_drive threshold=16.5
-xleg18 code leg18 vbench leg_drive threshold=17.5
-xleg19 code leg19 vbench leg_drive threshold=18.5
-xleg20 code leg20 vbench leg_drive threshold=19.5
-xleg21 code leg21 vbench leg_drive threshold=20.5
-xleg22 code leg22 vbench leg_drive threshold=21.5
-xleg23 code leg23 vbench leg_drive threshold=22.5
-xleg24 code leg24 vbench leg_drive threshold=23.5
-xleg25 code leg25 vbench leg_drive threshold=24.5
-xleg26 code leg26 vbench leg_drive threshold=25.5
-xleg27 code leg27 vbench leg_drive threshold=26.5
-xleg28 code leg28 vbench leg_drive threshold=27.5
-xleg29 code leg29 vbench leg_drive threshold=28.5
-xleg30 code leg30 vbench leg_drive threshold=29.5
-xleg31 code leg31 vbench leg_drive threshold=30.5
+xleg1 band_code leg1 vbench leg_drive threshold=0.5
+xleg2 band_code leg2 vbench leg_drive threshold=1.5
+xleg3 band_code leg3 vbench leg_drive threshold=2.5
+xleg4 band_code leg4 vbench leg_drive threshold=3.5
+xleg5 band_code leg5 vbench leg_drive threshold=4.5
+xleg6 band_code leg6 vbench leg_drive threshold=5.5
+xleg7 band_code leg7 vbench leg_drive threshold=6.5
+xleg8 band_code leg8 vbench leg_drive threshold=7.5
+xleg9 band_code leg9 vbench leg_drive threshold=8.5
+xleg10 band_code leg10 vbench leg_drive threshold=9.5
+xleg11 band_code leg11 vbench leg_drive threshold=10.5
+xleg12 band_code leg12 vbench leg_drive threshold=11.5
+xleg13 band_code leg13 vbench leg_drive threshold=12.5
+xleg14 band_code leg14 vbench leg_drive threshold=13.5
+xleg15 band_code leg15 vbench leg_drive threshold=14.5
+xleg16 band_code leg16 vbench leg_drive threshold=15.5
+xleg17 band_code leg17 vbench leg_drive threshold=16.5
+xleg18 band_code leg18 vbench leg_drive threshold=17.5
+xleg19 band_code leg19 vbench leg_drive threshold=18.5
+xleg20 band_code leg20 vbench leg_drive threshold=19.5
+xleg21 band_code leg21 vbench leg_drive threshold=20.5
+xleg22 band_code leg22 vbench leg_drive threshold=21.5
+xleg23 band_code leg23 vbench leg_drive threshold=22.5
+xleg24 band_code leg24 vbench leg_drive threshold=23.5
+xleg25 band_code leg25 vbench leg_drive threshold=24.5
+xleg26 band_code leg26 vbench leg_drive threshold=25.5
+xleg27 band_code leg27 vbench leg_drive threshold=26.5
+xleg28 band_code leg28 vbench leg_drive threshold=27.5
+xleg29 band_code leg29 vbench leg_drive threshold=28.5
+xleg30 band_code leg30 vbench leg_drive threshold=29.5
+xleg31 band_code leg31 vbench leg_drive threshold=30.5
 
 * CONTROL VOLTAGE
 * V_H for 10 ns, then V_mid, V_L and 20 mV below V_L for 6 ns each, through the filter's series resistance
