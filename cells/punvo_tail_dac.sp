@@ -112,11 +112,12 @@ xtail_diode tailbias tailbias vss vss sky130_fd_pr__nfet_01v8 w=21 l=6 nf=4 ad=3
 * filter then holds the settled value.
 xfast_invp bias_fast_b bias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
 xfast_invn bias_fast_b bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
-xtail_r tailbias ring_tailbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.5 $ about 62 kOhm, pole near 150 kHz
-xtail_cap vss ring_tailbias vss vss sky130_fd_pr__nfet_01v8 w=288 l=8 nf=36 ad=41.76 as=44.08 pd=298.4 ps=315 $ about 17 pF, which sets the resistor's noise above the pole
+xtail_r tailbias ring_tailbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=272 $ about 2 MOhm, pole near 5 kHz
+xtail_cap vss ring_tailbias vss vss sky130_fd_pr__nfet_01v8 w=288 l=8 nf=36 ad=41.76 as=44.08 pd=298.4 ps=315 $ about 17 pF, whose kT/C sets the resistor's share of the jitter
 xtail_bypass_n tailbias bias_fast ring_tailbias vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ lvt, a plain nfet left tailbias some 40 kOhm from the capacitor at ss, -40 C
 xtail_bypass_p tailbias bias_fast_b ring_tailbias vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about the nfet's channel charge, so the two cancel when bias_fast falls
-xvload_r vload ring_vload vss sky130_fd_pr__res_xhigh_po w=0.35 l=27 $ about 198 kOhm, pole near 160 kHz
+xvload_r1 vload vload_filter_mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=544 $ about 8 MOhm in two, pole near 5 kHz
+xvload_r2 vload_filter_mid ring_vload vss sky130_fd_pr__res_xhigh_po w=0.35 l=544 $ as xvload_r1
 xvload_cap vdd ring_vload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ about 5 pF to the loads' own supply, lvt to stay inverted at the highest vload
 xvload_bypass_n vload bias_fast ring_vload vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with the pfet under 1 kOhm over the whole vload range
 xvload_bypass_p vload bias_fast_b ring_vload vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the nfet, so their channel charges cancel
@@ -125,6 +126,8 @@ xvload_bypass_p vload bias_fast_b ring_vload vdd sky130_fd_pr__pfet_01v8 w=4 l=0
 * Segment k is on with leg 8k. While bias_fast is high a new line falls from vdd through its on-resistor
 * into vload, the replica's own node, and after the step a switch ties it to ring_vload. A line that turns
 * off rises on a weak pull-up, so that the segment fades no faster than the replica can follow.
+* The hold switch is two in series with their middle parked on vload while open, because a line at vdd
+* leaked into the 8 MOhm filter node and moved ring_vload by some 0.3 V at ff, 125 C.
 xsegment1_invp segment1_off leg8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
 xsegment1_invn segment1_off leg8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
 xload_1_pull load_1 leg8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA at ss, -40 C, so the segment fades over some 50 ns
@@ -133,10 +136,18 @@ xload_1_pass_n1 load_1_down leg8 load_1_pass_n vss sky130_fd_pr__nfet_01v8 w=1 l
 xload_1_pass_n2 load_1_pass_n bias_fast load_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as pass_n1
 xload_1_pass_p1 load_1_down segment1_off load_1_pass_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as pass_n1
 xload_1_pass_p2 load_1_pass_p bias_fast_b load_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as pass_n1
-xload_1_hold_n1 load_1 leg8 load_1_hold_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm onto ring_vload, far below the on-resistor
-xload_1_hold_n2 load_1_hold_n bias_fast_b ring_vload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as hold_n1
-xload_1_hold_p1 load_1 segment1_off load_1_hold_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as hold_n1
-xload_1_hold_p2 load_1_hold_p bias_fast ring_vload vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as hold_n1
+xload_1_hold_norp1 load_1_hold_nor segment1_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
+xload_1_hold_norp2 load_1_hold_on bias_fast load_1_hold_nor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
+xload_1_hold_norn1 load_1_hold_on segment1_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
+xload_1_hold_norn2 load_1_hold_on bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
+xload_1_hold_invp load_1_hold_off load_1_hold_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
+xload_1_hold_invn load_1_hold_off load_1_hold_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
+xload_1_hold_line_n load_1 load_1_hold_on load_1_hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the switches' noise stays under the filter's, not lvt, whose gate leakage moved ring_vload
+xload_1_hold_line_p load_1 load_1_hold_off load_1_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_1_hold_ring_n load_1_hold load_1_hold_on ring_vload vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_1_hold_ring_p load_1_hold load_1_hold_off ring_vload vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_1_park_n load_1_hold load_1_hold_off vload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the leakage of an open line switch
+xload_1_park_p load_1_hold load_1_hold_on vload vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as park_n
 xload_1_cap load_1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.55 pF, a line ramp of some 40 ns on 70 kOhm
 xsegment2_invp segment2_off leg16 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
 xsegment2_invn segment2_off leg16 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
@@ -146,10 +157,18 @@ xload_2_pass_n1 load_2_down leg16 load_2_pass_n vss sky130_fd_pr__nfet_01v8 w=1 
 xload_2_pass_n2 load_2_pass_n bias_fast load_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as pass_n1
 xload_2_pass_p1 load_2_down segment2_off load_2_pass_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as pass_n1
 xload_2_pass_p2 load_2_pass_p bias_fast_b load_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as pass_n1
-xload_2_hold_n1 load_2 leg16 load_2_hold_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm onto ring_vload, far below the on-resistor
-xload_2_hold_n2 load_2_hold_n bias_fast_b ring_vload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as hold_n1
-xload_2_hold_p1 load_2 segment2_off load_2_hold_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as hold_n1
-xload_2_hold_p2 load_2_hold_p bias_fast ring_vload vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as hold_n1
+xload_2_hold_norp1 load_2_hold_nor segment2_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
+xload_2_hold_norp2 load_2_hold_on bias_fast load_2_hold_nor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
+xload_2_hold_norn1 load_2_hold_on segment2_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
+xload_2_hold_norn2 load_2_hold_on bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
+xload_2_hold_invp load_2_hold_off load_2_hold_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
+xload_2_hold_invn load_2_hold_off load_2_hold_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
+xload_2_hold_line_n load_2 load_2_hold_on load_2_hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the switches' noise stays under the filter's, not lvt, whose gate leakage moved ring_vload
+xload_2_hold_line_p load_2 load_2_hold_off load_2_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_2_hold_ring_n load_2_hold load_2_hold_on ring_vload vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_2_hold_ring_p load_2_hold load_2_hold_off ring_vload vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_2_park_n load_2_hold load_2_hold_off vload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the leakage of an open line switch
+xload_2_park_p load_2_hold load_2_hold_on vload vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as park_n
 xload_2_cap load_2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.55 pF, a line ramp of some 40 ns on 70 kOhm
 xsegment3_invp segment3_off leg24 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
 xsegment3_invn segment3_off leg24 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
@@ -159,10 +178,18 @@ xload_3_pass_n1 load_3_down leg24 load_3_pass_n vss sky130_fd_pr__nfet_01v8 w=1 
 xload_3_pass_n2 load_3_pass_n bias_fast load_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as pass_n1
 xload_3_pass_p1 load_3_down segment3_off load_3_pass_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as pass_n1
 xload_3_pass_p2 load_3_pass_p bias_fast_b load_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as pass_n1
-xload_3_hold_n1 load_3 leg24 load_3_hold_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm onto ring_vload, far below the on-resistor
-xload_3_hold_n2 load_3_hold_n bias_fast_b ring_vload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as hold_n1
-xload_3_hold_p1 load_3 segment3_off load_3_hold_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as hold_n1
-xload_3_hold_p2 load_3_hold_p bias_fast ring_vload vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as hold_n1
+xload_3_hold_norp1 load_3_hold_nor segment3_off vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
+xload_3_hold_norp2 load_3_hold_on bias_fast load_3_hold_nor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
+xload_3_hold_norn1 load_3_hold_on segment3_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
+xload_3_hold_norn2 load_3_hold_on bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
+xload_3_hold_invp load_3_hold_off load_3_hold_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
+xload_3_hold_invn load_3_hold_off load_3_hold_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
+xload_3_hold_line_n load_3 load_3_hold_on load_3_hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the switches' noise stays under the filter's, not lvt, whose gate leakage moved ring_vload
+xload_3_hold_line_p load_3 load_3_hold_off load_3_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_3_hold_ring_n load_3_hold load_3_hold_on ring_vload vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_3_hold_ring_p load_3_hold load_3_hold_off ring_vload vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_3_park_n load_3_hold load_3_hold_off vload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the leakage of an open line switch
+xload_3_park_p load_3_hold load_3_hold_on vload vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as park_n
 xload_3_cap load_3 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.55 pF, a line ramp of some 40 ns on 70 kOhm
 
 * WIRE LOADS
