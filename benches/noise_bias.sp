@@ -14,7 +14,6 @@ vctrl vctrl 0 @V_CTRL@
 * The ring outputs are held at one phase of the cycle, so the ring stands still and
 * every bias branch sits at its operating point in the running ring.
 @RING@
-vload_link vload_ring vload 0
 vhold_p @RING_P@ 0 dc @HOLD_P@
 vhold_n @RING_N@ 0 dc @HOLD_N@
 
@@ -25,11 +24,10 @@ vhold_n @RING_N@ 0 dc @HOLD_N@
 @THERMAL@
 
 * FREQUENCY READOUT
-* Noiseless sources sum the tail bias and vload, each weighted by the ring's measured
-* frequency sensitivity in MHz/V, so the output reads MHz/rtHz and a device that moves
-* both nodes is counted once, with its own sign.
-efrequency_tail frequency_tail 0 @TAILBIAS_NODE@ 0 @DF_DV_TAILBIAS@
-efrequency frequency frequency_tail vload_ring 0 @DF_DV_LOAD@
+* Noiseless sources sum the ring's tail bias, its vload and each segment line, each weighted by
+* the ring's measured frequency sensitivity in MHz/V, so the output reads MHz/rtHz and a device
+* that moves several of them is counted once, with its own sign.
+@READOUT@
 
 .control
 set num_threads=1

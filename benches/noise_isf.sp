@@ -23,25 +23,23 @@ ikick_out 0 @OUTPUT_NODE@ pwl(@OUTPUT_KICKS@)
 ikick_tail 0 @TAIL_NODE@ pwl(@TAIL_KICKS@)
 
 * SENSITIVITY STEPS
-* The ring's vload is held at the replica's operating point by a bench source, so the
-* tail bias step below is a partial sensitivity at fixed vload. A small current into the
-* node on the stages' tail gates comes first, then a small step of that source, each held
-* to the end of the run.
+* The ring's load gates (vload and every segment line) are held at their operating points by
+* bench sources, so the tail bias step below is a partial sensitivity at fixed load gates. A
+* small current into the node on the stages' tail gates comes first, then a small step of each
+* load gate source in turn, each held to the end of the run.
 itail_step 0 @TAILBIAS_NODE@ pwl(0 0 @TAIL_STEP_TIME@ 0 @TAIL_STEP_END@ @TAIL_STEP_CURRENT@)
-vring_load vload_ring 0 pwl(0 0.6 1n 0.6)
+@LOAD_HOLDS@
 
 * The ring's balanced operating point is metastable, so one output gets a start-up kick.
 istart @START_NODE@ 0 pulse(0 200u 20p 20p 20p 200p 1)
 
-.save @VECTORS@ v(vload) v(vload_ring)
+.save @VECTORS@ @LOAD_VECTORS@
 .control
 set num_threads=1
 set wr_singlescale
 option numdgt=10
 op
-let load = v(vload)
-let load_step = load + @LOAD_STEP_VOLTAGE@
-alter @vring_load[pwl] = [ 0 $&load @LOAD_STEP_TIME@ $&load @LOAD_STEP_END@ $&load_step ]
+@LOAD_STEPS@
 destroy all
 
 * V_CTRL TRIM

@@ -69,12 +69,14 @@ def read_table(path):
 
 def device_groups(table, groups, tolerance=0.02):
     """Squared output noise (V^2/Hz) of each group of devices, matched by a piece of the
-    device's path, and of every device in none, checked against the total."""
+    device's path (or any of a tuple of pieces, the first group that matches taking it), and of
+    every device in none, checked against the total."""
     totals = _device_totals(table)
     squared = {group: np.zeros_like(table["frequency"]) for group in list(groups) + ["other"]}
+    pieces = {group: (piece,) if isinstance(piece, str) else tuple(piece) for group, piece in groups.items()}
     for name in totals:
         device = name[len("onoise") + 1:]
-        group = next((group for group, piece in groups.items() if piece in device), "other")
+        group = next((group for group, found in pieces.items() if any(piece in device for piece in found)), "other")
         squared[group] = squared[group] + table[name] ** 2
     whole = table["onoise_spectrum"] ** 2
     parts = sum(squared.values())

@@ -245,18 +245,20 @@ def test_missing_noise_output_fails(tmp_path):
 
 TOP = """.subckt punvo_top ref_clk pd vctrl vdd vss
 xbias pd nbias vdd vss punvo_bias
-xreplica pd nbias vload vdd vss punvo_replica
-xvco vctrl nbias vload ring_p ring_n vdd vss punvo_vco
+xreplica pd nbias vload line_1 vdd vss punvo_replica
+xdac vload ring_vload line_1 vdd vss punvo_tail_dac
+xvco vctrl nbias line_1 ring_vload ring_p ring_n vdd vss punvo_vco
 xpump vctrl vdd vss punvo_pump
 cwire_vload vload vss 10f
+cwire_ring_vload ring_vload vss 5f
 cwire_vctrl vctrl vss 30f
 .ends punvo_top
 """
 
-CELLS = """.subckt punvo_vco vctrl nbias vload outp outn vdd vss
-xstage1 outn outp stage1_p stage1_n vctrl vload tailbias vdd vss punvo_vco_stage
+CELLS = """.subckt punvo_vco vctrl nbias load_1 vload outp outn vdd vss
+xstage1 outn outp stage1_p stage1_n vctrl vload load_1 tailbias vdd vss punvo_vco_stage
 .ends
-.subckt punvo_vco_stage inp inn outp outn vctrl vload tailbias vdd vss
+.subckt punvo_vco_stage inp inn outp outn vctrl vload load_1 tailbias vdd vss
 m1 outn inp tail vss nfet
 + w=1
 .ends
@@ -269,14 +271,50 @@ def test_ring_nodes_follow_the_netlists():
     assert nodes["tail"] == "xvco.xstage1.tail"
     assert nodes["tailbias"] == "xvco.tailbias"
     assert nodes["stage"]["inp"] == "ring_n" and nodes["stage"]["inn"] == "ring_p"
+    # the ring's load gates in port order, with the nets the top level gives them
+    assert nodes["loads"] == [("load_1", "line_1", 2), ("vload", "ring_vload", 3)]
+    assert nodes["vload"] == "ring_vload"
 
 
-def test_ring_block_leaves_the_loop_side_out_and_moves_vload():
+def test_ring_block_leaves_the_loop_side_out_and_moves_the_load_gates():
     nodes = bench.ring_nodes(CELLS, TOP)
-    block = bench.top_block(TOP, exclude=bench.LOOP_SIDE, vload_port=nodes["vload_port"])
+    block = bench.top_block(TOP, exclude=bench.LOOP_SIDE, held_ports=[index for _, _, index in nodes["loads"]])
     assert "xpump" not in block
-    assert "xvco vctrl nbias vload_ring ring_p ring_n vdd vss punvo_vco" in block
-    assert "cwire_vload" in block
+    assert "xvco vctrl nbias line_1_ring ring_vload_ring ring_p ring_n vdd vss punvo_vco" in block
+    assert "xdac vload ring_vload line_1 vdd vss punvo_tail_dac" in block
+    assert "cwire_vload" in block and "cwire_ring_vload" in block
+    holds, steps = bench.load_holds(nodes, bench.kick_schedule(PERIOD, 2))
+    assert "vhold_load_1 line_1_ring 0 " in holds and "vhold_vload ring_vload_ring 0 " in holds
+    assert "let level_vload = v(ring_vload)" in steps
+
+
+def test_readout_weights_each_gate_by_its_own_sensitivity():
+    nodes = bench.ring_nodes(CELLS, TOP)
+    lines = bench.readout(nodes, (-3.2e9, [-0.7e9, -2.4e9])).splitlines()
+    assert lines == ["efrequency_tail frequency_tail 0 xvco.tailbias 0 -3200",
+                     "efrequency_load_1 frequency_load_1 frequency_tail line_1 0 -700",
+                     "efrequency_vload frequency frequency_load_1 ring_vload 0 -2400"]
+    with pytest.raises(ValueError):
+        bench.readout(nodes, (-3.2e9, [-2.4e9]))
+
+
+def test_controls_give_the_thermometer_legs():
+    class Corner:
+        vdd = 1.71
+    text = bench.controls(Corner, 22, 0)
+    assert "vleg22 leg22 0 1.71" in text and "vleg23 leg23 0 0" in text and "vleg1 leg1 0 1.71" in text
+    assert "xbuffer_bias_fast bias_fast_set 0 0 vbench vbench bias_fast" in text
+    assert "vbias_fast_set bias_fast_set 0 0" in text
+    with pytest.raises(ValueError):
+        bench.controls(Corner, 32, 0)
+
+
+def test_loop_takes_the_corner_filter(monkeypatch):
+    from punvo import model
+    monkeypatch.setattr(model, "filter_values", lambda corner: (8.6e3, 104e-12, 3.5e-12))
+    loop = bench.loop_parameters(None, 15e-6, 450e6)
+    assert (loop["resistor"], loop["c1"], loop["c2"]) == (8.6e3, 104e-12, 3.5e-12)
+    assert loop["icp"] == 15e-6 and loop["kv"] == 450e6 and loop["n"] == 16
 
 
 def test_missing_ring_block_fails():
@@ -295,6 +333,7 @@ def test_unfilled_deck_field_fails(tmp_path, monkeypatch):
 
 def synthetic_ring(schedule, output_shape, tail_shape, tail_step_hz, load_step_hz, tailbias_step, ports,
                    settle=0.0):
+    """load_step_hz is a list, one frequency step for each load gate step of the schedule."""
     """Columns that analyse_isf reads: ring_p, ring_n, the stage ports and the tail. With settle
     (seconds) the tail bias and the frequency follow the step with that time constant."""
     step = PERIOD / 200
@@ -303,7 +342,8 @@ def synthetic_ring(schedule, output_shape, tail_shape, tail_step_hz, load_step_h
     shape = (time > schedule["tail_step"]) * (1 - np.exp(-after / settle) if settle else 1.0)
     frequency = np.full(time.size, F0)
     frequency += tail_step_hz * shape
-    frequency[time > schedule["load_step"]] += load_step_hz
+    for step_time, step_hz in zip(schedule["load_steps"], load_step_hz):
+        frequency[time > step_time] += step_hz
     phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * step)))
     delay = np.zeros_like(time)
     charges = {"output": bench.OUTPUT_CHARGE, "tail": bench.TAIL_CHARGE}
@@ -330,9 +370,9 @@ def small_shape(phase):
 def test_ring_transient_gives_known_sensitivities():
     nodes = bench.ring_nodes(CELLS, TOP)
     ports, _ = bench.sampled_nodes(nodes)
-    schedule = bench.kick_schedule(PERIOD)
+    schedule = bench.kick_schedule(PERIOD, 2)
     data = synthetic_ring(schedule, small_shape, lambda phase: 2e3 * np.cos(4 * np.pi * phase) - 1e3,
-                          -4e6, 3e6, 1.5e-3, ports)
+                          -4e6, [3e6, -1e6], 1.5e-3, ports)
     result = bench.analyse_isf(data, schedule, nodes, ports.index("tailbias"))
     output = result["sensitivity"]["output"]
     # the synthetic kick phase is read at the next sample, up to 1/200 of a cycle late
@@ -341,16 +381,19 @@ def test_ring_transient_gives_known_sensitivities():
     assert np.mean(tail["per_charge"]) == pytest.approx(-1e3, rel=0.05)
     assert result["frequency"] == pytest.approx(F0, rel=1e-5)
     assert result["df_dv_tailbias"] == pytest.approx(-4e6 / 1.5e-3, rel=0.01)
-    assert result["df_dv_load"] == pytest.approx(3e6 / bench.LOAD_STEP_VOLTAGE, rel=0.01)
+    # each load gate's own step, and their sum for a move of every gate together
+    assert result["df_dv_loads"] == pytest.approx([3e6 / bench.LOAD_STEP_VOLTAGE, -1e6 / bench.LOAD_STEP_VOLTAGE],
+                                                  rel=0.01)
+    assert result["df_dv_load"] == pytest.approx(2e6 / bench.LOAD_STEP_VOLTAGE, rel=0.01)
     assert result["bias"].shape == (bench.PHASES, len(ports) + 1)
 
 
 def test_slowly_settling_tail_bias_gives_its_sensitivity():
     nodes = bench.ring_nodes(CELLS, TOP)
     ports, _ = bench.sampled_nodes(nodes)
-    schedule = bench.kick_schedule(PERIOD)
+    schedule = bench.kick_schedule(PERIOD, 2)
     # a filtered tail bias, still far from its final value at the end of the window
-    data = synthetic_ring(schedule, small_shape, lambda phase: 0 * phase, -4e6, 3e6, 1.5e-3, ports,
+    data = synthetic_ring(schedule, small_shape, lambda phase: 0 * phase, -4e6, [3e6, -1e6], 1.5e-3, ports,
                           settle=30e-9)
     result = bench.analyse_isf(data, schedule, nodes, ports.index("tailbias"))
     assert result["df_dv_tailbias"] == pytest.approx(-4e6 / 1.5e-3, rel=0.02)
@@ -359,8 +402,8 @@ def test_slowly_settling_tail_bias_gives_its_sensitivity():
 def test_ring_transient_with_a_still_tail_bias_fails():
     nodes = bench.ring_nodes(CELLS, TOP)
     ports, _ = bench.sampled_nodes(nodes)
-    schedule = bench.kick_schedule(PERIOD)
-    data = synthetic_ring(schedule, small_shape, lambda phase: 0 * phase, -4e6, 3e6, 0.0, ports)
+    schedule = bench.kick_schedule(PERIOD, 2)
+    data = synthetic_ring(schedule, small_shape, lambda phase: 0 * phase, -4e6, [3e6, -1e6], 0.0, ports)
     with pytest.raises(ValueError, match="did not move"):
         bench.analyse_isf(data, schedule, nodes, ports.index("tailbias"))
 
@@ -368,8 +411,8 @@ def test_ring_transient_with_a_still_tail_bias_fails():
 def test_kicks_that_miss_part_of_the_cycle_fail():
     nodes = bench.ring_nodes(CELLS, TOP)
     ports, _ = bench.sampled_nodes(nodes)
-    schedule = bench.kick_schedule(PERIOD)
-    data = synthetic_ring(schedule, sensitivity_shape, small_shape, -4e6, 3e6, 1.5e-3, ports)
+    schedule = bench.kick_schedule(PERIOD, 2)
+    data = synthetic_ring(schedule, sensitivity_shape, small_shape, -4e6, [3e6, -1e6], 1.5e-3, ports)
     with pytest.raises(ValueError, match="unsampled"):
         bench.analyse_isf(data, schedule, nodes, ports.index("tailbias"))
 
@@ -381,6 +424,7 @@ def test_every_printed_figure_from_known_inputs():
     levels = {"ring": 1e-13, "bias": 4e-13, "vload": 2e-13, "pump": 3e-14, "vtoi": 1e-15, "resistor": 5e-14}
     densities = {name: np.full(31, level) for name, level in levels.items()}
     densities["bias_filter"] = np.full(31, 1e-13)      # a part of the bias line, not added again
+    densities["vload_filter"] = np.full(31, 0.5e-13)   # a part of the vload line
     grid = np.arange(16) / 16
     ring = {"frequency": 801e6, "df_dv_tailbias": -3.2e9, "df_dv_load": -2.4e9,
             "sensitivity": {"output": {"per_charge": np.full(16, 2e3)},
@@ -404,7 +448,7 @@ def test_every_printed_figure_from_known_inputs():
         "phase_noise_1mhz_dbc": 10 * math.log10(sum(levels.values()) / 2),
         "jitter_rms_ps": math.sqrt(sum(levels.values()) * width) / (2 * math.pi * F0) * 1e12,
     }
-    for name, level in dict(levels, bias_filter=1e-13).items():
+    for name, level in dict(levels, bias_filter=1e-13, vload_filter=0.5e-13).items():
         expected[f"jitter_{name}_ps"] = math.sqrt(level * width) / (2 * math.pi * F0) * 1e12
     assert set(figures) == set(expected)
     for name, value in expected.items():
@@ -423,12 +467,19 @@ xfilter_r1 nbias middle vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
 xfilter_r2 middle nbias_filtered vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
 xother nbias vss vss sky130_fd_pr__res_high_po w=1 l=2
 .ends
-.subckt punvo_replica pd nbias vload vdd vss
+.subckt punvo_replica pd nbias vload line_1 vdd vss
+.ends
+.subckt punvo_tail_dac vload ring_vload load_1 vdd vss
+xvload_r vload ring_vload vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
 .ends
 """
     found = bench.bodiless_resistors(cells, TOP, bench.LOOP_SIDE)
     assert found == [("xbias.xfilter_r1", "nbias", "xbias.middle", "0.35", "150"),
-                     ("xbias.xfilter_r2", "xbias.middle", "xbias.nbias_filtered", "0.35", "150")]
+                     ("xbias.xfilter_r2", "xbias.middle", "xbias.nbias_filtered", "0.35", "150"),
+                     ("xdac.xvload_r", "vload", "ring_vload", "0.35", "40")]
+    assert [bench.vload_side(path) for path, *_ in found] == [False, False, True]
+    assert bench.vload_side("xdac.xload_2_hold_n1") and bench.vload_side("xdac.xsegment1_invp")
+    assert not bench.vload_side("xdac.xtail_r") and not bench.vload_side("xdac.xleg12")
 
 
 @pytest.mark.parametrize("up,dn", [(14e-6, 16e-6), (16e-6, 14e-6)])
@@ -484,6 +535,22 @@ def test_restored_resistor_bodies_count_in_the_bias_line_and_their_own(tmp_path)
     _, result, _ = bench.bias_densities(tmp_path, 1)
     assert result["bias"] == pytest.approx(np.full(3, 25e6))
     assert result["bias_filter"] == pytest.approx(np.full(3, 9e6))
+
+
+def test_vload_line_takes_the_dac_devices_on_vload_and_the_lines(tmp_path):
+    names = ("frequency frequency onoise.m.xreplica.xamp.m onoise.m.xdac.xload_1_hold_n1.m onoise.rthermal_vload_3 "
+             "onoise.rthermal_1 onoise.m.xdac.xmirror_diode.m onoise_spectrum")
+    parts = [1e-3, 2e-3, 3e-3, 4e-3, 5e-3]
+    rows = [[f, f] + parts + [math.sqrt(sum(part ** 2 for part in parts))] for f in (1e3, 1e6, 1e9)]
+    write_table(tmp_path / "bias_0_frequency.data", rows, names)
+    for name in ("tailbias", "vload", "nbias"):
+        write_table(tmp_path / f"bias_{name}.data", [[f, f, 1.0, 1e-7] for f in (1e3, 1e6, 1e9)],
+                    "frequency frequency inoise_spectrum onoise_spectrum")
+    _, result, _ = bench.bias_densities(tmp_path, 1)
+    assert result["vload"] == pytest.approx(np.full(3, 1e6 + 4e6 + 9e6))
+    assert result["vload_filter"] == pytest.approx(np.full(3, 9e6))
+    assert result["bias"] == pytest.approx(np.full(3, 16e6 + 25e6))
+    assert result["bias_filter"] == pytest.approx(np.full(3, 16e6))
 
 
 def test_plot_writes_a_png(tmp_path):

@@ -36,13 +36,12 @@ TRIM_LIMIT = 0.05              # largest V_ctrl trim, volts
 SWEEP = (5, 1e3, 1e9)          # points a decade, start, stop
 RESET_WIDTH = 200e-12          # up and dn overlap each reference cycle in lock, as in the pump bench
 
-# loop
-FILTER_R = 7.5e3
-FILTER_C1 = 100e-12
-FILTER_C2 = 3.3e-12
-
 # The body of this kit resistor is a voltage-dependent expression, which .noise takes as noiseless.
 BODILESS = "sky130_fd_pr__res_xhigh_po"
+
+# devices of the tail DAC on the ring's vload and its segment lines: the ring filter of vload,
+# the lines' switches and resistors; the rest of the DAC sets the tail bias
+VLOAD_SIDE = ("xdac.xvload", "xdac.xload_", "xdac.xsegment")
 
 # top-level instances that the ring transient leaves out, with sources on vmid and vctrl
 LOOP_SIDE = {"xvtoi", "xwindow", "xpfd", "xpump", "xfilter", "xcounter"}
@@ -115,6 +114,7 @@ def ring_nodes(netlist_text, top_text):
     for port in ("outp", "outn", "vload"):
         if port not in outside:
             raise ValueError(f"{vco_name} has no port {port}")
+    loads = [port for port in vco_ports if port == "vload" or re.fullmatch(r"load_\d+", port)]
     return {
         "stage_name": stage_name,
         "stage": stage,
@@ -123,16 +123,18 @@ def ring_nodes(netlist_text, top_text):
         "tailbias": stage["tailbias"],
         "ring_p": outside["outp"],
         "ring_n": outside["outn"],
-        "vload_port": vco_ports.index("vload"),
+        "vload": outside["vload"],
+        # the ring's load gates: vload and the segment lines, as (port, top-level net, port index)
+        "loads": [(port, outside[port], vco_ports.index(port)) for port in loads],
     }
 
 
-def top_block(top_text, names=None, exclude=(), vload_port=None):
+def top_block(top_text, names=None, exclude=(), held_ports=()):
     """Instances of the top level, with the wire loads on their nets.
 
-    names: the instances to keep (default every one not in exclude). With vload_port the
-    ring's vload is moved to vload_ring, so that a bench source can sit between it and the
-    replica.
+    names: the instances to keep (default every one not in exclude). The ring's ports at the
+    indices in held_ports are moved to NET_ring, so that a bench source can hold each one apart
+    from the net that the tail DAC and replica drive.
     """
     _, top = subcircuit(top_text, "punvo_top")
     kept, nets = [], set()
@@ -141,9 +143,10 @@ def top_block(top_text, names=None, exclude=(), vload_port=None):
         name = tokens[0]
         if not name.startswith("x") or name in exclude or (names is not None and name not in names):
             continue
-        if name == "xvco" and vload_port is not None:
+        if name == "xvco" and held_ports:
             plain = [token for token in tokens if "=" not in token]
-            plain[1 + vload_port] = "vload_ring"
+            for index in held_ports:
+                plain[1 + index] = f"{plain[1 + index]}_ring"
             tokens = plain + [token for token in tokens if "=" in token]
         kept.append(" ".join(tokens))
         nets.update(token for token in tokens[1:-1] if "=" not in token)
@@ -182,6 +185,11 @@ def bodiless_resistors(netlist_text, top_text, exclude):
     return found
 
 
+def vload_side(path):
+    """True for a device of the tail DAC that sets the ring's vload or a segment line."""
+    return any(f".{prefix}" in f".{path}" for prefix in VLOAD_SIDE)
+
+
 def fill(template, values):
     text = (BENCHES / template).read_text()
     for name, value in values.items():
@@ -193,20 +201,24 @@ def fill(template, values):
 
 
 def controls(corner, band, bias_fast):
-    """pd, bias_fast and the band bits as static levels through kit buffers."""
-    levels = {"pd": 0, "bias_fast": bias_fast}
-    levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(5)})
+    """pd and bias_fast as static levels through kit buffers, and the thermometer legs of the
+    band (leg j high while the band is j or more) as plain static sources on the switch gates."""
+    if not 0 <= band < 32:
+        raise ValueError(f"band {band} is not 0 to 31")
     lines = []
-    for name, level in levels.items():
+    for name, level in {"pd": 0, "bias_fast": bias_fast}.items():
         lines.append(f"v{name}_set {name}_set 0 {corner.vdd * level:g}")
         lines.append(f"xbuffer_{name} {name}_set 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+    for leg in range(1, 32):
+        lines.append(f"vleg{leg} leg{leg} 0 {corner.vdd * (band >= leg):g}")
     return "\n".join(lines)
 
 
 # RING TRANSIENT
 
-def kick_schedule(period):
-    """Kick times, their node ('output' or 'tail') and the sensitivity step times."""
+def kick_schedule(period, loads=1):
+    """Kick times, their node ('output' or 'tail') and the sensitivity step times: the tail
+    step, then one step of each of the ring's load gates."""
     times, where = [], []
     output, tail = 0, 0
     for index in range(OUTPUT_KICKS + TAIL_KICKS):
@@ -223,11 +235,15 @@ def kick_schedule(period):
     baseline = (end_kicks + 2 * period, end_kicks + (2 + STEP_MEASURE) * period)
     tail_step = baseline[1] + 0.5 * period
     tail_window = (tail_step + STEP_SETTLE * period, tail_step + (STEP_SETTLE + STEP_MEASURE) * period)
-    load_step = tail_window[1] + 0.5 * period
-    load_window = (load_step + STEP_SETTLE * period, load_step + (STEP_SETTLE + STEP_MEASURE) * period)
+    load_steps, load_windows, last = [], [], tail_window[1]
+    for _ in range(loads):
+        load_steps.append(last + 0.5 * period)
+        load_windows.append((load_steps[-1] + STEP_SETTLE * period,
+                             load_steps[-1] + (STEP_SETTLE + STEP_MEASURE) * period))
+        last = load_windows[-1][1]
     return {"times": np.array(times), "where": where, "end_kicks": end_kicks, "baseline": baseline,
-            "tail_step": tail_step, "tail_window": tail_window, "load_step": load_step,
-            "load_window": load_window, "stop": load_window[1] + 0.5 * period}
+            "tail_step": tail_step, "tail_window": tail_window, "load_steps": load_steps,
+            "load_windows": load_windows, "stop": last + 0.5 * period}
 
 
 def pulses(times, charge):
@@ -246,9 +262,23 @@ def sampled_nodes(nodes):
     return names, [nodes["stage"][port] for port in names] + [nodes["tail"]]
 
 
+def load_holds(nodes, schedule):
+    """Bench sources on the ring's load gates and the control lines that set each to its
+    operating point and step it in turn."""
+    holds, steps = [], []
+    for (port, net, _), time in zip(nodes["loads"], schedule["load_steps"]):
+        holds.append(f"vhold_{port} {net}_ring 0 pwl(0 0.6 1n 0.6)")
+        steps += [f"let level_{port} = v({net})",
+                  f"let stepped_{port} = level_{port} + {LOAD_STEP_VOLTAGE:.4e}",
+                  f"alter @vhold_{port}[pwl] = [ 0 $&level_{port} {time:.6e} $&level_{port} "
+                  f"{time + 50e-12:.6e} $&stepped_{port} ]"]
+    return "\n".join(holds), "\n".join(steps)
+
+
 def isf_deck(corner, band, v_ctrl, v_mid, kv, nodes, top_text, charge_scale=1.0):
     period = 1 / TARGET
-    schedule = kick_schedule(period)
+    schedule = kick_schedule(period, len(nodes["loads"]))
+    holds, steps = load_holds(nodes, schedule)
     where = np.array(schedule["where"])
     _, sampled = sampled_nodes(nodes)
     vectors = [f"v({nodes['ring_p']})", f"v({nodes['ring_n']})"] + [f"v({node})" for node in sampled]
@@ -258,7 +288,8 @@ def isf_deck(corner, band, v_ctrl, v_mid, kv, nodes, top_text, charge_scale=1.0)
         "INCLUDES": corner.includes().rstrip(),
         "V_MID": f"{v_mid:.6g}", "V_CTRL": f"{v_ctrl:.6g}",
         "CONTROLS": controls(corner, band, 1),
-        "RING": top_block(top_text, exclude=LOOP_SIDE | CLOCK_LOADS, vload_port=nodes["vload_port"]),
+        "RING": top_block(top_text, exclude=LOOP_SIDE | CLOCK_LOADS,
+                          held_ports=[index for _, _, index in nodes["loads"]]),
         "OUTPUT_NODE": nodes["output"], "TAIL_NODE": nodes["tail"], "TAILBIAS_NODE": nodes["tailbias"],
         "START_NODE": nodes["ring_p"],
         "OUTPUT_KICKS": pulses(schedule["times"][where == "output"], OUTPUT_CHARGE * charge_scale),
@@ -266,9 +297,8 @@ def isf_deck(corner, band, v_ctrl, v_mid, kv, nodes, top_text, charge_scale=1.0)
         "TAIL_STEP_TIME": f"{schedule['tail_step']:.6e}",
         "TAIL_STEP_END": f"{schedule['tail_step'] + 50e-12:.6e}",
         "TAIL_STEP_CURRENT": f"{TAIL_STEP_CURRENT:.4e}",
-        "LOAD_STEP_TIME": f"{schedule['load_step']:.6e}",
-        "LOAD_STEP_END": f"{schedule['load_step'] + 50e-12:.6e}",
-        "LOAD_STEP_VOLTAGE": f"{LOAD_STEP_VOLTAGE:.4e}",
+        "LOAD_HOLDS": holds, "LOAD_STEPS": steps,
+        "LOAD_VECTORS": " ".join(f"v({net}) v({net}_ring)" for _, net, _ in nodes["loads"]),
         "STEP": f"{step:.4e}", "STOP": f"{schedule['stop']:.6e}",
         "RING_P": nodes["ring_p"], "RING_N": nodes["ring_n"], "TARGET": f"{TARGET:g}", "KV": f"{kv:.6g}",
         "TRIM_FIRST": TRIM_EDGES[0], "TRIM_LAST": TRIM_EDGES[1],
@@ -330,7 +360,10 @@ def analyse_isf(data, schedule, nodes, tail_voltage_index):
 
     baseline = _frequency(time, differential, schedule["baseline"])
     tail = _frequency(time, differential, schedule["tail_window"])
-    load = _frequency(time, differential, schedule["load_window"])
+    loads = [tail] + [_frequency(time, differential, window) for window in schedule["load_windows"]]
+    if len(loads) < 2:
+        raise ValueError("no load gate step in the schedule")
+    per_load = [(after - before) / LOAD_STEP_VOLTAGE for before, after in zip(loads, loads[1:])]
     # A filtered tail bias is still moving in its window, so each voltage is averaged over the
     # window whose frequency it goes with.
     tail_voltage = columns[2 + tail_voltage_index]
@@ -341,7 +374,7 @@ def analyse_isf(data, schedule, nodes, tail_voltage_index):
     return {
         "sensitivity": sensitivity, "bias": np.array(bias), "cycle": cycle, "frequency": baseline,
         "df_dv_tailbias": (tail - baseline) / (after - before),
-        "df_dv_load": (load - tail) / LOAD_STEP_VOLTAGE,
+        "df_dv_loads": per_load, "df_dv_load": float(sum(per_load)),
         "tailbias_step": after - before,
     }
 
@@ -379,6 +412,22 @@ def stage_deck(corner, band, nodes, bias):
     return fill("noise_stage.sp", values)
 
 
+def readout(nodes, sensitivities):
+    """Controlled sources in series whose sum, node frequency, is the ring's frequency
+    deviation in MHz: the tail bias and each load gate times its own sensitivity (Hz/V)."""
+    tail, loads = sensitivities
+    if len(loads) != len(nodes["loads"]):
+        raise ValueError(f"{len(loads)} load gate sensitivities for {len(nodes['loads'])} load gates")
+    terms = [("tail", nodes["tailbias"], tail)] + [(port, net, value) for (port, net, _), value
+                                                    in zip(nodes["loads"], loads)]
+    lines, below = [], "0"
+    for index, (name, node, value) in enumerate(terms):
+        above = "frequency" if index == len(terms) - 1 else f"frequency_{name}"
+        lines.append(f"efrequency_{name} {above} {below} {node} 0 {value / 1e6:.6g}")
+        below = above
+    return "\n".join(lines)
+
+
 def bias_deck(corner, band, v_ctrl, v_mid, nodes, top_text, holds, sensitivities):
     """Bias, tail DAC, replica and ring with the ring held at each of a few phases: frequency
     noise at every hold, and the tail bias, vload and nbias noise at the first."""
@@ -392,25 +441,26 @@ def bias_deck(corner, band, v_ctrl, v_mid, nodes, top_text, holds, sensitivities
             sweeps += [f"let resistance_{copy} = 0.1/abs(i(vcopy_{copy}))",
                        f"let conductance_{copy} = 1/resistance_{copy}"]
         copy = sizes.index((width, length))
-        thermal += [f"rthermal_{index} thermal_{index} 0 1e5 $ {path}",
-                    f"gthermal_{index} {first} {second} thermal_{index} 0 1e-5"]
-        sweeps += [f"alter rthermal_{index} = $&resistance_{copy}",
-                   f"alter @gthermal_{index}[gain] = $&conductance_{copy}"]
+        name = f"{'vload_' if vload_side(path) else ''}{index}"
+        thermal += [f"rthermal_{name} thermal_{name} 0 1e5 $ {path}",
+                    f"gthermal_{name} {first} {second} thermal_{name} 0 1e-5"]
+        sweeps += [f"alter rthermal_{name} = $&resistance_{copy}",
+                   f"alter @gthermal_{name}[gain] = $&conductance_{copy}"]
     if sweeps:
         sweeps = ["op"] + sweeps + ["destroy all"]
     for index, (high, low) in enumerate(holds):
         sweeps += [f"alter vhold_p dc = {high:.6g}", f"alter vhold_n dc = {low:.6g}"]
         sweeps += sweep("frequency", "vmid", f"bias_{index}_frequency.data")
         if index == 0:
-            for name, node in (("tailbias", nodes["tailbias"]), ("vload", "vload_ring"), ("nbias", "nbias")):
+            for name, node in (("tailbias", nodes["tailbias"]), ("vload", nodes["vload"]), ("nbias", "nbias")):
                 sweeps += sweep(node, "vmid", f"bias_{name}.data")
     values = {
         "CORNER": corner.name, "VDD": f"{corner.vdd:g}", "TEMP": f"{corner.temp:g}", "BAND": band,
         "INCLUDES": corner.includes().rstrip(), "V_MID": f"{v_mid:.6g}", "V_CTRL": f"{v_ctrl:.6g}",
         "CONTROLS": controls(corner, band, 0),
-        "RING": top_block(top_text, exclude=LOOP_SIDE, vload_port=nodes["vload_port"]),
-        "RING_P": nodes["ring_p"], "RING_N": nodes["ring_n"], "TAILBIAS_NODE": nodes["tailbias"],
-        "DF_DV_TAILBIAS": f"{sensitivities[0] / 1e6:.6g}", "DF_DV_LOAD": f"{sensitivities[1] / 1e6:.6g}",
+        "RING": top_block(top_text, exclude=LOOP_SIDE),
+        "RING_P": nodes["ring_p"], "RING_N": nodes["ring_n"],
+        "READOUT": readout(nodes, sensitivities),
         "HOLD_P": f"{holds[0][0]:.6g}", "HOLD_N": f"{holds[0][1]:.6g}", "SWEEPS": "\n".join(sweeps),
         "THERMAL": "\n".join(thermal) or "* none",
     }
@@ -462,10 +512,12 @@ def ring_amplitudes(directory):
 
 
 def bias_densities(directory, count):
-    """Frequency noise (Hz^2/Hz) of the replica's devices (vload), of every other device of the
-    IP (bias) and of the restored resistor bodies among them (bias_filter), averaged over the
-    held phases, and the first hold's node noise (V^2/Hz)."""
-    frequencies, result = None, {"bias": [], "bias_filter": [], "vload": []}
+    """Frequency noise (Hz^2/Hz), averaged over the held phases, of the vload line (the
+    replica, the tail DAC's devices on vload and the segment lines, their restored resistor
+    bodies among them as vload_filter) and of the bias line (every other device of the IP,
+    with its restored resistor bodies as bias_filter), and the first hold's node noise (V^2/Hz)."""
+    frequencies = None
+    result = {"bias": [], "bias_filter": [], "vload": [], "vload_filter": []}
     for index in range(count):
         path = directory / f"bias_{index}_frequency.data"
         table = noise.read_table(path)
@@ -473,11 +525,13 @@ def bias_densities(directory, count):
             frequencies = table["frequency"]
         same_sweep(frequencies, table["frequency"], path)
         # the kit buffers that drive the band bits belong to the bench
-        groups = noise.device_groups(table, {"vload": ".xreplica.", "bench": ".xbuffer",
-                                             "bias_filter": "rthermal_"})
+        groups = noise.device_groups(table, {
+            "vload_filter": "rthermal_vload_", "bias_filter": "rthermal_", "bench": ".xbuffer",
+            "vload": (".xreplica.",) + tuple(f".{prefix}" for prefix in VLOAD_SIDE)})
         result["bias"].append((groups["other"] + groups["bias_filter"]) * 1e12)
         result["bias_filter"].append(groups["bias_filter"] * 1e12)
-        result["vload"].append(groups["vload"] * 1e12)
+        result["vload"].append((groups["vload"] + groups["vload_filter"]) * 1e12)
+        result["vload_filter"].append(groups["vload_filter"] * 1e12)
     result = {name: np.mean(rows, axis=0) for name, rows in result.items()}
     nodes = {}
     for name in ("tailbias", "vload", "nbias"):
@@ -545,6 +599,19 @@ def held_outputs(bias, nodes):
     return [(bias[phase, inn], bias[phase, inp]) for phase in range(0, PHASES, PHASES // 4)]
 
 
+def loop_filter(corner):
+    """The loop filter's R, C1 and C2 at this corner, fitted from its impedance, so that the loop
+    and the resistor's noise come from the same values."""
+    from punvo import model
+
+    return model.filter_values(corner)
+
+
+def loop_parameters(corner, icp, kv):
+    resistor, c1, c2 = loop_filter(corner)
+    return {"icp": icp, "resistor": resistor, "c1": c1, "c2": c2, "n": DIVIDE, "kv": kv, "f_reference": REFERENCE}
+
+
 def run(corner):
     band, v_ctrl, kv, trips, pump_code = lock_point(corner)
     return budget(corner, band, v_ctrl, kv, trips, pump_code)
@@ -569,15 +636,14 @@ def budget(corner, band, v_ctrl, kv, trips, pump_code, top_text=None):
     spice.run(corner, stage_deck(corner, band, nodes, ring["bias"]), "noise_stage")
     frequencies, stage = ring_amplitudes(directory)
     holds = held_outputs(ring["bias"], nodes)
-    sensitivities = (ring["df_dv_tailbias"], ring["df_dv_load"])
+    sensitivities = (ring["df_dv_tailbias"], ring["df_dv_loads"])
     spice.run(corner, bias_deck(corner, band, v_ctrl, trips["v_mid"], nodes, top_text, holds, sensitivities),
               "noise_bias")
     bias_frequencies, bias, node_noise = bias_densities(directory, len(holds))
     same_sweep(frequencies, bias_frequencies, "bias run")
     pump_figures = spice.run(corner, vctrl_deck(corner, v_ctrl, trips["v_mid"], top_text, pump_code), "noise_vctrl")
     icp = pump_current(pump_figures)
-    loop = {"icp": icp, "resistor": FILTER_R, "c1": FILTER_C1, "c2": FILTER_C2, "n": DIVIDE,
-            "kv": kv, "f_reference": REFERENCE}
+    loop = loop_parameters(corner, icp, kv)
     table = noise.read_table(directory / "vctrl.data")
     same_sweep(frequencies, table["frequency"], "vctrl run")
     groups = noise.device_groups(table, {"vtoi": ".xvtoi.", "pump": ".xpump.", "resistor": ".xfilter."})
@@ -588,7 +654,7 @@ def budget(corner, band, v_ctrl, kv, trips, pump_code, top_text=None):
     densities = noise.combine(
         frequencies, loop, TARGET,
         ring_rates={"ring": rate},
-        frequency_noise={"bias": bias["bias"], "bias_filter": bias["bias_filter"], "vload": bias["vload"]},
+        frequency_noise={name: bias[name] for name in ("bias", "bias_filter", "vload", "vload_filter")},
         vctrl_currents={"pump": noise.gated_density(frequencies, groups["pump"], duty, REFERENCE),
                         "vtoi": noise.gated_density(frequencies, groups["vtoi"], duty, REFERENCE),
                         "resistor": groups["resistor"]})
@@ -608,13 +674,17 @@ def budget(corner, band, v_ctrl, kv, trips, pump_code, top_text=None):
           f"finds it: band {band}, pump code {pump_code}")
     print(f"# V_ctrl {v_table:.4f} V from the band table gives {trim['f_untrimmed_hz'] / 1e6:.1f} MHz here, "
           f"trimmed to {v_ctrl:.4f} V")
+    print(f"# loop filter at this corner: {loop['resistor'] / 1e3:.3f} kOhm, {loop['c1'] * 1e12:.1f} pF, "
+          f"{loop['c2'] * 1e12:.2f} pF")
+    print("# load gate sensitivities: " + ", ".join(
+        f"{port} {value / 1e6:.0f} MHz/V" for (port, _, _), value in zip(nodes["loads"], ring["df_dv_loads"])))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return figures
 
 
 SOURCES = ("ring", "bias", "vload", "pump", "vtoi", "resistor")
-PARTS = ("bias_filter",)        # inside a source's line, printed on its own
+PARTS = ("bias_filter", "vload_filter")     # inside a source's line, printed on its own
 
 
 def summarise(frequencies, densities, ring, node_noise, lock, loop):
