@@ -181,14 +181,20 @@ def test_deck_is_filled(tmp_path, monkeypatch):
         assert f" {block}\n" in text
 
 
-def test_ci_takes_one_step_at_each_condition(tmp_path):
-    seen = set()
+def test_ci_takes_a_step_at_each_condition(tmp_path):
+    seen, count = set(), 0
     for process in ("tt", "ss", "ff"):
         for temp in (-40.0, 125.0):
             steps = bandstep.bench_steps(make_corner(tmp_path, process=process, temp=temp))
-            assert len(steps) == 1 and steps[0][0] in bandstep.LEVELS
-            seen.add(steps[0][1])
+            assert 1 <= len(steps) <= 2 and all(level in bandstep.LEVELS for level, _ in steps)
+            seen.update(boundary for _, boundary in steps)
+            count += len(steps)
     assert seen <= {7, 15, 23, bandstep.INSIDE}
+    assert count == 8
+    # both directions at the two conditions where the earlier DAC dipped deepest
+    for process, temp in (("ss", -40.0), ("ff", 125.0)):
+        assert {level for level, _ in bandstep.bench_steps(make_corner(tmp_path, process=process, temp=temp))} == \
+            {"V_L", "V_H"}
     with pytest.raises(ValueError):
         bandstep.bench_steps(make_corner(tmp_path, process="sf", temp=27.0))
 

@@ -31,15 +31,16 @@ DIRECTIONS = {"V_L": "up", "V_H": "down"}
 # Every segment boundary and one step inside a segment, up at V_L and down at V_H, outside CI.
 SEGMENT_BOUNDARIES = [7, 15, 23]
 INSIDE = 11
-# CI takes one step at each condition, the one that came closest to a limit in the development
-# runs of make bandstep-segments, which holds the bench near 20 CPU-minutes a sign-off run.
+# CI takes the steps that came closest to a limit in the development runs of make bandstep-segments:
+# one at each condition, and both directions of the 15 to 16 boundary at ss, -40 C and ff, 125 C,
+# which holds the bench near 20 CPU-minutes a sign-off run.
 CI_STEPS = {
-    ("tt", "cold"): ("V_H", 15),
-    ("tt", "hot"): ("V_L", 7),
-    ("ss", "cold"): ("V_H", 15),
-    ("ss", "hot"): ("V_L", 15),
-    ("ff", "cold"): ("V_H", 23),
-    ("ff", "hot"): ("V_L", 15),
+    ("tt", "cold"): [("V_H", 23)],
+    ("tt", "hot"): [("V_L", 7)],
+    ("ss", "cold"): [("V_L", 15), ("V_H", 15)],
+    ("ss", "hot"): [("V_H", 15)],
+    ("ff", "cold"): [("V_L", 23)],
+    ("ff", "hot"): [("V_L", 15), ("V_H", 15)],
 }
 HOT = 50.0                      # degrees C
 
@@ -322,11 +323,11 @@ def measure_steps(corner, steps, cycles):
 
 
 def bench_steps(corner):
-    """The step that CI takes at this condition."""
+    """The steps that CI takes at this condition."""
     key = (corner.process, "hot" if corner.temp >= HOT else "cold")
     if key not in CI_STEPS:
         raise ValueError(f"no band step is chosen for {corner.process} at {corner.temp:g} C")
-    return [CI_STEPS[key]]
+    return list(CI_STEPS[key])
 
 
 def segment_steps():
