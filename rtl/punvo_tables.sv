@@ -3,46 +3,46 @@ package punvo_tables;
 
   function automatic logic [4:0] preset_band(input logic [1:0] n_sel);
     case (n_sel)
-      2'd0: preset_band = 5'd6;   // N = 12
-      2'd1: preset_band = 5'd11;   // N = 14
-      2'd2: preset_band = 5'd16;   // N = 16
-      default: preset_band = 5'd16;
+      2'd0: preset_band = 5'd10;   // N = 12
+      2'd1: preset_band = 5'd15;   // N = 14
+      2'd2: preset_band = 5'd20;   // N = 16
+      default: preset_band = 5'd20;
     endcase
   endfunction
 
   function automatic logic [2:0] pump_code(input logic [4:0] band);
     case (band)
-      5'd0: pump_code = 3'd1;
-      5'd1: pump_code = 3'd1;
-      5'd2: pump_code = 3'd1;
-      5'd3: pump_code = 3'd1;
+      5'd0: pump_code = 3'd0;
+      5'd1: pump_code = 3'd0;
+      5'd2: pump_code = 3'd0;
+      5'd3: pump_code = 3'd0;
       5'd4: pump_code = 3'd1;
       5'd5: pump_code = 3'd1;
       5'd6: pump_code = 3'd1;
       5'd7: pump_code = 3'd1;
-      5'd8: pump_code = 3'd1;
-      5'd9: pump_code = 3'd1;
-      5'd10: pump_code = 3'd1;
+      5'd8: pump_code = 3'd0;
+      5'd9: pump_code = 3'd0;
+      5'd10: pump_code = 3'd0;
       5'd11: pump_code = 3'd1;
       5'd12: pump_code = 3'd1;
       5'd13: pump_code = 3'd1;
-      5'd14: pump_code = 3'd2;
-      5'd15: pump_code = 3'd2;
-      5'd16: pump_code = 3'd1;
+      5'd14: pump_code = 3'd1;
+      5'd15: pump_code = 3'd1;
+      5'd16: pump_code = 3'd0;
       5'd17: pump_code = 3'd1;
       5'd18: pump_code = 3'd1;
       5'd19: pump_code = 3'd1;
-      5'd20: pump_code = 3'd2;
-      5'd21: pump_code = 3'd2;
-      5'd22: pump_code = 3'd2;
-      5'd23: pump_code = 3'd2;
+      5'd20: pump_code = 3'd1;
+      5'd21: pump_code = 3'd1;
+      5'd22: pump_code = 3'd1;
+      5'd23: pump_code = 3'd1;
       5'd24: pump_code = 3'd1;
       5'd25: pump_code = 3'd1;
-      5'd26: pump_code = 3'd2;
-      5'd27: pump_code = 3'd2;
-      5'd28: pump_code = 3'd2;
-      5'd29: pump_code = 3'd2;
-      5'd30: pump_code = 3'd2;
+      5'd26: pump_code = 3'd1;
+      5'd27: pump_code = 3'd1;
+      5'd28: pump_code = 3'd1;
+      5'd29: pump_code = 3'd1;
+      5'd30: pump_code = 3'd1;
       5'd31: pump_code = 3'd2;
       default: pump_code = 3'd0;
     endcase

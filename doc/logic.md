@@ -115,7 +115,7 @@ From a development run of the logic bench with the thermometer legs, `python3 -m
 | figure | value |
 |---|---|
 | lint warnings | 0 |
-| Yosys cells (generic gates and flops, one clock gate) | 772 |
+| Yosys cells (generic gates and flops, one clock gate) | 756 |
 | cells mapped to sky130_fd_sc_hd at tt, 25 C (development run before the legs, outside the bench) | 534, 5513 um2 |
 | unknown outputs after reset | 0 |
 | cases run | 20 |
