@@ -127,7 +127,8 @@ xvload_bypass_p vload bias_fast_b ring_vload vdd sky130_fd_pr__pfet_01v8 w=4 l=0
 * into vload, the replica's own node, and after the step a switch ties it to ring_vload. A line that turns
 * off rises on a weak pull-up, so that the segment fades no faster than the replica can follow.
 * The hold switch is two in series with their middle parked on vload while open, because a line at vdd
-* leaked into the 8 MOhm filter node and moved ring_vload by some 0.3 V at ff, 125 C.
+* leaked into the 8 MOhm filter node and moved ring_vload by some 0.3 V at ff, 125 C. Standard devices
+* rather than lvt, whose gate leakage pulled ring_vload down 4 mV at ss, 125 C.
 xsegment1_invp segment1_off leg8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
 xsegment1_invn segment1_off leg8 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
 xload_1_pull load_1 leg8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA at ss, -40 C, so the segment fades over some 50 ns
@@ -142,10 +143,10 @@ xload_1_hold_norn1 load_1_hold_on segment1_off vss vss sky130_fd_pr__nfet_01v8 w
 xload_1_hold_norn2 load_1_hold_on bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
 xload_1_hold_invp load_1_hold_off load_1_hold_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
 xload_1_hold_invn load_1_hold_off load_1_hold_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
-xload_1_hold_line_n load_1 load_1_hold_on load_1_hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the switches' noise stays under the filter's, not lvt, whose gate leakage moved ring_vload
-xload_1_hold_line_p load_1 load_1_hold_off load_1_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
-xload_1_hold_ring_n load_1_hold load_1_hold_on ring_vload vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
-xload_1_hold_ring_p load_1_hold load_1_hold_off ring_vload vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_1_hold_line_n load_1 load_1_hold_on load_1_hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the switches' noise under the filter's, while its charge moves the line less than 0.5 %
+xload_1_hold_line_p load_1 load_1_hold_off load_1_hold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as hold_line_n
+xload_1_hold_ring_n load_1_hold load_1_hold_on ring_vload vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as hold_line_n
+xload_1_hold_ring_p load_1_hold load_1_hold_off ring_vload vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as hold_line_n
 xload_1_park_n load_1_hold load_1_hold_off vload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the leakage of an open line switch
 xload_1_park_p load_1_hold load_1_hold_on vload vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as park_n
 xload_1_cap load_1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.55 pF, a line ramp of some 40 ns on 70 kOhm
@@ -163,10 +164,10 @@ xload_2_hold_norn1 load_2_hold_on segment2_off vss vss sky130_fd_pr__nfet_01v8 w
 xload_2_hold_norn2 load_2_hold_on bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
 xload_2_hold_invp load_2_hold_off load_2_hold_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
 xload_2_hold_invn load_2_hold_off load_2_hold_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
-xload_2_hold_line_n load_2 load_2_hold_on load_2_hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the switches' noise stays under the filter's, not lvt, whose gate leakage moved ring_vload
-xload_2_hold_line_p load_2 load_2_hold_off load_2_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
-xload_2_hold_ring_n load_2_hold load_2_hold_on ring_vload vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
-xload_2_hold_ring_p load_2_hold load_2_hold_off ring_vload vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_2_hold_line_n load_2 load_2_hold_on load_2_hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the switches' noise under the filter's, while its charge moves the line less than 0.5 %
+xload_2_hold_line_p load_2 load_2_hold_off load_2_hold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as hold_line_n
+xload_2_hold_ring_n load_2_hold load_2_hold_on ring_vload vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as hold_line_n
+xload_2_hold_ring_p load_2_hold load_2_hold_off ring_vload vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as hold_line_n
 xload_2_park_n load_2_hold load_2_hold_off vload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the leakage of an open line switch
 xload_2_park_p load_2_hold load_2_hold_on vload vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as park_n
 xload_2_cap load_2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.55 pF, a line ramp of some 40 ns on 70 kOhm
@@ -184,10 +185,10 @@ xload_3_hold_norn1 load_3_hold_on segment3_off vss vss sky130_fd_pr__nfet_01v8 w
 xload_3_hold_norn2 load_3_hold_on bias_fast vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
 xload_3_hold_invp load_3_hold_off load_3_hold_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic drive
 xload_3_hold_invn load_3_hold_off load_3_hold_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic drive
-xload_3_hold_line_n load_3 load_3_hold_on load_3_hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the switches' noise stays under the filter's, not lvt, whose gate leakage moved ring_vload
-xload_3_hold_line_p load_3 load_3_hold_off load_3_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
-xload_3_hold_ring_n load_3_hold load_3_hold_on ring_vload vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
-xload_3_hold_ring_p load_3_hold load_3_hold_off ring_vload vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as hold_line_n
+xload_3_hold_line_n load_3 load_3_hold_on load_3_hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the switches' noise under the filter's, while its charge moves the line less than 0.5 %
+xload_3_hold_line_p load_3 load_3_hold_off load_3_hold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as hold_line_n
+xload_3_hold_ring_n load_3_hold load_3_hold_on ring_vload vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as hold_line_n
+xload_3_hold_ring_p load_3_hold load_3_hold_off ring_vload vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as hold_line_n
 xload_3_park_n load_3_hold load_3_hold_off vload vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the leakage of an open line switch
 xload_3_park_p load_3_hold load_3_hold_on vload vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as park_n
 xload_3_cap load_3 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.55 pF, a line ramp of some 40 ns on 70 kOhm
