@@ -163,7 +163,10 @@ def run(corner, deck, name, timeout=None):
     # so is an expression driven out of range by a trial solution of that search
     checked = re.sub(r"^Error: .* out of range for .*\n\s+in line .*\n"
                      r"(?=(?:.*\n)*?Note: .*stepping completed)", "", checked, flags=re.M)
-    for pattern in (r"^Error", r"[Ee]rror:", r"failed", r"Simulation interrupted", r"doAnalyses:"):
+    # When every stepping fails, ngspice falls back to a transient operating point and drops the .ic
+    # values without an error, and a stepping of a later analysis can still complete.
+    for pattern in (r"^Error", r"[Ee]rror:", r"failed", r"Simulation interrupted", r"doAnalyses:",
+                    r"(?i)transient op"):
         hit = re.search(pattern, checked, re.M)
         if hit:
             line = checked[checked.rfind("\n", 0, hit.start()) + 1:checked.find("\n", hit.start())]

@@ -26,6 +26,14 @@ def test_gmin_stepping_rescued_by_a_later_stepping(monkeypatch, tmp_path):
     assert spice.run(corner(tmp_path), "* deck\n", "deck") == {"locked": 1.0}
 
 
+def test_transient_operating_point_fails_even_with_a_later_stepping(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                              "Note: Transient op started\nNote: Transient op finished successfully\n"
+                              "Note: Starting true gmin stepping\nNote: True gmin stepping completed\nlocked = 1\n")
+    with pytest.raises(spice.SimulationError, match="Transient op"):
+        spice.run(corner(tmp_path), "* deck\n", "deck")
+
+
 def test_gmin_stepping_that_never_completes_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
                               "Note: Starting source stepping\nWarning: source stepping failed\nlocked = 1\n")
