@@ -10,7 +10,7 @@ xrbias1 bias1 bias2 vdd sky130_fd_pr__res_high_po w=0.35 l=39.2
 xrbias2 bias2 bias3 vdd sky130_fd_pr__res_high_po w=0.35 l=39.2
 xrbias3 bias3 bias4 vdd sky130_fd_pr__res_high_po w=0.35 l=39.2
 xrbias4 bias4 tail_gate vdd sky130_fd_pr__res_high_po w=0.35 l=39.2
-xmbiasd tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reference diode
+xmbiasd tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ reference diode, as wide as the tail
 xmbiasoff tail_gate pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SUPPLY DIVIDER
@@ -30,7 +30,7 @@ xrdiv10 divider10 divider11 vdd sky130_fd_pr__res_high_po w=0.35 l=39.2
 xrdiv11 divider11 vss vdd sky130_fd_pr__res_high_po w=0.35 l=39.2
 
 * AMPLIFIER
-xmtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA, 1:1 with the diode
+xmtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ 5 uA, 1:1 with the diode; w = 2 sat 17 mV in triode at ss, 1.71 V, -40 C
 xminref mirror tap tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt for a 0.71 V input
 xminfb drive sense tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmloadd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,8 +52,8 @@ xrconv8 sense8 sense9 vdd sky130_fd_pr__res_high_po w=1.41 l=31.31
 xrconv9 sense9 vss vdd sky130_fd_pr__res_high_po w=1.41 l=31.31
 
 * OUTPUT MIRRORS
-xmpdiode follow follow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt keeps the follower out of triode
-xmpcopy ndiode follow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=2 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38  $ 4.6 uA, the supply share
+xmpdiode follow follow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ lvt and wide for the follower's drain headroom at ss, 1.71 V, -40 C
+xmpcopy ndiode follow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.3 l=2 nf=2 ad=0.9135 as=1.827 pd=6.93 ps=13.86  $ 4.6 uA, the supply share; 3.15:8 of the diode, because the wider diode sits at a lower drain voltage and 3.4:8 read 7 % high
 xmpoff follow pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmndiode ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmnout iref_pump ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ saturated above 0.3 V
