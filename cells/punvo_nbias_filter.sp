@@ -55,7 +55,7 @@ xdone_set2 done_mid pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29
 xdone_invp done done_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdone_invn done done_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdone_hold_cap done_b vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF
-xdone_hold_r done_b vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=750 $ about 5 MOhm, with the capacitor some 10 us
+xdone_hold_r done_b pd vss sky130_fd_pr__res_xhigh_po w=0.35 l=750 $ about 5 MOhm, with the capacitor some 10 us; returned to pd, so it draws nothing in pd
 xdone_keepn done_b done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the preset wins
 
 * BOOSTER GATES
