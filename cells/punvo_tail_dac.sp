@@ -116,8 +116,7 @@ xtail_r tailbias ring_tailbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=272 $ abo
 xtail_cap vss ring_tailbias vss vss sky130_fd_pr__nfet_01v8 w=288 l=8 nf=36 ad=41.76 as=44.08 pd=298.4 ps=315 $ about 17 pF, whose kT/C sets the resistor's share of the jitter
 xtail_bypass_n tailbias bias_fast ring_tailbias vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ lvt, a plain nfet left tailbias some 40 kOhm from the capacitor at ss, -40 C
 xtail_bypass_p tailbias bias_fast_b ring_tailbias vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ about the nfet's channel charge, so the two cancel when bias_fast falls
-xvload_r1 vload vload_filter_mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=544 $ about 8 MOhm in two, pole near 5 kHz
-xvload_r2 vload_filter_mid ring_vload vss sky130_fd_pr__res_xhigh_po w=0.35 l=544 $ as xvload_r1
+xvload_r vload ring_vload vss sky130_fd_pr__res_xhigh_po w=0.35 l=1088 $ about 8 MOhm, pole near 5 kHz, one body because two in series let the solver park their middle node at 1e14 V
 xvload_cap vdd ring_vload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ about 5 pF to the loads' own supply, lvt to stay inverted at the highest vload
 xvload_bypass_n vload bias_fast ring_vload vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with the pfet under 1 kOhm over the whole vload range
 xvload_bypass_p vload bias_fast_b ring_vload vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the nfet, so their channel charges cancel
