@@ -18,6 +18,8 @@ vsupply vdd 0 {vdd}
 vsupply_ring vdd_ring 0 {vdd}
 vpd pd 0 0
 vctrl vctrl 0 {v_ctrl}
+* The window reads its own copy of V_ctrl, so that vctrl's current is the wells' alone.
+vctrl_window window_ctrl 0 {v_ctrl}
 
 * BAND CODE AND BIAS FILTER
 * The control block sets the code before every run. A kit buffer gives bias_fast its real edges.
@@ -74,7 +76,7 @@ xdac leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 
 + bias_fast nbias_filtered vload ring_vload tailbias ring_tailbias load_1 load_2 load_3 vdd 0 punvo_tail_dac
 xreplica pd tailbias load_1 load_2 load_3 nbias vmid vload vdd 0 punvo_replica
 * The window's ladder gives vmid, as in the top level. Its comparators load logic inputs.
-xwindow vctrl pd nbias vmid comp_hi comp_lo vdd 0 punvo_window
+xwindow window_ctrl pd nbias vmid comp_hi comp_lo vdd 0 punvo_window
 xhigh_load comp_hi 0 0 vdd vdd high_load sky130_fd_sc_hd__inv_1
 xlow_load comp_lo 0 0 vdd vdd low_load sky130_fd_sc_hd__inv_1
 cwire_vmid vmid 0 15f

@@ -27,6 +27,7 @@ def test_well_deck_filled(tmp_path):
     text = well.deck(make_corner(tmp_path, vdd=1.89), 1.5825)
     assert ".param v_ctrl=1.5825" in text and "v_mid" not in text
     assert "punvo_window" in text
+    assert "xwindow window_ctrl " in text and "vctrl_window window_ctrl 0" in text
     assert ".csparam first_code=0" in text and ".csparam second_code=31" in text
     assert ".csparam supply=1.89" in text
 
