@@ -537,3 +537,125 @@ The final loads keep three segments, at codes 8, 16 and 24, each adding about a 
      - Not mended. It explains the slow offset of 0.5 to 1.3% at the end of a step up, which the bench counts in its excursion.
      - band-step bench row bandstep_excursion; listed in signoff/pending as nbias_fine_shift
      - no
+
+Review of the second cut: the circuits
+--------------------------------------
+
+A review of the second cut, on a clean-clone CI run and on development runs with signoff's start-up file, found the faults below in the circuits (its findings on the benches, the model and CI are recorded with their own fixes). R6-1 and R6-2 were shown in development runs of the band-step and startup benches at conditions that CI did not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - R6-1
+     - Band switching with multiplicative segments is not sound. At a carry the fine legs leave while band3 (4/3 at the tail diode) or band4 (16/9 at the PMOS mirror) acts at another node, through switch thresholds that move about 0.4 V over temperature, so the order flips between cold and hot. The ring dipped to 76.3 % of the slower static frequency at ss, 1.71 V, -40 °C (16 to 15, 12.9 ns of lag at the PFD for N = 16) and overshot by 3.09 % of 800 MHz at ff, 1.89 V, 125 °C (15 to 16).
+     - serious
+     - A unary tail DAC: 145 identical units in one array, a base of 48 and one leg a code (2 to 5 units), each leg steered into the one PMOS mirror diode or, when idle, into vdd, so every step moves one leg at one node in one direction. The logic sends a registered thermometer code (leg1 to leg31) and holds bias_fast for 16 cycles after any change of it, so the ring shares tailbias and vload with the replica through a step. Each new segment line settles into vload through 70 kΩ within those cycles and is then held on ring_vload.
+     - band-step bench rows bandstep_least, bandstep_excursion and bandstep_ring_stops at -40 and 125 °C on every corner, with both directions of 15 to 16 at ss, -40 °C and ff, 125 °C; make bandstep-segments for every segment boundary and a step inside a segment
+     - yes
+   * - R6-2
+     - Start-up missed its row elevenfold at ss, 1.71 V, -40 °C (11.38 %), because the helper-to-bypass switch-over was an RC ramp into an inverter whose trip follows vdd - \|Vth,p\|, so it tripped 0.3 µs early with the filtered node 38 mV short.
+     - serious
+     - Two ramps charged by an eighth of the reference current and tripped at nbias time the switch-over, and four copies of the beta multiplier's core share nbias from the first trip to the end of the first BIAS, so the reference pulls the filter five times as hard and settles at its own voltage (doc/architecture.md, nbias filter).
+     - startup rows startup_settle (tt, ss 125 °C, ff -40 °C), startup_settle_cold_slow (ss, -40 °C) and startup_settle_hot_fast (ff, 125 °C)
+     - yes
+   * - R6-5
+     - The noise bench's frequency readout left out the load segment lines, so the vload line read 19.9 ps instead of 28.4 and the bias line 15.4 instead of 23.6, and the loop was built from the nominal filter values while the resistor's noise came from the corner.
+     - serious
+     - The noise bench reads each of the ring's load gates (vload and each segment line) with its own sensitivity, counts the tail DAC's vload side and its resistors in the vload line, and builds the loop from the corner's filter values.
+     - noise bench, jitter row (pending)
+     - yes
+   * - R6-6
+     - The ring's own line of the jitter estimate (39.7 ps at ss, 125 °C) was confirmed by an independent estimate within 0.4 dB for flicker and 3 dB for white noise. The free-running ring is at -79.9 dBc/Hz at 1 MHz, a figure of merit near 138 dB, because only about 12 % of the tail current slews the output (8.8 fC a node against 32 fC), and one pair or latch device moves the ring 0.67 MHz per mV. Inside the present stage, with the load width capped at 1.52 times by the well current and with filters on vload and tailbias, the formulas give about 22 ps.
+     - blocker
+     - Not mended here. The ring stage is redesigned for noise after the integration package. The layout script of the drawn VCO keeps every device size of the ring and the DAC as a parameter at its top, so the redesign can be drawn without rewriting it. This change brings only the bias and vload lines down.
+     - noise bench, jitter row (pending)
+     - no
+   * - R6-9
+     - Minor repairs. The vco and well decks drove vmid from an ideal source in place of the window's ladder. The fine DAC units were w = 48, 4, 8 and 16 at nf = 1 (1.82 µA a unit, not the 1.25 µA of the comment). At ss, 1.71 V, -40 °C the V-to-I follower had 7 mV of margin with its tail 17 mV in triode, and the fine DAC had 41 to 52 mV. The replica's reference divider (about 38 kΩ) had no capacitor. pd at ff, 1.89 V, 125 °C (8.67 µA) was in no CI row.
+     - minor
+     - The vco and well decks take vmid from a window instance, as the top level does (about a third more CPU in the vco bench for the same frequencies to 0.01 MHz, development run at tt). The DAC units are identical fingers of w = 2, l = 16. The V-to-I tail and its diode are w = 6 and the output diode w = 16, for 81 and 29 mV of margin. The PMOS mirror of the unary DAC (w = 240, l = 4) leaves the units 0.19 V above saturation at code 31 at ss, 1.71 V, -40 °C. The replica's divider has a capacitor. pd runs at ff at both temperature ends.
+     - vco and well benches; pump bench rows pump_code_step and pump_amplifier_range at ss; pd rows pd_supply_current and pd_supply_current_hot_fast
+     - yes
+
+Review of the unary tail DAC
+----------------------------
+
+The changed plan (a unary tail DAC, a thermometer code from the logic, and low-pass filters on the ring's tail bias and vload, bypassed while bias_fast is high and for 16 cycles after each band change) was reviewed by a reviewer who had no part in it and got only the specification and the plan. It rebuilt the plan's circuits from their stated sizes on the kit, without the project's netlists, in 20 single-threaded ngspice runs of its own (about 24 CPU-minutes) and in Python, so its absolute frequencies differ from the design's. Its findings are RU-1 to RU-10. It found the select-switch drop (3 to 6 mV), the charge of a leg switching on (pmirror +1.6 mV for 5 ns), the bypass switches' charge injection, the nbias bypass's pulses (76 µV of leakage drop), the units' monotonicity under mismatch (σ 0.61 % a unit, no fall in 20 000 trials) and the thermometer decode sound. It did not run the closed loop, the model, the boundary 15 to 16, down steps, the nbias helper, pd or the well current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - RU-1
+     - A segment line on 280 kΩ and 0.55 pF settles with 154 ns, so 12.5 % of its swing is left when the filters re-engage after 16 cycles, and the ring then runs 9 to 21 % of 800 MHz above its final frequency while ring_vload follows through its filter (12.8 % in a dynamic run at ss, -40 °C, 23 to 24).
+     - blocker
+     - The new line settles into the replica's own vload through 70 kΩ of res_high_po and 0.55 pF (about 40 ns) while bias_fast is high, and a hold switch then ties it to ring_vload, so the line is settled before the filters re-engage.
+     - band-step bench rows bandstep_excursion and bandstep_least, whose window runs to 60 ns after bias_fast falls
+     - yes
+   * - RU-2
+     - The vload line cannot reach 5 ps: the lines' own 280 kΩ alone gives 13.2 ps, and with the ring's loads behind the filter the replica no longer cancels the lines above the filter's pole.
+     - serious
+     - After a step the lines are held on ring_vload through switches of a few kΩ, so no line resistor is in series in lock, and the vload filter's pole is near 5 kHz (about 8 MΩ on 5 pF), whose kT/C sets the resistor's share.
+     - noise bench, vload line (jitter row pending)
+     - yes
+   * - RU-3
+     - The bias line cannot reach 5 ps: the tails' own noise alone is 6.3 ps, and no filter removes it.
+     - serious
+     - The tail filter's pole is near 5 kHz (about 2 MΩ on 17 pF). The tails are ring devices and stay until the ring stage is redesigned (R6-6).
+     - noise bench, bias line (jitter row pending)
+     - partly
+   * - RU-4
+     - BIAS (1.28 µs) cannot settle the bypassed filter capacitors when the nbias helper leaves only about 480 ns.
+     - serious
+     - The nbias filter's booster makes the reference pull the filter five times as hard from the first trip on, and the row reads the ring current at the end of BIAS with the ring filters' capacitors in circuit. bias_fast is also held through PRESET, so the filters start lock settled.
+     - startup rows at tt, ss and ff at -40 and 125 °C
+     - yes
+   * - RU-5
+     - Rounding the plan's geometric leg table gives steps of 1.92 to 5.26 %, against 3.23 to 4.17 % in the binary DAC, which puts the overlap row at risk.
+     - serious
+     - Legs of 2 units for codes 1 to 11, 3 for 12 to 20, 4 for 21 to 27 and 5 for 28 to 31, so every code is 1.029 to 1.043 times the one below.
+     - vco bench rows band_overlap and band_count at -40 and 125 °C on every corner
+     - yes
+   * - RU-6
+     - The plan's band-step bench (48 cases) would take 288 CPU-minutes, and a window that shows the settling through the filters 19 to 69 CPU-minutes a case.
+     - serious
+     - With the lines settled inside the 16 fast cycles nothing settles through a filter after a step, so the window ends 60 ns after bias_fast falls. CI runs one step a condition at -40 and 125 °C on every corner and both directions of 15 to 16 at ss, -40 °C and ff, 125 °C, and make bandstep-segments runs every segment boundary and a step inside a segment at a condition.
+     - band-step bench time in doc/bench_times.md
+     - yes
+   * - RU-7
+     - With a plain mirror the top code loses 1.5 to 3.8 % of its current, and at ss, 1.71 V, -40 °C the units sit 5 mV above saturation.
+     - minor
+     - The PMOS mirror diode and copy are w = 240, l = 4, which leaves the units 0.19 V above saturation at code 31 at ss, 1.71 V, -40 °C, without a cascode.
+     - vco bench at ss, -40 °C (top of the span)
+     - yes
+   * - RU-8
+     - Minimum-length segment pull-ups leak 22 nA at ff, 1.89 V, 125 °C into ring_vload through its filter resistor, so the ring runs 1.0 to 2.5 % slow against the replica.
+     - minor
+     - The pull-ups are l = 4, and the hold switches are two in series with their middle parked on vload while open, because a line at vdd leaked into the filter node.
+     - vco bench at ff, 125 °C; band-step bench at ff, 125 °C
+     - yes
+   * - RU-9
+     - A jump of several codes at PRESET or by an override settles through the filters once FAST ends.
+     - minor
+     - bias_fast is held through PRESET, the counter reloads on every change of the legs, and the legs and bias_fast change on the same reference edge.
+     - logic bench: legs and bias_fast checked at every falling reference edge of every case
+     - yes
+   * - RU-10
+     - Every unit always runs, so the DAC draws 75 to 88 µA more than the binary one (0.14 to 0.16 mW at tt), and the plan did not count it.
+     - minor
+     - Counted in the power row.
+     - loop bench row power at tt
+     - yes

@@ -10,7 +10,7 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
           │    └── fb_clk ◄─ counter /6,7,8 ◄─ div2 ◄───────────────┘
           │                                └─► window (ladder, two comparators) ─► comp_hi, comp_lo
           └─► logic: sequencer, band machine, pump table, lock detector, watchdog, registers
-              bias: beta multiplier ─► tail DAC (filtered nbias, band[4:0]) ─► ring and load replica (vload)
+              bias: beta multiplier ─► nbias filter ─► tail DAC (leg[31:1]) ─► ring and load replica (vload)
                     V-to-I (pump reference)
 ```
 
@@ -19,7 +19,8 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 | block | file | content |
 |---|---|---|
 | bias | cells/punvo_bias.sp | NMOS beta multiplier with start-up, its degeneration n-diffusion in series with isolated p-well so that its current is nearly flat over temperature |
-| tail DAC | cells/punvo_tail_dac.sp | nbias low-pass filter (10 MΩ, about 14 pF) with a start-up helper and a bypass on bias_fast; 5-bit tail DAC with steered fine legs and three decoded load segment lines, every switch ramped through its own resistors so that the fine legs turn off before the band3 unit leaves; shared by the ring and the replica |
+| nbias filter | cells/punvo_nbias_filter.sp | 10 MΩ low-pass of nbias for the DAC, with a start-up helper, a booster of four reference copies and a bypass, timed by ramps charged from the reference |
+| tail DAC | cells/punvo_tail_dac.sp | unary DAC of 145 identical units, one leg a code driven by the logic's thermometer code, into a PMOS mirror and the tail diode; low-pass filters near 5 kHz on the ring's tail bias and vload, bypassed on bias_fast; three load segment lines; shared by the ring and the replica |
 | V-to-I | cells/punvo_vtoi.sp | pump reference: a fraction of VDD across res_high_po matched to the filter resistor, plus a share from a weak-inversion beta multiplier that rises with absolute temperature |
 | load replica | cells/punvo_replica.sp | half-stage replica on the coded tail; sets vload for a fixed load swing |
 | window | cells/punvo_window.sp | res_high_po ladder (V_H, V_mid, V_L as ratios of VDD) and two comparators with 10 mV hysteresis |
@@ -31,7 +32,7 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 | div2 | cells/punvo_div2.sp | TSPC divide-by-2 |
 | counter | cells/punvo_counter.sp | /6, /7, /8 counter of transmission-gate flops |
 | outbuf | cells/punvo_outbuf.sp | inverter chain into a kit clkbuf_16 and 50 fF |
-| logic | rtl/punvo_logic.sv | sequencer, band machine with freeze and override, pump table, lock detector, watchdog, registers; doc/logic.md |
+| logic | rtl/punvo_logic.sv | sequencer, band machine with freeze and override, thermometer legs for the tail DAC, pump table, lock detector, watchdog, registers; doc/logic.md |
 | model | model/punvo.sv | real-number pump, filter with the wells' current, VCO, dividers, PFD, comparators and bias around the real logic |
 
 ## Results

@@ -4,12 +4,13 @@ This note records where the first transistor cut departs from the reviewed plan.
 
 ## Bias group
 
-The bias group is four files, so that each can be sized and tested alone. The tail DAC is one instance at the top level that feeds both the ring and the replica, so the two always carry the same coded current and see the same load segment gates.
+The bias group is five files, so that each can be sized and tested alone. The tail DAC is one instance at the top level that feeds both the ring and the replica, so the two always carry the same coded current and see the same load segment gates.
 
 | file | content |
 |---|---|
 | cells/punvo_bias.sp | NMOS beta multiplier with start-up and pd; its degeneration is 7.2 kOhm of n-diffusion in series with 3 kOhm of isolated p-well, whose temperature coefficients cancel the mobility's |
-| cells/punvo_tail_dac.sp | nbias low-pass filter with its start-up path, the 5-bit tail DAC, the tail diode (tailbias) and the three load segment gates (load_1 to load_3) |
+| cells/punvo_nbias_filter.sp | nbias low-pass filter (10 MOhm) with its start-up helper, booster and bypass |
+| cells/punvo_tail_dac.sp | unary tail DAC on the filtered nbias, driven by the logic's thermometer legs, the PMOS mirror and tail diode (tailbias), the ring's tail and vload filters, and the three load segment lines (load_1 to load_3) |
 | cells/punvo_vtoi.sp | pump reference (10.0 µA at tt, 27 °C) as the sum of a supply share, 5/12 of VDD across ten filter resistor units, and a share that rises with absolute temperature from a weak-inversion NMOS beta multiplier on six filter units |
 | cells/punvo_replica.sp | half-stage copy of the ring stage on tailbias and the load segment gates; an OTA sets vload so the replica swing equals 5/18 of VDD (0.5 V at 1.8 V); replica load well at vmid |
 
@@ -25,33 +26,33 @@ The reference holds within a few percent over temperature at each corner, so the
 
 The DAC gates sit behind 10 MOhm of res_xhigh_po and 5 pF of MIM, which with the DAC gates (about 9 pF of them since the fine DAC units grew to w = 4, l = 16) put the pole near 1.1 kHz. We chose a lower corner than 15 kHz because the resistor's own noise shows up as a plateau up to the loop zero that scales as 1/(R·C²). The noise bench at ss, 125 °C reads the bias line at 13.9 ps, of which the filter resistor gives 0.6 ps; the rest comes from the DAC devices after the filter and the tails (development run of this cut, schematic). At 125 °C a nanoampere into the filtered node moves it 10 mV, so every switch on it has nbias on its far side once it is open.
 
-While bias_fast is high the filter is charged in two steps after pd falls:
+While bias_fast is high after pd falls, the filter is charged in three steps:
 
-- For about 0.8 µs a helper copies nbias into the filtered node through a diode of the same size on that node (about 35 µA), while the reference starts with only its own capacitance.
-- Then the helper stops and a bypass switch ties the filtered node to nbias for the rest of BIAS, so the node ends on nbias itself.
+- A helper copies nbias at ten times the reference current into a diode of the same size on the filtered node. Copy and diode have equal cascodes on nbias and equal source switches.
+- Two ramps, each charged by an eighth of the reference current, trip when they pass nbias, so their timing follows the helper's own charging time and not a logic threshold. The first trip stops the helper, parks its output on nbias some 30 ns later so that its turn-off charge lands on nbias alone, and starts a booster. The second, at 1.25 times the first, closes an lvt bypass for the rest of BIAS.
+- The booster is four copies of the beta multiplier's core, each with the leakage of the reference's pd switches and start-up kick, and it shares nbias until some tens of nanoseconds after bias_fast falls at the end of the first BIAS. The reference then pulls the filter capacitor five times as hard and still settles at its own voltage. Only the copies' gates and output are switched, because a switch in a supply or drain moved the operating point by up to 4 mV.
 
-A plain bypass switch hung the filter capacitor on the reference and left the ring current 10 % low at the end of BIAS at tt and 29 % low at ss, -40 °C. A helper alone ended 1 to 3 mV off, because its copy and diode drains sit at different voltages, and that is 2 to 4 % of ring current. The switch-over is timed by a 2.6 MOhm and 0.5 pF ramp that starts when pd falls, and an inverter that trips near 1.05 V on it. When the helper is off, its output node is parked on nbias some 30 ns later, so that the switch on the filtered node holds no voltage and leaks nothing, and the helper's last current does not land on nbias.
+A latch that pd clears and the first fall of bias_fast sets keeps the helper and the booster to the first BIAS, so the later bias_fast pulses (PRESET, and 16 cycles after each band change) close only the bypass. The latch is held on a 2 pF capacitor, so that any operating point with pd low has the booster off. The helper and the booster are held off in pd.
 
-The startup bench releases pd with bias_fast high and reads nbias and the ring's supply current over the last 20 ns of BIAS (1.28 µs after pd falls), against a second run with pd low throughout. In both runs the VCO bench's start-up kick holds the ring until 60 ns before the window, so that the ring runs in both and a ring or reference that never starts fails the bench. Band 16, schematic:
+We needed the booster because the unary DAC hangs about 2.3 times the gate capacitance of the binary one on the filtered node. A helper alone ended -1.5 to +3.8 mV from nbias over the corners, and once the bypass closed the reference took about 0.9 µs to remove that through some 32 pF. The earlier switch-over, an RC ramp into an inverter whose trip followed vdd - |Vth,p|, tripped 0.3 µs early at ss, 1.71 V, -40 °C and left the ring current 11 % low.
 
-| corner | temp | nbias | ring supply current | run |
-|---|---|---|---|---|
-| tt, 1.8 V | 27 °C | 0.04 % | 0.59 % | development, this cut |
-| ss, 1.71 V | 125 °C | 0.19 % | 0.93 % | development, this cut |
-| ff, 1.89 V | -40 °C | 0.00 % | 0.11 % | development, this cut |
-| ss, 1.71 V | -40 °C | 0.07 % | 0.71 % | development, before the tails were lengthened |
-| ff, 1.89 V | 125 °C | 0.13 % | 0.63 % | development, before the tails were lengthened |
+The startup bench releases pd with bias_fast high and reads nbias and the ring's supply current over the last 20 ns of BIAS (1.28 µs after pd falls), against a second run with pd low throughout. In both runs the VCO bench's start-up kick holds the ring until 60 ns before the window, so that the ring runs in both and a ring or reference that never starts fails the bench. The ring filters of the tail DAC are bypassed all through BIAS, so their capacitors settle in this window too. Band 16, schematic, development runs on the final cells:
 
-The timing margin is small at ss, 125 °C. When the start-up switches from the helper to the bypass near 1.0 µs, nbias dips some 3 mV, and it is still about 1.4 mV low when BIAS ends. Filters of about 0.25 µs on the tail gates and on vload, tried for noise, left the ring stopped at the end of BIAS and were removed (doc/failures.md).
+| corner | temp | larger error | CPU |
+|---|---|---|---|
+| tt, 1.8 V | 27 °C | 0.061 % | 0.7 min |
+| ss, 1.71 V | -40 °C | 0.28 % | 0.7 min |
+| ss, 1.71 V | 125 °C | 0.36 % | 0.6 min |
+| ff, 1.89 V | -40 °C | 0.015 % | 1.7 min |
+| ff, 1.89 V | 125 °C | 0.020 % | 0.6 min |
+
+The first cut of the booster had ten copies and read 0.27 % or less at every condition, but its devices made every bench that carries the nbias filter some 60 % slower to simulate (the vco bench at tt, development runs), so it has four. With ten copies the largest residue was at ss, 125 °C, where nbias ended 0.46 mV above its final value. The 20 ns average of the ring current moves by about 0.2 % between runs with nearly the same end values, which is the bench's floor. After BIAS, the bypass's own charge leaves the filtered node about 0.3 mV off as it opens, and that recovers through the 10 MOhm. The booster adds some leakage in pd: 7.62 µA in all at ff, 1.89 V, 125 °C with four copies, 7.83 µA with ten (development runs).
 
 ## VCO tail DAC and load segments
 
-The DAC is segmented into quarters, each a geometric step of the one below, with a linear fine DAC inside each quarter:
+The tail DAC is one array of 145 identical units (nfet_01v8 w = 2 l = 16, one finger each, about 0.9 µA at tt) on nbias_filtered. The base of 48 units carries code 0, at the current of the earlier binary DAC, and leg j carries the units that code j adds: 2 for legs 1 to 11, 3 for 12 to 20, 4 for 21 to 27 and 5 for 28 to 31. Each code is therefore 1.029 to 1.043 times the one below, and the range is 3.02. The logic drives the legs with a registered thermometer code (doc/logic.md), so a one-code step changes exactly one leg. A selected leg sinks the PMOS mirror diode (pfet_01v8 w = 240 l = 4), and an idle one runs into vdd through its dump pfet. Every leg keeps its current and its gate charge, so a step moves one leg's current at one node in one direction, and the supply current of the array does not change with the code. The mirror copies 1:1 into the tail diode (four units of w = 5.25, l = 6). At code 31, ss, 1.71 V, -40 °C the units keep 0.19 V above saturation (operating point). All 145 units always run, which adds about 0.15 mW at tt against the binary DAC.
 
-- band2:band0 add 1, 2 and 4 units to 24 base units (1.25 µA each at the reference's current, w = 4, l = 16) of the fine NMOS DAC, which sinks the PMOS mirror diode. An unselected unit steers into a dump diode, so its gate charge stays off the filtered nbias.
-- band4 adds 7/9 through the PMOS mirror (times 16/9, l = 4).
-- band3 drops one of four tail diode units (times 4/3, l = 6).
-- Code 8 is one fine unit above code 7, so the steps run from 1/24 to 1/31 of the current, and the whole range is (31/24)·(4/3)·(16/9) = 3.06.
+The earlier DAC was binary: fine units into the mirror, times 16/9 in the PMOS mirror for band4 and times 4/3 at the tail diode for band3. At a carry those three changes acted at three nodes through switches whose thresholds move some 0.4 V over temperature, so the order flipped between cold and hot and the ring dipped to 76 to 81 % of the slower static frequency (design review R6-1).
 
 Each load is one row of six pfet_01v8 fingers at L = 0.15 µm with shared strips: the base (two 1.4 µm fingers, gate vload) and three segments, on from codes 8, 16 and 24, of one 0.7 µm finger, one 0.9 µm finger and two 0.55 µm fingers. The width over the quarters is 2.8, 3.5, 4.4 and 5.5 µm, so each segment adds about a quarter, while the current grows 1.33, 1.78 and 2.37 times. The loads' current density therefore rises by up to 1.5 times from the bottom quarter to the top one, and Kv/f of the top bands is lower at hot than it would be with the width following the current.
 
@@ -64,39 +65,64 @@ The earlier loads added half again of the width at codes 8 and 24 (2.8, 4.2, 5.6
 
 We also tried six segments, one every four codes, with the quarters' widths of the earlier loads (2.8 to 8.4 µm in steps of 1.14 to 1.25). They met both crossings with more room (98 % least overlap at ss, 125 °C, passives low), but the ring's seven load devices a side took about 1.5 times the simulation time of four, which put the benches of a whole sign-off run far past their CPU budget.
 
-The output sits on both end strips and vdd only on inner strips, so each row has three vdd strips, and its forward-biased edge that is not a gate edge is 1.9 µm at vdd and 5.3 µm at the output (from the netlist's strip perimeters). The well bench reads 65.8 nA from V_ctrl into the wells at ff, 1.89 V, 125 °C, 20 mV past the measured lower trip, against 60.9 nA for the earlier loads (schematic; CI run of commit dbcb064 for the earlier loads, development run for these).
+The output sits on both end strips and vdd only on inner strips, so each row has three vdd strips, and its forward-biased edge that is not a gate edge is 1.9 µm at vdd and 5.3 µm at the output (from the netlist's strip perimeters). The well bench reads 65.8 nA from V_ctrl into the wells at ff, 1.89 V, 125 °C, 20 mV past the measured lower trip, with vmid from the window's ladder, against 60.9 nA for the earlier loads (schematic; CI run of commit dbcb064 for the earlier loads, development run of commit 1439df8 for these).
 
 The tails are one nfet_01v8 w = 28 l = 6 (four fingers) per stage on tailbias, 1.33 times the tail diode at code 0. The long tails and the larger DAC units cut the bias line of the jitter estimate from 30.8 to 13.9 ps at ss, 125 °C, with the higher pump current at hot also in that figure.
 
-Every DAC switch sits in a drain, never in a gate, so a band step does not disturb the filtered nbias. Each switch gate charges and discharges through its own res_xhigh_po onto a small MIM capacitor, and these resistors set the order of the changes within a step. The ring follows vload, so a change that asks the replica for a lower vload before the step is complete (more current, or a new segment's width still missing) takes the ring above its final frequency. At 7 to 8 and 23 to 24 the fine legs therefore turn off first and the band3 diode unit leaves after them, while each new segment line moves from vdd to vload through a transmission gate and 70 kΩ onto about 0.55 pF, over some 100 ns, and the replica follows it. Going back, the band3 unit returns before the fine legs do. At 15 to 16 the order is not held: the band4 mirror joins some 15 ns after the step while the band3 unit returns over 60 to 100 ns (design review SR-1), and on the whole ring the vload loop keeps the overshoot under 1 % (table below). In both directions the ring dips. Each segment enable is decoded from the band3 and band4 inputs with a kit-sized NOR, inverter and NAND, so a glitch while the bits swap lasts far less than the line's ramp.
+The replica sits on tailbias and vload, and the ring on two copies filtered near 5 kHz:
 
-The band-step bench steps 15 to 16 (the band4 carry) and, at -40 °C, 23 to 24 (the band3 carry at the top of the range), up at V_L and down at V_H, each with its load segment. At 125 °C the band4 carry runs alone to keep the bench within its CPU budget. `make bandstep-segments` steps all three segment boundaries (7 to 8, 15 to 16 and 23 to 24). The largest excursion beyond the larger static frequency over the 160 ns after each step, as a share of 800 MHz, and the least frequency as a share of the slower static (schematic, development runs of `make bandstep-segments` on the final cells of this cut):
+| node | filter | bypass while bias_fast is high |
+|---|---|---|
+| ring_tailbias | 2 MΩ res_xhigh_po, 17 pF of nfet gate to vss | lvt transmission gate |
+| ring_vload | 8 MΩ res_xhigh_po in one body, 5 pF of pfet_01v8_lvt gate to vdd | transmission gate, w = 4 |
 
-| condition | 7 to 8 | 15 to 16 | 23 to 24 | least | stops | CPU |
-|---|---|---|---|---|---|---|
-| tt, 1.8 V, -40 °C | 0.90 % | 0.94 % | 1.34 % | 76.6 % (16 to 15) | 0 | 8.7 min |
-| tt, 1.8 V, 125 °C | 0.17 % | 0.90 % | 0.33 % | 82.9 % (8 to 7) | 0 | 7.4 min |
-| ss, 1.71 V, 125 °C | 0.00 % | 0.25 % | 0.16 % | 84.6 % (16 to 15) | 0 | 7.7 min |
-| ff, 1.89 V, -40 °C | 0.69 % | 0.59 % | 1.00 % | 79.0 % (16 to 15) | 0 | 8.9 min |
+We put the poles far below the loop zero because each filter resistor's noise integrates to kT/C on its capacitor, and between the loop zero and the bandwidth the loop suppresses it only by f/BW. Poles at 150 and 250 kHz left the bias line at 8.3 ps and the vload line at 16.7 ps. The logic holds bias_fast high in pd, in BIAS and PRESET, and for 16 reference cycles after every change of the legs, with the legs and bias_fast changing on the same edge. For those cycles the ring shares the replica's nodes and the nbias filter is bypassed too, and when bias_fast falls each filter holds the settled value. Leakage holds ring_vload up to 0.5 mV below vload at ss, 125 °C (operating point), so after a step the ring can drift by up to about 0.4 % over some 30 µs while the filter settles.
 
-The largest excursions come from a slow offset rather than a peak. The ring ends each step up 0.5 to 1.3 % above the static frequency of a run started at its new code, because the filtered nbias moves by a fraction of a millivolt with the fine legs' state and recovers only through its 10 MOhm filter (design review SR-4).
+Segment k is enabled by leg 8k. While bias_fast is high a new line falls through 70 kΩ of res_high_po from vload, the amplifier's own node, onto about 0.55 pF, which takes about 40 ns. After the step two switches in series tie it to ring_vload, and their middle node is parked on vload while they are open, because a line at vdd leaked through one open switch into the 8 MΩ node and moved ring_vload by 0.28 V at ff, 125 °C. A line that turns off rises on a 1 µA pfet pull-up, so the segment fades no faster than the replica can follow. The replica amplifier runs at 40 µA, because at 20 µA vload lagged a new segment line, and a 2 pF capacitor filters its reference divider.
 
-The dips are deep. A step takes the ring to 76.6 to 84.6 % of the slower static frequency for some tens of nanoseconds, which the model's static band step does not carry into the drift row (design reviews CR-1 and SR-2, listed in signoff/pending).
+The band-step bench drives the legs and bias_fast through kit buffers as the logic does, reading FAST_CYCLES from the RTL, steps up at V_L and down at V_H, and judges the ring from the step to 60 ns after bias_fast falls. The excursion beyond the larger static frequency as a share of 800 MHz, the least frequency as a share of the slower static, and the distance from static at the end of the window (schematic, development runs of `make bandstep-segments` and the band-step bench on the cells one commit before the final, which only joined the vload filter resistor's two halves; no step stopped the ring):
+
+| condition | step | excursion | least | end |
+|---|---|---|---|---|
+| ss, 1.71 V, -40 °C | 7 to 8, 8 to 7 | 0.33, 0.09 % | 98.1, 98.5 % | 0.33, 0.09 % |
+| | 15 to 16, 16 to 15 | 0.29, 0.20 % | 98.4, 98.1 % | 0.29, 0.12 % |
+| | 23 to 24, 24 to 23 | 0.29, 0.36 % | 98.6, 98.4 % | 0.18, 0.16 % |
+| | 11 to 12, 12 to 11 | 0.00, 0.41 % | 99.3, 99.7 % | 0.03, 0.11 % |
+| ff, 1.89 V, 125 °C | 7 to 8, 8 to 7 | 0.11, 0.25 % | 99.0, 96.8 % | 0.01, 0.12 % |
+| | 15 to 16, 16 to 15 | 0.00, 0.48 % | 99.1, 97.1 % | 0.01, 0.12 % |
+| | 23 to 24, 24 to 23 | 0.01, 0.87 % | 99.0, 97.2 % | 0.01, 0.12 % |
+| | 11 to 12, 12 to 11 | 0.00, 0.02 % | 99.9, 100.1 % | 0.07, 0.14 % |
+| tt, 1.8 V, -40 °C | 24 to 23 | 0.44 % | 98.7 % | 0.12 % |
+| tt, 1.8 V, 125 °C | 7 to 8 | 0.29 % | 98.8 % | 0.28 % |
+| ss, 1.71 V, 125 °C | 16 to 15 | 0.24 % | 97.8 % | 0.17 % |
+| ff, 1.89 V, -40 °C | 23 to 24 | 0.93 % | 98.3 % | 0.02 % |
+
+CI takes both directions of 15 to 16 at ss, -40 °C and ff, 125 °C and one step at each of the other four conditions. `make bandstep-segments` takes 7/8, 15/16, 23/24 and 11/12 both ways at one condition, about 25 CPU-minutes each, and was run at the two conditions above. The nbias filter is bypassed through the fast cycles, so the slow offset of the binary DAC, where the filtered nbias moved with the fine legs' state and recovered through its 10 MOhm, is gone.
 
 ### Band coverage
 
-The vco bench (schematic, development runs on the final loads of this cut) gives the following. The span is the unbroken span inside the measured comparator window and the overlap is the least over the 31 adjacent pairs.
+The vco bench on the unary DAC (schematic, development runs) gives the following. The span is the unbroken span inside the measured comparator window and the overlap is the least over the 31 adjacent pairs. The cells column names the commit whose cells ran; the later commits changed only the vload filter resistor's body, the segment hold switches and the start-up booster, none of which acts in this bench's steady state.
 
-| corner | temp | span | least overlap | CPU |
+| corner | temp | span | least overlap | cells | CPU |
+|---|---|---|---|---|---|
+| tt, 1.8 V | -40 °C | 400 to 1270 MHz | 408 % | fe5f0cc | 7.3 min |
+| tt, 1.8 V | 125 °C | 365 to 1072 MHz | 190 % | 017009e | 6.2 min |
+| ss, 1.71 V | -40 °C | 383 to 1183 MHz | 362 % | 017009e | 10.7 min |
+| ss, 1.71 V | 125 °C | 334 to 976 MHz | 197 % | 017009e | 7.3 min |
+| ff, 1.89 V | -40 °C | 428 to 1366 MHz | 432 % | f9bbfb7 | 9.7 min |
+| ff, 1.89 V | 125 °C | 412 to 1190 MHz | 164 % | fe5f0cc | 5.1 min |
+
+Every code oscillates at both window edges at all six. The CPU figures come from a machine loaded with six to eight runs, and they are about twice the binary DAC's, because the deck now carries the unit array, the filters, the start-up booster and the window. Kv/f at V_mid runs from 1.25 to 1.97 per volt at tt, 27 °C, and it falls from -40 to 125 °C in a band, which the pump reference's PTAT share follows.
+
+### Mismatch at the segment boundaries
+
+One replica finger per segment sets vload for the six ring rows, so random mismatch moves the step at a segment boundary. The mismatch bench therefore also runs the ring with its tail DAC, replica and bias at codes 7 and 8, 15 and 16, and 23 and 24, all in one ngspice session so that every code sees one draw of the kit's mismatch, with V_ctrl at the sample's own comparator trips and vmid. The overlap is the vco bench's, and the row segment_overlap_mismatch asks for 25 % in every one of 20 samples. Without mismatch each step at V_mid is 4.4 to 4.9 %. With it the steps spread by about 2 % (one standard deviation), and in 2 of 20 samples the frequency at V_mid falls across a boundary. Where the step rises the overlap stays at 91 % or more, so the band coverage holds, but on such a die the calibration meets a band table that is not monotonic at that boundary, and the row stands in signoff/pending. Schematic, development runs at tt, 27 °C, 1.8 V, signoff's seeds 1 to 20, on the unary DAC:
+
+| boundary | step without mismatch | mean step | standard deviation | least step |
 |---|---|---|---|---|
-| tt, 1.8 V | -40 °C | 466 to 1427 MHz | 272 % | 3.4 min |
-| tt, 1.8 V | 125 °C | 409 to 1177 MHz | 142 % | 3.4 min |
-| ss, 1.71 V | -40 °C | 453 to 1335 MHz | 194 % | 3.9 min |
-| ss, 1.71 V | 125 °C | 382 to 1084 MHz | 137 % | 3.1 min |
-| ff, 1.89 V | -40 °C | 489 to 1523 MHz | 335 % | 3.5 min |
-| ff, 1.89 V | 125 °C | 452 to 1295 MHz | 135 % | 3.2 min |
-
-Every code oscillates at both window edges, and the frequency at V_mid rises with every code, at all six. The CPU figures come from a machine loaded with eight runs. Kv/f is higher than the plan's 0.8 to 1.6 per volt, because the loads run at a low current density, and it falls 1.2 to 1.5 times from -40 to 125 °C in a band, which the pump reference's PTAT share follows.
+| 7 to 8 | 4.40 % | 4.32 % | 2.32 % | -0.68 % |
+| 15 to 16 | 4.52 % | 4.11 % | 2.41 % | -1.06 % |
+| 23 to 24 | 4.88 % | 5.13 % | 1.73 % | 2.28 % |
 
 ### Wire loads
 
@@ -135,7 +161,9 @@ The share of the PTAT part was set from the measured fall of Kv/f, so that Icp·
 | ff, 1.89 V | 0.93 | 1.05 | 1.25 |
 | ff, 1.71 V | | | 1.19 |
 
-The supply share halves the pump's supply sensitivity: Icp·R moves by 5 to 6 % for a 10 % change of VDD, against 10 % before. The pump table is still generated at tt, 27 °C, where the pump's code 0 gives 9.79 µA as before. With the final loads the regenerated table moves the presets for N = 12 and 14 to bands 6 and 11 (16 for N = 16 as before), and every band takes code 1 or 2 (code 2 for bands 14, 15, 20 to 23 and 26 to 31, where the loads run at a higher current density and a lower Kv/f). The model measures the pump at each of its three temperatures (-40 °C, the corner's own and 125 °C) and interpolates the pump current over temperature, so the bandwidth rows and the drift run see the pump follow the die.
+At ss, 1.71 V, -40 °C the V-to-I converter's follower has 81 mV of drain margin and its tail 29 mV (operating point, passives high). The tail and its diode are w = 6 and the output diode w = 16, and the copy is 3.15:8 rather than 3.4:8, because the wider diode sits at a lower drain voltage. With that trim the pump current at code 0 is 9.87 µA at tt and 7.80 µA at ss, -40 °C (pump bench, development runs).
+
+The supply share halves the pump's supply sensitivity: Icp·R moves by 5 to 6 % for a 10 % change of VDD, against 10 % before. The pump table is still generated at tt, 27 °C (`python3 -m punvo.tables`), where the pump's code 0 gave 9.79 µA when the table was made (9.87 µA after the V-to-I headroom change below, and the table made again on the final cells is the same). With the unary tail DAC the regenerated table presets bands 10, 15 and 20 for N = 12, 14 and 16, because each code now carries a little less current than the binary DAC gave it, and Kv/f at V_mid runs from 1.25 to 1.97 per volt. Every band takes code 0 or 1, code 1 where the loads run at a higher current density and a lower Kv/f in each quarter. The model measures the pump at each of its three temperatures (-40 °C, the corner's own and 125 °C) and interpolates the pump current over temperature, so the bandwidth rows and the drift run see the pump follow the die.
 
 The model bench with the pump measured at each lock point's temperature gives the bandwidth rows below (model, development runs on these cells; the ring, filter and window are fitted from schematic runs at the corner, and the last CI run gave 1.08 to 2.49 MHz with the pump held at the corner's own temperature):
 

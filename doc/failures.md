@@ -24,6 +24,9 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - The first d2s duty moved from 52 to 78% across the input common mode, a second version died at a 1.8 V common mode, and at ss and -40 °C the input pair went into triode at 1.65 V. A longer input pair, wide lvt diode loads and a weaker first inverter fixed it.
 - Ring pair and latch at l = 0.45 µm lost their swing at code 31 at ss and 125 °C (0.035 V) and the ring stopped, and at w = 5 µm the band table moved so far that no band from 15 to 28 held 800 MHz there. Both stay at w = 3.5, l = 0.3.
 - Longer mirror devices cut flicker noise but not the thermal noise of the tail DAC, whose gm/I is fixed by the reference. Filters of about 0.25 µs on the tail gates and on vload brought the bias line from 13.9 to 4.9 ps, but they held the tail current and vload far from final when BIAS ended (46 against 281 µA of ring current at ss, 125 °C, and the ring did not start), because the replica amplifier slews 23 pF with 20 µA. Both filters were taken out again, and the longer tails (l = 6), the longer BAND4 mirror and the larger fine DAC stay.
+- With the kit's mismatch, one replica finger per segment sets vload for six ring rows, and the frequency at V_mid fell across a segment boundary in 2 of 20 samples at tt (-1.06 % at code 16, -0.68 % at code 8, mismatch bench, development runs). Not mended, and listed in signoff/pending under segment_overlap_mismatch.
+- Mismatch makes the ring's duty cycle unequal, so a frequency read from half periods was biased by up to about 1 %. The mismatch bench reads whole cycles of the same sense on all three stages.
+- With the vload filter resistor in two halves, the vco bench read codes 8 and up as dead at tt: from an all-zero start the operating point settled with the replica's vload at -0.82 V and the segment line at -0.74 V, and the solver parked the halves' middle node far off the rails (development runs). Which cell was in the deck moved it: with the earlier nbias filter cell the same deck found vload at 0.78 V. The filter resistor is now one body, and the benches with the replica also give the solver a guess of 0.8 V on vload and ring_vload.
 
 ## Pump, filter and V-to-I
 
@@ -36,6 +39,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - A comment after a device written with `*` is read by ngspice as part of the instance line. Device comments now use `$`.
 - The start-up sense device of the pump reference's new PTAT core, copied from the ring's bias (nfet_01v8 w = 1 l = 0.5), could not pull the start node down against the pull-up while the core's gate sat in weak inversion. The kick stayed on and the core ran at about 40 µA instead of 7 µA. It is now nfet_01v8_lvt w = 4 l = 0.5.
 - With the PTAT share the pump currents at ss and 125 °C rose 18%, and the old replica amplifier followed only to 1.671 V. Widening its loads and output gained about 1.5 mV a step for 0.15 mV more offset each time, and its ramp lagged a DC sweep by about 10 mV. A long first stage (L = 4) gave the range with a 96 µm output device (1.688 V at ss, 125 °C, against 1.682 V).
+- At ss, 1.71 V, -40 °C the V-to-I follower had 7 mV of drain margin and its tail sat 17 mV in triode. The tail and its diode are now w = 6 and the output diode w = 16, with the copy trimmed from 3.4:8 to 3.15:8 because the wider diode sits at a lower drain voltage (81 and 29 mV of margin, operating points).
 
 ## Window and bias
 
@@ -48,6 +52,14 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - comp_hi gave a 4 ns pulse when pd was released. Both comparator stages are now held in the released state during pd.
 - Each window comparator leaked about 121 µA in pd, because the preset device on the first stage's output pulled current through the lvt loads and the input pair. A supply switch on the loads and an equal-drop switch on the second stage removed it.
 - Comparator offsets reached ±15 mV at 3 sigma over 20 samples. Four times the input pair and load area brings them within ±8 mV, at twice the delay (130 and 204 ns with 20 mV of overdrive at ss and -40 °C).
+- The nbias filter's switch-over from helper to bypass was an RC ramp into an inverter whose trip follows vdd - |Vth,p|. At ss, 1.71 V, -40 °C it tripped 0.3 µs early and the start-up row read 11.38 %. Two ramps charged by an eighth of the reference current and tripped at nbias now time it.
+- With the unary DAC's 2.3 times larger gate load on the filtered node, the first trip fired before the helper had finished at ff, 125 °C (5.09 %), and a change of the control logic to hvt had moved that corner from 0.02 % to a fail. A helper alone also ended -1.5 to +3.8 mV off nbias, which the reference took about 0.9 µs to remove through 32 pF. Copies of the beta multiplier's core now share nbias from the first trip to the end of the first BIAS. Ten copies made every bench with the nbias filter some 60 % slower to simulate, so there are four.
+- Cascode gates of the helper on its own output gave it a zero-current state, and the ring drew nothing at ss, -40 °C. The cascode gates are on nbias.
+- With pd and bias_fast high the helper was on, its mirror leaked into the filtered node at ff, 125 °C and the DAC drew 1066 µA in pd. pd now holds the helper off.
+- A helper copy at l = 4, w = 80 kicked nbias with its gate charge when it stopped (3.3 % at ss, -40 °C). It stays at l = 2.
+- The parked helper's lvt copy leaked through the park switch and lifted nbias 1.5 mV at ff, 125 °C. Its source is now pulled low while it is off, behind an hvt supply switch.
+- A supply switch on the booster moved nbias 4.5 mV at ff, 125 °C and a drain switch 3.2 mV. Only the booster's gates and output are switched.
+- With the booster on in the operating point at ss, -40 °C, gmin and source stepping failed and ngspice fell back to a transient operating point, and the bench still passed. A latch held on a capacitor keeps the booster off in any operating point with pd low, and the run wrapper now fails a transient operating point.
 
 ## PFD, dividers and output buffer
 
@@ -73,6 +85,10 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - signoff read a pd supply current of 6 nA, printed as 0.0062 µA, as a figure that lacks its unit prefix. The pd bench lists it in as_printed.
 - KLU in place of ngspice's default sparse solver made the whole-IP transistor deck 30 to 40% faster at tt, but that run settled on another operating point (the first compared edge offset 2.6 ns against 0.27 ns, the ring about 1% fast), and the settling deck stopped at 5 ps on a time step too small at a bias diode. The decks keep the default solver (development runs).
 - The noise bench read the tail voltage of its tail-step run at the end of the window, which understated df/dV by about a third behind a slow node. It now averages over the same window as the frequency.
+- After the band bits became a thermometer code, the benches named the code node `code`, and after each transient ngspice read the control loop's `code` vector as that node's waveform. The loop bench's band deck wrote a file with 1154 columns and never ended. The node is now band_code.
+- ngspice's fallback to a transient operating point prints no error, and the wrapper dropped a failed stepping whenever any later stepping completed, including one of the next analysis. A line that names a transient operating point now fails the run.
+- When the well bench took vmid from a window instance, the window's input hung on the same V_ctrl source, and its current read as well current (78.2 nA at ff, 1.89 V, 125 °C against about 65 nA, development run). The window now reads its own copy of V_ctrl.
+- The mismatch bench's ring deck at seed 3 on the binary DAC converged with a segment line's res_xhigh_po body at -2345 V, which left the ring stopped. Every code's operating point must now lie within 0.1 V of the rails.
 
 ## Loop
 
@@ -97,6 +113,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - The watchdog fired with the reference running, because a reference bit that toggled every cycle aliased when sampled on fb_clk near half or a quarter of the reference rate. The watchdog now watches bit 3 of a reference counter.
 - After 20 µs without a reference the band stepped the wrong way on return, because V_ctrl had run to V_H before the watchdog fired. The watchdog now raises preset at once, and HOLD presets V_ctrl for 100 cycles before RELEASE.
 - Yosys with read_slang would not build loss_of_lock as one flop with both an asynchronous reset and an asynchronous set. It is now a sticky flag ORed with the armed watchdog flag.
+- The leg monitor of the logic bench first counted pd pulses that fall between two samples as errors, because pd clears the band and the legs at once. A sample with band and legs both clear is now taken as a fresh start.
 
 ## Model
 
