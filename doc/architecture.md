@@ -46,7 +46,7 @@ The startup bench releases pd with bias_fast high and reads nbias and the ring's
 | ff, 1.89 V | -40 °C | 0.015 % | 1.7 min |
 | ff, 1.89 V | 125 °C | 0.020 % | 0.6 min |
 
-The first cut of the booster had ten copies and read 0.27 % or less at every condition, but its devices made every bench that carries the nbias filter some 60 % slower to simulate (the vco bench at tt, development runs), so it has four. With ten copies the largest residue was at ss, 125 °C, where nbias ended 0.46 mV above its final value. The 20 ns average of the ring current moves by about 0.2 % between runs with nearly the same end values, which is the bench's floor. After BIAS, the bypass's own charge leaves the filtered node about 0.3 mV off as it opens, and that recovers through the 10 MOhm. The booster adds some leakage in pd: 7.62 µA in all at ff, 1.89 V, 125 °C with four copies, 7.83 µA with ten (development runs).
+The first cut of the booster had ten copies and read 0.27 % or less at every condition. Four copies hold the row with less margin and save about 7 % of the vco bench's time, and the whole cell still makes that bench some 70 to 80 % slower to simulate than the earlier one (codes 6 to 9 at tt, development runs side by side). With ten copies the largest residue was at ss, 125 °C, where nbias ended 0.46 mV above its final value. The 20 ns average of the ring current moves by about 0.2 % between runs with nearly the same end values, which is the bench's floor. After BIAS, the bypass's own charge leaves the filtered node about 0.3 mV off as it opens, and that recovers through the 10 MOhm. The booster adds some leakage in pd: 7.62 µA in all at ff, 1.89 V, 125 °C with four copies, 7.83 µA with ten (development runs).
 
 ## VCO tail DAC and load segments
 

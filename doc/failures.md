@@ -53,7 +53,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - Each window comparator leaked about 121 µA in pd, because the preset device on the first stage's output pulled current through the lvt loads and the input pair. A supply switch on the loads and an equal-drop switch on the second stage removed it.
 - Comparator offsets reached ±15 mV at 3 sigma over 20 samples. Four times the input pair and load area brings them within ±8 mV, at twice the delay (130 and 204 ns with 20 mV of overdrive at ss and -40 °C).
 - The nbias filter's switch-over from helper to bypass was an RC ramp into an inverter whose trip follows vdd - |Vth,p|. At ss, 1.71 V, -40 °C it tripped 0.3 µs early and the start-up row read 11.38 %. Two ramps charged by an eighth of the reference current and tripped at nbias now time it.
-- With the unary DAC's 2.3 times larger gate load on the filtered node, the first trip fired before the helper had finished at ff, 125 °C (5.09 %), and a change of the control logic to hvt had moved that corner from 0.02 % to a fail. A helper alone also ended -1.5 to +3.8 mV off nbias, which the reference took about 0.9 µs to remove through 32 pF. Copies of the beta multiplier's core now share nbias from the first trip to the end of the first BIAS. Ten copies made every bench with the nbias filter some 60 % slower to simulate, so there are four.
+- With the unary DAC's 2.3 times larger gate load on the filtered node, the first trip fired before the helper had finished at ff, 125 °C (5.09 %), and a change of the control logic to hvt had moved that corner from 0.02 % to a fail. A helper alone also ended -1.5 to +3.8 mV off nbias, which the reference took about 0.9 µs to remove through 32 pF. Copies of the beta multiplier's core now share nbias from the first trip to the end of the first BIAS. The new cell made the vco bench some 70 to 80 % slower to simulate than the earlier one (codes 6 to 9 at tt, development runs side by side), most of it from the cell's other devices, and four copies instead of ten save about 7 % of that deck's time.
 - Cascode gates of the helper on its own output gave it a zero-current state, and the ring drew nothing at ss, -40 °C. The cascode gates are on nbias.
 - With pd and bias_fast high the helper was on, its mirror leaked into the filtered node at ff, 125 °C and the DAC drew 1066 µA in pd. pd now holds the helper off.
 - A helper copy at l = 4, w = 80 kicked nbias with its gate charge when it stopped (3.3 % at ss, -40 °C). It stays at l = 2.
