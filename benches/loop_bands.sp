@@ -85,9 +85,6 @@ cload clk_out 0 50f
 * The ring leaves its balanced operating point from these initial voltages at every run.
 .ic v(xtop.xvco.stage1_p)={vdd} v(xtop.xvco.stage1_n)={vdd - 0.4}
 
-* A guess for the replica's vload: from an all-zero start the solver settled at code 8, tt, on a
-* non-physical state with vload near -0.8 V.
-.nodeset v(xtop.vload)=0.8 v(xtop.ring_vload)=0.8
 .control
 set num_threads=1
 set wr_singlescale

@@ -96,9 +96,6 @@ xload clk_out 0 0 vbench vbench clk_load sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 50f
 
 .ic v(vctrl)={v_start} v(xtop.xfilter.zero)={v_start} v(xtop.xvco.stage1_p)={vdd} v(xtop.xvco.stage1_n)={vdd - 0.4}
-* A guess for the replica's vload: from an all-zero start the solver settled at code 8, tt, on a
-* non-physical state with vload near -0.8 V.
-.nodeset v(xtop.vload)=0.8 v(xtop.ring_vload)=0.8
 .control
 set num_threads=1
 option numdgt=12

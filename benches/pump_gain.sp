@@ -26,9 +26,6 @@ cclock_wire clk_out 0 50f
 * the balanced ring is a metastable operating point; start it from an offset
 .ic v(ring_p)={vdd} v(ring_n)={vdd - 0.4}
 
-* A guess for the replica's vload: from an all-zero start the solver settled at code 8, tt, on a
-* non-physical state with vload near -0.8 V.
-.nodeset v(vload)=0.8 v(ring_vload)=0.8
 .control
 set num_threads=1
 option numdgt=12

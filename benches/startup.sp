@@ -96,9 +96,6 @@ cclock clock 0 10f $ divider and output buffer inputs
 * and running it through the whole of BIAS took over 8 CPU-minutes.
 ikick outp 0 pwl(0 {hold} 1 {hold})
 
-* A guess for the replica's vload: from an all-zero start the solver settled at code 8, tt, on a
-* non-physical state with vload near -0.8 V.
-.nodeset v(vload)=0.8 v(ring_vload)=0.8
 .control
 set num_threads=1
 option numdgt=7

@@ -98,9 +98,6 @@ cclock clock 0 10f $ divider and output buffer inputs
 * The balanced operating point is metastable, so each run starts the ring with a short pulse.
 ikick outp 0 pulse(0 200u 20p 20p 20p 200p 1)
 
-* A guess for the replica's vload: from an all-zero start the solver settled at code 8, tt, on a
-* non-physical state with vload near -0.8 V.
-.nodeset v(vload)=0.8 v(ring_vload)=0.8
 .control
 set num_threads=1
 set wr_singlescale

@@ -76,8 +76,8 @@ xboost_invp boost_on boost_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1
 xboost_invn boost_on boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BOOSTER
-* Four copies of the beta multiplier's core share nbias with it from the first trip to the end of the
-* first BIAS, so the reference drives the filter capacitor five times as hard and still settles at its
+* Ten copies of the beta multiplier's core share nbias with it from the first trip to the end of the
+* first BIAS, so the reference drives the filter capacitor eleven times as hard and still settles at its
 * own voltage. Without them the reference alone took some 0.9 us to pull the filter capacitor the last
 * few millivolts at ff, 125 C. The copies have no start-up of their own. Only their gates and their
 * output are switched, because a switch in a supply or a drain moved the operating point by up to 4 mV.
@@ -89,40 +89,94 @@ xboost_ref0 boost_out boost_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad
 xboost_ref1 boost_out boost_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboost_ref2 boost_out boost_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboost_ref3 boost_out boost_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboost_ref4 boost_out boost_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboost_ref5 boost_out boost_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboost_ref6 boost_out boost_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboost_ref7 boost_out boost_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboost_ref8 boost_out boost_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboost_ref9 boost_out boost_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboost_degen0 boost_mirror boost_gate boost_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xboost_degen1 boost_mirror boost_gate boost_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xboost_degen2 boost_mirror boost_gate boost_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xboost_degen3 boost_mirror boost_gate boost_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xboost_degen4 boost_mirror boost_gate boost_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xboost_degen5 boost_mirror boost_gate boost_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xboost_degen6 boost_mirror boost_gate boost_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xboost_degen7 boost_mirror boost_gate boost_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xboost_degen8 boost_mirror boost_gate boost_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xboost_degen9 boost_mirror boost_gate boost_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xboost_rdegen0 boost_source boost_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
 xboost_rdegen1 boost_source boost_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
 xboost_rdegen2 boost_source boost_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
 xboost_rdegen3 boost_source boost_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
+xboost_rdegen4 boost_source boost_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
+xboost_rdegen5 boost_source boost_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
+xboost_rdegen6 boost_source boost_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
+xboost_rdegen7 boost_source boost_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
+xboost_rdegen8 boost_source boost_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
+xboost_rdegen9 boost_source boost_mid vss sky130_fd_pr__res_generic_nd w=1 l=60
 xboost_rwell0 boost_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6
 xboost_rwell1 boost_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6
 xboost_rwell2 boost_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6
 xboost_rwell3 boost_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6
+xboost_rwell4 boost_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6
+xboost_rwell5 boost_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6
+xboost_rwell6 boost_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6
+xboost_rwell7 boost_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6
+xboost_rwell8 boost_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6
+xboost_rwell9 boost_mid vss vdd sky130_fd_pr__res_iso_pw w=2.65 l=1.6
 xboost_pdiode0 boost_mirror boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboost_pdiode1 boost_mirror boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboost_pdiode2 boost_mirror boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboost_pdiode3 boost_mirror boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pdiode4 boost_mirror boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pdiode5 boost_mirror boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pdiode6 boost_mirror boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pdiode7 boost_mirror boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pdiode8 boost_mirror boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pdiode9 boost_mirror boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboost_pcopy0 boost_out boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboost_pcopy1 boost_out boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboost_pcopy2 boost_out boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboost_pcopy3 boost_out boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pcopy4 boost_out boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pcopy5 boost_out boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pcopy6 boost_out boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pcopy7 boost_out boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pcopy8 boost_out boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboost_pcopy9 boost_out boost_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Each copy also carries the leakage of the reference's pd switches and start-up kick, because at
 * ff, 125 C those leaks move nbias by some 4 mV and the copies must settle where the reference does.
 xboost_leak_nbias0 boost_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on nbias
 xboost_leak_nbias1 boost_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on nbias
 xboost_leak_nbias2 boost_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on nbias
 xboost_leak_nbias3 boost_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on nbias
+xboost_leak_nbias4 boost_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on nbias
+xboost_leak_nbias5 boost_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on nbias
+xboost_leak_nbias6 boost_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on nbias
+xboost_leak_nbias7 boost_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on nbias
+xboost_leak_nbias8 boost_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on nbias
+xboost_leak_nbias9 boost_out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on nbias
 xboost_leak_mirror0 boost_mirror boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on pmirror, and holds the copies off
 xboost_leak_mirror1 boost_mirror boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on pmirror, and holds the copies off
 xboost_leak_mirror2 boost_mirror boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on pmirror, and holds the copies off
 xboost_leak_mirror3 boost_mirror boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on pmirror, and holds the copies off
+xboost_leak_mirror4 boost_mirror boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on pmirror, and holds the copies off
+xboost_leak_mirror5 boost_mirror boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on pmirror, and holds the copies off
+xboost_leak_mirror6 boost_mirror boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on pmirror, and holds the copies off
+xboost_leak_mirror7 boost_mirror boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on pmirror, and holds the copies off
+xboost_leak_mirror8 boost_mirror boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on pmirror, and holds the copies off
+xboost_leak_mirror9 boost_mirror boost_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the pd switch on pmirror, and holds the copies off
 xboost_leak_kick0 boost_mirror vss boost_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the start-up kick
 xboost_leak_kick1 boost_mirror vss boost_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the start-up kick
 xboost_leak_kick2 boost_mirror vss boost_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the start-up kick
 xboost_leak_kick3 boost_mirror vss boost_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the start-up kick
+xboost_leak_kick4 boost_mirror vss boost_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the start-up kick
+xboost_leak_kick5 boost_mirror vss boost_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the start-up kick
+xboost_leak_kick6 boost_mirror vss boost_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the start-up kick
+xboost_leak_kick7 boost_mirror vss boost_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the start-up kick
+xboost_leak_kick8 boost_mirror vss boost_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the start-up kick
+xboost_leak_kick9 boost_mirror vss boost_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the start-up kick
 
 * HELPER AND BYPASS GATES
 * The helper is held off in pd too, because with nbias at ground its diode cannot hold helper_node,

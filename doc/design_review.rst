@@ -562,7 +562,7 @@ A review of the second cut, on a clean-clone CI run and on development runs with
    * - R6-2
      - Start-up missed its row elevenfold at ss, 1.71 V, -40 °C (11.38 %), because the helper-to-bypass switch-over was an RC ramp into an inverter whose trip follows vdd - \|Vth,p\|, so it tripped 0.3 µs early with the filtered node 38 mV short.
      - serious
-     - Two ramps charged by an eighth of the reference current and tripped at nbias time the switch-over, and four copies of the beta multiplier's core share nbias from the first trip to the end of the first BIAS, so the reference pulls the filter five times as hard and settles at its own voltage (doc/architecture.md, nbias filter).
+     - Two ramps charged by an eighth of the reference current and tripped at nbias time the switch-over, and ten copies of the beta multiplier's core share nbias from the first trip to the end of the first BIAS, so the reference pulls the filter eleven times as hard and settles at its own voltage (doc/architecture.md, nbias filter).
      - startup rows startup_settle (tt, ss 125 °C, ff -40 °C), startup_settle_cold_slow (ss, -40 °C) and startup_settle_hot_fast (ff, 125 °C)
      - yes
    * - R6-5
@@ -620,7 +620,7 @@ The changed plan (a unary tail DAC, a thermometer code from the logic, and low-p
    * - RU-4
      - BIAS (1.28 µs) cannot settle the bypassed filter capacitors when the nbias helper leaves only about 480 ns.
      - serious
-     - The nbias filter's booster makes the reference pull the filter five times as hard from the first trip on, and the row reads the ring current at the end of BIAS with the ring filters' capacitors in circuit. bias_fast is also held through PRESET, so the filters start lock settled.
+     - The nbias filter's booster makes the reference pull the filter eleven times as hard from the first trip on, and the row reads the ring current at the end of BIAS with the ring filters' capacitors in circuit. bias_fast is also held through PRESET, so the filters start lock settled.
      - startup rows at tt, ss and ff at -40 and 125 °C
      - yes
    * - RU-5

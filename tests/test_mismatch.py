@@ -236,7 +236,7 @@ def operating_log(codes, nodes=None):
         lines += [f"per_{code} = 1.7E-09", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
                   "Initial Transient Solution", "--------------------------", "",
                   "Node                                   Voltage", "----                                   -------",
-                  "vdd                                        1.8", f"code                      {code}",
+                  "vdd                                        1.8", f"band_code                 {code}",
                   f"load_1                    {nodes.get(code, {}).get('load_1', 1.8)}",
                   f"xdac.xload_2_off.t2       {nodes.get(code, {}).get('xdac.xload_2_off.t2', 1.79)}",
                   "vsupply#branch            -0.0123", "", "", "No. of Data Rows : 400"]
@@ -248,7 +248,7 @@ def test_operating_points_known():
     assert sorted(points) == [7, 8]
     assert points[8]["load_1"] == 0.81
     assert points[7]["load_1"] == 1.8
-    assert points[8]["code"] == 8.0
+    assert points[8]["band_code"] == 8.0
 
 
 @pytest.mark.parametrize("code, value", [(7, -2345.2), (8, 1.95), (8, -0.15)])
@@ -415,3 +415,10 @@ def test_run_off_the_rails(tmp_path, monkeypatch):
     fake_spice(monkeypatch, corner, TABLE, nodes={7: {"load_1": -1.43}})
     with pytest.raises(ValueError, match="code 7: operating point puts load_1 at -1.43 V"):
         mismatch.run(corner)
+
+
+def test_the_ring_deck_drives_its_code_on_a_control_node():
+    import re
+    text = (mismatch.spice.ROOT / "benches" / "mismatch_ring.sp").read_text()
+    nodes = re.findall(r"^vcode (\S+) 0 ", text, re.M)
+    assert nodes and set(nodes) <= mismatch.CONTROL_NODES

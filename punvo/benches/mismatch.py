@@ -33,7 +33,7 @@ SEGMENT_SETTLE = 0.6
 STEPS_PER_CYCLE = 50
 RING_COLUMNS = 9               # time, stage1_p, stage1_n, stage2_p, stage2_n, outp, outn, clock, vctrl
 RAIL_MARGIN = 0.1              # volts beyond a rail that no node of an operating point may reach
-CONTROL_NODES = {"code"}       # bench nodes that carry the band code in volts
+CONTROL_NODES = {"band_code"}  # bench node that carries the band code in volts
 
 # WINDOW AND PUMP
 

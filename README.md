@@ -19,7 +19,7 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 | block | file | content |
 |---|---|---|
 | bias | cells/punvo_bias.sp | NMOS beta multiplier with start-up, its degeneration n-diffusion in series with isolated p-well so that its current is nearly flat over temperature |
-| nbias filter | cells/punvo_nbias_filter.sp | 10 MΩ low-pass of nbias for the DAC, with a start-up helper, a booster of four reference copies and a bypass, timed by ramps charged from the reference |
+| nbias filter | cells/punvo_nbias_filter.sp | 10 MΩ low-pass of nbias for the DAC, with a start-up helper, a booster of ten reference copies and a bypass, timed by ramps charged from the reference |
 | tail DAC | cells/punvo_tail_dac.sp | unary DAC of 145 identical units, one leg a code driven by the logic's thermometer code, into a PMOS mirror and the tail diode; low-pass filters near 5 kHz on the ring's tail bias and vload, bypassed on bias_fast; three load segment lines; shared by the ring and the replica |
 | V-to-I | cells/punvo_vtoi.sp | pump reference: a fraction of VDD across res_high_po matched to the filter resistor, plus a share from a weak-inversion beta multiplier that rises with absolute temperature |
 | load replica | cells/punvo_replica.sp | half-stage replica on the coded tail; sets vload for a fixed load swing |

@@ -30,7 +30,7 @@ While bias_fast is high after pd falls, the filter is charged in three steps:
 
 - A helper copies nbias at ten times the reference current into a diode of the same size on the filtered node. Copy and diode have equal cascodes on nbias and equal source switches.
 - Two ramps, each charged by an eighth of the reference current, trip when they pass nbias, so their timing follows the helper's own charging time and not a logic threshold. The first trip stops the helper, parks its output on nbias some 30 ns later so that its turn-off charge lands on nbias alone, and starts a booster. The second, at 1.25 times the first, closes an lvt bypass for the rest of BIAS.
-- The booster is four copies of the beta multiplier's core, each with the leakage of the reference's pd switches and start-up kick, and it shares nbias until some tens of nanoseconds after bias_fast falls at the end of the first BIAS. The reference then pulls the filter capacitor five times as hard and still settles at its own voltage. Only the copies' gates and output are switched, because a switch in a supply or drain moved the operating point by up to 4 mV.
+- The booster is ten copies of the beta multiplier's core, each with the leakage of the reference's pd switches and start-up kick, and it shares nbias until some tens of nanoseconds after bias_fast falls at the end of the first BIAS. The reference then pulls the filter capacitor eleven times as hard and still settles at its own voltage. Only the copies' gates and output are switched, because a switch in a supply or drain moved the operating point by up to 4 mV.
 
 A latch that pd clears and the first fall of bias_fast sets keeps the helper and the booster to the first BIAS, so the later bias_fast pulses (PRESET, and 16 cycles after each band change) close only the bypass. The latch is held on a 2 pF capacitor, so that any operating point with pd low has the booster off. The helper and the booster are held off in pd.
 
@@ -40,13 +40,13 @@ The startup bench releases pd with bias_fast high and reads nbias and the ring's
 
 | corner | temp | larger error | CPU |
 |---|---|---|---|
-| tt, 1.8 V | 27 °C | 0.061 % | 0.7 min |
-| ss, 1.71 V | -40 °C | 0.28 % | 0.7 min |
-| ss, 1.71 V | 125 °C | 0.36 % | 0.6 min |
-| ff, 1.89 V | -40 °C | 0.015 % | 1.7 min |
-| ff, 1.89 V | 125 °C | 0.020 % | 0.6 min |
+| tt, 1.8 V | 27 °C | 0.025 % | 1.0 min |
+| ss, 1.71 V | -40 °C | 0.005 % | 1.2 min |
+| ss, 1.71 V | 125 °C | 0.27 % | 0.9 min |
+| ff, 1.89 V | -40 °C | 0.020 % | 3.3 min |
+| ff, 1.89 V | 125 °C | 0.20 % | 0.8 min |
 
-The first cut of the booster had ten copies and read 0.27 % or less at every condition. Four copies hold the row with less margin and save about 7 % of the vco bench's time, and the whole cell still makes that bench some 70 to 80 % slower to simulate than the earlier one (codes 6 to 9 at tt, development runs side by side). With ten copies the largest residue was at ss, 125 °C, where nbias ended 0.46 mV above its final value. The 20 ns average of the ring current moves by about 0.2 % between runs with nearly the same end values, which is the bench's floor. After BIAS, the bypass's own charge leaves the filtered node about 0.3 mV off as it opens, and that recovers through the 10 MOhm. The booster adds some leakage in pd: 7.62 µA in all at ff, 1.89 V, 125 °C with four copies, 7.83 µA with ten (development runs).
+The cell makes the vco bench some 70 to 80 % slower to simulate than the earlier one (codes 6 to 9 at tt, development runs side by side), most of it from the cell's devices other than the copies. Four copies held the row (0.36 % or less) and saved about 7 % of that time, but with them the loop bench's band deck at ff fell back to a transient operating point in two of three bands, so the booster keeps ten. The largest residue is at ss, 125 °C, where nbias ends 0.46 mV above its final value. The 20 ns average of the ring current moves by about 0.2 % between runs with nearly the same end values, which is the bench's floor. After BIAS, the bypass's own charge leaves the filtered node about 0.3 mV off as it opens, and that recovers through the 10 MOhm. The booster adds about 1 µA of leakage in pd at ff, 1.89 V, 125 °C (7.83 µA in all, development run).
 
 ## VCO tail DAC and load segments
 

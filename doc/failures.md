@@ -26,7 +26,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - Longer mirror devices cut flicker noise but not the thermal noise of the tail DAC, whose gm/I is fixed by the reference. Filters of about 0.25 µs on the tail gates and on vload brought the bias line from 13.9 to 4.9 ps, but they held the tail current and vload far from final when BIAS ended (46 against 281 µA of ring current at ss, 125 °C, and the ring did not start), because the replica amplifier slews 23 pF with 20 µA. Both filters were taken out again, and the longer tails (l = 6), the longer BAND4 mirror and the larger fine DAC stay.
 - With the kit's mismatch, one replica finger per segment sets vload for six ring rows, and the frequency at V_mid fell across a segment boundary in 2 of 20 samples at tt (-1.06 % at code 16, -0.68 % at code 8, mismatch bench, development runs). Not mended, and listed in signoff/pending under segment_overlap_mismatch.
 - Mismatch makes the ring's duty cycle unequal, so a frequency read from half periods was biased by up to about 1 %. The mismatch bench reads whole cycles of the same sense on all three stages.
-- With the vload filter resistor in two halves, the vco bench read codes 8 and up as dead at tt: from an all-zero start the operating point settled with the replica's vload at -0.82 V and the segment line at -0.74 V, and the solver parked the halves' middle node far off the rails (development runs). Which cell was in the deck moved it: with the earlier nbias filter cell the same deck found vload at 0.78 V. The filter resistor is now one body, and the benches with the replica also give the solver a guess of 0.8 V on vload and ring_vload.
+- With the vload filter resistor in two halves, the vco bench read codes 8 and up as dead at tt: from an all-zero start the operating point settled with the replica's vload at -0.82 V and the segment line at -0.74 V, and the solver parked the halves' middle node far off the rails (development runs). Which cell was in the deck moved it: with the earlier nbias filter cell the same deck found vload at 0.78 V. The filter resistor is now one body. A guess of 0.8 V on vload and ring_vload, tried alongside, made the operating point itself fail at tt, -40 °C, code 13 (gmin and source stepping failed, and the vco bench of a CI run hung there on a transient operating point for over 35 minutes), so the benches carry no guess.
 
 ## Pump, filter and V-to-I
 
@@ -53,7 +53,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - Each window comparator leaked about 121 µA in pd, because the preset device on the first stage's output pulled current through the lvt loads and the input pair. A supply switch on the loads and an equal-drop switch on the second stage removed it.
 - Comparator offsets reached ±15 mV at 3 sigma over 20 samples. Four times the input pair and load area brings them within ±8 mV, at twice the delay (130 and 204 ns with 20 mV of overdrive at ss and -40 °C).
 - The nbias filter's switch-over from helper to bypass was an RC ramp into an inverter whose trip follows vdd - |Vth,p|. At ss, 1.71 V, -40 °C it tripped 0.3 µs early and the start-up row read 11.38 %. Two ramps charged by an eighth of the reference current and tripped at nbias now time it.
-- With the unary DAC's 2.3 times larger gate load on the filtered node, the first trip fired before the helper had finished at ff, 125 °C (5.09 %), and a change of the control logic to hvt had moved that corner from 0.02 % to a fail. A helper alone also ended -1.5 to +3.8 mV off nbias, which the reference took about 0.9 µs to remove through 32 pF. Copies of the beta multiplier's core now share nbias from the first trip to the end of the first BIAS. The new cell made the vco bench some 70 to 80 % slower to simulate than the earlier one (codes 6 to 9 at tt, development runs side by side), most of it from the cell's other devices, and four copies instead of ten save about 7 % of that deck's time.
+- With the unary DAC's 2.3 times larger gate load on the filtered node, the first trip fired before the helper had finished at ff, 125 °C (5.09 %), and a change of the control logic to hvt had moved that corner from 0.02 % to a fail. A helper alone also ended -1.5 to +3.8 mV off nbias, which the reference took about 0.9 µs to remove through 32 pF. Ten copies of the beta multiplier's core now share nbias from the first trip to the end of the first BIAS. The new cell made the vco bench some 70 to 80 % slower to simulate than the earlier one (codes 6 to 9 at tt, development runs side by side), most of it from the cell's other devices. Four copies saved about 7 % of that and held the start-up row, but in a CI run the loop bench's band deck at ff then fell back to a transient operating point in two of three bands, which the run wrapper fails, so the booster keeps ten copies.
 - Cascode gates of the helper on its own output gave it a zero-current state, and the ring drew nothing at ss, -40 °C. The cascode gates are on nbias.
 - With pd and bias_fast high the helper was on, its mirror leaked into the filtered node at ff, 125 °C and the DAC drew 1066 µA in pd. pd now holds the helper off.
 - A helper copy at l = 4, w = 80 kicked nbias with its gate charge when it stopped (3.3 % at ss, -40 °C). It stays at l = 2.
