@@ -32,48 +32,48 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 | div2 | cells/punvo_div2.sp | TSPC divide-by-2 |
 | counter | cells/punvo_counter.sp | /6, /7, /8 counter of transmission-gate flops |
 | outbuf | cells/punvo_outbuf.sp | inverter chain into a kit clkbuf_16 and 50 fF |
-| logic | rtl/punvo_logic.sv | sequencer, band machine with freeze and override, thermometer legs for the tail DAC, pump table, lock detector, watchdog, registers; doc/logic.md |
+| logic | 0 lint warnings, 756 cells in Yosys, 0 unknown outputs after reset, 20 cases and 0 failures around the model | sequencer, band machine with freeze and override, thermometer legs for the tail DAC, pump table, lock detector, watchdog, registers; doc/logic.md |
 | model | model/punvo.sv | real-number pump, filter with the wells' current, VCO, dividers, PFD, comparators and bias around the real logic |
 
 ## Results
 
-Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit 4440995 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) unless the run column names a development run (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). No block is drawn yet.
+Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit 5631411 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) where the run column says CI, unless the row names a development run. Rows not yet refreshed from that run (power, model agreement, lock on transistors, pump and mismatch) still give the CI run of commit 4440995 on the binary DAC (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). No block is drawn yet.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| band span, -40 °C (tt / ss / ff) | 466 to 1427 / 453 to 1335 / 489 to 1523 MHz | 570 to 840 MHz | schematic | vco bench, CI |
-| band span, 125 °C (tt / ss / ff) | 409 to 1177 / 382 to 1084 / 452 to 1295 MHz | 570 to 840 MHz | schematic | vco bench, CI |
-| least band overlap, -40 °C (tt / ss / ff) | 272 / 194 / 335% | 25% or more | schematic | vco bench, CI |
-| least band overlap, 125 °C (tt / ss / ff) | 142 / 137 / 135% | 25% or more | schematic | vco bench, CI |
+| band span, -40 °C (tt / ss / ff) | 400 to 1270 / 383 to 1183 / 428 to 1366 MHz | 570 to 840 MHz | schematic | vco bench, CI |
+| band span, 125 °C (tt / ss / ff) | 365 to 1072 / 334 to 976 / 412 to 1190 MHz | 570 to 840 MHz | schematic | vco bench, CI |
+| least band overlap, -40 °C (tt / ss / ff) | 408 / 362 / 432% | 25% or more | schematic | vco bench, CI |
+| least band overlap, 125 °C (tt / ss / ff) | 190 / 197 / 164% | 25% or more | schematic | vco bench, CI |
 | bands oscillating at both window edges | 32 at every corner and temperature | 32 | schematic | vco bench, CI |
 | VCO at the crossings (ss -40 °C, ff 125 °C at 1.71 and 1.89 V, passives at the opposite corner) | 32 bands; ss, 125 °C, passives low: least overlap 40.5%; ff, -40 °C, passives high: every step rises, least overlap 490% | 25% or more | schematic | make crossings, development (doc/crossings.md) |
 | well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 65.8 nA | 100 nA or less | schematic | well bench, CI |
 | lock at 800 MHz (tt / ss / ff) | locked at each: every feedback cycle holds 16 ring cycles, comparators clear, filter charge and ring edge move with the right sign and size against the pump current measured in the same run | locked | schematic | loop bench, CI |
-| static phase error (tt / ss / ff) | 27.6 / 87.5 / 29.6 ps (settling run); transistor run balance 12.1 / 31.2 / -4.8 ps | 200 ps or less | schematic | loop bench, CI |
-| static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 93.0 ps | 200 ps or less | schematic | loop bench, CI |
+| static phase error (tt / ss / ff) | 38.6 / 102.9 / 28.6 ps (settling run) | 200 ps or less | schematic | loop bench, CI |
+| static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 93.2 ps | 200 ps or less | schematic | loop bench, CI |
 | model against the settling run, same release state (tt / ss / ff) | 2.8 / 4.6 / 1.2% of the step | 20% or less | model and schematic | loop bench, CI |
 | power at 800 MHz (tt / ss / ff) | 2.88 / 2.43 / 3.53 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
-| loop bandwidth over every lock band (tt / ss / ff) | 1.33 to 2.15 / 1.65 to 2.36 / 1.23 to 1.97 MHz | 1 to 3 MHz | model | model bench, CI |
-| least phase margin (tt / ss / ff) | 64.6 / 62.5 / 62.7° | 55° or more | model | model bench, CI |
+| loop bandwidth over every lock band (tt / ss / ff) | 1.27 to 2.28 / 1.65 to 2.66 / 1.14 to 1.96 MHz | 1 to 3 MHz | model | model bench, CI |
+| least phase margin (tt / ss / ff) | 64.3 / 61.0 / 62.0° | 55° or more | model | model bench, CI |
 | drift -40 to 125 °C and back at 20 °C/ms: slips, lock drops (every corner) | 0, 0 | 0, 0 | model | model bench, CI |
-| drift: in-lock band steps, largest error from target (tt / ss / ff) | 3, 2.7% / 6, 3.2% / 4, 3.5%, with the model's static band step (the transistors' dip during a step is open, below) | 12% or less | model | model bench, CI |
-| cold start, worst over N (tt / ss / ff) | 9.7 / 22.5 / 16.1 µs | 100 µs or less | model | model bench, CI |
-| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 47.1 ps: ring 39.7, vload 19.9, bias 15.4, nbias filter 7.2, loop resistor 2.5, pump 1.0 ps, band 22, loop bandwidth 1.62 MHz | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, CI |
+| drift: in-lock band steps, largest error from target (tt / ss / ff) | 4, 6.3% / 1, 2.4% / 3, 5.1%, with the model's static band step | 12% or less | model | model bench, CI |
+| cold start, worst over N (tt / ss / ff) | 9.7 / 22.5 / 14.9 µs | 100 µs or less | model | model bench, CI |
+| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 38.6 ps: ring 38.1, vload 4.1 (its filter resistor 3.3), loop resistor 3.6, pump 1.3, bias 0.9 ps, band 26, loop bandwidth 2.09 MHz | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, CI |
 | reference spur (tt / ss / ff, estimate) | -65.8 / -58.7 / -65.2 dBc | -35 dBc or less (stretch) | schematic | pump bench, CI |
 | pump replica amplifier, highest V_ctrl followed within 5 mV, above V_H + 0.1 V (tt / ss / ff) | 19.3 / 5.8 / 30 mV | 0 mV or more | schematic | pump bench, CI |
 | comparator offsets, mean ± 3 sigma over 20 samples, tt | lower -5.3 to +7.7 mV, upper -5.3 to +4.1 mV | ±10 mV | schematic | mismatch bench, CI |
 | pump up and down mismatch, worst of 20 samples, tt | 1.9% | 10% or less | schematic | mismatch bench, CI |
 | pump current at the lock band's code (tt / ss / ff) | 13.9 / 17.1 / 15.6 µA | | schematic | loop bench, CI |
 | least pump current during a code step, share of static (tt / ss / ff) | 0.80 / 0.86 / 0.77 | 0.5 or more | schematic | pump bench, CI |
-| analog supply current in pd (tt / ss / ff) | 0.019 / 0.30 / 0.007 µA | 10 µA or less | schematic | pd bench, CI |
-| band steps 15 to 16 up at V_L and back at V_H, and 23 to 24 at -40 °C, largest excursion beyond the static frequencies within 160 ns of the step (tt -40 °C / tt 125 °C / ss / ff) | 1.34 / 0.90 / 0.25 / 1.00% of 800 MHz, no stop; least 76.6 / 85.2 / 84.6 / 79.0% of the slower static | 2% or less, no stop | schematic | bandstep bench, CI |
-| band steps 7 to 8 (tt -40 °C / tt 125 °C / ss / ff) | 0.90 / 0.17 / 0.00 / 0.69% of 800 MHz, no stop; least at tt 125 °C 82.9% of the slower static (8 to 7) | 2% or less, no stop | schematic | make bandstep-segments, development (doc/architecture.md) |
-| nbias and ring current at the end of BIAS, from final (tt / ss / ff) | 0.50 / 0.96 / 0.10% | 1% or less | schematic | startup bench, CI |
+| analog supply current in pd (tt / ss / ff) | 0.016 / 0.28 / 0.007 µA; 7.84 µA at ff, 1.89 V, 125 °C | 10 µA or less | schematic | pd bench, CI |
+| band steps with the legs and bias_fast driven as the logic does, one step a condition and both ways of 15 to 16 at ss -40 °C and ff 125 °C: largest excursion beyond the static frequencies, least frequency against the slower static (tt -40 / tt 125 / ss -40 / ss 125 / ff -40 °C) | 0.44 / 0.30 / 0.31 / 0.24 / 0.93% of 800 MHz; least 98.7 / 98.8 / 98.1 / 97.8 / 98.4%; no stop | 2% or less; 95% or more; no stop | schematic | bandstep bench, CI |
+| every segment boundary and 11 to 12, both ways (ss 1.71 V -40 °C / ff 1.89 V 125 °C) | excursion at most 0.41 / 0.87% of 800 MHz; least 98.1 / 96.8%; no stop | 2% or less; 95% or more | schematic | make bandstep-segments, development (doc/architecture.md) |
+| nbias and ring current at the end of BIAS, from final (tt / ss / ff) | 0.042 / 0.26 / 0.017%; 0.048% at ss, -40 °C and 0.22% at ff, 125 °C | 1% or less | schematic | startup bench, CI |
 | logic | 0 lint warnings, 591 cells in Yosys, 0 unknown outputs after reset, 20 cases and 0 failures around the model | | RTL and model | logic bench, CI |
 
 The loop figures come from the two runs that stand in for the whole transistor loop, because that takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted at the same corner, the wells' measured current included. The transistor run starts the whole IP at the settling run's control voltage with the true reference and runs ten reference cycles. Locked means the settling run locks and the transistor run holds the count, keeps both comparators clear, and moves the filter charge and the ring's edge with the right sign and size.
 
-Open, and listed in signoff/pending: the jitter estimate (three attempts recorded), the dips of the ring during a band step (design review CR-1 and SR-2), the replica-to-ring mismatch at a segment boundary and the filtered nbias shift with the fine legs' state (not simulated or not mended), the logic's flow, the drawn VCO and the integration package. The CI band-step bench steps 15 to 16 at every condition and 23 to 24 at -40 °C; `make bandstep-segments` steps all three segment boundaries. The bench time table is in doc/bench_times.md.
+Open, and listed in signoff/pending: the jitter estimate (four attempts recorded, the ring's own devices set it), the ring and replica mismatch at a segment boundary (the step at V_mid falls in 2 of 20 samples at tt), the logic's flow, the drawn VCO and the integration package. The bench time table is in doc/bench_times.md.
 
 Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C, development run of the vco bench), doc/lock_tt.png (settling run at tt, loop bench of the CI run above) and doc/phase_noise_ss.png (noise budget at ss, 125 °C, noise bench of the CI run above), made by `make plots` and `make noise-plot` (punvo/plots.py and punvo/noise.py) from a bench's run folder.
 
