@@ -73,7 +73,7 @@ Every figure below is from the schematic or from the model, as the source column
 
 The loop figures come from the two runs that stand in for the whole transistor loop, because that takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted at the same corner, the wells' measured current included. The transistor run starts the whole IP at the settling run's control voltage with the true reference and runs ten reference cycles. Locked means the settling run locks and the transistor run holds the count, keeps both comparators clear, and moves the filter charge and the ring's edge with the right sign and size.
 
-Open, and listed in signoff/pending: the jitter estimate (four attempts recorded, the ring's own devices set it), the ring and replica mismatch at a segment boundary (the step at V_mid falls in 2 of 20 samples at tt), the logic's flow, the drawn VCO and the integration package. The bench time table is in doc/bench_times.md.
+Open, and listed in signoff/pending: the jitter estimate (four attempts recorded, the ring's own devices set it), the ring and replica mismatch at a segment boundary (the step at V_mid falls in 3 of 20 samples at tt in CI), the logic's flow, the drawn VCO and the integration package. The bench time table is in doc/bench_times.md.
 
 Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C, development run of the vco bench), doc/lock_tt.png (settling run at tt, loop bench of the CI run above) and doc/phase_noise_ss.png (noise budget at ss, 125 °C, noise bench of the CI run above), made by `make plots` and `make noise-plot` (punvo/plots.py and punvo/noise.py) from a bench's run folder.
 
