@@ -37,7 +37,7 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 
 ## Results
 
-Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit 5631411 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) where the run column says CI, unless the row names a development run. Rows not yet refreshed from that run (power, model agreement, lock on transistors, pump and mismatch) still give the CI run of commit 4440995 on the binary DAC (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). No block is drawn yet.
+Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit 5631411 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) where the run column says CI, unless the row names a development run. Rows not yet refreshed from that run (pump and the mismatch offsets) still give the CI run of commit 4440995 on the binary DAC (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). No block is drawn yet.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
@@ -49,10 +49,10 @@ Every figure below is from the schematic or from the model, as the source column
 | VCO at the crossings (ss -40 °C, ff 125 °C at 1.71 and 1.89 V, passives at the opposite corner) | 32 bands; ss, 125 °C, passives low: least overlap 40.5%; ff, -40 °C, passives high: every step rises, least overlap 490% | 25% or more | schematic | make crossings, development (doc/crossings.md) |
 | well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 65.8 nA | 100 nA or less | schematic | well bench, CI |
 | lock at 800 MHz (tt / ss / ff) | locked at each: every feedback cycle holds 16 ring cycles, comparators clear, filter charge and ring edge move with the right sign and size against the pump current measured in the same run | locked | schematic | loop bench, CI |
-| static phase error (tt / ss / ff) | 38.6 / 102.9 / 28.6 ps (settling run) | 200 ps or less | schematic | loop bench, CI |
+| static phase error (tt / ss / ff) | 38.6 / 102.9 / 28.6 ps (settling run); transistor run balance 12.4 / 29.3 / -15.5 ps | 200 ps or less | schematic | loop bench, CI |
 | static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 93.2 ps | 200 ps or less | schematic | loop bench, CI |
-| model against the settling run, same release state (tt / ss / ff) | 2.8 / 4.6 / 1.2% of the step | 20% or less | model and schematic | loop bench, CI |
-| power at 800 MHz (tt / ss / ff) | 2.88 / 2.43 / 3.53 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
+| model against the settling run, same release state (tt / ss / ff) | 2.4 / 3.9 / 1.5% of the step | 20% or less | model and schematic | loop bench, CI |
+| power at 800 MHz (tt / ss / ff) | 3.08 / 2.54 / 3.81 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
 | loop bandwidth over every lock band (tt / ss / ff) | 1.27 to 2.28 / 1.65 to 2.66 / 1.14 to 1.96 MHz | 1 to 3 MHz | model | model bench, CI |
 | least phase margin (tt / ss / ff) | 64.3 / 61.0 / 62.0° | 55° or more | model | model bench, CI |
 | drift -40 to 125 °C and back at 20 °C/ms: slips, lock drops (every corner) | 0, 0 | 0, 0 | model | model bench, CI |

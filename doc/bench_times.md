@@ -1,5 +1,26 @@
 # Bench times
 
+CPU minutes of each bench in the clean-clone CI run of commit 5631411 (`.ci/run` with `signoff run signoff/punvo.toml` whole, 8 cores, schematic), on the unary tail DAC, as each bench prints them. The benches' part of the run took 1672 s of wall time.
+
+| bench | runs | sum | limit a run |
+|---|---|---|---|
+| vco (six conditions) | 5.5 to 8.0 each | 40.8 | 40 |
+| well (ff, 125 °C) | 1.47 | 1.5 | 60 |
+| pump | 1.0 to 1.2 | 3.2 | 15 |
+| pd (four conditions) | 0.15 to 0.29 | 0.8 | 10 |
+| startup (five conditions) | 0.48 to 1.79 | 4.0 | 10 |
+| mismatch (20 samples at tt) | 0.7 to 1.0 a sample | 17.2 | 40 |
+| bandstep (six conditions, eight steps) | 3.3 to 6.5 | 27.2 | 30 |
+| loop | tt 17.8, ss 17.3, ff 21.8, ff 125 °C 4.4 | 61.3 | 120 |
+| model | 10.4 to 12.0 | 33.4 | 40 |
+| noise (ss) | 12.6 | 12.6 | 45 |
+| logic (no corner) | about 1.2 | 1.2 | 10 |
+| benches | | about 203 | |
+
+With the model fault's rerun of the model bench (about 33) the whole run is near 237 CPU-minutes, over the 150 we aim at and the 200 cap. The nbias filter cell with its start-up booster makes every bench that carries it some 70 to 80 % slower to simulate, and the vco bench now also carries the window. A 2-core machine would need close to 120 minutes for this run. Bringing it back under the cap is the next piece of work.
+
+## Earlier run
+
 CPU minutes of each bench run in the clean-clone CI run of commit 4440995 (`.ci/run` with `signoff run signoff/punvo.toml` whole, 8 cores, schematic, no other work on the machine), as each bench prints them: its own process and every simulation it started, the kit's model load included. The logic bench runs its own tools and prints no CPU figure, so its 1.2 minutes (two thirds of them the Verilator build) come from a development run. A [[fault]] reruns its row at every corner, so its bench's time is spent again. No bench timed out. The whole CI run took 2615 s of wall time: 111 s of unit tests, 1747 s for the benches and 750 s for the faults, which signoff runs after the benches.
 
 | bench | tt | ss | ff | other runs | sum | limit a run |
