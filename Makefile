@@ -40,7 +40,7 @@ PDK_ROOT ?= /opt/pdk
 CELL_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LOGIC_SOURCES = $(shell grep -v '^#' rtl/punvo_logic.f)
 
-.PHONY: lint synth
+.PHONY: lint synth synth-map
 
 lint:
 	verilator --lint-only -Wall --timescale 1ns/1ps --top-module punvo_logic rtl/punvo_logic.vlt \
@@ -51,3 +51,13 @@ synth:
 	yosys -q -l $(BUILD)/logic/synth.log -p "read_verilog -lib $(CELL_VERILOG)/sky130_fd_sc_hd__blackbox.v; \
 	  read_slang $(LOGIC_SOURCES) --top punvo_logic; synth -top punvo_logic; tee -o $(BUILD)/logic/stat.txt stat"
 	grep -E '^ +[0-9]+ +cells' $(BUILD)/logic/stat.txt
+
+# the same synthesis mapped onto the kit's cells at tt, 1.8 V, 25 C (cell count and area)
+CELL_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+synth-map:
+	mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/map.log -p "read_verilog -lib $(CELL_VERILOG)/sky130_fd_sc_hd__blackbox.v; \
+	  read_slang $(LOGIC_SOURCES) --top punvo_logic; synth -top punvo_logic; dfflibmap -liberty $(CELL_LIBERTY); \
+	  abc -liberty $(CELL_LIBERTY); opt_clean; tee -o $(BUILD)/logic/map_stat.txt stat -liberty $(CELL_LIBERTY)"
+	grep -E 'cells|Chip area' $(BUILD)/logic/map_stat.txt

@@ -83,7 +83,7 @@ reg_en and reg_we are sampled on ref_clk, and reg_rdata is the register that reg
 The logic bench (`python3 -m punvo.benches.logic`, bench logic in signoff/punvo.toml) runs four checks and prints each result.
 
 - Verilator lint with -Wall (also `make lint`). The only waivers are the kit's cell files in rtl/punvo_logic.vlt and the reserved bits of reg_wdata.
-- Yosys synthesis with read_slang (also `make synth`), which prints the cell count.
+- Yosys synthesis with read_slang (also `make synth`), which prints the cell count. `make synth-map` maps the same netlist onto the kit's cells and prints their count and area.
 - The Icarus reset test (tb/punvo_reset_test.sv). It writes every CTRL and BAND value a write can reach (n_sel 0 to 2, freeze, override_en and 32 band values, each with pd low and high, 770 resets in all), asserts rst_n between edges and checks every output bit, reg_rdata at all four addresses, with rst_n low and three cycles after its release. An output bit unknown in any check counts once.
 - The self-checking bench (tb/punvo_logic_bench.sv) in Verilator, closed around the real-number model (module punvo). It runs the model with its own typical parameter set, written by the bench at 1.8 V and 27 C (the loop of the plan, bands in 4% steps, 800 MHz at V_mid in the table band for N = 16), so that no analog corner bears on it. The open-loop cases drive a second copy of the logic with feedback edges from the bench.
 
@@ -116,7 +116,7 @@ From a development run of the logic bench with the thermometer legs, `python3 -m
 |---|---|
 | lint warnings | 0 |
 | Yosys cells (generic gates and flops, one clock gate) | 756 |
-| cells mapped to sky130_fd_sc_hd at tt, 25 C (development run before the legs, outside the bench) | 534, 5513 um2 |
+| cells mapped to sky130_fd_sc_hd at tt, 1.8 V, 25 C (`make synth-map`, outside the bench) | 658, 6993 um2 |
 | unknown outputs after reset | 0 |
 | cases run | 20 |
 | failed checks | 0 |
