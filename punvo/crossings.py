@@ -5,8 +5,8 @@ import datetime
 import resource
 import sys
 
-from punvo import spice
-from punvo.benches import pump, vco, window
+from punvo import blocks, spice
+from punvo.benches import pump, vco
 
 BIAS_DECK = spice.ROOT / "benches" / "bias_op.sp"
 BIAS_STOP = 3e-6
@@ -48,8 +48,8 @@ def bias(corner, _trips):
 
 def window_trips(corner, trips):
     result = {name: trips[name] for name in ("v_high_rise", "v_high_fall", "v_low_fall", "v_low_rise")}
-    scale = corner.vdd / window.NOMINAL_VDD
-    offsets = [abs(trips[f"v_{name}"] - (corner.vdd - scale * below)) for name, below in window.BELOW_VDD.items()]
+    scale = corner.vdd / blocks.NOMINAL_VDD
+    offsets = [abs(trips[f"v_{name}"] - (corner.vdd - scale * below)) for name, below in blocks.TRIP_BELOW_VDD.items()]
     result["offset_max_mv"] = 1e3 * max(offsets)
     result["hysteresis_low_mv"] = 1e3 * (trips["v_low_rise"] - trips["v_low_fall"])
     result["hysteresis_high_mv"] = 1e3 * (trips["v_high_rise"] - trips["v_high_fall"])
@@ -61,14 +61,14 @@ def window_trips(corner, trips):
 
 def pump_currents(corner, trips):
     voltages = [trips["v_high_rise"], trips["v_mid"], trips["v_low_fall"]]
-    table = pump.currents(corner, voltages, trips["v_mid"])
+    table = blocks.pump_currents(corner, voltages, trips["v_mid"])
     up, down = table[(pump.CODE, "up")], table[(pump.CODE, "dn")]
     result = {"up_ua_mid": 1e6 * up[1], "dn_ua_mid": 1e6 * down[1]}
     problems = []
     try:
         result["mismatch_max_pct"] = pump.mismatch_pct(up, down)
         result["mismatch_all_codes_pct"] = max(pump.mismatch_pct(table[(code, "up")], table[(code, "dn")])
-                                               for code in pump.CODES)
+                                               for code in blocks.PUMP_CODES)
     except ValueError as error:
         problems.append(str(error))
         return result, problems
@@ -78,12 +78,12 @@ def pump_currents(corner, trips):
 
 
 def band_table(corner, trips):
-    table = vco.band_table(corner, trips)
+    table = blocks.band_table(corner, trips)
     result = {name: value for name, value in vco.summary(table, trips).items() if name != "kv"}
     problems = []
-    if result["bands"] < vco.CODES:
+    if result["bands"] < blocks.BANDS:
         stopped = ", ".join(str(row["code"]) for row in table if not row["oscillates"])
-        problems.append(f"{result['bands']} of {vco.CODES} bands oscillate (not {stopped})")
+        problems.append(f"{result['bands']} of {blocks.BANDS} bands oscillate (not {stopped})")
     if result["span_low_mhz"] > 570:
         problems.append(f"span starts at {result['span_low_mhz']:.0f} MHz")
     if result["span_high_mhz"] < 840:
@@ -129,7 +129,7 @@ def run_crossing(name, blocks, directory):
     if any(block != "bias" for block in blocks):
         start = cpu_seconds()
         try:
-            trips = window.measure_trips(corner)
+            trips = blocks.measure_trips(corner)
         except (spice.SimulationError, ValueError) as error:
             trips_error = str(error)
         trips_cpu = cpu_seconds() - start

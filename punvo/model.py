@@ -7,8 +7,9 @@ import shutil
 import subprocess
 
 import numpy as np
+from scipy.optimize import least_squares
 
-from punvo import measure, spice
+from punvo import blocks, measure, spice, tables
 
 REFERENCE_FREQUENCY = 50e6
 REFERENCE_PERIOD = 1 / REFERENCE_FREQUENCY
@@ -63,57 +64,18 @@ def build(directory, optimise=True):
 
 # BLOCK RUNS
 
-def at_temperature(corner, celsius):
-    """The same corner at another temperature, with its own header and folder."""
-    text = pathlib.Path(corner.header).read_text()
-    lines = text.splitlines()
-    temps = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
-    if len(temps) != 1:
-        raise spice.SimulationError(f"{corner.header}: {len(temps)} .temp lines, expected 1")
-    lines[temps[0]] = f".temp {celsius:g}"
-    directory = pathlib.Path(corner.directory) / f"temp_{celsius:g}"
-    directory.mkdir(parents=True, exist_ok=True)
-    header = directory / "header.spice"
-    header.write_text("\n".join(lines) + "\n")
-    return spice.Corner(corner.name, corner.process, corner.vdd, float(celsius), header, corner.netlist,
-                        directory, corner.seed, corner.startup)
-
-
 def vco_bands(corner, window, codes):
     """{code: {f_high_v, f_mid, f_low_v}} in Hz for a run of codes at the corner's temperature."""
-    from punvo.benches import vco
-
     table = {}
-    for row in vco.band_table(corner, window, codes):
+    for row in blocks.band_table(corner, window, codes):
         if not row["oscillates"]:
             raise ValueError(f"code {row['code']} does not oscillate at {corner.temp:g} C")
         table[row["code"]] = {name: row[name] for name in ("f_high_v", "f_mid", "f_low_v")}
     return table
 
 
-def pump_currents(corner, window, temperatures=None):
-    """{(code, 'up' or 'dn'): [A at V_H, V_mid, V_L]} of every code, from the pump bench's sweep
-    at the corner's temperature. With temperatures, {celsius: that table} at each of them."""
-    from punvo.benches import pump
-
-    if temperatures is not None:
-        if not temperatures:
-            raise ValueError("no pump temperature given")
-        return {float(celsius): pump_currents(at_temperature(corner, celsius) if celsius != corner.temp
-                                              else corner, window)
-                for celsius in sorted(set(temperatures))}
-    levels = [window["v_high_rise"], window["v_mid"], window["v_low_fall"]]
-    table = pump.currents(corner, levels, window["v_mid"])
-    for (code, mode), values in table.items():
-        if not all(np.isfinite(values)) or min(values) <= 0:
-            raise ValueError(f"pump code {code} {mode}: current missing or not positive")
-    return table
-
-
 def filter_fit(frequency, impedance):
     """R, C1 and C2 of Z(s) = (1 + s R C1)/(s (C1 + C2)(1 + s R C1 C2/(C1 + C2))) by least squares."""
-    from scipy.optimize import least_squares
-
     frequency = np.asarray(frequency, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)
     if frequency.size < 4 or not np.all(np.isfinite(impedance)):
@@ -142,12 +104,10 @@ def filter_fit(frequency, impedance):
 
 
 def filter_values(corner):
-    from punvo.benches import loop
-
     data_path = corner.directory / "model_filter.data"
     if data_path.exists():
         data_path.unlink()
-    spice.run(corner, loop.fill("model_filter", corner, {}), "model_filter")
+    spice.run(corner, blocks.fill_deck(blocks.DECKS / "model_filter.sp", corner, {}), "model_filter")
     (frequency, real), (_, imaginary) = measure.columns(data_path, 2)
     return filter_fit(frequency, real + 1j * imaginary)
 
@@ -197,9 +157,7 @@ def fill_codes(table, codes=range(32)):
 
 def well_saturation(corner, window):
     """Saturation current of the wells' diode law through the current measured 20 mV past V_L."""
-    from punvo.benches import well
-
-    v_ctrl, currents = well.measure_current(corner, window)
+    v_ctrl, currents = blocks.well_current(corner, window)
     largest = max(abs(value) for value in currents.values())
     if not (np.isfinite(largest) and largest > 0):
         raise ValueError("well current missing")
@@ -277,12 +235,9 @@ def fit(corner, presets=None, codes_of_bands=None, log=print, temperatures=None,
     """Model parameters at a corner from its block runs: {'values': {key: float}, 'measured': {temp: codes},
     'pump_codes': codes of the measured bands}. The ring is measured at temperatures (default -40 C, the corner's
     own and 125 C) in the bands that hold N x 50 MHz for each N of divides and their neighbours."""
-    from punvo import tables
-    from punvo.benches import window as window_bench
-
     if presets is None or codes_of_bands is None:
         presets, codes_of_bands = tables.read()
-    trips = window_bench.measure_trips(corner)
+    trips = blocks.measure_trips(corner)
     values = {"vdd": corner.vdd}
     for name in ("v_high_rise", "v_high_fall", "v_low_fall", "v_low_rise", "v_mid"):
         values[f"window.{name}"] = trips[name]
@@ -300,7 +255,7 @@ def fit(corner, presets=None, codes_of_bands=None, log=print, temperatures=None,
     codes = list(range(max(0, min(guesses) - 1), min(31, max(guesses) + 1) + 1))
     for celsius in [corner.temp] + [other for other in temperatures if other != corner.temp]:
         index = temperatures.index(celsius)
-        table = ring_table(at_temperature(corner, celsius), trips, codes, log, targets)
+        table = ring_table(blocks.at_temperature(corner, celsius), trips, codes, log, targets)
         measured[celsius] = sorted(table)
         codes = sorted(table)
         values[f"vco.temperature.{index}"] = celsius
@@ -312,7 +267,7 @@ def fit(corner, presets=None, codes_of_bands=None, log=print, temperatures=None,
 
     # pump codes of the measured bands, and filter
     pump_codes = sorted({codes_of_bands[code] for run in measured.values() for code in run})
-    currents = pump_currents(corner, trips)
+    currents = blocks.pump_table(corner, trips)
     for (code, mode), levels in currents.items():
         for name, current in zip(("high", "mid", "low"), levels):
             values[f"pump.{mode}.{code}.{name}"] = current
@@ -330,7 +285,7 @@ def fit(corner, presets=None, codes_of_bands=None, log=print, temperatures=None,
     # The wells' current is fitted at the hottest temperature, where the junction's diode current
     # outweighs the other leakage; a fit at -40 C scaled up by the diode law overstates it by orders.
     hottest = max(temperatures)
-    saturation, current, bias = well_saturation(at_temperature(corner, hottest), trips)
+    saturation, current, bias = well_saturation(blocks.at_temperature(corner, hottest), trips)
     values.update({"well.saturation": saturation, "well.emission": WELL_EMISSION,
                    "well.temperature": hottest})
     log(f"# well current {current * 1e9:.2f} nA at {bias * 1e3:.1f} mV forward bias and {hottest:g} C")
@@ -344,7 +299,7 @@ def measured_parameters(vdd, celsius, trips, rings, currents, filter_parts, well
     """Model parameters at one temperature from block figures that another bench has already
     measured at the corner, in the form that fit() returns.
 
-    trips: the window's trip points (punvo.benches.window.measure_trips).
+    trips: the window's trip points (punvo.blocks.measure_trips).
     rings: {code: {'f_high_v', 'f_mid', 'f_low_v'}} in Hz at celsius, two or more codes in a row.
     currents: {(code, 'up' or 'dn'): [A at V_H, V_mid, V_L]} of one or more pump codes.
     filter_parts: (R, C1, C2) of the loop filter.
@@ -422,12 +377,10 @@ def settling_time_constant(time, value, start):
 
 
 def bias_time_constant(corner):
-    from punvo.benches import loop
-
     data_path = corner.directory / "model_bias.data"
     if data_path.exists():
         data_path.unlink()
-    spice.run(corner, loop.fill("model_bias", corner, {"stop": BIAS_STOP}), "model_bias")
+    spice.run(corner, blocks.fill_deck(blocks.DECKS / "model_bias.sp", corner, {"stop": BIAS_STOP}), "model_bias")
     ((time, nbias),) = measure.columns(data_path, 1)
     time, nbias = measure.unique_times(time, nbias)
     return settling_time_constant(time, nbias, 0.2e-6)
@@ -617,8 +570,6 @@ def phase_step(corner, step_cycles=0.3, divide=16, band=None, pump_code=None, st
     Raises punvo.spice.SimulationError or ValueError when a block run, the Verilator build or
     the model run fails.
     """
-    from punvo import tables
-
     if divide not in DIVIDES:
         raise ValueError(f"N = {divide} is not 12, 14 or 16")
     if parameters is None:

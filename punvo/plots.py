@@ -10,8 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from punvo import measure, model, spice  # noqa: E402
-from punvo.benches import loop, vco  # noqa: E402
+from punvo import blocks, measure, model, spice  # noqa: E402
+from punvo.benches import loop  # noqa: E402
 
 
 def window_levels(deck_path):
@@ -36,11 +36,11 @@ def tuning(folder, output, vdd=1.8):
         if match:
             printed[match.group(1)] = float(match.group(2))
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
-    for code in range(vco.CODES):
+    for code in range(blocks.BANDS):
         if f"per_{code}" not in printed:
             raise ValueError(f"code {code}: no period in the log")
         data = measure.read_wrdata(folder / f"code{code}")
-        frequencies, _, running = vco.analyse(data, printed[f"per_{code}"], vdd)
+        frequencies, _, running = blocks.analyse_ring(data, printed[f"per_{code}"], vdd)
         if running:
             axes.plot(levels, np.array(frequencies) / 1e6, marker=".", linewidth=0.8, color=plt.cm.viridis(code / 31))
     axes.axhspan(570, 840, color="0.9", zorder=0)

@@ -3,7 +3,10 @@
 import argparse
 import math
 import pathlib
+import re
 import sys
+
+from punvo import blocks, measure, spice
 
 REFERENCE_FREQUENCY = 50e6
 DIVIDES = {0: 12, 1: 14, 2: 16}
@@ -97,8 +100,6 @@ def render(presets, codes, source):
 
 def parse(text):
     """({N: band}, [code of band 0..31]) from a generated package."""
-    import re
-
     presets = {}
     for n_sel, band in re.findall(r"2'd(\d): preset_band = 5'd(\d+);", text):
         presets[DIVIDES[int(n_sel)]] = int(band)
@@ -114,18 +115,15 @@ def read(path=OUTPUT):
 
 def from_benches(directory):
     """Presets and codes from the VCO and pump benches at tt, 27 C (development runs)."""
-    from punvo import measure, model, spice
-    from punvo.benches import vco, window
-
     corner = spice.development("tt", directory)
-    trips = window.measure_trips(corner)
-    table = vco.band_table(corner, trips)
+    trips = blocks.measure_trips(corner)
+    table = blocks.band_table(corner, trips)
     if not all(row["oscillates"] for row in table):
         raise ValueError("a band does not oscillate at tt, 27 C")
     f_mid = [row["f_mid"] for row in table]
     kv = [measure.kv_per_volt(row["f_high_v"], row["f_low_v"], trips["v_high_rise"], trips["v_low_fall"],
                               row["f_mid"]) for row in table]
-    currents = model.pump_currents(corner, trips)
+    currents = blocks.pump_table(corner, trips)
     icp = [(currents[(code, "up")][1] + currents[(code, "dn")][1]) / 2 for code in range(CODES)]
     for band in range(BANDS):
         print(f"# band {band:2d} f_mid {f_mid[band] / 1e6:8.1f} MHz Kv/f {kv[band]:.4f} per volt")

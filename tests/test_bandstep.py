@@ -434,10 +434,10 @@ def test_crossing_pump_judges_the_mismatch(tmp_path, monkeypatch):
     def currents(corner, voltages, v_mid, skew=1.0):
         return {(code, mode): [20e-6 * (skew if (code, mode) == (5, "dn") else 1)] * 3
                 for code in range(8) for mode in ("up", "dn")}
-    monkeypatch.setattr(crossings.pump, "currents", currents)
+    monkeypatch.setattr(crossings.blocks, "pump_currents", currents)
     result, problems = crossings.pump_currents(make_corner(tmp_path), crossing_trips())
     assert result["mismatch_all_codes_pct"] == pytest.approx(0.0) and not problems
-    monkeypatch.setattr(crossings.pump, "currents", lambda *args: currents(*args, skew=1.25))
+    monkeypatch.setattr(crossings.blocks, "pump_currents", lambda *args: currents(*args, skew=1.25))
     result, problems = crossings.pump_currents(make_corner(tmp_path), crossing_trips())
     assert result["mismatch_all_codes_pct"] == pytest.approx(100 * 5 / 22.5) and problems
 
@@ -459,7 +459,7 @@ def test_crossing_band_table_names_a_backward_step(tmp_path, monkeypatch):
             rows.append({"code": code, "f_high_v": 0.85 * middle, "f_mid": middle, "f_low_v": 1.15 * middle,
                          "swing": 0.3, "oscillates": True, "supply_current": 1e-3})
         return rows
-    monkeypatch.setattr(crossings.vco, "band_table", table)
+    monkeypatch.setattr(crossings.blocks, "band_table", table)
     result, problems = crossings.band_table(make_corner(tmp_path), crossing_trips())
     assert result["bands"] == 32 and result["overlap_min_pct"] == -100.0
     assert problems == ["least overlap -100.0% (V_mid frequency falls from 23 to 24)"]

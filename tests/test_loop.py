@@ -4,8 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from punvo import model, spice
-from punvo.benches import loop, window
+from punvo import blocks, model, spice
+from punvo.benches import loop
 from benchtools import write_vectors
 
 WINDOW = {"v_high_rise": 1.665, "v_high_fall": 1.655, "v_mid": 1.605, "v_low_fall": 1.555, "v_low_rise": 1.565}
@@ -56,14 +56,14 @@ def deck_files(tmp_path):
 def filled(name, corner, tmp_path):
     text = (loop.DECKS / f"{name}.sp").read_text()
     files = {key: value for key, value in deck_files(tmp_path).items() if f".include {key}" in text}
-    return loop.fill(name, corner, deck_values(name), files)
+    return blocks.fill_deck(loop.DECKS / f"{name}.sp", corner, deck_values(name), files)
 
 
 # DECK FILLING
 
 def test_fill_sets_values_and_includes(tmp_path):
     corner = make_corner(tmp_path)
-    text = loop.fill("loop_pump", corner, {"v_ctrl": 1.6123, "icp1": 0, "icp2": 1})
+    text = blocks.fill_deck(loop.DECKS / "loop_pump.sp", corner, {"v_ctrl": 1.6123, "icp1": 0, "icp2": 1})
     assert ".param v_ctrl=1.6123" in text.splitlines()
     assert ".param icp1=0" in text.splitlines()
     assert ".param icp2=1" in text.splitlines()
@@ -74,22 +74,22 @@ def test_fill_sets_values_and_includes(tmp_path):
 
 def test_fill_value_without_place(tmp_path):
     with pytest.raises(ValueError, match="no place"):
-        loop.fill("loop_pump", make_corner(tmp_path), {"v_nowhere": 1.0})
+        blocks.fill_deck(loop.DECKS / "loop_pump.sp", make_corner(tmp_path), {"v_nowhere": 1.0})
 
 
 def test_fill_include_without_file(tmp_path):
     with pytest.raises(ValueError, match="no file"):
-        loop.fill("loop_settling", make_corner(tmp_path), {})
+        blocks.fill_deck(loop.DECKS / "loop_settling.sp", make_corner(tmp_path), {})
 
 
 def test_fill_file_without_include(tmp_path):
     with pytest.raises(ValueError, match="no place"):
-        loop.fill("loop_pump", make_corner(tmp_path), {}, {"punvo_top.sp": spice.TOP})
+        blocks.fill_deck(loop.DECKS / "loop_pump.sp", make_corner(tmp_path), {}, {"punvo_top.sp": spice.TOP})
 
 
 def test_fill_nan_value(tmp_path):
     with pytest.raises(ValueError):
-        loop.fill("loop_pump", make_corner(tmp_path), {"v_ctrl": math.nan})
+        blocks.fill_deck(loop.DECKS / "loop_pump.sp", make_corner(tmp_path), {"v_ctrl": math.nan})
 
 
 @pytest.mark.parametrize("name", LOOP_DECKS)
@@ -858,7 +858,7 @@ def test_analyse_transistor_short(tmp_path):
 
 def fake_bench(monkeypatch, settling_error, balance, locked=1, ring_slope=2.0e-8, override=False, model_miss=0.6e-9):
     rows = {code: dict(quadratic_row(middle=800e6 * 1.04 ** (code - 17)), code=code) for code in (16, 17, 18)}
-    monkeypatch.setattr(window, "measure_trips", lambda corner: dict(WINDOW))
+    monkeypatch.setattr(blocks, "measure_trips", lambda corner: dict(WINDOW))
     codes = {band: 2 for band in range(32)}
     codes[17] = 3
     monkeypatch.setattr(loop, "tables", lambda corner: (16 if override else 17, codes))
@@ -961,7 +961,7 @@ def test_run_not_locked(tmp_path, monkeypatch, capsys, settling_locked, ring_slo
 def test_hot_fast_only_where_it_belongs(tmp_path, monkeypatch, process, temp, hot):
     ran = []
     monkeypatch.setattr(loop, "hot_fast", lambda corner: ran.append("hot"))
-    monkeypatch.setattr(window, "measure_trips", lambda corner: ran.append("loop") or (_ for _ in ()).throw(
+    monkeypatch.setattr(blocks, "measure_trips", lambda corner: ran.append("loop") or (_ for _ in ()).throw(
         spice.SimulationError("stop")))
     corner = make_corner(tmp_path, temp=temp, process=process)
     if hot:

@@ -6,7 +6,7 @@ import stat
 import numpy as np
 import pytest
 
-from punvo import loop_linear, model, spice
+from punvo import blocks, loop_linear, model, spice
 from punvo.benches import model as model_bench
 
 LEVELS = {"window.v_high_rise": 1.665, "window.v_mid": 1.605, "window.v_low_fall": 1.545}
@@ -168,7 +168,7 @@ def test_pump_over_temperature_orders_and_keeps_the_corner(tmp_path, monkeypatch
         assert window["v_mid"] == pytest.approx(1.605)
         return {float(celsius): pump_table(0.7) for celsius in temperatures}
 
-    monkeypatch.setattr(model, "pump_currents", currents)
+    monkeypatch.setattr(blocks, "pump_table", currents)
     values = dict(LEVELS)
     for (code, mode), levels in pump_table(1.0).items():
         for name, current in zip(("high", "mid", "low"), levels):
@@ -184,7 +184,7 @@ def test_pump_over_temperature_orders_and_keeps_the_corner(tmp_path, monkeypatch
 
 def test_pump_currents_at_temperatures_need_one(tmp_path):
     with pytest.raises(ValueError):
-        model.pump_currents(make_corner(tmp_path), LEVELS, [])
+        blocks.pump_table(make_corner(tmp_path), LEVELS, [])
 
 
 def test_lock_points_find_every_band():
@@ -279,13 +279,13 @@ def test_check_bands_outside_measured_fails():
 
 def test_at_temperature_rewrites_the_header(tmp_path):
     corner = make_corner(tmp_path)
-    hot = model.at_temperature(corner, 125)
+    hot = blocks.at_temperature(corner, 125)
     assert hot.temp == 125
     assert ".temp 125" in hot.header.read_text()
     assert ".temp 27" not in hot.header.read_text()
     corner.header.write_text("* no temperature\n")
     with pytest.raises(spice.SimulationError):
-        model.at_temperature(corner, 125)
+        blocks.at_temperature(corner, 125)
 
 
 def test_write_parameters_rejects_nan(tmp_path):

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from punvo import spice
+from punvo import blocks, spice
 from punvo.benches import pump
 from benchtools import fake_run, write_vectors
 
@@ -163,14 +163,14 @@ def nested_rows(sweep, codes=range(8), read=None):
 
 def fake_currents(monkeypatch, rows=None):
     def writer(corner, name):
-        start, stop, step = pump.sweep_levels(corner)
+        start, stop, step = blocks.sweep_levels(corner)
         sweep = np.arange(start, stop + step / 10, step)
         np.savetxt(corner.directory / "pump_dc.data", nested_rows(sweep) if rows is None else rows, fmt="%.15e")
     fake_run(monkeypatch, writer)
 
 
 def test_pump_sweep_levels_hit_the_window(tmp_path):
-    start, stop, step = pump.sweep_levels(make_corner(tmp_path))
+    start, stop, step = blocks.sweep_levels(make_corner(tmp_path))
     sweep = start + step * np.arange(5)
     assert sweep == pytest.approx([1.485, 1.545, 1.605, 1.665, 1.725])
     assert stop == pytest.approx(1.725)
@@ -179,7 +179,7 @@ def test_pump_sweep_levels_hit_the_window(tmp_path):
 def test_pump_currents_mapping(tmp_path, monkeypatch):
     fake_currents(monkeypatch)
     voltages = [1.665, 1.6052, 1.555]
-    table = pump.currents(make_corner(tmp_path), voltages, 1.605)
+    table = blocks.pump_currents(make_corner(tmp_path), voltages, 1.605)
     assert len(table) == 16
     for code in (0, 3, 7):
         for mode in ("up", "dn"):
@@ -189,14 +189,14 @@ def test_pump_currents_mapping(tmp_path, monkeypatch):
 def test_pump_currents_outside_sweep(tmp_path, monkeypatch):
     fake_currents(monkeypatch)
     with pytest.raises(ValueError, match="outside"):
-        pump.currents(make_corner(tmp_path), [1.665, 1.30], 1.605)
+        blocks.pump_currents(make_corner(tmp_path), [1.665, 1.30], 1.605)
 
 
 def test_pump_sweep_wrong_code_read_back(tmp_path, monkeypatch):
     # bit 1 stuck low
     rows = nested_rows([1.5, 1.6, 1.7], read=lambda code: code & 5)
     with pytest.raises(ValueError, match="code 2"):
-        pump.sweep_table(rows)
+        blocks.sweep_table(rows)
 
 
 @pytest.mark.parametrize("count", [39, 41])
@@ -204,26 +204,26 @@ def test_pump_sweep_garbled_rows(count):
     rows = nested_rows([1.5, 1.55, 1.6, 1.65, 1.7])
     rows = np.resize(rows, (count, 6))
     with pytest.raises(ValueError):
-        pump.sweep_table(rows)
+        blocks.sweep_table(rows)
 
 
 def test_pump_sweep_missing_column():
     rows = nested_rows([1.5, 1.6, 1.7])[:, :4]
     with pytest.raises(ValueError):
-        pump.sweep_table(rows)
+        blocks.sweep_table(rows)
 
 
 def test_pump_sweep_nan():
     rows = nested_rows([1.5, 1.6, 1.7])
     rows[7, 3] = math.nan
     with pytest.raises(ValueError, match="missing"):
-        pump.sweep_table(rows)
+        blocks.sweep_table(rows)
 
 
 def test_pump_sweep_no_data(tmp_path, monkeypatch):
     fake_run(monkeypatch, lambda corner, name: None)
     with pytest.raises(ValueError):
-        pump.currents(make_corner(tmp_path), [1.6], 1.605)
+        blocks.pump_currents(make_corner(tmp_path), [1.6], 1.605)
 
 
 # REPLICA AMPLIFIER
@@ -385,16 +385,16 @@ def test_top_instances_missing_block():
 
 
 def test_fill_unfilled(tmp_path, monkeypatch):
-    monkeypatch.setattr(pump, "BENCHES", tmp_path)
+    monkeypatch.setattr(blocks, "DECKS", tmp_path)
     (tmp_path / "deck.sp").write_text("* title @A@\nv1 a 0 @B@\n")
-    assert pump.fill("deck.sp", {"A": "x", "B": 1}) == "* title x\nv1 a 0 1\n"
+    assert blocks.fill_template("deck.sp", {"A": "x", "B": 1}) == "* title x\nv1 a 0 1\n"
     with pytest.raises(ValueError, match="@B@"):
-        pump.fill("deck.sp", {"A": "x"})
+        blocks.fill_template("deck.sp", {"A": "x"})
 
 
 def test_decks_fill(tmp_path):
     corner = make_corner(tmp_path)
-    for text in (pump.sweep_deck(corner, 1.605, "a.data"), pump.step_deck(corner, 1.605, "b.data"),
+    for text in (blocks.sweep_deck(corner, 1.605, "a.data"), pump.step_deck(corner, 1.605, "b.data"),
                  pump.ripple_deck(corner, 1.605, "c.data"), pump.gain_deck(corner, 17, "d.data")):
         assert text.startswith("* punvo ")
         assert ".control" in text and "@" not in text
@@ -404,11 +404,11 @@ def test_decks_fill(tmp_path):
 
 @pytest.mark.parametrize("source, sink", [(0.4, 0.9), (0.9, 0.4)])
 def test_pump_run_figures(monkeypatch, tmp_path, source, sink):
-    table = {(code, mode): [20e-6, 20e-6, 20e-6] for code in pump.CODES for mode in ("up", "dn")}
+    table = {(code, mode): [20e-6, 20e-6, 20e-6] for code in blocks.PUMP_CODES for mode in ("up", "dn")}
     table[(pump.CODE, "up")] = [21e-6, 20e-6, 19e-6]
     table[(pump.CODE, "dn")] = [19e-6, 20.2e-6, 21e-6]
     table[(7, "dn")] = [20e-6, 20e-6, 26e-6]
-    monkeypatch.setattr(pump, "currents", lambda corner, voltages, v_mid: table)
+    monkeypatch.setattr(blocks, "pump_currents", lambda corner, voltages, v_mid: table)
     monkeypatch.setattr(pump, "code_steps", lambda corner, v_mid: (source, sink, 1.78))
     monkeypatch.setattr(pump, "table_entries", lambda: (17, 3))
     monkeypatch.setattr(pump, "ripple", lambda corner, v_mid, code: (100e-6, {"pump_current_a": 40e-6,

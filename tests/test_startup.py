@@ -2,10 +2,10 @@ import math
 
 import pytest
 
-from punvo import spice
-from punvo.benches import startup, vco
+from punvo import blocks, spice
+from punvo.benches import startup
 
-NAMES = vco.instantiated(startup.DECK.read_text())
+NAMES = blocks.instantiated(startup.DECK.read_text())
 VDD = 1.8
 FINAL = {"final_nbias": 0.78, "final_ring": -400e-6, "final_swing": 0.7, "final_clock": 1.8,
          "nbias_end": 0.78, "ring_end": -400e-6, "swing_end": 0.7, "clock_end": 1.8}

@@ -3,12 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from punvo import spice
+from punvo import blocks, spice
 from punvo.benches import vco
 from benchtools import fake_run
 
 # every subcircuit the decks instantiate, as empty stand-ins for the text checks
-NAMES = vco.instantiated(vco.DECK.read_text())
+NAMES = blocks.instantiated(blocks.VCO_DECK.read_text())
 BLOCKS = "".join(f".subckt {name} a b\n.ends\n" for name in NAMES)
 
 
@@ -31,11 +31,11 @@ def test_vco_deck_blocks():
 
 
 def test_vco_instantiated_joins_continuation_lines():
-    assert vco.instantiated("xa 1 2\n+ 3 4 punvo_a\nxb 1\n+ 2 w=1\n") == ["punvo_a"]
+    assert blocks.instantiated("xa 1 2\n+ 3 4 punvo_a\nxb 1\n+ 2 w=1\n") == ["punvo_a"]
 
 
 def test_vco_instantiated_ignores_comments():
-    assert vco.instantiated("xa 1 2 punvo_a w=1 $ then punvo_b\n* xc 1 punvo_c\nxd 1 2 sky130_fd_pr__nfet_01v8 w=1\n") == ["punvo_a"]
+    assert blocks.instantiated("xa 1 2 punvo_a w=1 $ then punvo_b\n* xc 1 punvo_c\nxd 1 2 sky130_fd_pr__nfet_01v8 w=1\n") == ["punvo_a"]
 
 
 @pytest.mark.parametrize("missing", ["punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco"])
@@ -43,19 +43,19 @@ def test_vco_missing_block_fails(tmp_path, missing):
     cells = "".join(f".subckt {name} a b\n.ends\n" for name in NAMES if name != missing)
     corner = make_corner(tmp_path, cells=cells)
     with pytest.raises(ValueError, match=missing):
-        vco.deck(corner, WINDOW)
+        blocks.band_deck(corner, WINDOW)
 
 
 def test_vco_block_name_prefix_is_not_the_block(tmp_path):
     # punvo_bias_stand_in must not count as punvo_bias
     cells = BLOCKS.replace(".subckt punvo_bias a b", ".subckt punvo_bias_stand_in a b")
     with pytest.raises(ValueError, match="punvo_bias"):
-        vco.deck(make_corner(tmp_path, cells=cells), WINDOW)
+        blocks.band_deck(make_corner(tmp_path, cells=cells), WINDOW)
 
 
 def test_vco_deck_filled(tmp_path):
     corner = make_corner(tmp_path)
-    text = vco.deck(corner, WINDOW, range(8, 12))
+    text = blocks.band_deck(corner, WINDOW, range(8, 12))
     assert f".include {corner.header}" in text and f".include {corner.netlist}" in text
     assert ".csparam first_code=8" in text and ".csparam last_code=11" in text
     assert ".param v_high=1.665" in text and ".csparam v_low=1.555" in text
@@ -67,17 +67,17 @@ def test_vco_deck_filled(tmp_path):
 @pytest.mark.parametrize("codes", [[], [3, 5], [30, 31, 32], [-1, 0]])
 def test_vco_deck_bad_codes(tmp_path, codes):
     with pytest.raises(ValueError):
-        vco.deck(make_corner(tmp_path), WINDOW, codes)
+        blocks.band_deck(make_corner(tmp_path), WINDOW, codes)
 
 
 def test_vco_fill_unused_value(tmp_path):
     with pytest.raises(ValueError, match="no place"):
-        vco.fill(vco.DECK, make_corner(tmp_path), {"nonsense": 1.0})
+        blocks.fill_deck(blocks.VCO_DECK, make_corner(tmp_path), {"nonsense": 1.0})
 
 
 def test_vco_fill_not_finite(tmp_path):
     with pytest.raises(ValueError):
-        vco.fill(vco.DECK, make_corner(tmp_path), {"v_mid": math.nan})
+        blocks.fill_deck(blocks.VCO_DECK, make_corner(tmp_path), {"v_mid": math.nan})
 
 
 # VCO SEGMENTS
@@ -88,8 +88,8 @@ SEGMENT_FREQUENCIES = (0.95e9, 1.0e9, 1.08e9)   # at V_H, V_mid, V_L
 
 def ring_data(frequencies=SEGMENT_FREQUENCIES, amplitudes=None, vdd=1.8, stopped=None, current=-2e-3):
     """Columns of a code file: time, six ring nodes, clock, vctrl, supply current."""
-    ends = [vco.START_CYCLES * PERIOD, (vco.START_CYCLES + vco.SEGMENT_CYCLES) * PERIOD,
-            (vco.START_CYCLES + 2 * vco.SEGMENT_CYCLES) * PERIOD]
+    ends = [blocks.BAND_START_CYCLES * PERIOD, (blocks.BAND_START_CYCLES + blocks.BAND_SEGMENT_CYCLES) * PERIOD,
+            (blocks.BAND_START_CYCLES + 2 * blocks.BAND_SEGMENT_CYCLES) * PERIOD]
     time = np.arange(0, ends[-1] + PERIOD / 2, PERIOD / 60)
     segment = np.searchsorted(ends, time, side="left").clip(0, 2)
     rate = np.array(frequencies)[segment]
@@ -106,7 +106,7 @@ def ring_data(frequencies=SEGMENT_FREQUENCIES, amplitudes=None, vdd=1.8, stopped
 
 
 def test_vco_analyse_frequencies_in_order():
-    frequencies, swing, running = vco.analyse(ring_data(), PERIOD, 1.8)
+    frequencies, swing, running = blocks.analyse_ring(ring_data(), PERIOD, 1.8)
     assert frequencies == pytest.approx(SEGMENT_FREQUENCIES, rel=1e-3)
     assert swing == pytest.approx(0.4, rel=1e-3)
     assert running
@@ -117,13 +117,13 @@ def test_vco_analyse_least_swing(segment, node):
     amplitudes = np.full((3, 6), 0.4)
     amplitudes[segment, node] = 0.25
     amplitudes[2 - segment, 5 - node] = 0.3
-    _, swing, _ = vco.analyse(ring_data(amplitudes=amplitudes), PERIOD, 1.8)
+    _, swing, _ = blocks.analyse_ring(ring_data(amplitudes=amplitudes), PERIOD, 1.8)
     assert swing == pytest.approx(0.25, rel=1e-3)
 
 
 @pytest.mark.parametrize("segment", [0, 2])
 def test_vco_analyse_stopped_segment(segment):
-    frequencies, _, running = vco.analyse(ring_data(stopped=segment), PERIOD, 1.8)
+    frequencies, _, running = blocks.analyse_ring(ring_data(stopped=segment), PERIOD, 1.8)
     assert not running
     assert math.isnan(frequencies[segment])
     assert np.isfinite(frequencies[2 - segment])
@@ -132,24 +132,24 @@ def test_vco_analyse_stopped_segment(segment):
 def test_vco_analyse_clock_not_toggling():
     data = ring_data()
     data[:, 7] = 0.6 + 0.5 * (data[:, 7] > 0.9)
-    _, _, running = vco.analyse(data, PERIOD, 1.8)
+    _, _, running = blocks.analyse_ring(data, PERIOD, 1.8)
     assert not running
 
 
 def test_vco_analyse_small_swing_not_running():
     amplitudes = np.full((3, 6), 0.04)
-    _, _, running = vco.analyse(ring_data(amplitudes=amplitudes), PERIOD, 1.8)
+    _, _, running = blocks.analyse_ring(ring_data(amplitudes=amplitudes), PERIOD, 1.8)
     assert not running
 
 
 def test_vco_analyse_duplicate_breakpoint():
     data = ring_data()
     # the V_ctrl step at the end of the first segment is a breakpoint, written twice
-    end = vco.START_CYCLES * PERIOD
+    end = blocks.BAND_START_CYCLES * PERIOD
     row = [np.interp(end, data[:, 0], column) for column in data.T]
     index = int(np.searchsorted(data[:, 0], end))
     data = np.insert(data, index, [row, row], axis=0)
-    frequencies, _, running = vco.analyse(data, PERIOD, 1.8)
+    frequencies, _, running = blocks.analyse_ring(data, PERIOD, 1.8)
     assert running
     assert frequencies == pytest.approx(SEGMENT_FREQUENCIES, rel=1e-3)
 
@@ -157,47 +157,47 @@ def test_vco_analyse_duplicate_breakpoint():
 def test_vco_analyse_short_data():
     data = ring_data()
     # the V_L segment is missing
-    data = data[data[:, 0] < (vco.START_CYCLES + vco.SEGMENT_CYCLES + 0.5) * PERIOD]
+    data = data[data[:, 0] < (blocks.BAND_START_CYCLES + blocks.BAND_SEGMENT_CYCLES + 0.5) * PERIOD]
     with pytest.raises(ValueError):
-        vco.analyse(data, PERIOD, 1.8)
+        blocks.analyse_ring(data, PERIOD, 1.8)
 
 
 def test_vco_analyse_nan():
     data = ring_data()
     data[400, 5] = math.nan
     with pytest.raises(ValueError):
-        vco.analyse(data, PERIOD, 1.8)
+        blocks.analyse_ring(data, PERIOD, 1.8)
 
 
 @pytest.mark.parametrize("frequency", [0.5e9, 1.3e9])
 def test_vco_half_period_frequency_known(frequency):
     time = np.linspace(0, 2.2 / frequency, 500)
-    assert vco.half_period_frequency(time, np.sin(2 * math.pi * frequency * time + 0.3)) == pytest.approx(
+    assert blocks.half_period_frequency(time, np.sin(2 * math.pi * frequency * time + 0.3)) == pytest.approx(
         frequency, rel=1e-3)
 
 
 def test_vco_half_period_frequency_too_few_crossings():
     time = np.linspace(0, 0.9e-9, 100)
-    assert math.isnan(vco.half_period_frequency(time, np.sin(2 * math.pi * 1e9 * time + 0.3)))
+    assert math.isnan(blocks.half_period_frequency(time, np.sin(2 * math.pi * 1e9 * time + 0.3)))
 
 
 # VCO BAND TABLE
 
 def fake_bands(monkeypatch, currents, periods=None, columns=10):
-    periods = {code: PERIOD for code in range(vco.CODES)} if periods is None else periods
+    periods = {code: PERIOD for code in range(blocks.BANDS)} if periods is None else periods
 
     def writer(corner, name):
-        for code in range(vco.CODES):
+        for code in range(blocks.BANDS):
             data = ring_data(current=currents[code])[:, :columns]
             np.savetxt(corner.directory / f"code{code}", data, fmt="%.15e")
     fake_run(monkeypatch, writer, {f"per_{code}": value for code, value in periods.items()})
 
 
 def test_vco_band_table_rows(tmp_path, monkeypatch):
-    currents = [-(1e-3 + 1e-5 * code) for code in range(vco.CODES)]
+    currents = [-(1e-3 + 1e-5 * code) for code in range(blocks.BANDS)]
     fake_bands(monkeypatch, currents)
-    table = vco.band_table(make_corner(tmp_path), WINDOW)
-    assert [row["code"] for row in table] == list(range(vco.CODES))
+    table = blocks.band_table(make_corner(tmp_path), WINDOW)
+    assert [row["code"] for row in table] == list(range(blocks.BANDS))
     row = table[7]
     assert (row["f_high_v"], row["f_mid"], row["f_low_v"]) == pytest.approx(SEGMENT_FREQUENCIES, rel=1e-3)
     assert row["oscillates"]
@@ -206,28 +206,28 @@ def test_vco_band_table_rows(tmp_path, monkeypatch):
 
 
 def test_vco_band_table_missing_period(tmp_path, monkeypatch):
-    periods = {code: PERIOD for code in range(vco.CODES) if code != 31}
-    fake_bands(monkeypatch, [-1e-3] * vco.CODES, periods)
+    periods = {code: PERIOD for code in range(blocks.BANDS) if code != 31}
+    fake_bands(monkeypatch, [-1e-3] * blocks.BANDS, periods)
     with pytest.raises(ValueError, match="code 31"):
-        vco.band_table(make_corner(tmp_path), WINDOW)
+        blocks.band_table(make_corner(tmp_path), WINDOW)
 
 
 def test_vco_band_table_wrong_column_count(tmp_path, monkeypatch):
-    fake_bands(monkeypatch, [-1e-3] * vco.CODES, columns=9)
+    fake_bands(monkeypatch, [-1e-3] * blocks.BANDS, columns=9)
     with pytest.raises(ValueError, match="columns"):
-        vco.band_table(make_corner(tmp_path), WINDOW)
+        blocks.band_table(make_corner(tmp_path), WINDOW)
 
 
 def test_vco_band_table_window_incomplete(tmp_path):
     with pytest.raises(KeyError):
-        vco.band_table(make_corner(tmp_path), {"v_high_rise": 1.665, "v_mid": 1.605})
+        blocks.band_table(make_corner(tmp_path), {"v_high_rise": 1.665, "v_mid": 1.605})
 
 
 # VCO SUMMARY
 
 def band_rows(ratio=1.05, spread=0.05, base=400e6):
     rows = []
-    for code in range(vco.CODES):
+    for code in range(blocks.BANDS):
         middle = base * ratio ** code
         rows.append({"code": code, "f_high_v": middle * (1 - spread), "f_mid": middle,
                      "f_low_v": middle * (1 + spread), "swing": 0.4, "oscillates": True,

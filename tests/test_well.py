@@ -3,12 +3,12 @@ import math
 import numpy as np
 import pytest
 
-from punvo import spice
-from punvo.benches import vco, well, window
+from punvo import blocks, spice
+from punvo.benches import well
 from benchtools import fake_run
 
 # every subcircuit the decks instantiate, as empty stand-ins for the text checks
-NAMES = vco.instantiated(well.DECK.read_text())
+NAMES = blocks.instantiated(blocks.WELL_DECK.read_text())
 BLOCKS = "".join(f".subckt {name} a b\n.ends\n" for name in NAMES)
 
 
@@ -24,7 +24,7 @@ def make_corner(tmp_path, vdd=1.8, temp=27.0, cells=BLOCKS):
 # DECK
 
 def test_well_deck_filled(tmp_path):
-    text = well.deck(make_corner(tmp_path, vdd=1.89), 1.5825)
+    text = blocks.well_deck(make_corner(tmp_path, vdd=1.89), 1.5825)
     assert ".param v_ctrl=1.5825" in text and "v_mid" not in text
     assert "punvo_window" in text
     assert "xwindow window_ctrl " in text and "vctrl_window window_ctrl 0" in text
@@ -35,7 +35,7 @@ def test_well_deck_filled(tmp_path):
 def test_well_deck_missing_ring(tmp_path):
     cells = BLOCKS.replace(".subckt punvo_vco a b", "")
     with pytest.raises(ValueError, match="punvo_vco"):
-        well.deck(make_corner(tmp_path, cells=cells), 1.5825)
+        blocks.well_deck(make_corner(tmp_path, cells=cells), 1.5825)
 
 
 # WELL CURRENT
@@ -49,56 +49,56 @@ def well_waves(cycles=40.37, frequency=1e9, direct=-3.7e-9, ripple=40e-9, transi
 
 def test_well_mean_whole_periods():
     time, differential, current = well_waves()
-    assert well.whole_periods_mean(time, differential, current, 12) == pytest.approx(-3.7e-9, rel=1e-4)
+    assert blocks.whole_periods_mean(time, differential, current, 12) == pytest.approx(-3.7e-9, rel=1e-4)
 
 
 def test_well_mean_skips_start():
     time, differential, current = well_waves()
     # the start-up transient ends before rising crossing 12
-    assert well.whole_periods_mean(time, differential, current, 0) > 0
+    assert blocks.whole_periods_mean(time, differential, current, 0) > 0
 
 
 def test_well_mean_positive_current():
     time, differential, current = well_waves(direct=5.2e-9)
-    assert well.whole_periods_mean(time, differential, current, 12) == pytest.approx(5.2e-9, rel=1e-4)
+    assert blocks.whole_periods_mean(time, differential, current, 12) == pytest.approx(5.2e-9, rel=1e-4)
 
 
 def test_well_mean_too_few_periods():
     # 15 rising crossings: 3 left after 12
     time, differential, current = well_waves(cycles=14.5)
     with pytest.raises(ValueError):
-        well.whole_periods_mean(time, differential, current, 12)
+        blocks.whole_periods_mean(time, differential, current, 12)
 
 
 def test_well_mean_stopped_ring():
     time, _, current = well_waves()
     with pytest.raises(ValueError):
-        well.whole_periods_mean(time, np.full(time.size, 0.2), current, 12)
+        blocks.whole_periods_mean(time, np.full(time.size, 0.2), current, 12)
 
 
 def test_well_mean_nan_differential():
     time, differential, current = well_waves()
     differential[3000] = math.nan
     with pytest.raises(ValueError):
-        well.whole_periods_mean(time, differential, current, 12)
+        blocks.whole_periods_mean(time, differential, current, 12)
 
 
 def test_well_mean_nan_current():
     time, differential, current = well_waves()
     current[3000] = math.nan
     with pytest.raises(ValueError):
-        well.whole_periods_mean(time, differential, current, 12)
+        blocks.whole_periods_mean(time, differential, current, 12)
 
 
 def test_well_mean_length_mismatch():
     time, differential, current = well_waves()
     with pytest.raises(ValueError):
-        well.whole_periods_mean(time, differential, current[:-5], 12)
+        blocks.whole_periods_mean(time, differential, current[:-5], 12)
 
 
 def fake_well(monkeypatch, currents, columns=4, repeat=False):
     def writer(corner, name):
-        for code in well.CODES:
+        for code in blocks.WELL_CODES:
             time, differential, current = well_waves(direct=currents[code])
             data = np.column_stack([time, 1.6 + differential / 2, 1.6 - differential / 2, current])
             if repeat:
@@ -110,7 +110,7 @@ def fake_well(monkeypatch, currents, columns=4, repeat=False):
 def test_well_measure_current(tmp_path, monkeypatch):
     fake_well(monkeypatch, {0: -2.5e-9, 31: -7.5e-9}, repeat=True)
     trips = {"v_low_fall": 1.548, "v_mid": 1.605}
-    v_ctrl, currents = well.measure_current(make_corner(tmp_path), trips)
+    v_ctrl, currents = blocks.well_current(make_corner(tmp_path), trips)
     assert v_ctrl == pytest.approx(1.528)
     assert currents[0] == pytest.approx(-2.5e-9, rel=1e-4)
     assert currents[31] == pytest.approx(-7.5e-9, rel=1e-4)
@@ -119,13 +119,13 @@ def test_well_measure_current(tmp_path, monkeypatch):
 def test_well_measure_current_wrong_column_count(tmp_path, monkeypatch):
     fake_well(monkeypatch, {0: -2.5e-9, 31: -7.5e-9}, columns=3)
     with pytest.raises(ValueError, match="columns"):
-        well.measure_current(make_corner(tmp_path), {"v_low_fall": 1.548, "v_mid": 1.605})
+        blocks.well_current(make_corner(tmp_path), {"v_low_fall": 1.548, "v_mid": 1.605})
 
 
 @pytest.mark.parametrize("currents, worst", [({0: -9e-9, 31: 4e-9}, 9.0), ({0: 4e-9, 31: -9e-9}, 9.0),
                                              ({0: 2e-9, 31: 3e-9}, 3.0)])
 def test_well_run_worst(monkeypatch, capsys, currents, worst):
-    monkeypatch.setattr(window, "measure_trips", lambda corner: {"v_low_fall": 1.548, "v_mid": 1.605})
-    monkeypatch.setattr(well, "measure_current", lambda corner, trips: (1.528, currents))
+    monkeypatch.setattr(blocks, "measure_trips", lambda corner: {"v_low_fall": 1.548, "v_mid": 1.605})
+    monkeypatch.setattr(blocks, "well_current", lambda corner, trips: (1.528, currents))
     assert well.run(None) == pytest.approx(worst * 1e-9)
     assert f"current_na = {worst:.3f}" in capsys.readouterr().out

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from punvo import spice
+from punvo import blocks, spice
 from punvo.benches import window
 from benchtools import fake_run, write_vectors
 
@@ -37,7 +37,7 @@ def comparator(vctrl, set_above, clear_below, start=0):
 
 
 def window_waves(corner, trips=TRIPS):
-    corners = window._ramp(corner)
+    corners = blocks.trip_ramp(corner)
     time = np.union1d(np.arange(0, corners[-1][0] + 0.5e-6, 20e-9), [point[0] for point in corners])
     vctrl = pwl(corners, time)
     high = corner.vdd * comparator(vctrl, trips["v_high_rise"], trips["v_high_fall"])
@@ -58,7 +58,7 @@ def fake_window(monkeypatch, change=None):
 
 def test_window_trips_known(tmp_path, monkeypatch):
     fake_window(monkeypatch)
-    trips = window.measure_trips(make_corner(tmp_path))
+    trips = blocks.measure_trips(make_corner(tmp_path))
     for name, value in TRIPS.items():
         assert trips[name] == pytest.approx(value, abs=1e-4), name
     assert trips["v_mid"] == pytest.approx(V_MID, abs=1e-6)
@@ -72,7 +72,7 @@ def test_window_trips_at_low_supply(tmp_path, monkeypatch):
         time, vctrl, high, low, vmid = window_waves(corner, scaled)
         write_vectors(corner.directory / "window_trips.data", time, vctrl, high, low, vmid)
     fake_run(monkeypatch, writer)
-    trips = window.measure_trips(make_corner(tmp_path, vdd=1.71))
+    trips = blocks.measure_trips(make_corner(tmp_path, vdd=1.71))
     for name, value in scaled.items():
         assert trips[name] == pytest.approx(value, abs=1e-4), name
 
@@ -82,7 +82,7 @@ def test_window_trips_duplicate_breakpoints(tmp_path, monkeypatch):
         index = np.sort(np.concatenate((np.arange(arrays[0].size), np.arange(100, arrays[0].size, 97))))
         return tuple(array[index] for array in arrays)
     fake_window(monkeypatch, repeat)
-    trips = window.measure_trips(make_corner(tmp_path))
+    trips = blocks.measure_trips(make_corner(tmp_path))
     assert trips["v_high_rise"] == pytest.approx(TRIPS["v_high_rise"], abs=1e-4)
     assert trips["v_low_rise"] == pytest.approx(TRIPS["v_low_rise"], abs=1e-4)
 
@@ -96,25 +96,25 @@ def test_window_trips_chatter(tmp_path, monkeypatch):
         return time, vctrl, high, low, vmid
     fake_window(monkeypatch, chatter)
     with pytest.raises(ValueError, match="chatter"):
-        window.measure_trips(make_corner(tmp_path))
+        blocks.measure_trips(make_corner(tmp_path))
 
 
 def test_window_trips_missing_trip(tmp_path, monkeypatch):
     fake_window(monkeypatch, lambda time, vctrl, high, low, vmid: (time, vctrl, high, 0 * low, vmid))
     with pytest.raises(ValueError, match="missing"):
-        window.measure_trips(make_corner(tmp_path))
+        blocks.measure_trips(make_corner(tmp_path))
 
 
 def test_window_trips_set_at_start(tmp_path, monkeypatch):
     fake_window(monkeypatch, lambda time, vctrl, high, low, vmid: (time, vctrl, high, 1.8 - low, vmid))
     with pytest.raises(ValueError, match="set"):
-        window.measure_trips(make_corner(tmp_path))
+        blocks.measure_trips(make_corner(tmp_path))
 
 
 def test_window_trips_swapped_outputs(tmp_path, monkeypatch):
     fake_window(monkeypatch, lambda time, vctrl, high, low, vmid: (time, vctrl, low, high, vmid))
     with pytest.raises(ValueError, match="order"):
-        window.measure_trips(make_corner(tmp_path))
+        blocks.measure_trips(make_corner(tmp_path))
 
 
 def test_window_trips_wrong_column_count(tmp_path, monkeypatch):
@@ -123,13 +123,13 @@ def test_window_trips_wrong_column_count(tmp_path, monkeypatch):
         write_vectors(corner.directory / "window_trips.data", time, vctrl, high, low)
     fake_run(monkeypatch, writer)
     with pytest.raises(ValueError):
-        window.measure_trips(make_corner(tmp_path))
+        blocks.measure_trips(make_corner(tmp_path))
 
 
 def test_window_trips_no_data(tmp_path, monkeypatch):
     fake_run(monkeypatch, lambda corner, name: None)
     with pytest.raises(ValueError):
-        window.measure_trips(make_corner(tmp_path))
+        blocks.measure_trips(make_corner(tmp_path))
 
 
 def test_window_trips_stale_data_removed(tmp_path, monkeypatch):
@@ -139,4 +139,4 @@ def test_window_trips_stale_data_removed(tmp_path, monkeypatch):
     # a run that writes nothing must not read the old file
     fake_run(monkeypatch, lambda corner, name: None)
     with pytest.raises(ValueError):
-        window.measure_trips(corner)
+        blocks.measure_trips(corner)

@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from punvo import measure, spice
-from punvo.benches import window
+from punvo.blocks import NOMINAL_VDD, TRIP_BELOW_VDD
 
 DECK = spice.ROOT / "benches" / "bandstep.sp"
 LOGIC = spice.ROOT / "rtl" / "punvo_logic.sv"
@@ -99,10 +99,10 @@ def fast_wave(vdd, step=None, release=None):
 
 def edge_voltages(corner):
     """V_L, V_H and V_mid from the ladder ratios of VDD."""
-    scale = corner.vdd / window.NOMINAL_VDD
+    scale = corner.vdd / NOMINAL_VDD
     return {
-        "V_L": corner.vdd - scale * window.BELOW_VDD[LEVELS["V_L"]],
-        "V_H": corner.vdd - scale * window.BELOW_VDD[LEVELS["V_H"]],
+        "V_L": corner.vdd - scale * TRIP_BELOW_VDD[LEVELS["V_L"]],
+        "V_H": corner.vdd - scale * TRIP_BELOW_VDD[LEVELS["V_H"]],
         "v_mid": corner.vdd - scale * 0.195,
     }
 

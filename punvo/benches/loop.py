@@ -7,8 +7,7 @@ import subprocess
 
 import numpy as np
 
-from punvo import measure, model, spice
-from punvo.benches import window
+from punvo import blocks, measure, model, spice
 
 # LOOP
 TARGET = 800e6
@@ -57,49 +56,7 @@ TABLES_DUMP = spice.ROOT / "tb" / "cosim" / "punvo_tables_dump.sv"
 RTL_LIST = spice.ROOT / "rtl" / "punvo_logic.f"
 
 
-def bits(value, count):
-    return [(value >> index) & 1 for index in range(count)]
-
-
 # DECKS
-
-def _value(value):
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError("deck value is NaN or infinite")
-    return f"{value:.10g}"
-
-
-def fill(name, corner, values, files=None):
-    """The plain deck benches/NAME.sp with the corner's models and cells, the given include
-    files and .param or .csparam values."""
-    path = DECKS / f"{name}.sp"
-    text = path.read_text()
-    files = dict(files or {})
-    files.update({"header.spice": corner.header, "cells.spice": corner.netlist})
-    used = set()
-    lines = []
-    for line in text.splitlines():
-        include = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
-        setting = re.match(r"\.(param|csparam)\s+(\w+)\s*=", line, re.I)
-        if include:
-            key = include.group(1)
-            if key not in files:
-                raise ValueError(f"{path.name}: no file for .include {key}")
-            line = f".include {files[key]}"
-            used.add(key)
-        elif setting and setting.group(2) in values:
-            key = setting.group(2)
-            line = f".{setting.group(1).lower()} {key}={_value(values[key])}"
-            used.add(key)
-        lines.append(line)
-    missing = (set(files) | set(values)) - used
-    if missing:
-        raise ValueError(f"{path.name}: no place for {', '.join(sorted(missing))}")
-    return "\n".join(lines) + "\n"
-
 
 def _instances(lines):
     """(first line, last line, subcircuit) of each x instance, continuation lines included."""
@@ -314,7 +271,7 @@ def band_rows(corner, trips, first, count):
             path.unlink()
     (corner.directory / "bands_top.sp").write_text(bands_top(spice.TOP.read_text()))
     files = {"bands_top.sp": corner.directory / "bands_top.sp"}
-    spice.run(corner, fill("loop_bands", corner, values, files), "loop_bands")
+    spice.run(corner, blocks.fill_deck(DECKS / "loop_bands.sp", corner, values, files), "loop_bands")
     rows = {}
     for code in range(first, first + count):
         row = analyse_band(measure.read_wrdata(corner.directory / f"band_{code}"), corner.vdd)
@@ -546,7 +503,7 @@ def settling_run(corner, trips, values, v_start, phase_error, early, override, s
                   stop=stop, step=SETTLING_STEP,
                   fit_phase0=initial_phase(start, reference_edge + phase_error * REFERENCE_PERIOD))
     files = {"behavioural.sp": BEHAVIOURAL, "settling_top.sp": corner.directory / "settling_top.sp"}
-    deck = fill("loop_settling", corner, values, files).replace("settling.data", f"{name}.data")
+    deck = blocks.fill_deck(DECKS / "loop_settling.sp", corner, values, files).replace("settling.data", f"{name}.data")
     spice.run(corner, deck, name)
     return analyse_settling(corner, corner.directory / f"{name}.data", stop)
 
@@ -561,8 +518,8 @@ def pump_and_filter(corner, trips, v_ctrl, code):
         data_path.unlink()
     values = {"v_ctrl": v_ctrl, "v_mid": trips["v_mid"], "level_high": trips["v_high_rise"],
               "level_mid": trips["v_mid"], "level_low": trips["v_low_fall"]}
-    values.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 3))})
-    figures = spice.run(corner, fill("loop_pump", corner, values), "loop_pump")
+    values.update({f"icp{index}": bit for index, bit in enumerate(blocks.bits(code, 3))})
+    figures = spice.run(corner, blocks.fill_deck(DECKS / "loop_pump.sp", corner, values), "loop_pump")
     levels = ("high", "mid", "low")
     names = ["pump_up_a", "pump_dn_a", "filter_total_f", "filter_c2_f"]
     names += [f"pump_{mode}_{level}_a" for mode in ("up", "dn") for level in levels]
@@ -628,7 +585,7 @@ def ring_slope(time, control, feedback):
 
 def transistor_values(band, pump_code, v_start, first_edge, enable, stop, step=TRANSISTOR_STEP):
     values = {"band": band}
-    values.update({f"icp{index}": bit for index, bit in enumerate(bits(pump_code, 3))})
+    values.update({f"icp{index}": bit for index, bit in enumerate(blocks.bits(pump_code, 3))})
     values.update({"nsel0": N_SELECT & 1, "nsel1": N_SELECT >> 1, "v_start": v_start,
                    "first_edge": first_edge, "enable": enable, "stop": stop, "step": step})
     return values
@@ -693,7 +650,7 @@ def transistor_run(corner, band, pump_code, v_start, filter_values, top=None, na
     files = {"punvo_top.sp": top or spice.TOP}
     for look in TRANSISTOR_LOOKS:
         values = transistor_values(band, pump_code, v_start, 1.0, 1.0, look, step)
-        deck = fill("loop_transistor", corner, values, files).replace("transistor.data", f"{name}_look.data")
+        deck = blocks.fill_deck(DECKS / "loop_transistor.sp", corner, values, files).replace("transistor.data", f"{name}_look.data")
         spice.run(corner, deck, f"{name}_look")
         time, _, feedback, *_ = read_vectors(corner.directory / f"{name}_look.data", 8)
         edges = measure.crossings(time, feedback, corner.vdd / 2, "rise")
@@ -704,7 +661,7 @@ def transistor_run(corner, band, pump_code, v_start, filter_values, top=None, na
     first, enable = place_reference(float(edges[-1]), lead)
     stop = first + (cycles + 0.5) * REFERENCE_PERIOD
     values = transistor_values(band, pump_code, v_start, first, enable, stop, step)
-    spice.run(corner, fill("loop_transistor", corner, values, files).replace("transistor.data", f"{name}.data"), name)
+    spice.run(corner, blocks.fill_deck(DECKS / "loop_transistor.sp", corner, values, files).replace("transistor.data", f"{name}.data"), name)
     return analyse_transistor(corner, corner.directory / f"{name}.data", first, filter_values)
 
 
@@ -759,7 +716,7 @@ def print_bands(rows, band, trips):
 def hot_fast(corner):
     """Static phase error at ff, 125 C with the lock point just inside V_L."""
     start = cpu_minutes()
-    trips = window.measure_trips(corner)
+    trips = blocks.measure_trips(corner)
     preset, codes = tables(corner)
     band, rows = find_lock_band(corner, trips, preset)
     print_bands(rows, band, trips)
@@ -801,7 +758,7 @@ def run(corner):
         return hot_fast(corner)
 
     start = cpu_minutes()
-    trips = window.measure_trips(corner)
+    trips = blocks.measure_trips(corner)
     preset, codes = tables(corner)
     band, rows = find_lock_band(corner, trips, preset)
     print_bands(rows, band, trips)
@@ -889,7 +846,7 @@ FULL_LEAD = 2e-9
 
 def full_run(corner, stop=FULL_STOP, lead=FULL_LEAD):
     """The whole transistor loop from the lock band at V_mid, reference early by lead (make target)."""
-    trips = window.measure_trips(corner)
+    trips = blocks.measure_trips(corner)
     preset, codes = tables(corner)
     band, rows = find_lock_band(corner, trips, preset)
     print_bands(rows, band, trips)
@@ -914,10 +871,10 @@ def full_run(corner, stop=FULL_STOP, lead=FULL_LEAD):
 
 def pilot(corner, stop=1e-6):
     """Timed run of the whole transistor loop (1 us), for the run-time notes."""
-    trips = window.measure_trips(corner)
+    trips = blocks.measure_trips(corner)
     preset, codes = tables(corner)
     values = transistor_values(preset, codes[preset], trips["v_mid"], 10e-9, 5e-9, stop, 20e-12)
-    spice.run(corner, fill("loop_transistor", corner, values, {"punvo_top.sp": spice.TOP})
+    spice.run(corner, blocks.fill_deck(DECKS / "loop_transistor.sp", corner, values, {"punvo_top.sp": spice.TOP})
               .replace("transistor.data", "pilot.data"), "pilot")
     for line in (corner.directory / "pilot.log").read_text().splitlines():
         if line.strip().startswith(("Total analysis time", "Transient time", "Transient iterations",

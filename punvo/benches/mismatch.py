@@ -4,8 +4,8 @@ import re
 
 import numpy as np
 
-from punvo import measure, spice
-from punvo.benches import pump, vco
+from punvo import blocks, measure, spice
+from punvo.benches import pump
 
 RATE = 2e3                     # V/s through each trip: 0.16 mV of lag for an 80 ns comparator
 FAST_RATE = 100e3              # V/s between trips
@@ -39,7 +39,7 @@ CONTROL_NODES = {"band_code"}  # bench node that carries the band code in volts
 
 def ramp(corner):
     """PWL corners (time, volts) from V_mid up through V_H and down through V_L."""
-    v_high, v_mid, v_low = pump.nominal_window(corner)
+    v_high, v_mid, v_low = blocks.nominal_window(corner)
     legs = [(v_high - SPAN, FAST_RATE), (v_high + SPAN, RATE), (v_low + SPAN, FAST_RATE), (v_low - SPAN, RATE)]
     points = [(0.0, v_mid), (0.1e-6, v_mid)]
     for target, rate in legs:
@@ -49,15 +49,15 @@ def ramp(corner):
 
 
 def deck(corner, data_path):
-    _, v_mid, _ = pump.nominal_window(corner)
+    _, v_mid, _ = blocks.nominal_window(corner)
     steering = {"up": 1, "upb": 0, "dn": 0, "dnb": 1, "preset": 0, "pd": 0}
-    steering.update({f"icp{index}": bit for index, bit in enumerate(pump.bits(pump.CODE, 3))})
+    steering.update({f"icp{index}": bit for index, bit in enumerate(blocks.bits(pump.CODE, 3))})
     points = ramp(corner)
-    return pump.fill("mismatch.sp", dict(
+    return blocks.fill_template("mismatch.sp", dict(
         CORNER=corner.name, VDD=f"{corner.vdd:g}", TEMP=f"{corner.temp:g}",
         INCLUDES=corner.includes().rstrip(), WINDOW=pump.top_instances(keep=WINDOW_BLOCKS),
         RAMP=" ".join(f"{time:.6e} {value:.6f}" for time, value in points),
-        V_MID=f"{v_mid:g}", LEVELS="\n".join(pump.levels(corner, "pump_", steering)),
+        V_MID=f"{v_mid:g}", LEVELS="\n".join(blocks.levels(corner, "pump_", steering)),
         STOP=f"{points[-1][0] + 0.2e-6:.6e}", MAX_STEP=f"{MAX_STEP:g}", DATA=data_path))
 
 
@@ -99,7 +99,7 @@ def ring_codes(boundaries=BOUNDARIES):
     """Codes in the order the ring deck runs them: the last code of a segment, then the first of the next."""
     codes = []
     for boundary in boundaries:
-        if not 0 < boundary < vco.CODES:
+        if not 0 < boundary < blocks.BANDS:
             raise ValueError(f"no segment boundary at code {boundary}")
         codes += [boundary - 1, boundary]
     if codes != sorted(set(codes)):
@@ -120,8 +120,8 @@ def ring_deck(corner, window, boundaries=BOUNDARIES):
               "pair_ratio": PAIR_RATIO, "segment_ratio": SEGMENT_RATIO, "start_cycles": START_CYCLES,
               "start_settle": START_SETTLE, "mid_cycles": MID_CYCLES, "high_cycles": HIGH_CYCLES,
               "steps": STEPS_PER_CYCLE}
-    text = vco.fill(RING_DECK, corner, values)
-    vco.check_blocks(corner, text)
+    text = blocks.fill_deck(RING_DECK, corner, values)
+    blocks.check_blocks(corner, text)
     return text
 
 
@@ -169,7 +169,7 @@ def ring_levels(data, period, window, vdd):
         if np.max(np.abs(part[:, 8] - level)) > 1e-3:
             raise ValueError(f"{name}: V_ctrl is not at {level:g} V from {start * period:g} to {end * period:g} s")
         differentials = [part[:, 1] - part[:, 2], part[:, 3] - part[:, 4], part[:, 5] - part[:, 6]]
-        if not (min(np.ptp(item) for item in differentials) > vco.MIN_SWING and np.ptp(part[:, 7]) > 0.8 * vdd):
+        if not (min(np.ptp(item) for item in differentials) > blocks.MIN_SWING and np.ptp(part[:, 7]) > 0.8 * vdd):
             running = False
             frequencies[name] = float("nan")
             continue
@@ -225,7 +225,7 @@ def check_rails(points, codes, vdd):
 
 def ring_table(corner, window, boundaries=BOUNDARIES):
     """Per code: f_high_v (V_H), f_mid, f_low_v (V_L) in Hz and oscillates."""
-    for name in vco.LEVELS:
+    for name in blocks.BAND_LEVELS:
         if name not in window:
             raise KeyError(f"window has no {name}")
     codes = ring_codes(boundaries)

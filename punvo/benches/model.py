@@ -1,6 +1,6 @@
 """Model bench: block runs at the corner, the model's fit, loop dynamics, cold start and drift."""
 
-from punvo import loop_linear, model, tables
+from punvo import blocks, loop_linear, model, tables
 
 COLD_LIMIT = 200e-6        # simulated time allowed for lock after pd falls
 HOLD = 20e-6               # in lock after the lock flag, and after the ramp
@@ -18,7 +18,7 @@ def pump_over_temperature(corner, values, log=print):
     own temperature, as pump.temperatures, pump.temperature.K and pump.MODE.CODE.LEVEL.K."""
     window = {name: values[f"window.{name}"] for name in ("v_high_rise", "v_mid", "v_low_fall")}
     others = [celsius for celsius in (LOW_TEMPERATURE, HIGH_TEMPERATURE) if celsius != corner.temp]
-    by_temperature = model.pump_currents(corner, window, others)
+    by_temperature = blocks.pump_table(corner, window, others)
     by_temperature[float(corner.temp)] = {
         (code, mode): [values[f"pump.{mode}.{code}.{name}"] for name in LEVELS]
         for code in range(tables.CODES) for mode in ("up", "dn")}

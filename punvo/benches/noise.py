@@ -6,7 +6,8 @@ import re
 
 import numpy as np
 
-from punvo import measure, noise, spice
+from punvo import blocks, loop_linear, measure, model, noise, spice
+from punvo.benches import loop as loop_bench
 
 TARGET = 800e6
 DIVIDE = 16
@@ -468,15 +469,13 @@ def bias_deck(corner, band, v_ctrl, v_mid, nodes, top_text, holds, sensitivities
 
 
 def vctrl_deck(corner, v_ctrl, v_mid, top_text, code):
-    from punvo.benches import pump
-
     levels = {"up": 1, "upb": 0, "dn": 1, "dnb": 0, "preset": 0, "pd": 0}
-    levels.update({f"icp{index}": bit for index, bit in enumerate(pump.bits(code, 3))})
+    levels.update({f"icp{index}": bit for index, bit in enumerate(blocks.bits(code, 3))})
     points, start, stop = SWEEP
     values = {
         "CORNER": corner.name, "VDD": f"{corner.vdd:g}", "TEMP": f"{corner.temp:g}",
         "INCLUDES": corner.includes().rstrip(), "V_MID": f"{v_mid:.6g}", "V_CTRL": f"{v_ctrl:.6g}",
-        "LEVELS": "\n".join(pump._levels(corner, "", levels)),
+        "LEVELS": "\n".join(blocks.levels(corner, "", levels)),
         "PUMP": top_block(top_text, names={"xvtoi", "xpump", "xfilter"}),
         "POINTS": points, "START": f"{start:g}", "STOP": f"{stop:g}", "DATA": "vctrl.data",
     }
@@ -546,14 +545,12 @@ def bias_densities(directory, count):
 def lock_point(corner):
     """Band, V_ctrl, Kv (Hz/V) at V_ctrl, window trips and pump code at 800 MHz, found as the
     loop bench finds them."""
-    from punvo.benches import loop, window
-
-    trips = window.measure_trips(corner)
-    preset, codes = loop.tables(corner)
-    band, rows = loop.find_lock_band(corner, trips, preset)
+    trips = blocks.measure_trips(corner)
+    preset, codes = loop_bench.tables(corner)
+    band, rows = loop_bench.find_lock_band(corner, trips, preset)
     row = rows[band]
-    v_ctrl = loop.control_voltage(row, trips, TARGET)
-    kv = abs(loop.local_gain(row, trips, v_ctrl))
+    v_ctrl = loop_bench.control_voltage(row, trips, TARGET)
+    kv = abs(loop_bench.local_gain(row, trips, v_ctrl))
     return band, v_ctrl, kv, trips, codes[band]
 
 
@@ -602,8 +599,6 @@ def held_outputs(bias, nodes):
 def loop_filter(corner):
     """The loop filter's R, C1 and C2 at this corner, fitted from its impedance, so that the loop
     and the resistor's noise come from the same values."""
-    from punvo import model
-
     return model.filter_values(corner)
 
 
@@ -729,7 +724,5 @@ def _at(frequencies, values, offset):
 
 
 def loop_linear_figures(loop):
-    from punvo import loop_linear
-
     return loop_linear.figures(loop["icp"], loop["resistor"], loop["c1"], loop["c2"], loop["n"],
                                loop["kv"], loop["f_reference"])

@@ -1,6 +1,6 @@
 """Power-down: supply current of the whole analog top with pd high, and clk_out held low."""
 
-from punvo import spice
+from punvo import blocks, spice
 from punvo.benches import pump
 
 REFERENCE_PERIOD = 20e-9
@@ -16,10 +16,10 @@ def deck(corner):
     values = {
         "CORNER": corner.name, "VDD": f"{corner.vdd:g}", "TEMP": f"{corner.temp:g}",
         "INCLUDES": corner.includes().rstrip() + f"\n.include {spice.TOP}",
-        "LEVELS": "\n".join(pump.levels(corner, "", LEVELS) + pump.leg_levels(corner, BAND)),
+        "LEVELS": "\n".join(blocks.levels(corner, "", LEVELS) + pump.leg_levels(corner, BAND)),
         "STOP": f"{stop:g}", "FROM": f"{stop - 2 * REFERENCE_PERIOD:g}", "MAX_STEP": f"{MAX_STEP:g}",
     }
-    return pump.fill("pd.sp", values)
+    return blocks.fill_template("pd.sp", values)
 
 
 def figures(printed, vdd):

@@ -5,13 +5,11 @@ import re
 
 import numpy as np
 
-from punvo import measure, spice
+from punvo import blocks, measure, spice
 
-BENCHES = spice.ROOT / "benches"
 TABLES = spice.ROOT / "rtl" / "punvo_tables.sv"
 
 CODE = 2                       # icp2:icp0 of the design point, about 20 uA at tt
-CODES = range(8)
 N_SEL = 2                      # N = 16
 TARGET = 800e6
 REFERENCE_PERIOD = 20e-9
@@ -23,9 +21,6 @@ STEP = 20e-12
 RIPPLE_MAX_STEP = 200e-12
 WELL_LOAD = 0.3e-12            # ring wells and comparator inputs on vctrl
 
-# window edges below vdd at 1.8 V, from the ladder ratios; they scale with vdd
-BELOW_VDD = {"high": 0.135, "mid": 0.195, "low": 0.255}
-NOMINAL_VDD = 1.8
 FOLLOW_TOLERANCE = 5e-3        # largest dump error of the replica amplifier that counts as following
 HEADROOM_ABOVE = 0.1           # the amplifier must follow to V_H + 0.1 V
 
@@ -44,33 +39,6 @@ GAIN_MEASURE = 6e-9
 GAIN_STEP = 20e-12
 
 
-def bits(value, count):
-    return [(value >> index) & 1 for index in range(count)]
-
-
-def fill(template, values):
-    """The plain deck benches/TEMPLATE with every @NAME@ replaced."""
-    text = (BENCHES / template).read_text()
-    for name, value in values.items():
-        text = text.replace(f"@{name}@", str(value))
-    left = sorted(set(re.findall(r"@[A-Z_0-9]+@", text)))
-    if left:
-        raise ValueError(f"{template}: unfilled fields {', '.join(left)}")
-    return text
-
-
-def levels(corner, prefix, values):
-    """Static logic levels driven through kit buffers from the bench supply."""
-    lines = []
-    for name, level in values.items():
-        lines.append(f"v{prefix}{name}_set {prefix}{name}_set 0 {corner.vdd * level:g}")
-        lines.append(f"xbuffer_{prefix}{name} {prefix}{name}_set 0 0 vbench vbench {prefix}{name} sky130_fd_sc_hd__buf_2")
-    return lines
-
-
-_levels = levels               # older name, used by the noise bench
-
-
 def leg_levels(corner, band, prefix=""):
     """The tail DAC's thermometer legs for a static band code: leg j at the supply while the code is
     j or more, each through the 1 kOhm of a logic output."""
@@ -81,29 +49,6 @@ def leg_levels(corner, band, prefix=""):
         lines.append(f"v{prefix}leg{leg}_set {prefix}leg{leg}_set 0 {corner.vdd if band >= leg else 0:g}")
         lines.append(f"r{prefix}leg{leg} {prefix}leg{leg}_set {prefix}leg{leg} 1k")
     return lines
-
-
-def _pump(corner, prefix, code, up, dn, vctrl, preset=0):
-    """One V-to-I converter and pump with static steering; the pump's supply current goes through v{prefix}supply."""
-    values = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "preset": preset, "pd": 0}
-    values.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 3))})
-    lines = levels(corner, prefix, values)
-    p = prefix
-    lines.append(f"v{p}supply vdd {p}vdd 0")
-    lines.append(f"xvtoi_{p} {p}pd {p}iref vdd 0 punvo_vtoi")
-    lines.append(f"xpump_{p} {p}up {p}upb {p}dn {p}dnb {p}icp0 {p}icp1 {p}icp2 {vctrl} vmid {p}preset {p}iref {p}vdd 0 punvo_pump")
-    return lines
-
-
-def _header(corner):
-    return {"CORNER": corner.name, "VDD": f"{corner.vdd:g}", "TEMP": f"{corner.temp:g}",
-            "INCLUDES": corner.includes().rstrip()}
-
-
-def nominal_window(corner):
-    """(V_H, V_mid, V_L) from the ladder ratios at the corner's supply."""
-    scale = corner.vdd / NOMINAL_VDD
-    return tuple(corner.vdd - scale * BELOW_VDD[name] for name in ("high", "mid", "low"))
 
 
 # TABLES
@@ -133,71 +78,6 @@ def _read(path):
         return path.read_text()
     except OSError as error:
         raise ValueError(f"{path}: {error.strerror}") from error
-
-
-# DC CURRENTS
-
-def sweep_levels(corner):
-    """(start, stop, step) of V_ctrl: one ladder step past each window edge, through V_mid."""
-    v_high, v_mid, v_low = nominal_window(corner)
-    step = v_mid - v_low
-    return v_low - step, v_high + step, step
-
-
-def sweep_deck(corner, v_mid, data_path):
-    """Two pumps, steered up and steered down, at every code (an outer sweep) and V_ctrl."""
-    start, stop, step = sweep_levels(corner)
-    steering = {"pd": 0, "preset": 0}
-    for side, up in (("up", 1), ("dn", 0)):
-        steering.update({f"{side}_up": up, f"{side}_upb": 1 - up, f"{side}_dn": 1 - up, f"{side}_dnb": up})
-    return fill("pump_dc.sp", dict(
-        _header(corner), V_MID=f"{v_mid:g}", LEVELS="\n".join(levels(corner, "", steering)),
-        V_START=f"{start:.5f}", V_STOP=f"{stop + step / 10:.5f}", V_STEP=f"{step:.5f}", DATA=data_path))
-
-
-def sweep_table(data, codes=len(CODES)):
-    """{(code, mode): (vctrl, amperes)} from the nested sweep's rows: vctrl, up, vctrl, dn,
-    vctrl, code read back."""
-    data = np.asarray(data, dtype=float)
-    if data.ndim != 2 or data.shape[1] != 6 or data.shape[0] % codes or data.shape[0] < 2 * codes:
-        raise ValueError(f"pump sweep: {data.shape} values, expected rows of 6 in {codes} equal runs")
-    if not np.all(np.isfinite(data)):
-        raise ValueError("pump sweep: value missing")
-    points = data.shape[0] // codes
-    table = {}
-    for code in range(codes):
-        rows = data[code * points:(code + 1) * points]
-        sweep = rows[:, 0]
-        if not np.all(np.diff(sweep) > 0):
-            raise ValueError(f"pump sweep: vctrl does not rise within code {code}")
-        if np.any(np.abs(rows[:, 5] - code) > 0.1):
-            raise ValueError(f"pump sweep: the bits read back are not code {code}")
-        table[(code, "up")] = (sweep, rows[:, 1])
-        table[(code, "dn")] = (sweep, rows[:, 3])
-    return table
-
-
-def _sweep(corner, v_mid):
-    data_path = corner.directory / "pump_dc.data"
-    if data_path.exists():
-        data_path.unlink()
-    spice.run(corner, sweep_deck(corner, v_mid, data_path.name), "pump_dc")
-    return sweep_table(measure.read_wrdata(data_path))
-
-
-def _table(curves, voltages):
-    table = {}
-    for key, (sweep, current) in curves.items():
-        for voltage in voltages:
-            if not sweep.min() - 1e-6 <= voltage <= sweep.max() + 1e-6:
-                raise ValueError(f"vctrl {voltage:.4f} V outside the swept range")
-        table[key] = [float(np.interp(voltage, sweep, current)) for voltage in voltages]
-    return table
-
-
-def currents(corner, voltages, v_mid):
-    """{(code, 'up' or 'dn'): [amperes at each of voltages]}."""
-    return _table(_sweep(corner, v_mid), voltages)
 
 
 def follow_limit(sweep, errors, tolerance=FOLLOW_TOLERANCE):
@@ -252,17 +132,17 @@ def step_deck(corner, v_mid, data_path):
     steering = {}
     for side, up, dn in (("source", 0, 1), ("sink", 1, 0), ("idle", 0, 0)):
         steering.update({f"{side}_up": up, f"{side}_upb": 1 - up, f"{side}_dn": dn, f"{side}_dnb": 1 - dn})
-    steering.update({f"idle_icp{index}": bit for index, bit in enumerate(bits(CODE, 3))})
+    steering.update({f"idle_icp{index}": bit for index, bit in enumerate(blocks.bits(CODE, 3))})
     steering.update({"preset": 0, "pd": 0})
-    v_high = nominal_window(corner)[0]
-    values = dict(_header(corner), V_MID=f"{v_mid:g}", DATA=data_path,
-                  LEVELS="\n".join(levels(corner, "", steering)),
+    v_high = blocks.nominal_window(corner)[0]
+    values = dict(blocks.corner_fields(corner), V_MID=f"{v_mid:g}", DATA=data_path,
+                  LEVELS="\n".join(blocks.levels(corner, "", steering)),
                   STEP=f"{STEP_EDGE / 2:g}", MAX_STEP=f"{STEP_MAX_STEP:g}",
                   STOP=f"{len(STEP_SEQUENCE) * STEP_HOLD:g}",
                   RAMP_START=f"{v_high - RAMP_BELOW:.5f}", RAMP_STOP=f"{v_high + RAMP_ABOVE:.5f}")
     for bit in range(3):
         values[f"BIT{bit}"] = step_pwl(corner.vdd, bit)
-    return fill("pump_step.sp", values)
+    return blocks.fill_template("pump_step.sp", values)
 
 
 def step_ratio(time, current, sequence=STEP_SEQUENCE, hold=STEP_HOLD, settled=STEP_SETTLED):
@@ -336,9 +216,9 @@ def ripple_deck(corner, v_mid, data_path, code=CODE):
     period = REFERENCE_PERIOD
     stop = CYCLES * period
     values = {"preset": 0, "pd": 0}
-    values.update({f"icp{index}": bit for index, bit in enumerate(bits(code, 3))})
-    return fill("pump_ripple.sp", dict(
-        _header(corner), V_MID=f"{v_mid:g}", LEVELS="\n".join(levels(corner, "", values)),
+    values.update({f"icp{index}": bit for index, bit in enumerate(blocks.bits(code, 3))})
+    return blocks.fill_template("pump_ripple.sp", dict(
+        blocks.corner_fields(corner), V_MID=f"{v_mid:g}", LEVELS="\n".join(blocks.levels(corner, "", values)),
         PULSE=f"{period / 2:g} {DRIVE_EDGE:g} {DRIVE_EDGE:g} {RESET_WIDTH:g} {period:g}",
         WELL_LOAD=f"{WELL_LOAD:g}", STEP=f"{STEP:g}", MAX_STEP=f"{RIPPLE_MAX_STEP:g}", STOP=f"{stop:g}",
         FROM=f"{SETTLED_FROM * period:g}", DATA=data_path))
@@ -392,11 +272,11 @@ RING_EXCLUDE = {"xvtoi", "xpfd", "xpump", "xfilter", "xcounter"}
 
 
 def gain_deck(corner, band, data_path):
-    v_high, _, v_low = nominal_window(corner)
+    v_high, _, v_low = blocks.nominal_window(corner)
     step_at = GAIN_SETTLE + GAIN_MEASURE
     values = {"pd": 0, "bias_fast": 0}
-    return fill("pump_gain.sp", dict(
-        _header(corner), LEVELS="\n".join(levels(corner, "", values) + leg_levels(corner, band)), RING=top_instances(exclude=RING_EXCLUDE),
+    return blocks.fill_template("pump_gain.sp", dict(
+        blocks.corner_fields(corner), LEVELS="\n".join(blocks.levels(corner, "", values) + leg_levels(corner, band)), RING=top_instances(exclude=RING_EXCLUDE),
         V_HIGH=f"{v_high:.5f}", V_LOW=f"{v_low:.5f}", STEP_AT=f"{step_at:g}",
         STEP_END=f"{step_at + 0.2e-9:g}", STEP=f"{GAIN_STEP:g}", STOP=f"{2 * step_at:g}", DATA=data_path))
 
@@ -422,26 +302,26 @@ def vco_gain(corner, band):
         data_path.unlink()
     spice.run(corner, gain_deck(corner, band, data_path.name), "pump_gain")
     ((time, clock),) = measure.columns(data_path, 1)
-    v_high, _, v_low = nominal_window(corner)
+    v_high, _, v_low = blocks.nominal_window(corner)
     return gain_per_volt(time, clock, corner.vdd, v_high, v_low)
 
 
 def run(corner):
-    v_high, v_mid, v_low = nominal_window(corner)
-    table = currents(corner, [v_high, v_mid, v_low], v_mid)
+    v_high, v_mid, v_low = blocks.nominal_window(corner)
+    table = blocks.pump_currents(corner, [v_high, v_mid, v_low], v_mid)
     figures = {}
     up, dn = table[(CODE, "up")], table[(CODE, "dn")]
     for index, where in enumerate(("high", "mid", "low")):
         figures[f"up_ua_{where}"] = 1e6 * up[index]
         figures[f"dn_ua_{where}"] = 1e6 * dn[index]
     figures["mismatch_max_pct"] = mismatch_pct(up, dn)
-    for code in CODES:
+    for code in blocks.PUMP_CODES:
         for mode in ("up", "dn"):
             for index, where in enumerate(("high", "mid", "low")):
                 print(f"# code {code} {mode} {where} {1e6 * table[(code, mode)][index]:.4f} uA")
         mean = (table[(code, "up")][1] + table[(code, "dn")][1]) / 2
         figures[f"icp_ua_code{code}"] = 1e6 * mean
-    figures["mismatch_all_codes_pct"] = max(mismatch_pct(table[(code, "up")], table[(code, "dn")]) for code in CODES)
+    figures["mismatch_all_codes_pct"] = max(mismatch_pct(table[(code, "up")], table[(code, "dn")]) for code in blocks.PUMP_CODES)
 
     source, sink, top = code_steps(corner, v_mid)
     figures["code_step_source_ratio"] = source

@@ -2,8 +2,7 @@
 
 import math
 
-from punvo import spice
-from punvo.benches import vco
+from punvo import blocks, spice
 
 DECK = spice.ROOT / "benches" / "startup.sp"
 PD_FALL = 100e-9           # seconds into the run
@@ -26,8 +25,8 @@ def deck(corner):
     bias_end = PD_FALL + BIAS_CYCLES * REFERENCE_PERIOD
     values = {"supply": corner.vdd, "band": BAND, "pd_fall": PD_FALL, "bias_end": bias_end, "hold": HOLD,
               "release_lead": RELEASE_LEAD, "settle_window": WINDOW, "swing_window": SWING_WINDOW}
-    text = vco.fill(DECK, corner, values)
-    vco.check_blocks(corner, text)
+    text = blocks.fill_deck(DECK, corner, values)
+    blocks.check_blocks(corner, text)
     return text
 
 
