@@ -91,6 +91,15 @@ def check_blocks(corner, text):
         raise ValueError(f"netlist {corner.netlist} lacks {', '.join(missing)}")
 
 
+def fresh_data(corner, name):
+    """Path of a data file in the corner's folder, with an earlier run's copy removed so that a run
+    that writes none fails."""
+    path = corner.directory / name
+    if path.exists():
+        path.unlink()
+    return path
+
+
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
@@ -190,9 +199,7 @@ def single_crossing(times, name, edge):
 
 def measure_trips(corner):
     """Trip points in volts: v_high_rise, v_high_fall, v_low_fall, v_low_rise, and v_mid."""
-    data_path = corner.directory / "window_trips.data"
-    if data_path.exists():
-        data_path.unlink()
+    data_path = fresh_data(corner, "window_trips.data")
     spice.run(corner, trip_deck(corner, data_path.name), "window_trips")
     (time, vctrl), (_, high), (_, low), (_, vmid) = measure.columns(data_path, 4)
     level = corner.vdd / 2
@@ -296,9 +303,7 @@ def band_table(corner, window, codes=range(BANDS)):
             raise KeyError(f"window has no {name}")
     codes = list(codes)
     for code in codes:
-        path = corner.directory / f"code{code}"
-        if path.exists():
-            path.unlink()
+        fresh_data(corner, f"code{code}")
     figures = spice.run(corner, band_deck(corner, window, codes), "vco_bands")
     table = []
     for code in codes:
@@ -369,9 +374,7 @@ def sweep_table(data, codes=len(PUMP_CODES)):
 
 
 def pump_sweep(corner, v_mid):
-    data_path = corner.directory / "pump_dc.data"
-    if data_path.exists():
-        data_path.unlink()
+    data_path = fresh_data(corner, "pump_dc.data")
     spice.run(corner, sweep_deck(corner, v_mid, data_path.name), "pump_dc")
     return sweep_table(measure.read_wrdata(data_path))
 
@@ -448,9 +451,7 @@ def well_current(corner, trips):
     """(V_ctrl, {code: mean current from V_ctrl into the wells}) 20 mV past the lower falling trip."""
     v_ctrl = trips["v_low_fall"] - WELL_BEYOND
     for code in WELL_CODES:
-        path = corner.directory / f"well{code}"
-        if path.exists():
-            path.unlink()
+        fresh_data(corner, f"well{code}")
     spice.run(corner, well_deck(corner, v_ctrl), "well")
     currents = {}
     for code in WELL_CODES:

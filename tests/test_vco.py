@@ -1,24 +1,19 @@
 import math
+import pathlib
+import re
 
 import numpy as np
 import pytest
 
 from punvo import blocks, spice
 from punvo.benches import vco
-from benchtools import fake_run
+from benchtools import deck_corner, fake_run, stub_cells
 
-# every subcircuit the decks instantiate, as empty stand-ins for the text checks
-NAMES = blocks.instantiated(blocks.VCO_DECK.read_text())
-BLOCKS = "".join(f".subckt {name} a b\n.ends\n" for name in NAMES)
+BLOCKS = stub_cells(blocks.VCO_DECK)
 
 
 def make_corner(tmp_path, vdd=1.8, temp=27.0, cells=BLOCKS):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells)
-    header = tmp_path / "header.spice"
-    header.write_text("* models\n")
-    return spice.Corner(name="tt", process="tt", vdd=vdd, temp=temp, header=header,
-                        netlist=netlist, directory=tmp_path)
+    return deck_corner(tmp_path, cells, "tt", vdd, temp)
 
 
 WINDOW = {"v_high_rise": 1.665, "v_mid": 1.605, "v_low_fall": 1.555}
@@ -27,7 +22,7 @@ WINDOW = {"v_high_rise": 1.665, "v_mid": 1.605, "v_low_fall": 1.555}
 # BLOCKS AND DECK
 
 def test_vco_deck_blocks():
-    assert {"punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco"} <= set(NAMES)
+    assert {"punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco"} <= set(blocks.instantiated(blocks.VCO_DECK.read_text()))
 
 
 def test_vco_instantiated_joins_continuation_lines():
@@ -40,7 +35,7 @@ def test_vco_instantiated_ignores_comments():
 
 @pytest.mark.parametrize("missing", ["punvo_bias", "punvo_nbias_filter", "punvo_tail_dac", "punvo_replica", "punvo_vco"])
 def test_vco_missing_block_fails(tmp_path, missing):
-    cells = "".join(f".subckt {name} a b\n.ends\n" for name in NAMES if name != missing)
+    cells = BLOCKS.replace(f".subckt {missing} a b\n.ends\n", "")
     corner = make_corner(tmp_path, cells=cells)
     with pytest.raises(ValueError, match=missing):
         blocks.band_deck(corner, WINDOW)
@@ -304,3 +299,55 @@ def test_vco_summary_one_running_code():
         row["oscillates"] = False
     with pytest.raises(ValueError):
         vco.summary(rows, WINDOW)
+
+
+# PRINTED OVERLAP
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def case_table(name):
+    rows = []
+    for line in (CASES / name).read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        code, f_high, f_mid, f_low = line.split()
+        rows.append({"code": int(code), "f_high_v": float(f_high) * 1e6, "f_mid": float(f_mid) * 1e6,
+                     "f_low_v": float(f_low) * 1e6, "swing": 0.4, "oscillates": True, "supply_current": 1e-3})
+    return rows
+
+
+def printed(text, name):
+    values = re.findall(rf"^{name} = (\S+)$", text, re.M)
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return float(values[0])
+
+
+# Bands 20 MHz apart at V_mid, 15 MHz either side, so every pair overlaps by 10 MHz (50 %)
+# except where a case file moves one band:
+#   first_worst: codes 5 and 6 overlap 612 - 605 = 7 MHz over a step of 624 - 600 = 24 MHz (29.17 %),
+#                codes 6 and 7 10 MHz over 16 MHz (62.5 %), codes 25 and 26 1015 - 1007 = 8 MHz (40 %)
+#   last_worst:  codes 25 and 26 1015 - 1008 = 7 MHz over 1024 - 1000 = 24 MHz (29.17 %),
+#                codes 26 and 27 10 MHz over 16 MHz (62.5 %), codes 5 and 6 613 - 605 = 8 MHz (40 %)
+#   falling_step: code 13 at 735 MHz is below code 12 at 740 MHz (-100)
+@pytest.mark.parametrize("case, overlap", [
+    ("vco_bands_first_worst.txt", 700 / 24),
+    ("vco_bands_last_worst.txt", 700 / 24),
+    ("vco_bands_falling_step.txt", -100.0),
+])
+def test_vco_bench_prints_the_least_overlap(monkeypatch, capsys, case, overlap):
+    rows = case_table(case)
+    monkeypatch.setattr(blocks, "measure_trips", lambda corner: dict(WINDOW))
+    monkeypatch.setattr(blocks, "band_table", lambda corner, window, codes=None: [dict(row) for row in rows])
+    result = vco.run(None)
+    text = capsys.readouterr().out
+    assert result["overlap_min_pct"] == pytest.approx(overlap, rel=1e-9)
+    assert printed(text, "overlap_min_pct") == pytest.approx(overlap, abs=0.006)
+    assert printed(text, "span_low_mhz") == pytest.approx(485.0, abs=0.006)
+    assert printed(text, "span_high_mhz") == pytest.approx(1135.0, abs=0.006)
+    assert printed(text, "bands") == 32
+
+
+def test_case_tables_are_whole():
+    for name in ("vco_bands_first_worst.txt", "vco_bands_last_worst.txt", "vco_bands_falling_step.txt"):
+        assert [row["code"] for row in case_table(name)] == list(range(blocks.BANDS))

@@ -5,20 +5,13 @@ import pytest
 
 from punvo import blocks, spice
 from punvo.benches import well
-from benchtools import fake_run
+from benchtools import deck_corner, fake_run, stub_cells
 
-# every subcircuit the decks instantiate, as empty stand-ins for the text checks
-NAMES = blocks.instantiated(blocks.WELL_DECK.read_text())
-BLOCKS = "".join(f".subckt {name} a b\n.ends\n" for name in NAMES)
+BLOCKS = stub_cells(blocks.WELL_DECK)
 
 
 def make_corner(tmp_path, vdd=1.8, temp=27.0, cells=BLOCKS):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells)
-    header = tmp_path / "header.spice"
-    header.write_text("* models\n")
-    return spice.Corner(name="ff", process="ff", vdd=vdd, temp=temp, header=header,
-                        netlist=netlist, directory=tmp_path)
+    return deck_corner(tmp_path, cells, "ff", vdd, temp)
 
 
 # DECK

@@ -171,9 +171,7 @@ def step_ratio(time, current, sequence=STEP_SEQUENCE, hold=STEP_HOLD, settled=ST
 
 def code_steps(corner, v_mid):
     """(least source ratio, least sink ratio, highest V_ctrl that the idle amplifier follows)."""
-    data_path = corner.directory / "pump_step.data"
-    if data_path.exists():
-        data_path.unlink()
+    data_path = blocks.fresh_data(corner, "pump_step.data")
     spice.run(corner, step_deck(corner, v_mid, data_path.name), "pump_step")
     (time, source), (_, sink), (_, ramp), (_, follow) = measure.columns(data_path, 4)
     ramp, follow = measure.unique_times(ramp, follow)
@@ -225,9 +223,7 @@ def ripple_deck(corner, v_mid, data_path, code=CODE):
 
 
 def ripple(corner, v_mid, code=CODE):
-    data_path = corner.directory / "pump_ripple.data"
-    if data_path.exists():
-        data_path.unlink()
+    data_path = blocks.fresh_data(corner, "pump_ripple.data")
     figures = spice.run(corner, ripple_deck(corner, v_mid, data_path.name, code), "pump_ripple")
     for name in ("pump_current_a", "converter_current_a"):
         if name not in figures:
@@ -297,9 +293,7 @@ def gain_per_volt(time, clock, vdd, v_high, v_low):
 
 
 def vco_gain(corner, band):
-    data_path = corner.directory / "pump_gain.data"
-    if data_path.exists():
-        data_path.unlink()
+    data_path = blocks.fresh_data(corner, "pump_gain.data")
     spice.run(corner, gain_deck(corner, band, data_path.name), "pump_gain")
     ((time, clock),) = measure.columns(data_path, 1)
     v_high, _, v_low = blocks.nominal_window(corner)
