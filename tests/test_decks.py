@@ -255,8 +255,8 @@ def test_bias_nodes_driven_by_cells(tmp_path, builder):
         deck = blocks.well_deck(corner, WINDOW["v_low_fall"] - blocks.WELL_BEYOND)
     else:
         deck = blocks.band_deck(corner, WINDOW)
-    assert "punvo_bias" in blocks.instantiated(deck)
     assert ideal_drivers(deck) == []
+    assert "punvo_bias" in blocks.instantiated(deck)
 
 
 WELL_BIAS = "xbias pd nbias vdd 0 punvo_bias"
