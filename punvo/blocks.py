@@ -1,5 +1,3 @@
-"""Block measurements that the benches print and the model fits: window trips, VCO bands, pump currents, well current."""
-
 import math
 import pathlib
 import re
@@ -25,15 +23,6 @@ def fill_template(template, values):
     return text
 
 
-def deck_value(value):
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError("deck value is NaN or infinite")
-    return f"{value:.10g}"
-
-
 def fill_deck(path, corner, values, files=None):
     """The plain deck at path with the corner's header and cells, the given include files and
     its .param or .csparam lines set."""
@@ -54,7 +43,14 @@ def fill_deck(path, corner, values, files=None):
             used.add(key)
         elif setting and setting.group(2) in values:
             key = setting.group(2)
-            line = f".{setting.group(1).lower()} {key}={deck_value(values[key])}"
+            value = values[key]
+            if isinstance(value, (int, np.integer)):
+                value = str(int(value))
+            elif math.isfinite(float(value)):
+                value = f"{float(value):.10g}"
+            else:
+                raise ValueError(f"{path.name}: {key} is not finite")
+            line = f".{setting.group(1).lower()} {key}={value}"
             used.add(key)
         lines.append(line)
     missing = (set(files) | set(values)) - used

@@ -71,7 +71,7 @@ def test_vco_fill_unused_value(tmp_path):
 
 
 def test_vco_fill_not_finite(tmp_path):
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="vco.sp: v_mid is not finite"):
         blocks.fill_deck(blocks.VCO_DECK, make_corner(tmp_path), {"v_mid": math.nan})
 
 
