@@ -17,7 +17,7 @@ Each crossing is a development corner from `spice.development()` with the same n
 | block | bench | it works when |
 |---|---|---|
 | bias | benches/bias_op.sp: punvo_bias released from pd through 1 kΩ, read 3 µs later through one copy of the reference diode | the copy carries 5 µA or more (half the typical reference) |
-| window | the window bench's trip point run (punvo/benches/window.py) | four single, ordered trips, each within 10 mV of its ladder ratio of VDD |
+| window | the window bench's trip point run (punvo/blocks.py) | four single, ordered trips, each within 10 mV of its ladder ratio of VDD |
 | pump | the DC part of the pump bench: every code steered up and down into a swept V_ctrl | up and down agree within 10% at V_H, V_mid and V_L for every code |
 | vco | the VCO bench's band table at V_H, V_mid and V_L | 32 bands oscillate, the span covers 570 to 840 MHz and adjacent bands overlap by 25% of a step |
 
