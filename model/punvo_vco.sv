@@ -25,6 +25,11 @@ module punvo_vco #(
   real table_high[32][8];
   real table_mid[32][8];
   real table_low[32][8];
+  int  step_temperatures;
+  real step_celsius[8];
+  real step_settle[2][8];       // [down, up]
+  real step_dip[2][8];
+  real step_dip_time[2][8];
 
   // The phase is integrated in ring cycles from the frequency along the filter's and the bias's
   // exact trajectories; an edge is scheduled where the phase will reach modulus, and rescheduled
@@ -33,6 +38,19 @@ module punvo_vco #(
   real copy_start, copy_x1, copy_x2, copy_total, copy_conductance, copy_target;
   real copy_bias_start, copy_bias_level, copy_bias_target, copy_bias_tau;
   real f_high, f_mid, f_low;
+
+  // BAND STEP
+  // The band-step bench shows the ring leaving the old band's law gradually and dipping below the
+  // new one, with V_ctrl held. The old law fades with settle, and a dip of dip (a share of the new
+  // law) peaks dip_time after the step.
+  //   f(t) = f_new(V) + (f_old(V) - f_new(V)) exp(-t/settle) - dip f_new(V) (t/dip_time) exp(1 - t/dip_time)
+  localparam real STEP_SPAN = 40.0;   // time constants after which a step has faded
+  localparam string STEP_NAMES[2] = '{"down", "up"};
+  bit  stepped = 0;
+  int  old_band = 0, last_band = 0;
+  real step_time = 0.0;
+  real old_high, old_mid, old_low;
+  real settle, dip, dip_time;
 
   initial begin
     vdd = value("vdd");
@@ -54,16 +72,58 @@ module punvo_vco #(
         table_low[code][k] = value($sformatf("vco.%0d.%0d.low", code, k));
       end
     end
+    step_temperatures = int'(value("vco.step.temperatures"));
+    if (step_temperatures < 0 || step_temperatures > 8)
+      $fatal(1, "model: %0d band-step temperatures", step_temperatures);
+    for (int k = 0; k < step_temperatures; k++) begin
+      step_celsius[k] = value($sformatf("vco.step.temperature.%0d", k));
+      if (k > 0 && step_celsius[k] <= step_celsius[k - 1]) $fatal(1, "model: band-step temperatures out of order");
+      foreach (STEP_NAMES[direction]) begin
+        step_settle[direction][k] = value($sformatf("vco.step.%s.settle.%0d", STEP_NAMES[direction], k));
+        step_dip[direction][k] = value($sformatf("vco.step.%s.dip.%0d", STEP_NAMES[direction], k));
+        step_dip_time[direction][k] = value($sformatf("vco.step.%s.dip_time.%0d", STEP_NAMES[direction], k));
+        if (step_settle[direction][k] <= 0.0 || step_dip_time[direction][k] <= 0.0)
+          $fatal(1, "model: band-step time constant not positive");
+      end
+    end
     phase = value_or("vco.initial_phase", 0.0);
     last_time = 0.0;
     terminal = 0;
     clk_out = 0;
+    last_band = band;
+    old_band = band;
     take_inputs();
   end
 
   // BAND TABLE AT THIS TEMPERATURE
   function automatic real across(real column[8]);
     return across_temperature(column, celsius, temperatures, temperature);
+  endfunction
+
+  function automatic real across_steps(real column[8]);
+    return across_temperature(column, step_celsius, step_temperatures, temperature);
+  endfunction
+
+  // A band change starts a step from the law the ring had just before it. The first band, and a
+  // band loaded while the ring is off in pd, start none.
+  function automatic void take_band();
+    int direction;
+    if (band == last_band) return;
+    if ($realtime == 0.0 || copy_bias_target <= 0.0) begin
+      last_band = band;
+      old_band = band;
+      stepped = 0;
+      return;
+    end
+    if (step_temperatures == 0) $fatal(1, "model: band step from %0d to %0d without a fitted transient", last_band, band);
+    direction = band > last_band ? 1 : 0;
+    old_band = last_band;
+    last_band = band;
+    stepped = 1;
+    step_time = $realtime;
+    settle = across_steps(step_settle[direction]);
+    dip = across_steps(step_dip[direction]);
+    dip_time = across_steps(step_dip_time[direction]);
   endfunction
 
   // FREQUENCY ALONG THE SEGMENT
@@ -76,7 +136,15 @@ module punvo_vco #(
     if (voltage < v_low - clamp) voltage = v_low - clamp;
     level = bias_at(copy_bias_level, copy_bias_target, copy_bias_tau, when - copy_bias_start);
     if (level < 0.0) level = 0.0;
-    return level * lagrange(voltage, v_high, f_high, v_mid, f_mid, v_low, f_low);
+    return level * band_law(voltage, when - step_time);
+  endfunction
+
+  function automatic real band_law(real voltage, real since);
+    real law, old_law;
+    law = lagrange(voltage, v_high, f_high, v_mid, f_mid, v_low, f_low);
+    if (!stepped || since < 0.0 || since > STEP_SPAN * (settle > dip_time ? settle : dip_time)) return law;
+    old_law = lagrange(voltage, v_high, old_high, v_mid, old_mid, v_low, old_low);
+    return law + (old_law - law) * $exp(-since / settle) - dip * law * (since / dip_time) * $exp(1.0 - since / dip_time);
   endfunction
 
   function automatic real cycles(real from, real to);
@@ -110,9 +178,13 @@ module punvo_vco #(
     copy_bias_level = bias_level;
     copy_bias_target = bias_target;
     copy_bias_tau = bias_tau;
+    take_band();
     f_high = across(table_high[band]);
     f_mid = across(table_mid[band]);
     f_low = across(table_low[band]);
+    old_high = across(table_high[old_band]);
+    old_mid = across(table_mid[old_band]);
+    old_low = across(table_low[old_band]);
     frequency = frequency_at($realtime);
   endfunction
 

@@ -318,6 +318,8 @@ def measured_parameters(vdd, celsius, trips, rings, currents, filter_parts, well
     values["vco.clamp"] = CLAMP
     values["vco.temperatures"] = 1
     values["vco.temperature.0"] = celsius
+    # the band is held in these runs, so the model fails on any band change
+    values["vco.step.temperatures"] = 0
     for code, row in fill_codes(rings).items():
         values[f"vco.{code}.0.high"] = row["f_high_v"]
         values[f"vco.{code}.0.mid"] = row["f_mid"]
@@ -395,6 +397,76 @@ def write_parameters(values, path, extra=None):
             raise ValueError(f"parameter {key} is not a number: {value!r}")
         lines.append(f"{key} {float(value):.12g}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+# BAND STEP
+
+STEP_NAMES = ("settle", "dip", "dip_time")
+STEP_LEAST_POINTS = 20
+STEP_LEAST_SPAN = 50e-9
+STEP_GRID = 80
+STEP_RESIDUAL = 0.01                # largest rms misfit of the band-step law, share of the new frequency
+
+
+def step_law(times, ratio_before, settle, dip, dip_time):
+    """Ring frequency after a band step over the new band's static frequency, times from the
+    step: the old band's law fades with settle, and a dip peaks dip_time after the step."""
+    times = np.asarray(times, dtype=float)
+    return (1 + (ratio_before - 1) * np.exp(-times / settle)
+            - dip * (times / dip_time) * np.exp(1 - times / dip_time))
+
+
+def step_fit(times, ratios, ratio_before):
+    """(settle, dip, dip_time, rms misfit) of step_law through a measured step, with times from
+    the step in seconds and ratios the ring frequency over the new band's static frequency.
+    A logarithmic grid of the two time constants, with the dip from least squares at each,
+    gives the start of a least-squares fit of all three."""
+    times = np.asarray(times, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if times.shape != ratios.shape or times.size < STEP_LEAST_POINTS:
+        raise ValueError(f"band step: {times.size} frequency points, need {STEP_LEAST_POINTS}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(ratios)) and np.isfinite(ratio_before)):
+        raise ValueError("band step: frequency missing")
+    if times.min() < 0 or times.max() - times.min() < STEP_LEAST_SPAN:
+        raise ValueError("band step: the frequency does not cover the step")
+    if not 0.5 < ratio_before < 2 or abs(ratio_before - 1) < 1e-3:
+        raise ValueError(f"band step: static ratio {ratio_before:g} is no band step")
+    deviation = ratios - 1
+    best = None
+    for settle in np.geomspace(0.2e-9, 1e-6, STEP_GRID):
+        rest = deviation - (ratio_before - 1) * np.exp(-times / settle)
+        for dip_time in np.geomspace(0.2e-9, 500e-9, STEP_GRID):
+            pulse = (times / dip_time) * np.exp(1 - times / dip_time)
+            dip = -np.dot(pulse, rest) / np.dot(pulse, pulse)
+            misfit = np.sum((rest + dip * pulse) ** 2)
+            if best is None or misfit < best[0]:
+                best = (misfit, settle, dip, dip_time)
+    _, settle, dip, dip_time = best
+
+    def residual(point):
+        return step_law(times, ratio_before, np.exp(point[0]), point[1], np.exp(point[2])) - ratios
+
+    refined = least_squares(residual, [np.log(settle), dip, np.log(dip_time)])
+    settle, dip, dip_time = np.exp(refined.x[0]), refined.x[1], np.exp(refined.x[2])
+    rms = float(np.sqrt(np.mean(residual(refined.x) ** 2)))
+    if rms > STEP_RESIDUAL:
+        raise ValueError(f"band step: the law misses the measured step by {100 * rms:.2f} % rms")
+    return float(settle), float(dip), float(dip_time), rms
+
+
+def step_values(fits):
+    """vco.step keys of the model from {celsius: {'up' or 'down': (settle, dip, dip_time, ...)}}."""
+    if not fits:
+        raise ValueError("no band-step fit")
+    values = {"vco.step.temperatures": len(fits)}
+    for index, celsius in enumerate(sorted(fits)):
+        values[f"vco.step.temperature.{index}"] = celsius
+        for direction in ("up", "down"):
+            if direction not in fits[celsius]:
+                raise ValueError(f"no {direction} band step at {celsius:g} C")
+            for name, value in zip(STEP_NAMES, fits[celsius][direction]):
+                values[f"vco.step.{direction}.{name}.{index}"] = float(value)
+    return values
 
 
 # LOCK POINTS

@@ -267,12 +267,125 @@ def test_drift_start_without_a_lock_point_fails():
         model_bench.drift_start(values, {-40.0: [17], 125.0: [17]})
 
 
+def test_check_bands_at_every_temperature():
+    measured = {-40.0: [12, 13, 14, 15, 16, 17], 125.0: [14, 15, 16, 17, 18, 19]}
+    model_bench.check_bands({"band_low": 14, "band_high": 17}, measured, "test")
+    # band 13 is measured at -40 C alone, so a visit reads the hot end's extrapolated table
+    with pytest.raises(ValueError, match="125"):
+        model_bench.check_bands({"band_low": 13, "band_high": 17}, measured, "test")
+    with pytest.raises(ValueError, match="-40"):
+        model_bench.check_bands({"band_low": 14, "band_high": 18}, measured, "test")
+
+
 def test_check_bands_outside_measured_fails():
     model_bench.check_bands({"band_low": 15, "band_high": 18}, {27.0: [14, 15, 16, 17, 18]}, "test")
     with pytest.raises(ValueError):
         model_bench.check_bands({"band_low": 13, "band_high": 18}, {27.0: [14, 15, 16, 17, 18]}, "test")
     with pytest.raises(ValueError):
         model_bench.check_bands({"band_low": 15}, {27.0: [14, 15, 16, 17, 18]}, "test")
+
+
+# BAND STEP LAW
+
+STEP_TIMES = np.linspace(0, 120e-9, 300)
+
+
+@pytest.mark.parametrize("ratio,settle,dip,dip_time", [(1.025, 60e-9, 0.034, 20e-9), (0.94, 8e-9, 0.068, 23e-9),
+                                                        (0.94, 90e-9, 0.026, 37e-9), (1.03, 5e-9, -0.01, 40e-9)])
+def test_step_fit_known_answer(ratio, settle, dip, dip_time):
+    fitted = model.step_fit(STEP_TIMES, model.step_law(STEP_TIMES, ratio, settle, dip, dip_time), ratio)
+    assert fitted[0] == pytest.approx(settle, rel=0.01)
+    assert fitted[1] == pytest.approx(dip, rel=0.01, abs=1e-4)
+    assert fitted[2] == pytest.approx(dip_time, rel=0.01)
+    assert fitted[3] < 1e-4
+
+
+def test_step_law_known_points():
+    # at the step the ring is on the old band's law; the dip is largest at dip_time
+    assert model.step_law([0.0], 0.95, 10e-9, 0.04, 20e-9)[0] == pytest.approx(0.95)
+    law = model.step_law([20e-9, 1e-6], 1.0 + 1e-9, 1e-12, 0.04, 20e-9)
+    assert law[0] == pytest.approx(0.96)
+    assert law[1] == pytest.approx(1.0, abs=1e-9)
+
+
+def ring_wave(before, after, step, stop, law=None):
+    """time, outp, outn of a ring at before Hz until step and then at after Hz times law(t - step)."""
+    time = np.arange(0, stop, 5e-12)
+    since = np.clip(time - step, 0, None)
+    frequency = np.where(time < step, before, after * (law(since) if law else 1.0))
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+    return np.column_stack([time, 0.3 * np.sin(phase), -0.3 * np.sin(phase)])
+
+
+@pytest.mark.parametrize("direction,before,after", [("up", 757e6, 805e6), ("down", 655e6, 640e6)])
+def test_analyse_step_recovers_a_known_law(direction, before, after):
+    cycles = 16
+    codes, step, _, _ = model_bench.bandstep.sequence(model_bench.STEP_BOUNDARY, direction, cycles)
+    stop = step + model_bench.STEP_SPAN
+
+    def law(since):
+        return model.step_law(since, before / after, 30e-9, 0.03, 20e-9)
+
+    data = ring_wave(before, after, step, stop, law)
+    static = ring_wave(after, after, 1.0, model_bench.bandstep.FIRST)
+    result = model_bench.analyse_step(data, static, direction, cycles)
+    assert (result["from"], result["to"]) == tuple(codes)
+    assert result["before"] == pytest.approx(before, rel=2e-3)
+    assert result["after"] == pytest.approx(after, rel=2e-3)
+    assert result["settle"] == pytest.approx(30e-9, rel=0.1)
+    assert result["dip"] == pytest.approx(0.03, rel=0.1)
+    assert result["dip_time"] == pytest.approx(20e-9, rel=0.1)
+    # a doubled dip reads doubled
+    double = model_bench.analyse_step(ring_wave(before, after, step, stop,
+                                                lambda since: model.step_law(since, before / after, 30e-9, 0.06, 20e-9)),
+                                      static, direction, cycles)
+    assert double["dip"] == pytest.approx(0.06, rel=0.1)
+
+
+def test_analyse_step_of_the_wrong_direction_fails():
+    cycles = 16
+    _, step, _, _ = model_bench.bandstep.sequence(model_bench.STEP_BOUNDARY, "up", cycles)
+    data = ring_wave(805e6, 757e6, step, step + model_bench.STEP_SPAN)
+    static = ring_wave(757e6, 757e6, 1.0, model_bench.bandstep.FIRST)
+    with pytest.raises(ValueError, match="wrong way"):
+        model_bench.analyse_step(data, static, "up", cycles)
+
+
+def test_analyse_step_of_a_stopped_or_short_ring_fails():
+    cycles = 16
+    _, step, _, _ = model_bench.bandstep.sequence(model_bench.STEP_BOUNDARY, "up", cycles)
+    data = ring_wave(757e6, 805e6, step, step + model_bench.STEP_SPAN)
+    with pytest.raises(ValueError, match="does not run"):
+        model_bench.analyse_step(data, np.column_stack([data[:2000, 0], np.zeros((2000, 2))]), "up", cycles)
+    with pytest.raises(ValueError, match="end"):
+        model_bench.analyse_step(data[:len(data) // 2], ring_wave(805e6, 805e6, 1.0, 10e-9), "up", cycles)
+
+
+def test_step_fit_garbled_fails():
+    ratios = model.step_law(STEP_TIMES, 1.025, 60e-9, 0.034, 20e-9)
+    broken = ratios.copy()
+    broken[40] = np.nan
+    with pytest.raises(ValueError, match="missing"):
+        model.step_fit(STEP_TIMES, broken, 1.025)
+    with pytest.raises(ValueError, match="points"):
+        model.step_fit(STEP_TIMES[:10], ratios[:10], 1.025)
+    with pytest.raises(ValueError, match="cover"):
+        model.step_fit(STEP_TIMES[STEP_TIMES < 30e-9], ratios[STEP_TIMES < 30e-9], 1.025)
+    with pytest.raises(ValueError, match="no band step"):
+        model.step_fit(STEP_TIMES, ratios, 1.0)
+
+
+def test_step_values_keys_and_a_missing_direction():
+    values = model.step_values({125.0: {"up": (1e-8, 0.02, 3e-8), "down": (2e-8, 0.03, 4e-8)},
+                                -40.0: {"up": (1e-8, 0.01, 3e-8), "down": (2e-8, 0.05, 4e-8)}})
+    assert values["vco.step.temperatures"] == 2
+    assert values["vco.step.temperature.0"] == -40.0
+    assert values["vco.step.down.dip.0"] == 0.05
+    assert values["vco.step.up.dip_time.1"] == 3e-8
+    with pytest.raises(ValueError, match="down"):
+        model.step_values({27.0: {"up": (1e-8, 0.02, 3e-8)}})
+    with pytest.raises(ValueError):
+        model.step_values({})
 
 
 # FILES AND RUNS
@@ -347,6 +460,7 @@ def typical_values():
         for mode in ("up", "dn"):
             for name in ("high", "mid", "low"):
                 values[f"pump.{mode}.{code}.{name}"] = 10e-6 * (7 + 3 * code) / 7
+    values.update(model.step_values({27.0: {"up": (1e-12, 0.0, 1e-9), "down": (1e-12, 0.0, 1e-9)}}))
     return values
 
 
@@ -418,6 +532,31 @@ def test_drift_with_a_known_step(executable, tmp_path):
     assert figures["lock_drops"] == 0
 
 
+def test_drift_reads_the_band_step_dip(executable, tmp_path):
+    # the ramp from 0 to 30 C and back steps down at V_H on the way back, where the new band runs
+    # 4 % below target; a dip of 3 % of the new band's law adds most of it to the step error
+    values = typical_values()
+    values.update({"vco.temperatures": 2, "vco.temperature.0": 0.0, "vco.temperature.1": 30.0})
+    for code in range(32):
+        for name in ("high", "mid", "low"):
+            values[f"vco.{code}.1.{name}"] = 0.88 * values[f"vco.{code}.0.{name}"]
+    values.update(model.step_values({27.0: {"up": (1e-12, 0.0, 1e-9), "down": (1e-12, 0.03, 20e-9)}}))
+    drift = dict(COLD, **{"bench.temperature": 0.0, "bench.start_temperature": 0.0,
+                          "bench.low_temperature": 0.0, "bench.high_temperature": 30.0})
+    figures = model.run_case(executable, tmp_path, values, "drift", drift)
+    assert figures["locked"] == 1
+    assert figures["locked_band_steps"] >= 2
+    assert 5.5 < figures["step_error_pct"] < 7.3
+    assert figures["slips"] == 0
+
+
+def test_band_step_without_a_fitted_law_fails(executable, tmp_path):
+    values = typical_values()
+    values["vco.step.temperatures"] = 0
+    with pytest.raises(spice.SimulationError):
+        model.run_case(executable, tmp_path, values, "cold", dict(COLD, **{"bench.temperature": 125.0}))
+
+
 def pump_temperature_values(cold_scale, hot_scale):
     values = typical_values()
     values.update({"pump.temperatures": 2, "pump.temperature.0": -40.0, "pump.temperature.1": 125.0})
@@ -474,3 +613,41 @@ def test_missing_codes_stop_at_a_gap():
     table[16] = {"f_high_v": 700e6, "f_mid": 730e6, "f_low_v": 760e6}
     table[19] = {"f_high_v": 850e6, "f_mid": 880e6, "f_low_v": 910e6}
     assert model.missing_codes(table, LEVELS, [800e6]) == []
+
+
+# RELEASED PHASE STEP
+
+def test_loop_comparison_starts_the_model_from_the_release_state(monkeypatch):
+    from punvo.benches import loop
+
+    asked = {}
+
+    def phase_step(corner, **keywords):
+        asked.update(keywords)
+        return None, np.zeros(5)
+
+    monkeypatch.setattr(model, "phase_step", phase_step)
+    settling = {"v_ctrl": 1.6012, "release_v_ctrl": 1.6050, "release_zero": 1.6043,
+                "offsets": np.array([5.9e-9, 3e-9, 1e-9, 0.2e-9])}
+    loop.model_step(None, {"values": {}}, 17, 1, settling)
+    assert asked["start"]["v_ctrl"] == pytest.approx(1.6050)
+    assert asked["start"]["zero"] == pytest.approx(1.6043)
+    assert asked["start"]["error"] == pytest.approx(5.9e-9)
+
+
+def test_released_step_runs_from_the_given_v_ctrl(executable, tmp_path, monkeypatch):
+    # 30 mV above the lock point the ring runs about 3 % slow, so the second feedback edge comes
+    # later than from the lock point, by some 0.6 ns over one reference period
+    monkeypatch.setattr(model, "build", lambda directory, optimise=True: executable)
+    values = typical_values()
+    parameters = {"values": values, "measured": {27.0: list(range(32))}}
+    lock = model.lock_voltage(values, model.band_row(values, 17, 0), 800e6)
+    second = {}
+    for name, v_ctrl in (("lock", lock), ("slow", lock + 0.03)):
+        folder = tmp_path / name
+        folder.mkdir()
+        _, errors = model.phase_step(make_corner(folder), divide=16, band=17, pump_code=2, stop=0.2e-6, parameters=parameters,
+                                     start={"v_ctrl": v_ctrl, "zero": v_ctrl, "error": 2e-9}, optimise=False)
+        assert errors[0] == pytest.approx(2e-9, abs=2e-12)
+        second[name] = errors[1]
+    assert 0.3e-9 < second["slow"] - second["lock"] < 1.2e-9

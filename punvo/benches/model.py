@@ -1,6 +1,9 @@
 """Model bench: block runs at the corner, the model's fit, loop dynamics, cold start and drift."""
 
-from punvo import blocks, loop_linear, model, tables
+import numpy as np
+
+from punvo import blocks, loop_linear, measure, model, spice, tables
+from punvo.benches import bandstep
 
 COLD_LIMIT = 200e-6        # simulated time allowed for lock after pd falls
 HOLD = 20e-6               # in lock after the lock flag, and after the ramp
@@ -11,6 +14,11 @@ HIGH_TEMPERATURE = 125.0
 SKIPPED_EDGES = 50         # reference edges left out to plant slips
 LEVELS = ("high", "mid", "low")
 EDGE_MARGIN = 0.005        # volts inside the comparators' release points for the drift's start
+STEP_BOUNDARY = 15         # segment boundary 15 to 16, stepped up at V_L and down at V_H
+STEP_SPAN = 120e-9         # fitted after the step, well inside the fast cycles
+STEP_MAX_STEP = 40e-12     # about 30 points a ring cycle, enough for a ratio to the static run at the same step
+STEP_DECK = "model_bandstep.sp"
+STEP_LEVELS = {"up": "V_L", "down": "V_H"}
 
 
 def pump_over_temperature(corner, values, log=print):
@@ -34,6 +42,104 @@ def pump_over_temperature(corner, values, log=print):
             f"{(table[(code, 'up')][1] + table[(code, 'dn')][1]) * 0.5e6:.2f}" for code in range(tables.CODES))
             + " uA at V_mid")
     return values
+
+
+# BAND STEP
+
+def step_data(direction, static=False):
+    return f"model_bandstep_{direction}{'_static' if static else ''}.data"
+
+
+def band_step_deck(corner, voltages, cycles):
+    """Both steps across STEP_BOUNDARY, each with a static run at the code it ends on. The step
+    runs stop STEP_SPAN after the step, with bias_fast still high."""
+    vdd = corner.vdd
+    stepped = STEP_BOUNDARY + 1
+    legs = []
+    for leg in range(1, bandstep.CODES):
+        if leg == stepped:
+            legs += [f"vleg{leg} leg{leg}_in 0 pwl(0 0 1n 0)",
+                     f"xbuffer_leg{leg} leg{leg}_in 0 0 vdd vdd leg{leg} sky130_fd_sc_hd__buf_2"]
+        else:
+            legs.append(f"vleg{leg} leg{leg} 0 pwl(0 0 1n 0)")
+
+    def alters(codes, step, fast):
+        lines = [f"alter @vleg{leg}[pwl] = [ {points_text(points)} ]"
+                 for leg, points in bandstep.leg_waves(codes, step, vdd).items()]
+        return lines + [f"alter @vbias_fast[pwl] = [ {points_text(fast)} ]"]
+
+    runs = []
+    for direction, level in STEP_LEVELS.items():
+        codes, step, release, _ = bandstep.sequence(STEP_BOUNDARY, direction, cycles)
+        runs.append(f"alter vctrl dc = {voltages[level]:.6f}")
+        runs += alters(codes, step, bandstep.fast_wave(vdd, step, release))
+        runs += [f"tran {STEP_MAX_STEP:.3g} {step + STEP_SPAN:.4e} 0 {STEP_MAX_STEP:.3g}",
+                 f"wrdata {step_data(direction)} v(outp) v(outn)"]
+        runs += alters([codes[1], codes[1]], step, bandstep.fast_wave(vdd))
+        runs += [f"tran {STEP_MAX_STEP:.3g} {bandstep.FIRST:.4e} 0 {STEP_MAX_STEP:.3g}",
+                 f"wrdata {step_data(direction, static=True)} v(outp) v(outn)"]
+    return blocks.fill_template(STEP_DECK, {
+        "INCLUDES": corner.includes().rstrip(), "V_MID": f"{voltages['v_mid']:.6f}",
+        "V_CTRL": f"{voltages['V_L']:.6f}", "LEGS": "\n".join(legs),
+        "BLOCKS": bandstep.blocks(spice.TOP.read_text()), "RUNS": "\n".join(runs)})
+
+
+def points_text(points):
+    return " ".join(f"{time:.4e} {value:g}" for time, value in points)
+
+
+def step_frequencies(data, stop):
+    """(time, Hz) of the ring at each zero crossing of one run."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise ValueError("band step: expected time, outp and outn")
+    time, positive, negative = measure.unique_times(data[:, 0], data[:, 1], data[:, 2])
+    if time[-1] < stop - STEP_MAX_STEP:
+        raise ValueError(f"band step: ring data end at {time[-1]:g} s, before {stop:g} s")
+    return bandstep.instantaneous(bandstep.zero_crossings(time, positive - negative))
+
+
+def analyse_step(data, static, direction, cycles):
+    """Static frequencies either side of one step and the fitted band-step law."""
+    codes, step, _, _ = bandstep.sequence(STEP_BOUNDARY, direction, cycles)
+    times, frequencies = step_frequencies(data, step + STEP_SPAN)
+    static_times, static_frequencies = step_frequencies(static, bandstep.FIRST)
+    window = (bandstep.FIRST - bandstep.STATIC, bandstep.FIRST)
+    before = bandstep.static_frequency(times, frequencies, *window)
+    after = bandstep.static_frequency(static_times, static_frequencies, *window)
+    if not (np.isfinite(before) and np.isfinite(after)):
+        raise ValueError(f"band step {codes[0]} to {codes[1]}: the ring does not run at a static code")
+    if (after > before) != (codes[1] > codes[0]):
+        raise ValueError(f"band step {codes[0]} to {codes[1]}: the static frequency moves the wrong way")
+    # each frequency is the mean over the period that ends at its crossing, so it is placed at the
+    # middle of that period
+    times = times - 0.5 / frequencies
+    later = times >= step
+    settle, dip, dip_time, misfit = model.step_fit(times[later] - step, frequencies[later] / after, before / after)
+    return {"from": codes[0], "to": codes[1], "before": before, "after": after, "settle": settle, "dip": dip,
+            "dip_time": dip_time, "misfit": misfit}
+
+
+def band_step(corner, log=print):
+    """The model's band-step law at the corner's temperature, up at V_L and down at V_H."""
+    cycles = bandstep.fast_cycles()
+    for direction in STEP_LEVELS:
+        for static in (False, True):
+            path = corner.directory / step_data(direction, static)
+            if path.exists():
+                path.unlink()
+    spice.run(corner, band_step_deck(corner, bandstep.edge_voltages(corner), cycles), "model_bandstep")
+    result = {}
+    for direction, level in STEP_LEVELS.items():
+        data = measure.read_wrdata(corner.directory / step_data(direction))
+        static = measure.read_wrdata(corner.directory / step_data(direction, static=True))
+        item = analyse_step(data, static, direction, cycles)
+        log(f"# band step {item['from']} to {item['to']} at {level}, {corner.temp:g} C: static "
+            f"{item['before'] / 1e6:.1f} to {item['after'] / 1e6:.1f} MHz, settle {item['settle'] * 1e9:.1f} ns, "
+            f"dip {100 * item['dip']:.2f} % at {item['dip_time'] * 1e9:.1f} ns, "
+            f"misfit {100 * item['misfit']:.2f} % rms")
+        result[direction] = item
+    return result
 
 
 def loop_figures(values, points):
@@ -77,13 +183,16 @@ def drift_start(values, measured):
 
 
 def check_bands(figures, measured, case):
-    codes = sorted(set().union(*measured.values()))
+    """Every band that a run visited must be measured at every temperature, because the model
+    steps the other codes on geometrically and a visit there would read an extrapolation."""
     for name in ("band_low", "band_high"):
         if name not in figures:
             raise ValueError(f"model case {case}: {name} not printed")
-        if not codes[0] <= figures[name] <= codes[-1]:
-            raise ValueError(f"model case {case}: band {figures[name]:g} visited, outside the measured "
-                             f"codes {codes[0]} to {codes[-1]}")
+    visited = range(int(figures["band_low"]), int(figures["band_high"]) + 1)
+    for celsius, codes in measured.items():
+        missing = [code for code in visited if code not in codes]
+        if missing:
+            raise ValueError(f"model case {case}: bands {missing} visited, not measured at {celsius:g} C")
 
 
 def cold_start(executable, directory, values, measured, celsius):
@@ -145,6 +254,10 @@ def run(corner):
     presets, codes = tables.read()
     parameters = model.fit(corner, presets, codes)
     values, measured = parameters["values"], parameters["measured"]
+
+    steps = band_step(corner)
+    values.update(model.step_values({float(corner.temp): {
+        direction: (item["settle"], item["dip"], item["dip_time"]) for direction, item in steps.items()}}))
 
     # loop dynamics at every lock point, with the pump at the lock point's temperature
     points, missing = model.lock_points(values, measured, codes)
