@@ -18,13 +18,17 @@ vbench vbench 0 {vdd}
 * CONTROLS
 * Static levels through kit buffers; the band code is set for each run below.
 vpd_set pd_set 0 0
-vbias_fast_set bias_fast_set 0 0
 vnsel0_set nsel0_set 0 0
 vnsel1_set nsel1_set 0 {vdd}
 xbuffer_pd pd_set 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
-xbuffer_bias_fast bias_fast_set 0 0 vbench vbench bias_fast sky130_fd_sc_hd__buf_2
 xbuffer_nsel0 nsel0_set 0 0 vbench vbench nsel0 sky130_fd_sc_hd__buf_2
 xbuffer_nsel1 nsel1_set 0 0 vbench vbench nsel1 sky130_fd_sc_hd__buf_2
+
+* BIAS FILTER
+* bias_fast is high for the operating point and falls at once, because with the bypass open the
+* solver has no good path to the 10 MOhm filter node and can leave it astray.
+vbias_fast bias_fast_set 0 pwl(0 {vdd} 100p {vdd} 300p 0)
+xbuffer_bias_fast bias_fast_set 0 0 vbench vbench bias_fast sky130_fd_sc_hd__buf_2
 
 vcode band_code 0 0
 * LEG DRIVE
@@ -84,6 +88,9 @@ cload clk_out 0 50f
 * START
 * The ring leaves its balanced operating point from these initial voltages at every run.
 .ic v(xtop.xvco.stage1_p)={vdd} v(xtop.xvco.stage1_n)={vdd - 0.4}
+
+* OPERATING POINT HINT
+.include hints.sp
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 * punvo loop settling run: transistor bias, V-to-I, window, PFD, pump and filter under the RTL, fitted oscillator and dividers
+* numbers, not voltages: xtop.xoscillator.*
 .include header.spice
 .include cells.spice
 .include behavioural.sp

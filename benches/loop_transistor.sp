@@ -26,7 +26,6 @@ rreference reference_source ref_clk 1k
 
 * CONTROLS
 vpd_set pd_set 0 0
-vbias_fast_set bias_fast_set 0 0
 vpreset_set preset_set 0 0
 vpfd_en_set pfd_en_set 0 pulse(0 {vdd} {enable} 100p 100p 1 2)
 vicp0_set icp0_set 0 {vdd*icp0}
@@ -35,7 +34,6 @@ vicp2_set icp2_set 0 {vdd*icp2}
 vnsel0_set nsel0_set 0 {vdd*nsel0}
 vnsel1_set nsel1_set 0 {vdd*nsel1}
 xbuffer_pd pd_set 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
-xbuffer_bias_fast bias_fast_set 0 0 vbench vbench bias_fast sky130_fd_sc_hd__buf_2
 xbuffer_preset preset_set 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2
 xbuffer_pfd_en pfd_en_set 0 0 vbench vbench pfd_en sky130_fd_sc_hd__buf_2
 xbuffer_icp0 icp0_set 0 0 vbench vbench icp0 sky130_fd_sc_hd__buf_2
@@ -43,6 +41,12 @@ xbuffer_icp1 icp1_set 0 0 vbench vbench icp1 sky130_fd_sc_hd__buf_2
 xbuffer_icp2 icp2_set 0 0 vbench vbench icp2 sky130_fd_sc_hd__buf_2
 xbuffer_nsel0 nsel0_set 0 0 vbench vbench nsel0 sky130_fd_sc_hd__buf_2
 xbuffer_nsel1 nsel1_set 0 0 vbench vbench nsel1 sky130_fd_sc_hd__buf_2
+
+* BIAS FILTER
+* bias_fast is high for the operating point and falls at once, because with the bypass open the
+* solver has no good path to the 10 MOhm filter node and can leave it astray.
+vbias_fast bias_fast_set 0 pwl(0 {vdd} 100p {vdd} 300p 0)
+xbuffer_bias_fast bias_fast_set 0 0 vbench vbench bias_fast sky130_fd_sc_hd__buf_2
 
 vcode band_code 0 {band}
 * LEG DRIVE
@@ -96,6 +100,9 @@ xload clk_out 0 0 vbench vbench clk_load sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 50f
 
 .ic v(vctrl)={v_start} v(xtop.xfilter.zero)={v_start} v(xtop.xvco.stage1_p)={vdd} v(xtop.xvco.stage1_n)={vdd - 0.4}
+* OPERATING POINT HINT
+.include hints.sp
+
 .control
 set num_threads=1
 option numdgt=12

@@ -68,6 +68,7 @@ def deck(corner, options):
     bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(5))
     maximum_step = f"{options.max_step:g}" if options.max_step else ""
     return f"""* behavioural loop, phase {options.phase:g}, offset {options.offset:g}
+* numbers, not voltages: xoscillator.* xpump.current
 {includes}.include {LIBRARY}
 
 * SUPPLY AND REFERENCE

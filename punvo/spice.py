@@ -1,8 +1,11 @@
 """Corner set-up and ngspice runs for the characterisation benches."""
 
+import fnmatch
+import math
 import os
 import pathlib
 import re
+import struct
 import subprocess
 from dataclasses import dataclass
 
@@ -137,13 +140,198 @@ def development(name, directory, temp=None, vdd=None, res=None, cap=None):
     return Corner(name, process, vdd, temp, header, netlist, directory, startup=startup)
 
 
+# OPERATING POINT CHECK
+# A converged operating point can still be non-physical: a kit resistor's body expression once
+# settled with an internal node at -2343 V. No node of a DC solution of kit devices lies beyond a
+# rail by more than leakage offsets, and a junction clamps near 0.5 V of forward bias, so 0.3 V
+# beyond a rail marks a solution that no device holds there.
+RAIL_MARGIN = 0.3
+BENCH_NUMBERS = ("band_code", "code")     # bench nodes that carry a band or pump code in volts
+NUMBERS = re.compile(r"^\*\s*numbers, not voltages:(.*)$", re.M | re.I)
+MARKER = "rails check: {} done"
+CHANGES = ("alter", "altermod", "alterparam", "reset", "option", "options", "source", "mc_source")
+OWN_POINT = ("ac", "noise", "pz", "tf", "sens", "disto", "sp")
+ANALYSES = ("op", "dc", "tran") + OWN_POINT
+
+
+def with_operating_points(deck, points_name):
+    """The deck with every op and dc result appended to points_name and a marker after every
+    tran, whose initial solution ngspice prints. An analysis that solves its own operating point
+    without keeping it (ac, noise) gets an op of its own circuit before it, unless the deck
+    already ran one since the circuit last changed."""
+    lines = []
+    inside = False
+    checked = False
+    for line in deck.splitlines():
+        words = line.split()
+        if inside and words and words[0].lower() in OWN_POINT and not checked:
+            lines += ["op", *written(points_name, "op")]
+            checked = True
+        lines.append(line)
+        word = words[0].lower() if words else ""
+        if word == ".control":
+            inside = True
+            continue
+        if word == ".endc":
+            inside = False
+            continue
+        if not inside:
+            if word.lstrip(".") in ANALYSES and word.startswith("."):
+                raise SimulationError(f"{word} outside the control section: its operating point is not checked")
+            continue
+        if word in ("op", "dc"):
+            lines += written(points_name, word)
+            checked = checked or word == "op"
+        elif word == "tran":
+            if "uic" in (value.lower() for value in words[1:]):
+                raise SimulationError("tran with uic prints no initial solution to check")
+            lines.append(f"echo \"{MARKER.format('tran')}\"")
+        elif word in CHANGES:
+            checked = False
+    return "\n".join(lines) + "\n"
+
+
+def written(points_name, analysis):
+    return ["set appendwrite", f"write {points_name}", "unset appendwrite", f"echo \"{MARKER.format(analysis)}\""]
+
+
+def numbers(deck):
+    """Node patterns that carry numbers rather than voltages: the bench's own and those that the
+    deck names in a comment line '* numbers, not voltages: NODE ...'."""
+    patterns = list(BENCH_NUMBERS)
+    for match in NUMBERS.finditer(deck):
+        patterns += match.group(1).lower().split()
+    return patterns
+
+
+def initial_solutions(text):
+    """Node voltages of each tran's initial solution, in the order the markers close them."""
+    solutions = []
+    table = None
+    pending = []
+    lines = iter(text.splitlines())
+    for line in lines:
+        stripped = line.strip()
+        if stripped == "Initial Transient Solution":
+            header = [next(lines, "").strip() for _ in range(4)]
+            if not (set(header[0]) == {"-"} and header[1] == "" and header[2].split() == ["Node", "Voltage"]):
+                raise ValueError("initial transient solution has no node table")
+            table = {}
+            pending.append(table)
+        elif table is not None:
+            if not stripped:
+                if not table:
+                    raise ValueError("initial transient solution is empty")
+                table = None
+                continue
+            tokens = stripped.split()
+            try:
+                value = float(tokens[1]) if len(tokens) == 2 else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise ValueError(f"initial transient solution does not parse: {stripped!r}")
+            table[tokens[0].lower()] = value
+        elif stripped == MARKER.format("tran"):
+            if len(pending) != 1:
+                raise ValueError(f"a tran printed {len(pending)} initial solutions, expected one")
+            solutions.append(pending.pop())
+    if table is not None or pending:
+        raise ValueError("an initial transient solution without its tran")
+    return solutions
+
+
+def raw_points(path):
+    """Node voltages of each point of each plot in an ngspice raw file, binary or ascii."""
+    data = path.read_bytes()
+    plots = []
+    position = 0
+    while position < len(data):
+        names, count, variables, kinds = [], None, None, []
+        while True:
+            end = data.find(b"\n", position)
+            if end < 0:
+                raise ValueError(f"{path.name}: header ends early")
+            line = data[position:end].decode("latin-1").strip()
+            position = end + 1
+            if line.startswith("Flags:") and "complex" in line:
+                raise ValueError(f"{path.name}: complex plot")
+            elif line.startswith("No. Variables:"):
+                variables = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                count = int(line.split(":")[1])
+            elif line == "Variables:":
+                for _ in range(variables or 0):
+                    end = data.find(b"\n", position)
+                    fields = data[position:end].decode("latin-1").split()
+                    position = end + 1
+                    if len(fields) < 3:
+                        raise ValueError(f"{path.name}: variable line does not parse")
+                    names.append(fields[1].lower())
+                    kinds.append(fields[2].lower())
+            elif line in ("Binary:", "Values:"):
+                break
+        if not variables or count is None or len(names) != variables:
+            raise ValueError(f"{path.name}: plot header incomplete")
+        if line == "Binary:":
+            size = 8 * variables * count
+            if position + size > len(data):
+                raise ValueError(f"{path.name}: data ends early")
+            values = struct.unpack(f"<{variables * count}d", data[position:position + size])
+            position += size
+        else:
+            values = []
+            while len(values) < variables * count:
+                end = data.find(b"\n", position)
+                if end < 0:
+                    raise ValueError(f"{path.name}: data ends early")
+                fields = data[position:end].decode("latin-1").split()
+                position = end + 1
+                if fields:
+                    values.append(float(fields[-1]))
+            while position < len(data) and data[position:position + 1] in (b"\n", b"\r"):
+                position += 1
+        plot = []
+        for index in range(count):
+            row = values[index * variables:(index + 1) * variables]
+            plot.append({name[2:-1] if name.startswith("v(") else name: value
+                         for name, kind, value in zip(names, kinds, row) if kind == "voltage"})
+        plots.append(plot)
+    return plots
+
+
+def check_rails(text, points_path, vdd, patterns=BENCH_NUMBERS):
+    """Raise ValueError for an operating point with a node beyond a rail by more than RAIL_MARGIN,
+    or for one that is missing or does not parse."""
+    solutions = [("tran", index + 1, table) for index, table in enumerate(initial_solutions(text))]
+    expected = sum(text.count(MARKER.format(word)) for word in ("op", "dc"))
+    if expected:
+        if not points_path.is_file():
+            raise ValueError(f"{points_path.name} missing")
+        plots = raw_points(points_path)
+        if len(plots) != expected:
+            raise ValueError(f"{points_path.name} holds {len(plots)} op and dc results, expected {expected}")
+        solutions += [("op or dc", index + 1, table) for index, plot in enumerate(plots) for table in plot]
+    for analysis, index, table in solutions:
+        if not table:
+            raise ValueError(f"{analysis} {index}: no node voltages")
+        for node, value in table.items():
+            if "#" in node or any(fnmatch.fnmatchcase(node, pattern) for pattern in patterns):
+                continue
+            if not math.isfinite(value) or not -RAIL_MARGIN <= value <= vdd + RAIL_MARGIN:
+                raise ValueError(f"{analysis} {index}: operating point puts {node} at {value:g} V, off the rails")
+
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def run(corner, deck, name, timeout=None):
     """Run one deck in the corner's folder; return the 'name = value' lines it printed."""
     path = corner.directory / f"{name}.sp"
-    path.write_text(deck)
+    points = corner.directory / f"{name}.op.raw"
+    if points.exists():
+        points.unlink()
+    path.write_text(with_operating_points(deck, points.name))
     log = corner.directory / f"{name}.log"
     environment = None
     if corner.startup is not None:
@@ -171,6 +359,10 @@ def run(corner, deck, name, timeout=None):
         if hit:
             line = checked[checked.rfind("\n", 0, hit.start()) + 1:checked.find("\n", hit.start())]
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    try:
+        check_rails(result.stdout, points, corner.vdd, numbers(deck))
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error} (see {log})") from error
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)

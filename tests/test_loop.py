@@ -1,4 +1,5 @@
 import math
+import pathlib
 import re
 
 import numpy as np
@@ -50,7 +51,8 @@ def deck_values(name):
 
 def deck_files(tmp_path):
     return {"behavioural.sp": loop.BEHAVIOURAL, "settling_top.sp": tmp_path / "settling_top.sp",
-            "bands_top.sp": tmp_path / "bands_top.sp", "punvo_top.sp": spice.TOP}
+            "bands_top.sp": tmp_path / "bands_top.sp", "punvo_top.sp": spice.TOP,
+            "hints.sp": loop.write_hints(tmp_path / "hints.sp")}
 
 
 def filled(name, corner, tmp_path):
@@ -256,6 +258,78 @@ def band_data(frequencies=(780e6, 800e6, 820e6, 825e6), currents=(5e-9, 9e-9), v
     current = np.select([time <= loop.SEGMENTS[1], time <= loop.SEGMENTS[2], time <= loop.SEGMENTS[3]],
                         [currents[0], 7e-9, currents[1]]) + 20e-9 * np.sin(2 * math.pi * phase)
     return np.column_stack([time, wave, control, current])
+
+
+
+# OPERATING POINT HINTS
+
+SOLUTION = {"xtop.nbias": 0.79, "xtop.xnbias_filter.filter_mid": 0.789, "xtop.xvco.stage1_p": 1.8,
+            "xtop.vctrl_wells": 1.66, "vctrl": 1.66, "band_code": 19.0, "xtop.x1#branch": 1e-6}
+
+
+def test_hints_keep_the_nodes_inside_the_ip(tmp_path):
+    text = loop.write_hints(tmp_path / "hints.sp", SOLUTION, loop.SET_BY_IC).read_text()
+    assert text.startswith(".nodeset ")
+    assert "v(xtop.nbias)=0.79" in text and "v(xtop.xnbias_filter.filter_mid)=0.789" in text
+    for node in ("stage1_p", "vctrl_wells", "v(vctrl)", "band_code", "#branch"):
+        assert node not in text
+
+
+def test_no_hint_is_a_comment(tmp_path):
+    assert loop.write_hints(tmp_path / "hints.sp").read_text().strip().startswith("*")
+
+
+def band_log_text(code):
+    return ("Initial Transient Solution\n--------------------------\n\nNode    Voltage\n----    -------\n"
+            f"band_code    {code}\nxtop.nbias    {0.01 * code + 0.001:.3f}\n\nNo. of Data Rows : 9\n"
+            f"{spice.MARKER.format('tran')}\n")
+
+
+def fake_band_runs(monkeypatch, refused, refused_with_hint=()):
+    """Band runs that fail without a hint for the refused codes; each run is listed as (code, hint)."""
+    runs = []
+
+    def run(corner, deck, name):
+        code = int(re.search(r"^\.csparam first=(\d+)", deck, re.M).group(1))
+        hints = pathlib.Path(re.search(r"^\.include (\S+hints\.sp)", deck, re.M).group(1)).read_text()
+        hint = re.search(r"v\(xtop\.nbias\)=(\S+)", hints)
+        hint = round((float(hint.group(1)) - 0.001) / 0.01) if hint else None
+        runs.append((code, hint))
+        (corner.directory / f"{name}.log").write_text(band_log_text(code))
+        if code in refused and (hint is None or code in refused_with_hint):
+            raise spice.SimulationError(f"{name}: Warning: source stepping failed")
+        np.savetxt(corner.directory / f"band_{code}", band_data(), fmt="%.12e")
+
+    monkeypatch.setattr(spice, "run", run)
+    return runs
+
+
+@pytest.mark.parametrize("refused, expected", [
+    (set(), [(19, None), (20, None), (21, None)]),
+    ({20}, [(19, None), (20, None), (21, None), (20, 19)]),
+    ({19, 20}, [(19, None), (20, None), (21, None), (19, 21), (20, 19)]),
+])
+def test_band_run_that_fails_alone_starts_from_the_nearest_solved_code(tmp_path, monkeypatch, refused, expected):
+    runs = fake_band_runs(monkeypatch, refused)
+    rows = loop.band_rows(make_corner(tmp_path), WINDOW, 19, 3)
+    assert sorted(rows) == [19, 20, 21]
+    assert runs == expected
+    assert (tmp_path / "loop_bands_20_failed.log").exists() == (20 in refused)
+
+
+def test_band_runs_take_hints_from_an_earlier_search(tmp_path, monkeypatch):
+    runs = fake_band_runs(monkeypatch, {25})
+    corner = make_corner(tmp_path)
+    loop.band_rows(corner, WINDOW, 19, 3)
+    loop.band_rows(corner, WINDOW, 24, 3)
+    assert runs[-1] == (25, 24)
+
+
+@pytest.mark.parametrize("refused, with_hint", [({19, 20, 21}, ()), ({20}, {20})])
+def test_band_run_that_fails_from_a_hint_too_fails(tmp_path, monkeypatch, refused, with_hint):
+    fake_band_runs(monkeypatch, refused, with_hint)
+    with pytest.raises(spice.SimulationError):
+        loop.band_rows(make_corner(tmp_path), WINDOW, 19, 3)
 
 
 def test_analyse_band_known():
@@ -989,6 +1063,28 @@ def test_hot_fast_figures(tmp_path, monkeypatch, capsys):
     assert stop == loop.HOT_FAST_STOP
     assert calls["burst"] * early < 1e-9
     assert "static_phase_error_ps" not in printed
+
+
+@pytest.mark.parametrize("offsets, low, locked", [
+    (np.full(100, 35e-12), None, 1),
+    (35e-12 + np.linspace(-300e-12, 300e-12, 100), None, 0),   # still drifting
+    (np.full(100, 35e-12), (1.9e-6, 1.92e-6), 0),              # comp_lo set near the end
+])
+def test_hot_fast_run_that_does_not_lock_prints_unlocked(tmp_path, monkeypatch, capsys, offsets, low, locked):
+    fake_bench(monkeypatch, 0.0, 0.0)
+
+    def settling_run(corner, trips, values, v_start, phase_error, early, override_band, stop, name="settling",
+                     burst_period=loop.BURST_PERIOD):
+        settling_file(tmp_path / "hot_fast.data", offsets, stop=stop, vdd=corner.vdd, low=low)
+        return loop.analyse_settling(corner, tmp_path / "hot_fast.data", stop)
+
+    monkeypatch.setattr(loop, "settling_run", settling_run)
+    loop.run(make_corner(tmp_path, vdd=1.89, temp=125.0, process="ff"))
+    printed = figures(capsys.readouterr().out)
+    assert printed["hot_fast_locked"] == locked
+    assert "static_phase_error_hot_fast_ps" in printed
+    if locked:
+        assert printed["static_phase_error_hot_fast_ps"] == pytest.approx(35.0, abs=0.1)
 
 
 # MODEL AGREEMENT

@@ -1,3 +1,4 @@
+import pathlib
 import subprocess
 
 import pytest
@@ -112,3 +113,119 @@ def test_development_passives_against_the_transistors(tmp_path):
     for res, cap in (("nokit", "low"), ("high", "typical")):
         with pytest.raises(spice.SimulationError):
             spice.development("ff", tmp_path / "bad", res=res, cap=cap)
+
+
+# OPERATING POINT CHECK
+
+CASE = (pathlib.Path(__file__).parent / "cases" / "off_rails.sp").read_text()
+
+
+def plain_corner(tmp_path):
+    return spice.Corner("tt", "tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+@pytest.mark.parametrize("analysis", ["tran 1n 5n", "op", "dc vdd 1.7 1.8 0.1"])
+def test_node_off_the_rails_fails_with_its_name(tmp_path, analysis):
+    deck = CASE.replace("tran 1n 5n", analysis)
+    with pytest.raises(spice.SimulationError, match=r"xpulled\.tap at -3\.[23]"):
+        spice.run(plain_corner(tmp_path), deck, "off_rails")
+
+
+@pytest.mark.parametrize("current", ["0.5m", "-0.2m"])
+def test_nodes_inside_the_rails_pass(tmp_path, current):
+    deck = CASE.replace("ipull tap 0 5m", f"ipull tap 0 {current}").replace(
+        "tran 1n 5n", "op\nlet tap = v(xpulled.tap)\necho \"tap_v = $&tap\"\ntran 1n 5n")
+    figures = spice.run(plain_corner(tmp_path), deck, "in_rails")
+    assert figures["tap_v"] == pytest.approx(1.8 - 1e3 * float(current[:-1]) * 1e-3)
+
+
+def test_margin_is_a_few_hundred_millivolts(tmp_path):
+    near = CASE.replace("ipull tap 0 5m", "ipull tap 0 2.05m")      # 0.25 V below ground
+    spice.run(plain_corner(tmp_path), near, "near")
+    beyond = CASE.replace("ipull tap 0 5m", "ipull tap 0 -0.35m")   # 0.35 V above vdd
+    with pytest.raises(spice.SimulationError, match="xpulled.tap at 2.15"):
+        spice.run(plain_corner(tmp_path), beyond, "beyond")
+
+
+def test_band_code_and_named_numbers_are_not_voltages(tmp_path):
+    deck = CASE.replace("ipull tap 0 5m", "ipull tap 0 0.5m").replace("vcode band_code 0 17", "vcode band_code 0 31\nvf f_mid 0 800")
+    with pytest.raises(spice.SimulationError, match="f_mid at 800"):
+        spice.run(plain_corner(tmp_path), deck, "numbers")
+    spice.run(plain_corner(tmp_path), "* numbers, not voltages: f_*\n" + deck, "numbers")
+
+
+TABLE = ("Initial Transient Solution\n--------------------------\n\nNode                                   Voltage\n"
+         "----                                   -------\nvdd                                        1.8\n"
+         "xtop.xdac.xload_3_off.rb                 {value}\nvdd#branch                        -0.00138\n\n")
+MARKER = "rails check: tran done\n"
+
+
+def test_recorded_log_off_the_rails_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, TABLE.format(value="-2343") + "No. of Data Rows : 9\n" + MARKER + "locked = 1\n")
+    with pytest.raises(spice.SimulationError, match=r"xload_3_off\.rb at -2343"):
+        spice.run(corner(tmp_path), "* deck\n.control\ntran 1n 5n\n.endc\n", "deck")
+
+
+def test_recorded_log_inside_the_rails_passes(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, TABLE.format(value="0.7454") + MARKER + TABLE.format(value="1.81") + MARKER + "locked = 1\n")
+    assert spice.run(corner(tmp_path), "* deck\n.control\ntran 1n 5n\n.endc\n", "deck") == {"locked": 1.0}
+
+
+@pytest.mark.parametrize("output", [
+    MARKER + "locked = 1\n",                                                   # table missing
+    TABLE.format(value="0.7454") + TABLE.format(value="0.7454") + MARKER,     # two tables for one tran
+    TABLE.format(value="0.74.54") + MARKER,                                    # garbled figure
+    TABLE.format(value="") + MARKER,                                           # figure missing
+    TABLE.format(value="nan") + MARKER,
+    TABLE.replace("Node  ", "Nodes ").format(value="0.7") + MARKER,            # header garbled
+    TABLE.format(value="0.7454") + "locked = 1\n",                            # no tran closed it
+])
+def test_recorded_log_missing_or_garbled_fails(monkeypatch, tmp_path, output):
+    fake_ngspice(monkeypatch, output)
+    with pytest.raises(spice.SimulationError):
+        spice.run(corner(tmp_path), "* deck\n.control\ntran 1n 5n\n.endc\n", "deck")
+
+
+def test_op_without_its_points_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "rails check: op done\nlocked = 1\n")
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.run(corner(tmp_path), "* deck\n.control\nop\n.endc\n", "deck")
+
+
+def test_tran_with_uic_fails_before_the_run(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "locked = 1\n")
+    with pytest.raises(spice.SimulationError, match="uic"):
+        spice.run(corner(tmp_path), "* deck\n.control\ntran 1n 5n uic\n.endc\n", "deck")
+
+
+def test_dot_analysis_fails_before_the_run(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "locked = 1\n")
+    with pytest.raises(spice.SimulationError, match="outside the control section"):
+        spice.run(corner(tmp_path), "* deck\n.tran 1n 5n\n.end\n", "deck")
+
+
+@pytest.mark.parametrize("control, operating_points", [
+    ("ac lin 1 1k 1k", 1),
+    ("op\nac lin 1 1k 1k\nac lin 1 1g 1g", 1),
+    ("op\nalter vdd dc = 1.7\nnoise v(a) vdd dec 1 1k 10k", 2),
+    ("op\nalter vdd dc = 1.7\nop\nnoise v(a) vdd dec 1 1k 10k", 2),
+])
+def test_ac_and_noise_get_an_op_of_their_own_circuit(control, operating_points):
+    deck = spice.with_operating_points(f"* deck\n.control\n{control}\n.endc\n", "deck.op.raw")
+    lines = deck.splitlines()
+    assert lines.count("op") == operating_points
+    for index, line in enumerate(lines):
+        if line.split()[:1] in (["ac"], ["noise"]) and index and lines[index - 1].startswith("ac") is False:
+            assert spice.MARKER.format("op") in lines[index - 1]
+
+
+def test_off_the_rails_before_an_ac_fails(tmp_path):
+    deck = CASE.replace("tran 1n 5n", "ac lin 1 1k 1k")
+    with pytest.raises(spice.SimulationError, match=r"xpulled\.tap at -3\.2"):
+        spice.run(plain_corner(tmp_path), deck, "off_rails")
+
+
+def test_ac_after_an_op_of_the_same_circuit_runs(monkeypatch, tmp_path):
+    deck = "* deck\nvdd vdd 0 1.8\nr1 vdd a 1k\nr2 a 0 1k\n.control\nop\nac lin 1 1k 1k\nac lin 1 1g 1g\n.endc\n.end\n"
+    assert spice.run(plain_corner(tmp_path), deck, "ac") == {}
+    assert "write ac.op.raw" in (tmp_path / "ac.sp").read_text()

@@ -33,6 +33,7 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_LOOKS = (30e-9, 50e-9)   # PFD in reset; two feedback edges, as the counter's first cycle is short
 TRANSISTOR_LEAD = 300e-12      # reference early at the first compared edge
 TRANSISTOR_STEP = 25e-12
+SET_BY_IC = ("xtop.vctrl_wells", "xtop.xvco.stage1_p", "xtop.xvco.stage1_n", "xtop.xfilter.zero")
 
 # HOT AND FAST CROSSING
 HOT_FAST_INSIDE = 5e-3         # lock point above the lower comparator's rising trip, so it starts clear
@@ -260,24 +261,79 @@ def analyse_band(data, vdd):
             "oscillates": running}
 
 
+def operating_point(log_path):
+    """Node voltages of the first initial transient solution in a run's log."""
+    solutions = spice.initial_solutions(log_path.read_text())
+    if not solutions:
+        raise ValueError(f"{log_path.name}: no operating point")
+    return solutions[0]
+
+
+def write_hints(path, solution=None, skip=()):
+    """A .nodeset of every node inside the IP from a converged operating point, or no hint."""
+    lines = ["* no operating point hint"]
+    if solution:
+        nodes = [f"v({node})={value:.6g}" for node, value in sorted(solution.items())
+                 if node.startswith("xtop.") and "#" not in node and node not in skip]
+        lines = [("+ " if index else ".nodeset ") + " ".join(nodes[index:index + 6])
+                 for index in range(0, len(nodes), 6)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def band_log(corner, code):
+    return corner.directory / f"loop_bands_{code}.log"
+
+
 def band_rows(corner, trips, first, count):
+    """Each code in a run of its own. A code whose operating point the solver cannot find from
+    nothing runs again from that of the nearest code already solved, because some codes fail at
+    ff. A hint from a code on the other side of a segment boundary can stall the solver, so a
+    code takes one only after failing without it."""
     first = max(0, min(31, first))
     count = max(1, min(count, 32 - first))
-    values = {"v_high": trips["v_high_rise"], "v_mid": trips["v_mid"], "v_low": trips["v_low_fall"],
-              "v_beyond": trips["v_low_fall"] - BEYOND, "first": first, "count": count}
-    for code in range(first, first + count):
-        path = corner.directory / f"band_{code}"
-        if path.exists():
-            path.unlink()
+    codes = list(range(first, first + count))
+    for code in codes:
+        for path in (corner.directory / f"band_{code}", band_log(corner, code)):
+            if path.exists():
+                path.unlink()
     (corner.directory / "bands_top.sp").write_text(bands_top(spice.TOP.read_text()))
-    files = {"bands_top.sp": corner.directory / "bands_top.sp"}
-    spice.run(corner, blocks.fill_deck(DECKS / "loop_bands.sp", corner, values, files), "loop_bands")
+    solved = {int(match.group(1)) for match in (re.fullmatch(r"loop_bands_(\d+)\.log", path.name)
+                                                for path in corner.directory.glob("loop_bands_*.log")) if match}
+    failed = []
+    for code in codes:
+        try:
+            band_run(corner, trips, code)
+            solved.add(code)
+        except spice.SimulationError:
+            failed.append(code)
+    for code in failed:
+        if not solved:
+            raise spice.SimulationError(f"no band run found its operating point among codes {failed}")
+        band_run(corner, trips, code, min(sorted(solved), key=lambda other: abs(code - other)))
+        solved.add(code)
     rows = {}
     for code in range(first, first + count):
         row = analyse_band(measure.read_wrdata(corner.directory / f"band_{code}"), corner.vdd)
         row["code"] = code
         rows[code] = row
     return rows
+
+
+def band_run(corner, trips, code, hint=None):
+    """One code's band run, from the operating point of code hint when given. A failed run's log
+    is kept beside, so that no later run takes its hint from it."""
+    solution = operating_point(band_log(corner, hint)) if hint is not None else None
+    hints = write_hints(corner.directory / f"loop_bands_{code}_hints.sp", solution, SET_BY_IC)
+    values = {"v_high": trips["v_high_rise"], "v_mid": trips["v_mid"], "v_low": trips["v_low_fall"],
+              "v_beyond": trips["v_low_fall"] - BEYOND, "first": code, "count": 1}
+    files = {"bands_top.sp": corner.directory / "bands_top.sp", "hints.sp": hints}
+    try:
+        spice.run(corner, blocks.fill_deck(DECKS / "loop_bands.sp", corner, values, files), f"loop_bands_{code}")
+    except spice.SimulationError:
+        if band_log(corner, code).exists():
+            band_log(corner, code).replace(corner.directory / f"loop_bands_{code}_failed.log")
+        raise
 
 
 def neighbours(band):
@@ -647,7 +703,10 @@ def transistor_run(corner, band, pump_code, v_start, filter_values, top=None, na
                    cycles=TRANSISTOR_CYCLES, lead=TRANSISTOR_LEAD, step=TRANSISTOR_STEP):
     """The whole IP from v_start with a true reference placed lead early on a feedback edge.
     A first short run with the PFD in reset finds that edge."""
-    files = {"punvo_top.sp": top or spice.TOP}
+    # the lock band's run gives every node inside the IP a start; the ring's kick and V_ctrl come from .ic
+    solution = operating_point(band_log(corner, band)) if band_log(corner, band).is_file() else None
+    hints = write_hints(corner.directory / f"{name}_hints.sp", solution, SET_BY_IC)
+    files = {"punvo_top.sp": top or spice.TOP, "hints.sp": hints}
     for look in TRANSISTOR_LOOKS:
         values = transistor_values(band, pump_code, v_start, 1.0, 1.0, look, step)
         deck = blocks.fill_deck(DECKS / "loop_transistor.sp", corner, values, files).replace("transistor.data", f"{name}_look.data")
@@ -874,7 +933,8 @@ def pilot(corner, stop=1e-6):
     trips = blocks.measure_trips(corner)
     preset, codes = tables(corner)
     values = transistor_values(preset, codes[preset], trips["v_mid"], 10e-9, 5e-9, stop, 20e-12)
-    spice.run(corner, blocks.fill_deck(DECKS / "loop_transistor.sp", corner, values, {"punvo_top.sp": spice.TOP})
+    files = {"punvo_top.sp": spice.TOP, "hints.sp": write_hints(corner.directory / "pilot_hints.sp")}
+    spice.run(corner, blocks.fill_deck(DECKS / "loop_transistor.sp", corner, values, files)
               .replace("transistor.data", "pilot.data"), "pilot")
     for line in (corner.directory / "pilot.log").read_text().splitlines():
         if line.strip().startswith(("Total analysis time", "Transient time", "Transient iterations",
