@@ -344,6 +344,75 @@ def test_boundary_figures_empty():
         mismatch.boundary_figures({})
 
 
+# OPERATING POINT HINTS
+
+POINT = {"nbias": 0.776766, "xbias.pmirror": 1.06287, "xdac.pmirror": 0.5899, "vdd": 1.8, "vctrl": 1.545,
+         "xleg16.drive": 1.8, "xdac.leg16_drain": 0.58184, "load_2": 0.76826, "xdac.segment2_off": 0.0,
+         "m.xbias.xmref.msky130_fd_pr__nfet_01v8#body": 0.1}
+RING_TEXT = "* ring\nvcode band_code 0 0\n.control\ntran 1n 10n\n.endc\n.end\n"
+
+
+def write_points(path, points):
+    """An ascii raw file of operating points, as ngspice writes an op."""
+    names = sorted(points[0])
+    lines = ["Title: * ring", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, point in enumerate(points):
+        lines.append(f" {index}\t{point[names[0]]:.9g}")
+        lines += [f"\t{point[name]:.9g}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_nodesets_known():
+    lines = mismatch.nodesets(POINT).splitlines()
+    assert lines == [".nodeset v(nbias)=0.776766", ".nodeset v(xbias.pmirror)=1.06287",
+                     ".nodeset v(xdac.pmirror)=0.5899"]
+
+
+def test_nodesets_not_finite():
+    with pytest.raises(ValueError, match="xbias.pmirror is not finite"):
+        mismatch.nodesets({**POINT, "xbias.pmirror": float("nan")})
+
+
+def test_nodesets_nothing_to_seed():
+    with pytest.raises(ValueError, match="no node to seed"):
+        mismatch.nodesets({"vdd": 1.8, "load_1": 0.7})
+
+
+def fake_hint_run(monkeypatch, points, runs):
+    def run(corner, deck, name, timeout=None):
+        runs[name] = deck
+        write_points(corner.directory / f"{name}.op.raw", points)
+        return {}
+    monkeypatch.setattr(spice, "run", run)
+
+
+def test_hinted_deck(tmp_path, monkeypatch):
+    runs = {}
+    fake_hint_run(monkeypatch, [POINT], runs)
+    deck = mismatch.hinted(make_corner(tmp_path), RING_TEXT)
+    assert "alter vcode dc = 15\nop\n" in runs["mismatch_ring_op"]
+    assert "tran" not in runs["mismatch_ring_op"]
+    head, control = deck.split(".control")
+    assert ".nodeset v(nbias)=0.776766" in head and ".nodeset v(xdac.pmirror)=0.5899" in head
+    assert "load_2" not in head and "leg16" not in head and "v(vdd)" not in head
+    assert "tran 1n 10n" in control
+
+
+def test_hinted_two_points(tmp_path, monkeypatch):
+    fake_hint_run(monkeypatch, [POINT, POINT], {})
+    with pytest.raises(ValueError, match="no single operating point"):
+        mismatch.hinted(make_corner(tmp_path), RING_TEXT)
+
+
+def test_hinted_no_control(tmp_path, monkeypatch):
+    fake_hint_run(monkeypatch, [POINT], {})
+    with pytest.raises(ValueError, match="no single control section"):
+        mismatch.hinted(make_corner(tmp_path), "* ring\nvcode band_code 0 0\n.end\n")
+
+
 # WHOLE SAMPLE
 
 TABLE = {7: (500e6, 550e6, 600e6), 8: (520e6, 570e6, 620e6), 15: (640e6, 700e6, 760e6),
@@ -353,6 +422,9 @@ TABLE = {7: (500e6, 550e6, 600e6), 8: (520e6, 570e6, 620e6), 15: (640e6, 700e6, 
 def fake_spice(monkeypatch, corner, table, drop=None, nodes=None):
     """spice.run that writes the window and ring files of a sample with the given band table."""
     def run(corner, deck, name, timeout=None):
+        if name == "mismatch_ring_op":
+            write_points(corner.directory / f"{name}.op.raw", [POINT])
+            return {}
         if name == "mismatch":
             data = waves(corner, 1e-3, -1e-3)
             np.savetxt(corner.directory / "mismatch.data",
@@ -373,7 +445,7 @@ def fake_spice(monkeypatch, corner, table, drop=None, nodes=None):
 
 def test_run_figures(tmp_path, monkeypatch, capsys):
     corner = make_corner(tmp_path)
-    monkeypatch.setattr(mismatch, "ring_deck", lambda corner, window, boundaries=mismatch.BOUNDARIES: "")
+    monkeypatch.setattr(mismatch, "ring_deck", lambda corner, window, boundaries=mismatch.BOUNDARIES: RING_TEXT)
     fake_spice(monkeypatch, corner, TABLE)
     figures = mismatch.run(corner)
     assert figures["offset_high_mv"] == pytest.approx(1.0, abs=0.02)
@@ -391,7 +463,7 @@ def test_run_figures(tmp_path, monkeypatch, capsys):
 
 def test_run_falling_step(tmp_path, monkeypatch):
     corner = make_corner(tmp_path)
-    monkeypatch.setattr(mismatch, "ring_deck", lambda corner, window, boundaries=mismatch.BOUNDARIES: "")
+    monkeypatch.setattr(mismatch, "ring_deck", lambda corner, window, boundaries=mismatch.BOUNDARIES: RING_TEXT)
     table = dict(TABLE)
     table[16] = (650e6, 690e6, 800e6)
     fake_spice(monkeypatch, corner, table)
@@ -403,7 +475,7 @@ def test_run_falling_step(tmp_path, monkeypatch):
 
 def test_run_period_missing(tmp_path, monkeypatch):
     corner = make_corner(tmp_path)
-    monkeypatch.setattr(mismatch, "ring_deck", lambda corner, window, boundaries=mismatch.BOUNDARIES: "")
+    monkeypatch.setattr(mismatch, "ring_deck", lambda corner, window, boundaries=mismatch.BOUNDARIES: RING_TEXT)
     fake_spice(monkeypatch, corner, TABLE, drop=15)
     with pytest.raises(ValueError, match="no period printed for code 15"):
         mismatch.run(corner)
@@ -411,7 +483,7 @@ def test_run_period_missing(tmp_path, monkeypatch):
 
 def test_run_off_the_rails(tmp_path, monkeypatch):
     corner = make_corner(tmp_path)
-    monkeypatch.setattr(mismatch, "ring_deck", lambda corner, window, boundaries=mismatch.BOUNDARIES: "")
+    monkeypatch.setattr(mismatch, "ring_deck", lambda corner, window, boundaries=mismatch.BOUNDARIES: RING_TEXT)
     fake_spice(monkeypatch, corner, TABLE, nodes={7: {"load_1": -1.43}})
     with pytest.raises(ValueError, match="code 7: operating point puts load_1 at -1.43 V"):
         mismatch.run(corner)

@@ -1,5 +1,6 @@
 """Mismatch sample: window comparator offsets, pump up/down matching, and the ring at its load segment boundaries."""
 
+import fnmatch
 import re
 
 import numpy as np
@@ -34,6 +35,12 @@ STEPS_PER_CYCLE = 50
 RING_COLUMNS = 9               # time, stage1_p, stage1_n, stage2_p, stage2_n, outp, outn, clock, vctrl
 RAIL_MARGIN = 0.1              # volts beyond a rail that no node of an operating point may reach
 CONTROL_NODES = {"band_code"}  # bench node that carries the band code in volts
+HINT_CODE = 15                 # code whose operating point seeds every code's solve
+# Nodes left to the solver: those that the bench's sources drive, and those that move with the band
+# code (leg drains and load segment lines), because a hint there from another code sent the solve
+# back to gmin stepping.
+UNHINTED = ("vdd", "pd", "vmid", "vctrl", "band_code", "bias_fast_in", "leg*", "xleg*", "load_*",
+            "xdac.leg*", "xdac.load_*", "xdac.segment*")
 
 # WINDOW AND PUMP
 
@@ -223,25 +230,51 @@ def check_rails(points, codes, vdd):
                 raise ValueError(f"code {code}: operating point puts {node} at {value:g} V, off the rails")
 
 
+def nodesets(point):
+    """.nodeset lines for the nodes of an operating point that a hint can serve at every code."""
+    lines = []
+    for node, value in sorted(point.items()):
+        if "#" in node or any(fnmatch.fnmatchcase(node, pattern) for pattern in UNHINTED):
+            continue
+        if not np.isfinite(value):
+            raise ValueError(f"operating point of {node} is not finite")
+        lines.append(f".nodeset v({node})={value:.6g}")
+    if not lines:
+        raise ValueError("operating point has no node to seed")
+    return "\n".join(lines)
+
+
+def hinted(corner, text, code=HINT_CODE):
+    """The ring deck with .nodeset lines from its own operating point at one code, solved in a run of
+    the same circuit so that it carries the same mismatch draw. Without them every code's solve fell
+    back to gmin stepping from zero, about 3 s a code."""
+    if text.count("\n.control\n") != 1:
+        raise ValueError("ring deck has no single control section")
+    head, control = text.split("\n.control\n")
+    deck = f"{head}\n.control\nset num_threads=1\nalter vcode dc = {code}\nop\n.endc\n.end\n"
+    points_path = corner.directory / "mismatch_ring_op.op.raw"
+    spice.run(corner, deck, "mismatch_ring_op")
+    plots = spice.raw_points(points_path)
+    if len(plots) != 1 or len(plots[0]) != 1:
+        raise ValueError(f"{points_path.name} holds no single operating point")
+    return f"{head}\n{nodesets(plots[0][0])}\n.control\n{control}"
+
+
 def ring_table(corner, window, boundaries=BOUNDARIES):
     """Per code: f_high_v (V_H), f_mid, f_low_v (V_L) in Hz and oscillates."""
     for name in blocks.BAND_LEVELS:
         if name not in window:
             raise KeyError(f"window has no {name}")
     codes = ring_codes(boundaries)
-    for code in codes:
-        path = corner.directory / f"ring{code}"
-        if path.exists():
-            path.unlink()
-    printed = spice.run(corner, ring_deck(corner, window, boundaries), "mismatch_ring")
+    paths = [blocks.fresh_data(corner, f"ring{code}") for code in codes]
+    printed = spice.run(corner, hinted(corner, ring_deck(corner, window, boundaries)), "mismatch_ring")
     check_rails(operating_points((corner.directory / "mismatch_ring.log").read_text()), codes, corner.vdd)
+    missing = [code for code in codes if f"per_{code}" not in printed]
+    if missing:
+        raise ValueError(f"no period printed for code {', '.join(map(str, missing))}")
     table = []
-    for code in codes:
-        key = f"per_{code}"
-        if key not in printed:
-            raise ValueError(f"no period printed for code {code}")
-        data = measure.read_wrdata(corner.directory / f"ring{code}")
-        frequencies, running = ring_levels(data, printed[key], window, corner.vdd)
+    for code, path in zip(codes, paths):
+        frequencies, running = ring_levels(measure.read_wrdata(path), printed[f"per_{code}"], window, corner.vdd)
         table.append({"code": code, **frequencies, "oscillates": running})
     return table
 
