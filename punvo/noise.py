@@ -364,15 +364,17 @@ def plot(path, frequencies, phase_densities, title, parts=()):
     # the linear loop model holds well below the reference frequency
     frequencies = np.asarray(frequencies, dtype=float)
     shown = frequencies <= 100e6
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=80)
+    figure, axes = plt.subplots(figsize=(7.6, 4.0), dpi=80)
     total = np.zeros(np.count_nonzero(shown))
-    for name, density in phase_densities.items():
+    colours = plt.get_cmap("tab20").colors
+    for index, (name, density) in enumerate(phase_densities.items()):
         density = np.asarray(density, dtype=float)[shown]
+        colour = colours[index % len(colours)]
         if name in parts:
-            axes.semilogx(frequencies[shown], 10 * np.log10(density / 2), "--", label=name)
+            axes.semilogx(frequencies[shown], 10 * np.log10(density / 2), "--", color=colour, label=name)
             continue
         total = total + density
-        axes.semilogx(frequencies[shown], 10 * np.log10(density / 2), label=name)
+        axes.semilogx(frequencies[shown], 10 * np.log10(density / 2), color=colour, label=name)
     level = 10 * np.log10(total / 2)
     axes.semilogx(frequencies[shown], level, "k", linewidth=2, label="total")
     axes.set_ylim(level.min() - 50, level.max() + 10)
@@ -381,7 +383,7 @@ def plot(path, frequencies, phase_densities, title, parts=()):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

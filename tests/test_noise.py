@@ -421,10 +421,10 @@ def test_kicks_that_miss_part_of_the_cycle_fail():
 
 def test_every_printed_figure_from_known_inputs():
     frequencies = np.logspace(3, 9, 31)
-    levels = {"ring": 1e-13, "bias": 4e-13, "vload": 2e-13, "pump": 3e-14, "vtoi": 1e-15, "resistor": 5e-14}
+    levels = {"ring": 1e-13, "bias": 4e-13, "vload": 2e-13, "vload_filter": 0.5e-13, "tailbias_filter": 0.7e-13,
+              "segment_1": 0.2e-13, "segment_2": 0.3e-13, "pump": 3e-14, "vtoi": 1e-15, "resistor": 5e-14}
     densities = {name: np.full(31, level) for name, level in levels.items()}
     densities["bias_filter"] = np.full(31, 1e-13)      # a part of the bias line, not added again
-    densities["vload_filter"] = np.full(31, 0.5e-13)   # a part of the vload line
     grid = np.arange(16) / 16
     ring = {"frequency": 801e6, "df_dv_tailbias": -3.2e9, "df_dv_load": -2.4e9,
             "sensitivity": {"output": {"per_charge": np.full(16, 2e3)},
@@ -448,7 +448,7 @@ def test_every_printed_figure_from_known_inputs():
         "phase_noise_1mhz_dbc": 10 * math.log10(sum(levels.values()) / 2),
         "jitter_rms_ps": math.sqrt(sum(levels.values()) * width) / (2 * math.pi * F0) * 1e12,
     }
-    for name, level in dict(levels, bias_filter=1e-13, vload_filter=0.5e-13).items():
+    for name, level in dict(levels, bias_filter=1e-13).items():
         expected[f"jitter_{name}_ps"] = math.sqrt(level * width) / (2 * math.pi * F0) * 1e12
     assert set(figures) == set(expected)
     for name, value in expected.items():
@@ -459,6 +459,45 @@ def test_a_missing_source_fails():
     frequencies = np.logspace(3, 9, 31)
     with pytest.raises(ValueError, match="no density"):
         bench.summarise(frequencies, {"ring": np.ones(31)}, {}, {}, {}, LOOP)
+
+
+def source_levels():
+    return {name: np.full(31, 1e-13) for name in bench.SOURCES + bench.PARTS}
+
+
+def test_a_segment_line_moves_the_total():
+    quiet = source_levels()
+    loud = dict(quiet, segment_2=np.full(31, 8e-13))
+    assert bench.sources_of(quiet) == list(bench.SOURCES)
+    assert bench.sources_of(loud) == list(bench.SOURCES) + ["segment_2"]
+    assert "bias_filter" not in bench.sources_of(loud)
+
+
+def test_a_line_of_no_source_fails():
+    with pytest.raises(ValueError, match="no line"):
+        bench.sources_of(dict(source_levels(), segment_12=np.ones(31)))
+    with pytest.raises(ValueError, match="no line"):
+        bench.sources_of(dict(source_levels(), load=np.ones(31)))
+
+
+@pytest.mark.parametrize("band,segments", [(0, []), (7, []), (8, [1]), (15, [1]), (16, [1, 2]), (23, [1, 2]),
+                                           (24, [1, 2, 3]), (31, [1, 2, 3])])
+def test_enabled_segments_follow_the_legs(band, segments):
+    assert bench.enabled_segments(band, 3) == segments
+
+
+def test_enabled_segments_of_a_wrong_band_fail():
+    with pytest.raises(ValueError):
+        bench.enabled_segments(32, 3)
+    with pytest.raises(ValueError):
+        bench.enabled_segments(-1, 3)
+
+
+def test_body_roles():
+    assert bench.body_role("xdac.xvload_r") == "vload_filter"
+    assert bench.body_role("xdac.xtail_r") == "tailbias_filter"
+    assert bench.body_role("xnbias_filter.xfilter_r1") == "bias_filter"
+    assert bench.body_role("xdac.xload_1_body") == "vload_body"
 
 
 def test_bias_filter_bodies_are_found_below_the_top():
@@ -526,7 +565,7 @@ def test_bench_buffers_stay_out_of_the_bias_line(tmp_path):
 
 
 def test_restored_resistor_bodies_count_in_the_bias_line_and_their_own(tmp_path):
-    names = "frequency frequency onoise.m.xreplica.xamp.m onoise.rthermal_0 onoise.m.xbias.xmref.m onoise_spectrum"
+    names = "frequency frequency onoise.m.xreplica.xamp.m onoise.rthermal_bias_filter_0 onoise.m.xbias.xmref.m onoise_spectrum"
     rows = [[f, f, 2e-3, 3e-3, 4e-3, math.sqrt(4e-6 + 9e-6 + 16e-6)] for f in (1e3, 1e6, 1e9)]
     write_table(tmp_path / "bias_0_frequency.data", rows, names)
     for name in ("tailbias", "vload", "nbias"):
@@ -538,19 +577,40 @@ def test_restored_resistor_bodies_count_in_the_bias_line_and_their_own(tmp_path)
 
 
 def test_vload_line_takes_the_dac_devices_on_vload_and_the_lines(tmp_path):
-    names = ("frequency frequency onoise.m.xreplica.xamp.m onoise.m.xdac.xload_1_hold_n1.m onoise.rthermal_vload_3 "
-             "onoise.rthermal_1 onoise.m.xdac.xmirror_diode.m onoise_spectrum")
-    parts = [1e-3, 2e-3, 3e-3, 4e-3, 5e-3]
+    names = ("frequency frequency onoise.m.xreplica.xamp.m onoise.m.xdac.xload_1_hold_n1.m "
+             "onoise.rthermal_vload_filter_3 onoise.rthermal_bias_filter_1 onoise.m.xdac.xmirror_diode.m "
+             "onoise.rthermal_tailbias_filter_2 onoise_spectrum")
+    parts = [1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3]
     rows = [[f, f] + parts + [math.sqrt(sum(part ** 2 for part in parts))] for f in (1e3, 1e6, 1e9)]
     write_table(tmp_path / "bias_0_frequency.data", rows, names)
     for name in ("tailbias", "vload", "nbias"):
         write_table(tmp_path / f"bias_{name}.data", [[f, f, 1.0, 1e-7] for f in (1e3, 1e6, 1e9)],
                     "frequency frequency inoise_spectrum onoise_spectrum")
     _, result, _ = bench.bias_densities(tmp_path, 1)
-    assert result["vload"] == pytest.approx(np.full(3, 1e6 + 4e6 + 9e6))
+    # each ring filter resistor is a line of its own, apart from vload and bias
+    assert result["vload"] == pytest.approx(np.full(3, 1e6 + 4e6))
     assert result["vload_filter"] == pytest.approx(np.full(3, 9e6))
+    assert result["tailbias_filter"] == pytest.approx(np.full(3, 36e6))
     assert result["bias"] == pytest.approx(np.full(3, 16e6 + 25e6))
     assert result["bias_filter"] == pytest.approx(np.full(3, 16e6))
+
+
+def test_each_enabled_segment_resistor_is_a_line(tmp_path):
+    names = ("frequency frequency onoise.m.xreplica.xamp.m onoise_r.xdac.xload_1_on.rbody "
+             "onoise_r.xdac.xload_2_on.rbody onoise_r.xdac.xload_3_on.rbody onoise.m.xdac.xload_2_hold_n1.m "
+             "onoise_spectrum")
+    parts = [1e-3, 2e-3, 3e-3, 4e-3, 5e-3]
+    rows = [[f, f] + parts + [math.sqrt(sum(part ** 2 for part in parts))] for f in (1e3, 1e6, 1e9)]
+    write_table(tmp_path / "bias_0_frequency.data", rows, names)
+    for name in ("tailbias", "vload", "nbias"):
+        write_table(tmp_path / f"bias_{name}.data", [[f, f, 1.0, 1e-7] for f in (1e3, 1e6, 1e9)],
+                    "frequency frequency inoise_spectrum onoise_spectrum")
+    _, result, _ = bench.bias_densities(tmp_path, 1, [1, 2])
+    assert result["segment_1"] == pytest.approx(np.full(3, 4e6))
+    assert result["segment_2"] == pytest.approx(np.full(3, 9e6))
+    assert "segment_3" not in result
+    # a disabled line's resistor stays in the vload line
+    assert result["vload"] == pytest.approx(np.full(3, 1e6 + 16e6 + 25e6))
 
 
 def test_plot_writes_a_png(tmp_path):

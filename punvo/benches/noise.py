@@ -43,6 +43,10 @@ BODILESS = "sky130_fd_pr__res_xhigh_po"
 # devices of the tail DAC on the ring's vload and its segment lines: the ring filter of vload,
 # the lines' switches and resistors; the rest of the DAC sets the tail bias
 VLOAD_SIDE = ("xdac.xvload", "xdac.xload_", "xdac.xsegment")
+# the ring's filter resistors, each a line of the budget
+RING_FILTERS = {"xdac.xvload_r": "vload_filter", "xdac.xtail_r": "tailbias_filter"}
+SEGMENT_LEG = 8                 # segment k is enabled by leg 8k
+SEGMENT_RESISTOR = "xdac.xload_{}_on"
 
 # top-level instances that the ring transient leaves out, with sources on vmid and vctrl
 LOOP_SIDE = {"xvtoi", "xwindow", "xpfd", "xpump", "xfilter", "xcounter"}
@@ -189,6 +193,21 @@ def bodiless_resistors(netlist_text, top_text, exclude):
 def vload_side(path):
     """True for a device of the tail DAC that sets the ring's vload or a segment line."""
     return any(f".{prefix}" in f".{path}" for prefix in VLOAD_SIDE)
+
+
+def body_role(path):
+    """Budget line of a restored resistor body: a ring filter's own, vload_body on the vload
+    side, and bias_filter for the rest (the nbias filter)."""
+    if path in RING_FILTERS:
+        return RING_FILTERS[path]
+    return "vload_body" if vload_side(path) else "bias_filter"
+
+
+def enabled_segments(band, count):
+    """Segment lines whose enabling leg is high at the band."""
+    if not 0 <= band < 32:
+        raise ValueError(f"band {band} is not 0 to 31")
+    return [segment for segment in range(1, count + 1) if band >= SEGMENT_LEG * segment]
 
 
 def fill(template, values):
@@ -442,7 +461,7 @@ def bias_deck(corner, band, v_ctrl, v_mid, nodes, top_text, holds, sensitivities
             sweeps += [f"let resistance_{copy} = 0.1/abs(i(vcopy_{copy}))",
                        f"let conductance_{copy} = 1/resistance_{copy}"]
         copy = sizes.index((width, length))
-        name = f"{'vload_' if vload_side(path) else ''}{index}"
+        name = f"{body_role(path)}_{index}"
         thermal += [f"rthermal_{name} thermal_{name} 0 1e5 $ {path}",
                     f"gthermal_{name} {first} {second} thermal_{name} 0 1e-5"]
         sweeps += [f"alter rthermal_{name} = $&resistance_{copy}",
@@ -510,27 +529,38 @@ def ring_amplitudes(directory):
     return frequencies, result
 
 
-def bias_densities(directory, count):
-    """Frequency noise (Hz^2/Hz), averaged over the held phases, of the vload line (the
-    replica, the tail DAC's devices on vload and the segment lines, their restored resistor
-    bodies among them as vload_filter) and of the bias line (every other device of the IP,
-    with its restored resistor bodies as bias_filter), and the first hold's node noise (V^2/Hz)."""
+def bias_groups(segments):
+    """Device groups of the bias run, in the order in which they claim a device. The kit
+    buffers that drive the band bits belong to the bench."""
+    groups = {name: f"rthermal_{name}_" for name in list(RING_FILTERS.values()) + ["bias_filter"]}
+    groups.update({f"segment_{segment}": f".{SEGMENT_RESISTOR.format(segment)}." for segment in segments})
+    groups["bench"] = ".xbuffer"
+    groups["vload"] = (".xreplica.", "rthermal_vload_body_") + tuple(f".{prefix}" for prefix in VLOAD_SIDE)
+    return groups
+
+
+def bias_densities(directory, count, segments=()):
+    """Frequency noise (Hz^2/Hz), averaged over the held phases, of each line of the bias run
+    and the first hold's node noise (V^2/Hz). The lines are the ring's filter resistors
+    (vload_filter, tailbias_filter), each enabled segment line's resistor (segment_K), the
+    vload line (the replica and the tail DAC's other devices on vload and the segment lines)
+    and the bias line (every other device of the IP, with the nbias filter's resistor bodies
+    also printed alone as bias_filter)."""
     frequencies = None
-    result = {"bias": [], "bias_filter": [], "vload": [], "vload_filter": []}
+    lines = ["bias", "bias_filter", "vload"] + list(RING_FILTERS.values()) + [f"segment_{k}" for k in segments]
+    result = {name: [] for name in lines}
     for index in range(count):
         path = directory / f"bias_{index}_frequency.data"
         table = noise.read_table(path)
         if frequencies is None:
             frequencies = table["frequency"]
         same_sweep(frequencies, table["frequency"], path)
-        # the kit buffers that drive the band bits belong to the bench
-        groups = noise.device_groups(table, {
-            "vload_filter": "rthermal_vload_", "bias_filter": "rthermal_", "bench": ".xbuffer",
-            "vload": (".xreplica.",) + tuple(f".{prefix}" for prefix in VLOAD_SIDE)})
-        result["bias"].append((groups["other"] + groups["bias_filter"]) * 1e12)
-        result["bias_filter"].append(groups["bias_filter"] * 1e12)
-        result["vload"].append((groups["vload"] + groups["vload_filter"]) * 1e12)
-        result["vload_filter"].append(groups["vload_filter"] * 1e12)
+        groups = noise.device_groups(table, bias_groups(segments))
+        for name in lines:
+            if name == "bias":
+                result[name].append((groups["other"] + groups["bias_filter"]) * 1e12)
+            else:
+                result[name].append(groups[name] * 1e12)
     result = {name: np.mean(rows, axis=0) for name, rows in result.items()}
     nodes = {}
     for name in ("tailbias", "vload", "nbias"):
@@ -634,7 +664,8 @@ def budget(corner, band, v_ctrl, kv, trips, pump_code, top_text=None):
     sensitivities = (ring["df_dv_tailbias"], ring["df_dv_loads"])
     spice.run(corner, bias_deck(corner, band, v_ctrl, trips["v_mid"], nodes, top_text, holds, sensitivities),
               "noise_bias")
-    bias_frequencies, bias, node_noise = bias_densities(directory, len(holds))
+    segments = enabled_segments(band, sum(1 for port, _, _ in nodes["loads"] if port != "vload"))
+    bias_frequencies, bias, node_noise = bias_densities(directory, len(holds), segments)
     same_sweep(frequencies, bias_frequencies, "bias run")
     pump_figures = spice.run(corner, vctrl_deck(corner, v_ctrl, trips["v_mid"], top_text, pump_code), "noise_vctrl")
     icp = pump_current(pump_figures)
@@ -649,7 +680,7 @@ def budget(corner, band, v_ctrl, kv, trips, pump_code, top_text=None):
     densities = noise.combine(
         frequencies, loop, TARGET,
         ring_rates={"ring": rate},
-        frequency_noise={name: bias[name] for name in ("bias", "bias_filter", "vload", "vload_filter")},
+        frequency_noise=bias,
         vctrl_currents={"pump": noise.gated_density(frequencies, groups["pump"], duty, REFERENCE),
                         "vtoi": noise.gated_density(frequencies, groups["vtoi"], duty, REFERENCE),
                         "resistor": groups["resistor"]})
@@ -678,16 +709,25 @@ def budget(corner, band, v_ctrl, kv, trips, pump_code, top_text=None):
     return figures
 
 
-SOURCES = ("ring", "bias", "vload", "pump", "vtoi", "resistor")
-PARTS = ("bias_filter", "vload_filter")     # inside a source's line, printed on its own
+SOURCES = ("ring", "bias", "vload", "vload_filter", "tailbias_filter", "pump", "vtoi", "resistor")
+PARTS = ("bias_filter",)        # inside a source's line, printed on its own
+
+
+def sources_of(densities):
+    """The lines that add up to the total: SOURCES and every segment line present."""
+    missing = [name for name in SOURCES + PARTS if name not in densities]
+    if missing:
+        raise ValueError(f"no density for {missing}")
+    unknown = [name for name in densities if name not in SOURCES + PARTS and not re.fullmatch(r"segment_\d", name)]
+    if unknown:
+        raise ValueError(f"densities {unknown} belong to no line")
+    return [name for name in densities if name not in PARTS]
 
 
 def summarise(frequencies, densities, ring, node_noise, lock, loop):
     """The printed figures, in print units."""
-    missing = [name for name in SOURCES + PARTS if name not in densities]
-    if missing:
-        raise ValueError(f"no density for {missing}")
-    total = sum(densities[name] for name in SOURCES)
+    sources = sources_of(densities)
+    total = sum(densities[name] for name in sources)
     figures_loop = loop_linear_figures(loop)
     output, tail = ring["sensitivity"]["output"]["per_charge"], ring["sensitivity"]["tail"]["per_charge"]
     figures = {
@@ -707,7 +747,7 @@ def summarise(frequencies, densities, ring, node_noise, lock, loop):
         for offset in (10e3, 1e6):
             figures[f"{name}_noise_nv_{offset / 1e3:g}khz"] = math.sqrt(_at(frequencies, node_noise[name], offset)) * 1e9
     figures["phase_noise_1mhz_dbc"] = 10 * math.log10(_at(frequencies, total, 1e6) / 2)
-    for name in SOURCES + PARTS:
+    for name in sources + list(PARTS):
         if np.all(densities[name] == 0):
             figures[f"jitter_{name}_ps"] = 0.0
             continue
