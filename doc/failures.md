@@ -54,6 +54,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - Comparator offsets reached ±15 mV at 3 sigma over 20 samples. Four times the input pair and load area brings them within ±8 mV, at twice the delay (130 and 204 ns with 20 mV of overdrive at ss and -40 °C).
 - The nbias filter's switch-over from helper to bypass was an RC ramp into an inverter whose trip follows vdd - |Vth,p|. At ss, 1.71 V, -40 °C it tripped 0.3 µs early and the start-up row read 11.38 %. Two ramps charged by an eighth of the reference current and tripped at nbias now time it.
 - With the unary DAC's 2.3 times larger gate load on the filtered node, the first trip fired before the helper had finished at ff, 125 °C (5.09 %), and a change of the control logic to hvt had moved that corner from 0.02 % to a fail. A helper alone also ended -1.5 to +3.8 mV off nbias, which the reference took about 0.9 µs to remove through 32 pF. Ten copies of the beta multiplier's core now share nbias from the first trip to the end of the first BIAS. The new cell made the vco bench some 70 to 80 % slower to simulate than the earlier one (codes 6 to 9 at tt, development runs side by side), most of it from the cell's other devices. Four copies saved about 7 % of that and held the start-up row, but in a CI run the loop bench's band deck at ff then fell back to a transient operating point in two of three bands, which the run wrapper fails, so the booster keeps ten copies.
+- Merging the booster's ten copies into one wide device each (w = 20, nf = 10 for ten w = 2) put the start-up row at 2.07 to 3.37 % at ss and ff, both temperatures, while tt stayed at 0.05 %. The kit's corner threshold shift depends on each instance's total width, so a wide copy no longer matches the reference's w = 2 core away from tt. The copies stay ten instances of the core's own sizes (development runs, not committed).
 - Cascode gates of the helper on its own output gave it a zero-current state, and the ring drew nothing at ss, -40 °C. The cascode gates are on nbias.
 - With pd and bias_fast high the helper was on, its mirror leaked into the filtered node at ff, 125 °C and the DAC drew 1066 µA in pd. pd now holds the helper off.
 - A helper copy at l = 4, w = 80 kicked nbias with its gate charge when it stopped (3.3 % at ss, -40 °C). It stays at l = 2.
@@ -89,6 +90,9 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - ngspice's fallback to a transient operating point prints no error, and the wrapper dropped a failed stepping whenever any later stepping completed, including one of the next analysis. A line that names a transient operating point now fails the run.
 - When the well bench took vmid from a window instance, the window's input hung on the same V_ctrl source, and its current read as well current (78.2 nA at ff, 1.89 V, 125 °C against about 65 nA, development run). The window now reads its own copy of V_ctrl.
 - The mismatch bench's ring deck at seed 3 on the binary DAC converged with a segment line's res_xhigh_po body at -2345 V, which left the ring stopped. Every code's operating point must now lie within 0.1 V of the rails.
+
+- Every code of the vco and mismatch decks solved its operating point from nothing, and each fell back to gmin stepping (427 to 1860 Newton iterations a code at tt, development runs). The bistable bias core and the code-dependent DAC nodes cause it, not the nbias filter. The mismatch ring deck now takes .nodeset lines from one operating point of its own circuit at code 15, leaving out the nodes the bench drives, the leg drains and the segment lines, and its codes need 22 to 23 iterations. The same hints in the vco deck saved only 5 to 6 % and moved band frequencies by up to 0.22 %, because the operating point converges only to reltol on vload and ring_vload holds that value through the run, so the vco deck keeps its own solve.
+- KLU in the ring decks stopped a mismatch sample on a time step too small at the bias degeneration resistor, and ngspice's device bypass moved ring frequencies 0.3 to 0.5 %. Neither is used.
 
 ## Loop
 
