@@ -18,7 +18,6 @@
 * The ring has its own source so that its supply current can be read alone.
 vsupply vdd 0 {vdd}
 vsupply_ring vdd_ring 0 {vdd}
-vmid vmid 0 {vdd*(1 - 0.195/1.8)}
 vctrl vctrl 0 {vdd*(1 - 0.195/1.8)}
 
 * CONTROLS
@@ -76,6 +75,11 @@ xdac leg1 leg2 leg3 leg4 leg5 leg6 leg7 leg8 leg9 leg10 leg11 leg12 leg13 leg14 
 + leg17 leg18 leg19 leg20 leg21 leg22 leg23 leg24 leg25 leg26 leg27 leg28 leg29 leg30 leg31
 + bias_fast nbias_filtered vload ring_vload tailbias ring_tailbias load_1 load_2 load_3 vdd 0 punvo_tail_dac
 xreplica pd tailbias load_1 load_2 load_3 nbias vmid vload vdd 0 punvo_replica
+* The window's ladder gives vmid, as in the top level.
+xwindow vctrl pd nbias vmid comp_hi comp_lo vdd 0 punvo_window
+xhigh_load comp_hi 0 0 vdd vdd high_load sky130_fd_sc_hd__inv_1
+xlow_load comp_lo 0 0 vdd vdd low_load sky130_fd_sc_hd__inv_1
+cwire_vmid vmid 0 15f
 xvco vctrl ring_tailbias load_1 load_2 load_3 ring_vload outp outn vdd_ring 0 punvo_vco
 cwire_nbias nbias 0 20f
 cwire_vload vload 0 5f

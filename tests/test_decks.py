@@ -4,6 +4,7 @@ import re
 import pytest
 
 from punvo import blocks, spice
+from punvo.benches import startup
 
 TEMPERATURES = [-40.0, 125.0]
 WINDOW = {"v_high_rise": 1.665, "v_high_fall": 1.655, "v_low_fall": 1.555, "v_low_rise": 1.565, "v_mid": 1.605}
@@ -248,13 +249,15 @@ def test_driven_nets_of_the_top():
     assert "vctrl" not in by_name and "vdd" not in by_name
 
 
-@pytest.mark.parametrize("builder", ["well", "vco"])
+@pytest.mark.parametrize("builder", ["well", "vco", "startup"])
 def test_bias_nodes_driven_by_cells(tmp_path, builder):
     corner = spice.development("ff", tmp_path, temp=125)
     if builder == "well":
         deck = blocks.well_deck(corner, WINDOW["v_low_fall"] - blocks.WELL_BEYOND)
-    else:
+    elif builder == "vco":
         deck = blocks.band_deck(corner, WINDOW)
+    else:
+        deck = startup.deck(corner)
     assert ideal_drivers(deck) == []
     assert "punvo_bias" in blocks.instantiated(deck)
 
