@@ -13,6 +13,11 @@
 .param enable=45n
 .csparam stop=260n
 .csparam step=25p
+.csparam look=0
+.csparam look_longer=0
+.csparam lead=300p
+.csparam cycles=10
+.csparam supply={vdd}
 .options method=trap
 
 * SUPPLY
@@ -43,9 +48,10 @@ xbuffer_nsel0 nsel0_set 0 0 vbench vbench nsel0 sky130_fd_sc_hd__buf_2
 xbuffer_nsel1 nsel1_set 0 0 vbench vbench nsel1 sky130_fd_sc_hd__buf_2
 
 * BIAS FILTER
-* bias_fast is high for the operating point and falls at once, because with the bypass open the
-* solver has no good path to the 10 MOhm filter node and can leave it astray.
-vbias_fast bias_fast_set 0 pwl(0 {vdd} 100p {vdd} 300p 0)
+* bias_fast stays low, as in lock. The operating point starts from the lock band's own (hints.sp),
+* because at ff and V_mid every stepping failed from nothing, and with bias_fast high even from the
+* hints, at the 10 MOhm filter node.
+vbias_fast bias_fast_set 0 0
 xbuffer_bias_fast bias_fast_set 0 0 vbench vbench bias_fast sky130_fd_sc_hd__buf_2
 
 vcode band_code 0 {band}
@@ -107,7 +113,43 @@ cload clk_out 0 50f
 set num_threads=1
 option numdgt=12
 
+* LOOK AND PLACE THE REFERENCE
+* With look set, the run pauses with the PFD in reset, finds the second feedback edge, places the
+* reference a period after it, lead early, and goes on for the compared cycles. The counter's first
+* cycle is short, so one edge is not enough and the run looks on to look_longer. Comparisons are
+* written gt and lt, because the control shell reads > and < as redirection.
+if $&look gt 0
+  stop when time gt $&look
+end
 tran $&step $&stop 0 $&step
+if $&look gt 0
+  let half = $&supply/2
+  let above = v(fb_clk) gt half
+  let points = length(above)
+  let look_edges = mean(above[1,points-1] gt above[0,points-2])*(points - 1)
+  if look_edges lt 2
+    delete all
+    stop when time gt $&look_longer
+    resume
+    let above = v(fb_clk) gt half
+    let points = length(above)
+    let look_edges = mean(above[1,points-1] gt above[0,points-2])*(points - 1)
+  end
+  echo "look_edges = $&look_edges"
+  if look_edges ge 2
+    meas tran look_last when v(fb_clk)=$&half rise=last
+    let placed = look_last + 20n - $&lead
+    let released = placed - 5n
+    let reference_start = placed - 100p
+    let final = placed + ($&cycles + 0.5)*20n
+    echo "first_edge_s = $&placed"
+    alter @vreference[pulse] = [ 0 $&supply $&reference_start 200p 200p 9.8n 20n ]
+    alter @vpfd_en_set[pulse] = [ 0 $&supply $&released 100p 100p 1 2 ]
+    delete all
+    stop when time gt $&final
+    resume
+  end
+end
 let supply_current = -i(vdd)
 wrdata transistor.data v(ref_clk) v(fb_clk) v(vctrl) supply_current v(xtop.clock) v(xtop.xfilter.zero) v(comp_hi) v(comp_lo)
 rusage totcputime

@@ -348,6 +348,11 @@ def run(corner, deck, name, timeout=None):
     # a failed gmin or source stepping that a later stepping completes is no failure
     checked = re.sub(r"^Warning: (Dynamic gmin|True gmin|gmin|source) stepping failed\n"
                      r"(?=(?:.*\n)*?Note: .*stepping completed)", "", text, flags=re.M)
+    # so is the pause of a deck's own stop command, which the deck resumes. ngspice sometimes reports
+    # the pause as too many iterations, and the resumed run goes on from the last accepted point.
+    if re.search(r"^\s*stop\s+(when|after)\b", deck, re.M | re.I):
+        checked = re.sub(r"^\d+ : condition met: stop .*\ndoAnalyses: (pause requested|Too many iterations without "
+                         r"convergence)\n\n?(tran )?simulation interrupted\n", "", checked, flags=re.M)
     # so is an expression driven out of range by a trial solution of that search
     checked = re.sub(r"^Error: .* out of range for .*\n\s+in line .*\n"
                      r"(?=(?:.*\n)*?Note: .*stepping completed)", "", checked, flags=re.M)

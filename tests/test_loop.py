@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from punvo import blocks, model, spice
+from punvo import blocks, measure, model, spice
 from punvo.benches import loop
 from benchtools import write_vectors
 
@@ -286,7 +286,8 @@ def band_log_text(code):
 
 
 def fake_band_runs(monkeypatch, refused, refused_with_hint=()):
-    """Band runs that fail without a hint for the refused codes; each run is listed as (code, hint)."""
+    """Band runs that fail from nothing for the refused codes and from a hint for those refused with
+    one; each run is listed as (code, hint)."""
     runs = []
 
     def run(corner, deck, name):
@@ -296,7 +297,7 @@ def fake_band_runs(monkeypatch, refused, refused_with_hint=()):
         hint = round((float(hint.group(1)) - 0.001) / 0.01) if hint else None
         runs.append((code, hint))
         (corner.directory / f"{name}.log").write_text(band_log_text(code))
-        if code in refused and (hint is None or code in refused_with_hint):
+        if code in (refused if hint is None else refused_with_hint):
             raise spice.SimulationError(f"{name}: Warning: source stepping failed")
         np.savetxt(corner.directory / f"band_{code}", band_data(), fmt="%.12e")
 
@@ -304,28 +305,33 @@ def fake_band_runs(monkeypatch, refused, refused_with_hint=()):
     return runs
 
 
-@pytest.mark.parametrize("refused, expected", [
-    (set(), [(19, None), (20, None), (21, None)]),
-    ({20}, [(19, None), (20, None), (21, None), (20, 19)]),
-    ({19, 20}, [(19, None), (20, None), (21, None), (19, 21), (20, 19)]),
+@pytest.mark.parametrize("first, refused, with_hint, expected", [
+    (19, set(), (), [(19, None), (20, 19), (21, 20)]),
+    # the first code fails alone and comes back from the nearest solved code
+    (19, {19}, (), [(19, None), (20, None), (21, 20), (19, 20)]),
+    # a code that fails from its neighbour runs again from nothing
+    (19, set(), {20}, [(19, None), (20, 19), (21, 19), (20, None)]),
+    # no hint across the segment boundary between 15 and 16 until a code fails
+    (14, {16}, (), [(14, None), (15, 14), (16, None), (16, 15)]),
 ])
-def test_band_run_that_fails_alone_starts_from_the_nearest_solved_code(tmp_path, monkeypatch, refused, expected):
-    runs = fake_band_runs(monkeypatch, refused)
-    rows = loop.band_rows(make_corner(tmp_path), WINDOW, 19, 3)
-    assert sorted(rows) == [19, 20, 21]
+def test_band_runs_start_from_a_neighbour_in_the_same_segment(tmp_path, monkeypatch, first, refused, with_hint,
+                                                               expected):
+    runs = fake_band_runs(monkeypatch, refused, with_hint)
+    rows = loop.band_rows(make_corner(tmp_path), WINDOW, first, 3)
+    assert sorted(rows) == [first, first + 1, first + 2]
     assert runs == expected
-    assert (tmp_path / "loop_bands_20_failed.log").exists() == (20 in refused)
+    assert (tmp_path / f"loop_bands_{expected[-1][0]}_failed.log").exists() == bool(refused or with_hint)
 
 
 def test_band_runs_take_hints_from_an_earlier_search(tmp_path, monkeypatch):
-    runs = fake_band_runs(monkeypatch, {25})
+    runs = fake_band_runs(monkeypatch, set())
     corner = make_corner(tmp_path)
     loop.band_rows(corner, WINDOW, 19, 3)
-    loop.band_rows(corner, WINDOW, 24, 3)
-    assert runs[-1] == (25, 24)
+    loop.band_rows(corner, WINDOW, 22, 3)
+    assert runs[3:] == [(22, 21), (23, 22), (24, None)]
 
 
-@pytest.mark.parametrize("refused, with_hint", [({19, 20, 21}, ()), ({20}, {20})])
+@pytest.mark.parametrize("refused, with_hint", [({19, 20, 21}, {19, 20, 21}), ({20}, {20})])
 def test_band_run_that_fails_from_a_hint_too_fails(tmp_path, monkeypatch, refused, with_hint):
     fake_band_runs(monkeypatch, refused, with_hint)
     with pytest.raises(spice.SimulationError):
@@ -1132,12 +1138,6 @@ def test_model_error_nan():
         loop.model_error_pct(step_response(), model, -6e-9)
 
 
-def test_place_reference():
-    first, enable = loop.place_reference(31.2e-9, 300e-12)
-    assert first == pytest.approx(31.2e-9 + 20e-9 - 300e-12)
-    assert enable == pytest.approx(first - 5e-9)
-
-
 def test_analyse_transistor_uses_the_corner_capacitors(tmp_path):
     time, control, capacitor, reference, feedback, pattern, charge = charge_waves(c1=108e-12, c2=3.6e-12)
     ring = np.concatenate([start + (end - start) * np.arange(16) / 16
@@ -1274,46 +1274,86 @@ def test_released_phase_without_frequency(frequency):
 
 # TRANSISTOR RUN PLACEMENT
 
-def fake_transistor_decks(monkeypatch, feedback_edges):
-    runs = []
-
-    def run(corner, deck, name, timeout=None):
-        stop = float(re.search(r"^\.csparam stop=(\S+)", deck, re.M).group(1))
-        first = float(re.search(r"^\.param first_edge=(\S+)", deck, re.M).group(1))
-        runs.append((name, stop, first))
-        time = np.arange(0, stop, 50e-12)
-        edges = [edge for edge in feedback_edges if edge < stop - 1e-9]
-        feedback = clock(edges, time, 1.8, high=10e-9)[0]
-        waves = [np.zeros(time.size), feedback] + [np.zeros(time.size)] * 6
-        write_vectors(corner.directory / f"{name}.data", time, *waves)
-        return {}
-
-    monkeypatch.setattr(spice, "run", run)
-    monkeypatch.setattr(loop, "analyse_transistor", lambda corner, path, first, filter_values: first)
-    return runs
-
-
-def test_transistor_reference_on_the_second_edge(tmp_path, monkeypatch):
-    runs = fake_transistor_decks(monkeypatch, [4e-9, 19e-9, 39e-9])
-    first = loop.transistor_run(make_corner(tmp_path), 16, 0, 1.61, {"c1": 1e-10, "c2": 3.3e-12})
-    assert [run[0] for run in runs] == ["transistor_look", "transistor"]
-    assert runs[0][1] == pytest.approx(30e-9)
-    assert first == pytest.approx(19e-9 + EDGE / 2 + 20e-9 - 300e-12, abs=1e-12)
-    assert runs[1][1] == pytest.approx(first + 10.5 * 20e-9)
-
-
-def test_transistor_look_extends_when_one_edge(tmp_path, monkeypatch):
-    runs = fake_transistor_decks(monkeypatch, [12e-9, 32e-9])
-    first = loop.transistor_run(make_corner(tmp_path), 16, 0, 1.61, {"c1": 1e-10, "c2": 3.3e-12})
-    assert [run[:2] for run in runs[:2]] == [("transistor_look", pytest.approx(30e-9)),
-                                             ("transistor_look", pytest.approx(50e-9))]
-    assert first == pytest.approx(32e-9 + EDGE / 2 + 20e-9 - 300e-12, abs=1e-12)
+STAND_IN = """* stand-in for the IP around the transistor deck's own control block
+.param vdd=1.8
+.csparam stop={stop}
+.csparam step=50p
+.csparam look=30n
+.csparam look_longer=50n
+.csparam lead=300p
+.csparam cycles=10
+.csparam supply={{vdd}}
+vdd vdd 0 1.8
+rsupply vdd 0 10k
+vreference ref_clk 0 pulse(0 1.8 1 200p 200p 9.8n 20n)
+vpfd_en_set pfd_en 0 pulse(0 1.8 1 100p 100p 1 2)
+vfeedback fb_clk 0 pwl({feedback})
+rvctrl vctrl 0 1k
+rcomp_hi comp_hi 0 1k
+rcomp_lo comp_lo 0 1k
+.subckt stand_in_filter
+rzero zero 0 1k
+.ends
+.subckt stand_in
+rclock clock 0 1k
+xfilter stand_in_filter
+.ends
+xtop stand_in
+"""
 
 
-def test_transistor_look_without_edges_fails(tmp_path, monkeypatch):
-    fake_transistor_decks(monkeypatch, [45e-9])
+def transistor_control(feedback_edges, stop=280e-9):
+    """The transistor deck's control block around sources that stand in for the IP."""
+    points = ["0 0"]
+    for edge in feedback_edges:
+        points += [f"{edge - 50e-12:.6g} 0", f"{edge + 50e-12:.6g} 1.8", f"{edge + 10e-9:.6g} 1.8",
+                   f"{edge + 10.1e-9:.6g} 0"]
+    text = (loop.DECKS / "loop_transistor.sp").read_text()
+    control = text[text.index(".control"):]
+    return STAND_IN.format(stop=stop, feedback=" ".join(points)) + control
+
+
+@pytest.mark.parametrize("feedback_edges, placed, count", [
+    ([4e-9, 19e-9, 39e-9], 19e-9, 2),            # two edges in the first look
+    ([2e-9, 9e-9, 29e-9, 49e-9], 29e-9, 3),      # a short first cycle
+    ([12e-9, 32e-9, 52e-9], 32e-9, 2),           # one edge, so it looks on to 50 ns
+    ([31e-9, 48e-9, 68e-9], 48e-9, 2),           # none at first
+])
+def test_transistor_deck_places_the_reference_on_the_last_edge_it_saw(tmp_path, feedback_edges, placed, count):
+    corner = make_corner(tmp_path)
+    figures = spice.run(corner, transistor_control(feedback_edges), "transistor")
+    first = placed + 20e-9 - 300e-12
+    assert figures["look_edges"] == count
+    assert figures["first_edge_s"] == pytest.approx(first, abs=2e-12)
+    time, reference, *_ = loop.read_vectors(tmp_path / "transistor.data", 8)
+    edges = measure.crossings(time, reference, 0.9, "rise")
+    assert edges[0] == pytest.approx(first, abs=2e-12)
+    assert edges.size == 11
+    # the run ends half a period after its tenth compared cycle
+    assert time[-1] == pytest.approx(first + 10.5 * 20e-9, abs=0.2e-9)
+
+
+def test_transistor_deck_with_one_edge_stops_unplaced(tmp_path):
+    figures = spice.run(make_corner(tmp_path), transistor_control([45e-9]), "transistor")
+    assert figures["look_edges"] == 1
+    assert "first_edge_s" not in figures
+
+
+def test_transistor_run_needs_two_edges(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda corner, deck, name: {"look_edges": 1.0})
     with pytest.raises(ValueError, match="feedback edges"):
         loop.transistor_run(make_corner(tmp_path), 16, 0, 1.61, {"c1": 1e-10, "c2": 3.3e-12})
+
+
+@pytest.mark.parametrize("count", [2.0, 3.0])
+def test_transistor_run_reads_its_placement(tmp_path, monkeypatch, count):
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda corner, deck, name: decks.append(deck) or
+                        {"look_edges": count, "first_edge_s": 41.7e-9})
+    monkeypatch.setattr(loop, "analyse_transistor", lambda corner, path, first, filter_values: first)
+    assert loop.transistor_run(make_corner(tmp_path), 16, 0, 1.61, {"c1": 1e-10, "c2": 3.3e-12}) == 41.7e-9
+    assert re.search(r"^\.csparam look=3e-08$", decks[0], re.M)
+    assert re.search(r"^\.csparam stop=2.8e-07$", decks[0], re.M)
 
 
 # PUMP AND FILTER

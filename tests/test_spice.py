@@ -229,3 +229,36 @@ def test_ac_after_an_op_of_the_same_circuit_runs(monkeypatch, tmp_path):
     deck = "* deck\nvdd vdd 0 1.8\nr1 vdd a 1k\nr2 a 0 1k\n.control\nop\nac lin 1 1k 1k\nac lin 1 1g 1g\n.endc\n.end\n"
     assert spice.run(plain_corner(tmp_path), deck, "ac") == {}
     assert "write ac.op.raw" in (tmp_path / "ac.sp").read_text()
+
+
+PAUSE = "1 : condition met: stop  when time gt 1e-08\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+
+
+def test_pause_of_the_decks_own_stop_passes(tmp_path):
+    deck = CASE.replace("ipull tap 0 5m", "ipull tap 0 0.5m").replace(
+        "tran 1n 5n", "stop when time gt 2n\ntran 0.1n 5n\nlet early = time[length(time)-1]\n"
+        "echo \"paused_s = $&early\"\ndelete all\nresume\nlet late = time[length(time)-1]\necho \"ended_s = $&late\"")
+    figures = spice.run(plain_corner(tmp_path), deck, "paused")
+    assert figures["paused_s"] == pytest.approx(2e-9, abs=0.2e-9)
+    assert figures["ended_s"] == pytest.approx(5e-9)
+
+
+def test_pause_without_a_stop_command_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "locked = 1\n" + PAUSE)
+    with pytest.raises(spice.SimulationError, match="pause"):
+        spice.run(corner(tmp_path), "* deck\n", "deck")
+
+
+@pytest.mark.parametrize("report, passes", [
+    (PAUSE.replace("pause requested", "Too many iterations without convergence"), True),
+    ("doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n", False),
+    (PAUSE + "doAnalyses: Too many iterations without convergence\n", False),
+])
+def test_pause_reported_as_too_many_iterations(monkeypatch, tmp_path, report, passes):
+    fake_ngspice(monkeypatch, "locked = 1\n" + report)
+    deck = "* deck\n.control\nstop when time gt 1e-08\n.endc\n"
+    if passes:
+        assert spice.run(corner(tmp_path), deck, "deck") == {"locked": 1.0}
+    else:
+        with pytest.raises(spice.SimulationError, match="iterations"):
+            spice.run(corner(tmp_path), deck, "deck")

@@ -33,6 +33,7 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_LOOKS = (30e-9, 50e-9)   # PFD in reset; two feedback edges, as the counter's first cycle is short
 TRANSISTOR_LEAD = 300e-12      # reference early at the first compared edge
 TRANSISTOR_STEP = 25e-12
+SEGMENT_CODES = 8              # the tail DAC switches a load segment every eight codes
 SET_BY_IC = ("xtop.vctrl_wells", "xtop.xvco.stage1_p", "xtop.xvco.stage1_n", "xtop.xfilter.zero")
 
 # HOT AND FAST CROSSING
@@ -286,10 +287,11 @@ def band_log(corner, code):
 
 
 def band_rows(corner, trips, first, count):
-    """Each code in a run of its own. A code whose operating point the solver cannot find from
-    nothing runs again from that of the nearest code already solved, because some codes fail at
-    ff. A hint from a code on the other side of a segment boundary can stall the solver, so a
-    code takes one only after failing without it."""
+    """Each code in a run of its own. A code starts from the operating point of the nearest code
+    already solved in its own load segment, and from nothing when there is none. A code that fails
+    that way runs again the other way, from nothing or from the nearest solved code, because the
+    solver finds some codes at ff only from a neighbour's operating point. A neighbour across a
+    segment boundary once stalled it for minutes, so that is the last resort."""
     first = max(0, min(31, first))
     count = max(1, min(count, 32 - first))
     codes = list(range(first, first + count))
@@ -300,17 +302,22 @@ def band_rows(corner, trips, first, count):
     (corner.directory / "bands_top.sp").write_text(bands_top(spice.TOP.read_text()))
     solved = {int(match.group(1)) for match in (re.fullmatch(r"loop_bands_(\d+)\.log", path.name)
                                                 for path in corner.directory.glob("loop_bands_*.log")) if match}
+
+    def nearest(code, candidates):
+        return min(sorted(candidates), key=lambda other: abs(code - other), default=None)
+
     failed = []
     for code in codes:
+        hint = nearest(code, [other for other in solved if other // SEGMENT_CODES == code // SEGMENT_CODES])
         try:
-            band_run(corner, trips, code)
+            band_run(corner, trips, code, hint)
             solved.add(code)
         except spice.SimulationError:
-            failed.append(code)
-    for code in failed:
-        if not solved:
-            raise spice.SimulationError(f"no band run found its operating point among codes {failed}")
-        band_run(corner, trips, code, min(sorted(solved), key=lambda other: abs(code - other)))
+            failed.append((code, hint))
+    for code, hint in failed:
+        if hint is None and not solved:
+            raise spice.SimulationError(f"no band run found its operating point among codes {codes}")
+        band_run(corner, trips, code, nearest(code, solved) if hint is None else None)
         solved.add(code)
     rows = {}
     for code in range(first, first + count):
@@ -647,13 +654,6 @@ def transistor_values(band, pump_code, v_start, first_edge, enable, stop, step=T
     return values
 
 
-def place_reference(feedback_edge, lead):
-    """(first reference edge, PFD enable): one reference period after feedback_edge, lead
-    early, with the PFD leaving reset 5 ns before it."""
-    first = feedback_edge + REFERENCE_PERIOD - lead
-    return first, first - 5e-9
-
-
 def analyse_transistor(corner, data_path, first, filter_values):
     time, reference, feedback, control, supply, clock, capacitor, high, low = read_vectors(data_path, 8)
     half = corner.vdd / 2
@@ -701,27 +701,20 @@ def decide(settling_locked, transistor, pump_current, ring_expected, cycles=TRAN
 
 def transistor_run(corner, band, pump_code, v_start, filter_values, top=None, name="transistor",
                    cycles=TRANSISTOR_CYCLES, lead=TRANSISTOR_LEAD, step=TRANSISTOR_STEP):
-    """The whole IP from v_start with a true reference placed lead early on a feedback edge.
-    A first short run with the PFD in reset finds that edge."""
+    """The whole IP from v_start with a true reference placed lead early on a feedback edge. The
+    run pauses with the PFD in reset to find that edge, places the reference and goes on."""
     # the lock band's run gives every node inside the IP a start; the ring's kick and V_ctrl come from .ic
     solution = operating_point(band_log(corner, band)) if band_log(corner, band).is_file() else None
     hints = write_hints(corner.directory / f"{name}_hints.sp", solution, SET_BY_IC)
     files = {"punvo_top.sp": top or spice.TOP, "hints.sp": hints}
-    for look in TRANSISTOR_LOOKS:
-        values = transistor_values(band, pump_code, v_start, 1.0, 1.0, look, step)
-        deck = blocks.fill_deck(DECKS / "loop_transistor.sp", corner, values, files).replace("transistor.data", f"{name}_look.data")
-        spice.run(corner, deck, f"{name}_look")
-        time, _, feedback, *_ = read_vectors(corner.directory / f"{name}_look.data", 8)
-        edges = measure.crossings(time, feedback, corner.vdd / 2, "rise")
-        if edges.size >= 2:
-            break
-    else:
-        raise ValueError(f"{name}: {edges.size} feedback edges in {TRANSISTOR_LOOKS[-1] * 1e9:g} ns, need 2")
-    first, enable = place_reference(float(edges[-1]), lead)
-    stop = first + (cycles + 0.5) * REFERENCE_PERIOD
-    values = transistor_values(band, pump_code, v_start, first, enable, stop, step)
-    spice.run(corner, blocks.fill_deck(DECKS / "loop_transistor.sp", corner, values, files).replace("transistor.data", f"{name}.data"), name)
-    return analyse_transistor(corner, corner.directory / f"{name}.data", first, filter_values)
+    look, longer = TRANSISTOR_LOOKS
+    values = transistor_values(band, pump_code, v_start, 1.0, 1.0, longer + (cycles + 1.5) * REFERENCE_PERIOD, step)
+    values.update(look=look, look_longer=longer, lead=lead, cycles=cycles)
+    deck = blocks.fill_deck(DECKS / "loop_transistor.sp", corner, values, files).replace("transistor.data", f"{name}.data")
+    figures = spice.run(corner, deck, name)
+    if figures.get("look_edges", 0) < 2 or "first_edge_s" not in figures:
+        raise ValueError(f"{name}: fewer than two feedback edges in {longer * 1e9:g} ns with the PFD in reset")
+    return analyse_transistor(corner, corner.directory / f"{name}.data", figures["first_edge_s"], filter_values)
 
 
 # MODEL AGREEMENT
