@@ -26,7 +26,9 @@ vhold_n @RING_N@ 0 dc @HOLD_N@
 * FREQUENCY READOUT
 * Noiseless sources sum the ring's tail bias, its vload and each segment line, each weighted by
 * the ring's measured frequency sensitivity in MHz/V, so the output reads MHz/rtHz and a device
-* that moves several of them is counted once, with its own sign.
+* that moves several of them is counted once, with its own sign. Their nodes sit at thousands of
+* volts in the operating point, so the rails check passes over them.
+* numbers, not voltages: frequency frequency_*
 @READOUT@
 
 .control

@@ -1,9 +1,10 @@
+import fnmatch
 import math
 
 import numpy as np
 import pytest
 
-from punvo import loop_linear, noise
+from punvo import loop_linear, noise, spice
 from punvo.benches import noise as bench
 
 F0 = 800e6
@@ -286,6 +287,17 @@ def test_ring_block_leaves_the_loop_side_out_and_moves_the_load_gates():
     holds, steps = bench.load_holds(nodes, bench.kick_schedule(PERIOD, 2))
     assert "vhold_load_1 line_1_ring 0 " in holds and "vhold_vload ring_vload_ring 0 " in holds
     assert "let level_vload = v(ring_vload)" in steps
+
+
+def test_readout_nodes_are_numbers_for_the_rails_check():
+    nodes = bench.ring_nodes(CELLS, TOP)
+    patterns = spice.numbers((bench.BENCHES / "noise_bias.sp").read_text())
+    outputs = [line.split()[1] for line in bench.readout(nodes, (-3.2e9, [-0.7e9, -2.4e9])).splitlines()]
+    assert outputs == ["frequency_tail", "frequency_load_1", "frequency"]
+    for node in outputs:
+        assert any(fnmatch.fnmatchcase(node, pattern) for pattern in patterns), node
+    for node in ("ring_vload", "xvco.tailbias", "line_1", "vmid"):
+        assert not any(fnmatch.fnmatchcase(node, pattern) for pattern in patterns), node
 
 
 def test_readout_weights_each_gate_by_its_own_sensitivity():
