@@ -200,6 +200,29 @@ The highest V_ctrl that the idle pump's dump node follows within 5 mV on the pum
 
 The logic follows the plan with the rules of doc/logic.md: PRESET always loads the band and calibration runs until lock before freeze applies, lock clears asynchronously while pd is high, and the Gray feedback count is captured on the falling edge of ref_clk with signed differences accumulated.
 
+## Model band step
+
+At a band change the model's ring leaves the old band's law gradually and dips below the new one, as the band-step bench shows with V_ctrl held:
+
+f(t) = f_new(V) + (f_old(V) - f_new(V)) exp(-t/settle) - dip f_new(V) (t/dip_time) exp(1 - t/dip_time)
+
+Here f_old and f_new are the two bands' static laws at the present V_ctrl and t runs from the step. The old law fades with settle, and a dip (a share of the new law) peaks dip_time after the step. A band loaded in pd starts no step, and a parameter set without a fitted law stops the model at its first band change.
+
+The model bench fits the law at its own corner and temperature from a run of its own (benches/model_bandstep.sp). It drives the legs and bias_fast through kit buffers as the band-step bench does, reads FAST_CYCLES from the RTL and steps 15 to 16 at V_L and 16 to 15 at V_H, each for 120 ns at a 40 ps largest step, with a 10 ns static run at the code the step ends on. Each frequency is placed at the middle of the period it is read over. The up fit serves every step up and the down fit every step down, at every temperature of the drift ramp, and a fit that misses its run by more than 1 % rms fails the bench. Each drift visit must lie in the codes measured at every temperature, or the bench fails.
+
+| condition | step | settle | dip | misfit | run |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 15 to 16 at V_L | 95.2 ns | 2.56 % at 36.6 ns | 0.29 % | model bench, development |
+| | 16 to 15 at V_H | 159.3 ns | 4.25 % at 22.0 ns | 0.17 % | |
+| ss, 1.71 V, 125 °C | 15 to 16 at V_L | 97.6 ns | 2.76 % at 37.9 ns | 0.05 % | model bench, development |
+| | 16 to 15 at V_H | 26.0 ns | 3.15 % at 27.8 ns | 0.16 % | |
+| ff, 1.89 V, -40 °C | 15 to 16 at V_L | 15.8 ns | 4.57 % at 25.5 ns | 0.49 % | model bench, development |
+| | 16 to 15 at V_H | 598.3 ns | 4.47 % at 11.6 ns | 0.42 % | |
+
+The same law fitted to the band-step bench's waveforms of the CI run of commit 5631411 shows how far it moves with the boundary and the temperature. The dips run from 1.5 % (ss, -40 °C, 15 to 16) to 6.5 % (tt, 125 °C, 7 to 8) and 5.7 % (ff, 125 °C, 15 to 16). The model takes the corner's 15 to 16 fit for every step, so at the far ends of the ramp and at the other segment boundaries it can understate the dip by up to about 4 % of the frequency (6.5 % at tt, 125 °C, 7 to 8, against the 2.6 % of the tt up fit). An up step's fit trades a slow settle against a small dip, and both read as the new frequency arriving late, so its parameters do not compare across conditions.
+
+With the fitted law the drift run (-40 to 125 °C and back at 20 °C/ms) gave no slip and no lock drop, and the largest error from target in the 128 cycles after an in-lock band step fell from 6.32 to 4.31 % at tt (4 steps), 2.37 to 2.26 % at ss (1 step) and 5.05 to 4.17 % at ff (3 steps), against the static step of the CI run of commit 5631411 (model bench, development runs). The static step put the whole band ratio on the ring at once. Now the new frequency arrives over some tens of nanoseconds while the loop already pulls V_ctrl, so the steps up err less and the steps down add their dip.
+
 ## Loop bench
 
 The whole transistor loop runs at about 26 minutes of CPU for each microsecond at ss, so the loop bench uses the two split runs of the specification (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and keeps the transistor PFD, pump, filter, window and bias around a behavioural oscillator and dividers fitted at the same corner, including the wells' measured current. The transistor run starts the whole IP at the settling run's V_ctrl with the true reference and runs ten reference cycles after a 30 ns look run. The model is started from the settling run's state at release, with parameters from what the bench has measured at that corner, and the two phase-error responses are compared edge by edge.
