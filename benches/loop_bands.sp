@@ -25,9 +25,11 @@ xbuffer_nsel0 nsel0_set 0 0 vbench vbench nsel0 sky130_fd_sc_hd__buf_2
 xbuffer_nsel1 nsel1_set 0 0 vbench vbench nsel1 sky130_fd_sc_hd__buf_2
 
 * BIAS FILTER
-* bias_fast is high for the operating point and falls at once, because with the bypass open the
-* solver has no good path to the 10 MOhm filter node and can leave it astray.
-vbias_fast bias_fast_set 0 pwl(0 {vdd} 100p {vdd} 300p 0)
+* bias_fast stays low, as in lock and in the transistor run. The held tail and vload lines then sit
+* where their leakage leaves them, and the ring runs 1.3 % slower at ss and 125 C than just after
+* bias_fast falls. A code whose operating point fails or leaves the rails runs again from a
+* neighbour's (hints.sp).
+vbias_fast bias_fast_set 0 0
 xbuffer_bias_fast bias_fast_set 0 0 vbench vbench bias_fast sky130_fd_sc_hd__buf_2
 
 vcode band_code 0 0

@@ -117,7 +117,8 @@ option numdgt=12
 * With look set, the run pauses with the PFD in reset, finds the second feedback edge, places the
 * reference a period after it, lead early, and goes on for the compared cycles. The counter's first
 * cycle is short, so one edge is not enough and the run looks on to look_longer. Comparisons are
-* written gt and lt, because the control shell reads > and < as redirection.
+* written gt and lt, because the control shell reads > and < as redirection, and the edge count is
+* rounded, because a mean times a length misses 2 by a rounding error.
 if $&look gt 0
   stop when time gt $&look
 end
@@ -126,14 +127,14 @@ if $&look gt 0
   let half = $&supply/2
   let above = v(fb_clk) gt half
   let points = length(above)
-  let look_edges = mean(above[1,points-1] gt above[0,points-2])*(points - 1)
+  let look_edges = floor(mean(above[1,points-1] gt above[0,points-2])*(points - 1) + 0.5)
   if look_edges lt 2
     delete all
     stop when time gt $&look_longer
     resume
     let above = v(fb_clk) gt half
     let points = length(above)
-    let look_edges = mean(above[1,points-1] gt above[0,points-2])*(points - 1)
+    let look_edges = floor(mean(above[1,points-1] gt above[0,points-2])*(points - 1) + 0.5)
   end
   echo "look_edges = $&look_edges"
   if look_edges ge 2
