@@ -76,7 +76,7 @@ CPU minutes of each part, as the bench prints them. The rows before the change c
 | tt, 1.8 V, 27 °C | CI, commit 5631411 | 1.74 | 6.31 | 0.64 | 9.07 | 17.79 |
 | tt, 1.8 V, 27 °C | development, commit 19b9069 | 1.90 | 9.17 | 0.89 | 11.31 | 23.32 |
 | ss, 1.71 V, 125 °C | CI, commit 5631411 | 2.83 | 5.86 | 0.58 | 8.01 | 17.31 |
-| ss, 1.71 V, 125 °C | development, this commit (transistor run repeated alone after an edge-count fault) | 3.53 | 7.97 | 0.89 | 8.74 | 21.13 |
+| ss, 1.71 V, 125 °C | development, commit e667de2 (transistor run repeated alone after an edge-count fault) | 3.53 | 7.97 | 0.89 | 8.74 | 21.13 |
 | ff, 1.89 V, -40 °C | CI, commit 5631411 | 3.40 | 7.09 | 0.71 | 10.59 | 21.82 |
 | ff, 1.89 V, 125 °C | CI, commit 5631411, hot and fast settling run only | 4.38 in all | | | | 4.38 |
 | ff, 1.89 V, 125 °C | development, commit 19b9069, four band codes | 7.22 in all | | | | 7.22 |
@@ -97,14 +97,14 @@ The bench keeps the settling run starting as the IP does and reading its static 
 
 ## Results
 
-All figures are from the schematic. The CI rows come from the CI run of commit 5631411, and the development rows from the runs of the CPU table at commit 19b9069.
+All figures are from the schematic. The CI rows come from the CI run of commit 5631411, and the development rows from the runs of the CPU table.
 
 | corner | run | locked | static phase error (settling run) | balance offset (transistor run) | model against the settling run | power |
 |---|---|---|---|---|---|---|
 | tt, 1.8 V, 27 °C | CI | 1 | 38.6 ps | 12.4 ps | 2.4 % | 3.08 mW |
 | tt, 1.8 V, 27 °C | development | 1 | 36.0 ps | -22.9 ps | 2.56 % | 3.07 mW |
 | ss, 1.71 V, 125 °C | CI | 1 | 102.9 ps | 29.3 ps | 3.9 % | 2.54 mW |
-| ss, 1.71 V, 125 °C | development, this commit | 1 | 103.0 ps | 27.8 ps | 4.14 % | 2.54 mW |
+| ss, 1.71 V, 125 °C | development, commit e667de2 | 1 | 103.0 ps | 27.8 ps | 4.14 % | 2.54 mW |
 | ff, 1.89 V, -40 °C | CI | 1 | 28.6 ps | -15.5 ps | 1.5 % | 3.81 mW |
 | ff, 1.89 V, 125 °C, hot and fast | CI | 1 | 93.2 ps | | | |
 | ff, 1.89 V, 125 °C, hot and fast | development, commit 19b9069, band 19 | 1 | 93.3 ps | | | |
@@ -119,10 +119,12 @@ The model settles to within a few picoseconds of zero, while the settling run ke
 
 ## Whole transistor loop runs
 
-`make loop-full CORNER=tt` runs the whole IP on transistors for 3 µs from V_mid with the reference 2 ns early. The recorded run below is from the design before the tail DAC was split out of the ring.
+`make loop-full CORNER=...` runs the whole IP on transistors for 3 µs at a 20 ps largest step from the lock band at V_mid, with the reference 2 ns early. The tt run below is from the design before the tail DAC was split out of the ring. The ss run used the decks of 03:49 UTC, in which the band and transistor decks held bias_fast high for the operating point and the transistor deck had no operating-point hints and a separate look run. The ff run uses the decks of commit 19b9069.
 
 | corner | run | result |
 |---|---|---|
-| tt, 1.8 V, 27 °C | band 17, V_ctrl preset from a PFD-off run, reference early by 0.1 of a cycle, 3 µs at a 20 ps largest step | locked; 711 ps of initial phase error settled within 50 ps by 1.39 µs; static phase error 24 ps; 2.82 mW; 4098 s of CPU |
+| tt, 1.8 V, 27 °C | band 17, V_ctrl preset from a PFD-off run, reference early by 0.1 of a cycle | locked; 711 ps of initial phase error settled within 50 ps by 1.39 µs; static phase error 24 ps; 2.82 mW; 4098 s of CPU |
+| ss, 1.71 V, 125 °C | band 26 (13.25 µA pump), V_mid 1.5253 V | locked; 1783 ps of initial phase error settled within 50 ps by 2.40 µs; static phase error -43.3 ps; 2.56 mW; comparators clear after 1 µs; 140.4 CPU-minutes |
+| ff, 1.89 V, -40 °C | band 16, V_mid 1.6853 V | not ended at 06:27 UTC, after 107 CPU-minutes of the whole-IP run; no figure yet |
 
-The ss and ff whole runs have not been made.
+At ff the band run of code 20 failed every stepping on its own and ran again from code 19's operating point, and the whole IP found its operating point from the lock band's by true gmin stepping (a 0.2 ns run of the same deck). Before these changes the same run fell back to a transient operating point, which dropped the .ic values and left V_ctrl at 1.832 V and the ring still.
