@@ -101,7 +101,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - Pump code legs switched at their gates took gate charge from iref_pump at every code change, and the source current briefly reversed. The legs are now switched at their drains, and the least current during a code step is 0.77 of its static value or more.
 - The settling run read 0.8 µA from V_ctrl at tt, which gave 1.3 ns of static phase error. The window's 15 ns input filter was charging after each V_ctrl step. The wells are now read through a sense source on the ring's own V_ctrl pin.
 - Internal delays in the d_cosim wrapper made the Icarus shim report "time reversal" when ngspice rejected a step. The early clock burst for the sequencer now comes from a SPICE pulse source.
-- stop, alter and resume in the transistor deck printed "doAnalyses: Too many iterations". A 45 ns look run followed by the main run replaced them.
+- stop, alter and resume in the transistor deck printed "doAnalyses: Too many iterations", so a 45 ns look run and a main run from a second operating point replaced them. The deck now pauses at 30 ns with `stop when`, places the reference and resumes, because two tt runs gave the same edge offsets within 0.1 ps. The run wrapper accepts that message only right after the deck's own stop condition.
 - The band netlist derived from the top level left PFD and counter wire loads floating, so the operating point was singular. Loads on nets that no kept block touches are dropped.
 - At the hot fast crossing a lock point inside the comparator hysteresis left comp_lo set at the operating point, so UP was blocked and the lag ran away (6.1 ns and 7.9 ns of static phase error). The lock point is now 5 mV above the rising trip.
 - The RTL raised pfd_en about 170 ps after a rising reference edge. Once the PFD's reference input was gated with pd, that edge reached the flop after the release at ss, 125 °C, so the PFD caught it, read a 13.8 ns lag, drove V_ctrl below V_L and the settling run slipped a cycle (the model comparison read 193%). pfd_en now follows the sequencer on the falling reference edge, half a period from the edges the PFD compares.
@@ -110,6 +110,13 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - The first fit of the wells' diode law from two measured currents failed because the current fell with forward bias at tt. At 27 °C the forward junction current is below the other leakage of the wells. The settling run now uses the kit's emission coefficient and scales the law so that it never falls below either measured current.
 - A digital burst source in the settling run made Icarus report time reversal when ngspice rejected an analog step after the logic had moved on. The analog burst source stays.
 - The band search at ff walked one code at a time through five band runs, because code 15 held 800 MHz at its window edge. It now jumps to the band that the measured band step predicts.
+- A fresh band run at tt converged with a node inside the segment 3 load resistor at -2343 V and load_3 at -1.43 V, and that row became part of the fitted oscillator. Every deck's operating points are now checked against the rails, and a band code that fails or leaves the rails runs again from a neighbour's operating point. At ff, code 20 failed every stepping alone and converged from code 19's.
+- The whole IP at ff and V_mid (1.6853 V) failed every stepping from nothing with bias_fast high or low, so `make loop-full CORNER=ff` ran on ngspice's transient fallback with the ring still. The transistor deck now holds bias_fast low and starts from the lock band's operating point as .nodeset lines, and converges by true gmin stepping.
+- With bias_fast high for the operating point and falling at once, the band runs read 0.1 to 0.4 % fast at tt and ff, -40 °C and 1.0 to 1.4 % fast at 125 °C against the held tail and vload lines of lock, and the hot and fast lock band moved from 20 to 19. The band runs hold bias_fast low like the transistor run.
+- A hint from across a segment boundary (code 15 started from code 16) stalled the solver for more than seven CPU-minutes. Such a hint is the last resort.
+- The rails check first failed the settling and noise benches on nodes that carry numbers (the behavioural oscillator's phase, the noise readout's frequency). A deck now names such nodes in a comment line, `* numbers, not voltages: NODE ...`.
+- The transistor deck's feedback edge count, a mean times a length, missed 2 by a rounding error at ss, so no reference was placed. It is rounded.
+- ngspice's control shell read `>` and `<` in `let` and `if` as redirection. The decks use `gt` and `lt`.
 - A 40 ps step in the transistor run ran the ring 0.5% fast against the 25 ps band run, and a relative tolerance of 2e-3 in the settling run moved its trajectory by 3.9 ns. Neither is used.
 
 ## Logic
@@ -128,6 +135,9 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - Verilator rejected an argument named `table`, a SystemVerilog keyword.
 - The first model run with the pump measured at three temperatures stopped, because the lock points asked for the pump current without a temperature. The temperature keys are now added after the lock points.
 - The drift case took about 175 s of CPU at tt and pushed the model bench past its 20-minute limit on a busy machine. The phase-step instance of the analog model sits in pd through the drift case, and its stopped ring waited on a 1 s timer beside its inputs. Each refresh of its filter, every 100 ns, disabled that timer, and Verilator keeps a disabled timer among the process's children until it expires, so every later disable fork walked all of them. A stopped ring now waits on its inputs alone. The drift case takes about 25 s and prints the same figures, and so do the cold starts (development runs at tt).
+
+- A frequency read from zero crossings is the mean over the period that ends at the crossing. Placed at the crossing, it made the band-step fit's settle 17 % short on a known step, so each reading is placed at the middle of its period.
+- A delay and one exponential missed the down steps' overshoot (0.4 to 1 % rms), and a five-parameter law fitted large terms that cancelled. The law the model uses (the old band fading, plus a dip) fits the band-step bench's CI waveforms within 0.05 to 0.65 % rms.
 
 ## Noise budget
 
