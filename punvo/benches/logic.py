@@ -8,7 +8,7 @@ import shutil
 import subprocess
 import sys
 
-from punvo import spice
+from punvo import model, spice
 
 ROOT = spice.ROOT
 RTL_LIST = ROOT / "rtl" / "punvo_logic.f"
@@ -165,6 +165,10 @@ def table_band(n_sel, root=ROOT):
     return int(found[0])
 
 
+TYPICAL_STEP_UP = (95.2e-9, 0.0256, 36.6e-9)
+TYPICAL_STEP_DOWN = (159.3e-9, 0.0425, 22.0e-9)
+
+
 def parameters(anchor, band_offset=0, step=1.04, scale=1.0):
     """A typical parameter set of the model: the loop of the plan at 1.8 V and 27 C, with
     bands in steps of step that put scale x 800 MHz at V_mid in band anchor + band_offset."""
@@ -183,6 +187,8 @@ def parameters(anchor, band_offset=0, step=1.04, scale=1.0):
         "bias.tau_fast": 0.2e-6, "bias.tau_slow": 10e-6, "bias.tau_off": 1e-6,
         "pfd.reset_delay": 150e-12,
     }
+    # band steps as the model bench fitted them at tt, 27 C (settle, dip, dip_time)
+    values.update(model.step_values({27.0: {"up": TYPICAL_STEP_UP, "down": TYPICAL_STEP_DOWN}}))
     # Kv/f of 1 per volt across the window
     for code in range(32):
         middle = scale * 800e6 * step ** (code - anchor - band_offset)
