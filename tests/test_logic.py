@@ -3,6 +3,7 @@ import shutil
 
 import pytest
 
+from punvo import model
 from punvo.benches import logic
 
 ROOT = logic.ROOT
@@ -229,3 +230,13 @@ def test_table_band_missing_raises(tmp_path):
 def test_missing_rtl_list_raises(tmp_path):
     with pytest.raises(logic.BenchError):
         logic.rtl_files(tmp_path)
+
+
+def test_typical_parameters_carry_a_band_step_law():
+    values = logic.parameters(20)
+    law = model.step_values({27.0: {"up": logic.TYPICAL_STEP_UP, "down": logic.TYPICAL_STEP_DOWN}})
+    assert values["vco.step.temperatures"] == 1
+    assert {key: values.get(key) for key in law} == law
+    for direction in ("up", "down"):
+        assert 0 < values[f"vco.step.{direction}.dip.0"] < 0.1
+        assert 1e-9 < values[f"vco.step.{direction}.settle.0"] < 1e-6
