@@ -125,7 +125,7 @@ Each entry says what failed, why, and what was changed. All were met in schemati
 - After 20 µs without a reference the band stepped the wrong way on return, because V_ctrl had run to V_H before the watchdog fired. The watchdog now raises preset at once, and HOLD presets V_ctrl for 100 cycles before RELEASE.
 - Yosys with read_slang would not build loss_of_lock as one flop with both an asynchronous reset and an asynchronous set. It is now a sticky flag ORed with the armed watchdog flag.
 - The leg monitor of the logic bench first counted pd pulses that fall between two samples as errors, because pd clears the band and the legs at once. A sample with band and legs both clear is now taken as a fresh start.
-- Once the model followed a fitted band-step law, the logic bench stopped at its first case, because its typical parameter set had no law and the model stops at a band change without one. No unit test runs the logic bench, so only a development run of the bench showed it. The typical set now carries the law that the model bench fitted at tt, 27 °C.
+- Once the model followed a fitted band-step law, the logic bench stopped at its first case, because its typical parameter set had no law and the model stops at a band change without one. No unit test runs the logic bench, so only a development run of the bench showed it. The typical set now carries the law that the model bench fitted at tt, 27 °C, and a unit test checks that it does.
 
 ## Model
 
