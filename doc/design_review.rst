@@ -568,8 +568,8 @@ A review of the second cut, on a clean-clone CI run and on development runs with
    * - R6-5
      - The noise bench's frequency readout left out the load segment lines, so the vload line read 19.9 ps instead of 28.4 and the bias line 15.4 instead of 23.6, and the loop was built from the nominal filter values while the resistor's noise came from the corner.
      - serious
-     - The noise bench reads each of the ring's load gates (vload and each segment line) with its own sensitivity, counts the tail DAC's vload side and its resistors in the vload line, and builds the loop from the corner's filter values.
-     - noise bench, jitter row (pending)
+     - The noise bench reads each of the ring's load gates (vload and each segment line) with its own sensitivity and builds the loop from the corner's filter values. Each ring filter resistor and each enabled segment line's 70 kΩ resistor is a line of its own. At ss, 1.71 V, 125 °C the total is 38.4 ps: ring 38.0, loop resistor 3.6, vload filter resistor 3.2, vload 2.4, pump 1.3, tailbias filter resistor 0.6 and bias 0.45 ps, with the segment resistors below 0.001 ps because their switches are open in lock (noise bench, development run of commit 2be1275).
+     - noise bench, jitter row (pending); unit tests in which a segment or filter line moves the total and a line of no source fails
      - yes
    * - R6-6
      - The ring's own line of the jitter estimate (39.7 ps at ss, 125 °C) was confirmed by an independent estimate within 0.4 dB for flicker and 3 dB for white noise. The free-running ring is at -79.9 dBc/Hz at 1 MHz, a figure of merit near 138 dB, because only about 12 % of the tail current slews the output (8.8 fC a node against 32 fC), and one pair or latch device moves the ring 0.67 MHz per mV. Inside the present stage, with the load width capped at 1.52 times by the well current and with filters on vload and tailbias, the formulas give about 22 ps.
