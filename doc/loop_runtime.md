@@ -125,6 +125,6 @@ The model settles to within a few picoseconds of zero, while the settling run ke
 |---|---|---|
 | tt, 1.8 V, 27 °C | band 17, V_ctrl preset from a PFD-off run, reference early by 0.1 of a cycle | locked; 711 ps of initial phase error settled within 50 ps by 1.39 µs; static phase error 24 ps; 2.82 mW; 4098 s of CPU |
 | ss, 1.71 V, 125 °C | band 26 (13.25 µA pump), V_mid 1.5253 V | locked; 1783 ps of initial phase error settled within 50 ps by 2.40 µs; static phase error -43.3 ps; 2.56 mW; comparators clear after 1 µs; 140.4 CPU-minutes |
-| ff, 1.89 V, -40 °C | band 16, V_mid 1.6853 V | not ended at 06:27 UTC, after 107 CPU-minutes of the whole-IP run; no figure yet |
+| ff, 1.89 V, -40 °C | band 16, V_mid 1.6853 V | no figure: the run was still going after 107 CPU-minutes of the whole-IP run and then ended with its worker's shell, before ngspice wrote its log; not run again |
 
 At ff the band run of code 20 failed every stepping on its own and ran again from code 19's operating point, and the whole IP found its operating point from the lock band's by true gmin stepping (a 0.2 ns run of the same deck). Before these changes the same run fell back to a transient operating point, which dropped the .ic values and left V_ctrl at 1.832 V and the ring still.
