@@ -584,6 +584,58 @@ A review of the second cut, on a clean-clone CI run and on development runs with
      - vco and well benches; pump bench rows pump_code_step and pump_amplifier_range at ss; pd rows pd_supply_current and pd_supply_current_hot_fast
      - yes
 
+Review of the second cut: the benches, the model and CI
+-------------------------------------------------------
+
+The same review checked the benches, the model and CI. It ran a clean-clone CI of commit 7eafaaf, two more clean-clone CI runs on loaded machines, 25 mutations each applied to a copy of the tree, a ring tied off V_ctrl, the noise bench again with a sensitivity deck of its own, and the README's commands on a fresh clone. The tied ring never printed locked = 1 (one run stopped on the missing vctrl pin, one on no band holding 800 MHz), and 18 of the 25 mutations failed a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - R6-3
+     - drift_step_error passed on the model's static band step (2.7 % at tt, 3.2 % at ss) while the transistor steps of that cut left 12 % of target for tens of nanoseconds, and the open item stood under a project key, so the specification's row read as met.
+     - serious
+     - The model's ring follows a band-step law (the old band's law fading with a time constant, and a dip peaking some nanoseconds after the step) that the model bench fits at its corner from its own transistor steps 15 to 16 at V_L and 16 to 15 at V_H. drift_step_error then reads 4.31 / 2.26 / 4.17 % at tt / ss / ff against 6.32 / 2.37 / 5.05 % on the static step (model bench, development runs). The fit is made at the corner's own temperature and one boundary only, and the band-step bench's CI waveforms show dips up to 6.5 % elsewhere (doc/architecture.md, model band step), so this stands in part.
+     - model bench rows drift_step_error and drift_band_steps at every corner; unit tests of the law's fit on a known step, of a known dip that raises the drift error, of a band change without a fitted law, and of a drift visit outside the measured codes
+     - partly
+   * - R6-4
+     - static_phase_error_hot_fast passed when its run did not lock: with the bench's own test double, hot_fast_locked = 0 printed 35 ps, inside 200.
+     - serious
+     - A row hot_fast_locked (at least 1, ff, 1.89 V, 125 °C) on the figure that the same run prints.
+     - row hot_fast_locked; a unit test in which the hot and fast run does not lock and prints hot_fast_locked = 0
+     - yes
+   * - R6-7
+     - Seven of 25 mutations left every unit test passing: `.temp 27` after the corner in the shared deck builder, in the development header and in the VCO deck filler (ngspice takes the later line), the printed band overlap doubled and halved, an ideal 0.75 V bias in the well deck, and the model's phase step started from the settled V_ctrl instead of the release state.
+     - serious
+     - Deck tests build every header and deck at -40 and 125 °C, expand what they include, and check that the last .temp is the corner's (a deck with none fails). The vco bench's printed overlap is checked against three hand-worked 32-band tables, with the worst pair first and last and a falling step. A deck test fails any source on a node that a bias cell drives in the top level. A model test fails a phase step that starts from the settled V_ctrl. Each mutation was applied to a worktree copy and failed its test there.
+     - unit tests of the decks, the vco bench and the model
+     - yes
+   * - R6-8
+     - CI was one slow machine away from failing: on a machine loaded about twice over the loop bench passed its 60 minutes at tt and the model bench its 20 minutes at every corner, and a time limit of 1.3 times a bench's CPU minutes failed on the first busy machine. The benches summed to about 234 CPU-minutes before the faults.
+     - serious
+     - Every bench's time limit is at least three times the CPU minutes of its largest run (loop 120, model 60, noise 60, vco 40, bandstep 30, startup 15). The transistor run simulates its first 30 ns and its operating point once, the band-step runs take a 40 ps largest step (figures within 0.02 percentage points of 20 ps), the mismatch ring deck seeds each code from one operating point of its own circuit, and the pump fault is judged on a typical-corner copy of the bandwidth row, so it reruns the model bench at one corner. The model bench now also fits the band step (R6-3), and the vco bench and every DAC bench carry the nbias filter cell, whose 150 devices cost about 45 % of a vco code's transient. In the CI run of commit 0ae9656 the benches and faults took 288 CPU-minutes (3976 s of wall time on 8 cores) on a machine about 1.4 times slower per CPU-minute than that of commit 5631411, by the unchanged settling run, so about 206 against 237 there: still above 150 and, scaled, just above 200.
+     - doc/bench_times.md from the final CI run
+     - partly
+   * - R6-10
+     - The loop bench accepted a non-physical operating point: the band deck for code 17 at tt converged with a node inside xload_3_off at -2343 V and load_3 at -1.43 V, and that row became the fitted oscillator's upper neighbour.
+     - serious
+     - The run wrapper checks every operating point of every deck of every bench (the initial solution of each tran, and each op and dc point) and fails a node more than 0.3 V beyond a rail, naming it, subcircuit nodes included. An ac or noise analysis gets an op of its own circuit first. Nodes that carry numbers are named in the deck. Band runs hold bias_fast low as in lock, one code a run, and a code that fails or leaves the rails runs again from a neighbour's operating point in its own load segment.
+     - unit tests of the run wrapper (a planted off-rails deck through tran, op and dc, the recorded -2343 V log, missing and garbled solutions) and of the loop bench's retry order; every bench of the CI run
+     - yes
+   * - R6-11
+     - `make loop-full CORNER=ff` failed on a fresh clone: the operating point at V_mid did not converge, and ngspice's fallback dropped the .ic values and left the ring still.
+     - serious
+     - The transistor, loop-full and pilot deck holds bias_fast low and starts from the lock band's operating point as .nodeset lines, with V_ctrl, the filter's zero and the ring's kick from .ic. At ff and V_mid it converges by true gmin stepping, which fails from nothing with bias_fast high or low. A transient operating point fails the run.
+     - loop bench transistor runs at tt, ss and ff in CI; make loop-full at ss locked (on the decks before this change) and at ff found its operating point, but that run ended without a figure (doc/loop_runtime.md)
+     - partly
+
 Review of the unary tail DAC
 ----------------------------
 

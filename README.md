@@ -37,7 +37,7 @@ This is a schematic design. Every analog block is a hand-written ngspice subcirc
 
 ## Results
 
-Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit 5631411 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) where the run column says CI, unless the row names a development run. Rows not yet refreshed from that run (pump and the mismatch offsets) still give the CI run of commit 4440995 on the binary DAC (`make BENCH CORNER=...` or `python3 -m punvo.characterise`, outside CI). No block is drawn yet.
+Every figure below is from the schematic or from the model, as the source column says, and comes from the clean-clone CI run of commit 0ae9656 (`.ci/run`, `signoff run signoff/punvo.toml` whole, 8 cores) where the run column says CI, unless the row names a development run. No block is drawn yet.
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
@@ -49,43 +49,55 @@ Every figure below is from the schematic or from the model, as the source column
 | VCO at the crossings (ss -40 °C, ff 125 °C at 1.71 and 1.89 V, passives at the opposite corner) | 32 bands; ss, 125 °C, passives low: least overlap 40.5%; ff, -40 °C, passives high: every step rises, least overlap 490% | 25% or more | schematic | make crossings, development (doc/crossings.md) |
 | well current, ff, 1.89 V, 125 °C, 20 mV past V_L | 65.8 nA | 100 nA or less | schematic | well bench, CI |
 | lock at 800 MHz (tt / ss / ff) | locked at each: every feedback cycle holds 16 ring cycles, comparators clear, filter charge and ring edge move with the right sign and size against the pump current measured in the same run | locked | schematic | loop bench, CI |
-| static phase error (tt / ss / ff) | 38.6 / 102.9 / 28.6 ps (settling run); transistor run balance 12.4 / 29.3 / -15.5 ps | 200 ps or less | schematic | loop bench, CI |
-| static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 93.2 ps | 200 ps or less | schematic | loop bench, CI |
-| model against the settling run, same release state (tt / ss / ff) | 2.4 / 3.9 / 1.5% of the step | 20% or less | model and schematic | loop bench, CI |
-| power at 800 MHz (tt / ss / ff) | 3.08 / 2.54 / 3.81 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
+| static phase error (tt / ss / ff) | 38.1 / 103.0 / 28.6 ps (settling run); transistor run balance 1.6 / 28.2 / -4.8 ps | 200 ps or less | schematic | loop bench, CI |
+| static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 93.3 ps, and the run holds lock | 200 ps or less; locked | schematic | loop bench, CI |
+| model against the settling run, same release state (tt / ss / ff) | 3.0 / 4.1 / 1.5% of the step | 20% or less | model and schematic | loop bench, CI |
+| power at 800 MHz (tt / ss / ff) | 3.07 / 2.54 / 3.81 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
 | loop bandwidth over every lock band (tt / ss / ff) | 1.27 to 2.28 / 1.65 to 2.66 / 1.14 to 1.96 MHz | 1 to 3 MHz | model | model bench, CI |
 | least phase margin (tt / ss / ff) | 64.3 / 61.0 / 62.0° | 55° or more | model | model bench, CI |
 | drift -40 to 125 °C and back at 20 °C/ms: slips, lock drops (every corner) | 0, 0 | 0, 0 | model | model bench, CI |
-| drift: in-lock band steps, largest error from target (tt / ss / ff) | 4, 6.3% / 1, 2.4% / 3, 5.1%, with the model's static band step | 12% or less | model | model bench, CI |
+| drift: in-lock band steps, largest error from target (tt / ss / ff) | 4, 4.3% / 1, 2.3% / 3, 4.2%, with the band-step law that the model bench fits at its corner from its own transistor steps | 12% or less | model | model bench, CI |
 | cold start, worst over N (tt / ss / ff) | 9.7 / 22.5 / 14.9 µs | 100 µs or less | model | model bench, CI |
-| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 38.6 ps: ring 38.1, vload 4.1 (its filter resistor 3.3), loop resistor 3.6, pump 1.3, bias 0.9 ps, band 26, loop bandwidth 2.09 MHz | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, CI |
-| reference spur (tt / ss / ff, estimate) | -65.8 / -58.7 / -65.2 dBc | -35 dBc or less (stretch) | schematic | pump bench, CI |
-| pump replica amplifier, highest V_ctrl followed within 5 mV, above V_H + 0.1 V (tt / ss / ff) | 19.3 / 5.8 / 30 mV | 0 mV or more | schematic | pump bench, CI |
-| comparator offsets, mean ± 3 sigma over 20 samples, tt | lower -5.3 to +7.7 mV, upper -5.3 to +4.1 mV | ±10 mV | schematic | mismatch bench, CI |
+| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 38.6 ps: ring 38.1, loop resistor 3.6, vload filter resistor 3.3, vload 2.4, pump 1.3, bias 0.7, tailbias filter resistor 0.6, nbias filter and V-to-I 0.08 each, segment line resistors below 0.001 ps; band 26, loop bandwidth 2.09 MHz | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, CI |
+| reference spur (tt / ss / ff, estimate) | -65.6 / -58.1 / -65.0 dBc | -35 dBc or less (stretch) | schematic | pump bench, CI |
+| pump replica amplifier, highest V_ctrl followed within 5 mV, above V_H + 0.1 V (tt / ss / ff) | 19.2 / 5.7 / 30 mV | 0 mV or more | schematic | pump bench, CI |
+| comparator offsets, mean ± 3 sigma over 20 samples, tt | lower -5.1 to +7.5 mV, upper -5.3 to +4.1 mV | ±10 mV | schematic | mismatch bench, CI |
 | pump up and down mismatch, worst of 20 samples, tt | 1.9% | 10% or less | schematic | mismatch bench, CI |
-| pump current at the lock band's code (tt / ss / ff) | 13.9 / 17.1 / 15.6 µA | | schematic | loop bench, CI |
+| pump current at the lock band's code (tt / ss / ff) | 14.1 / 13.3 / 11.1 µA (codes 1, 1, 0) | | schematic | loop bench, CI |
 | least pump current during a code step, share of static (tt / ss / ff) | 0.80 / 0.86 / 0.77 | 0.5 or more | schematic | pump bench, CI |
 | analog supply current in pd (tt / ss / ff) | 0.016 / 0.28 / 0.007 µA; 7.84 µA at ff, 1.89 V, 125 °C | 10 µA or less | schematic | pd bench, CI |
-| band steps with the legs and bias_fast driven as the logic does, one step a condition and both ways of 15 to 16 at ss -40 °C and ff 125 °C: largest excursion beyond the static frequencies, least frequency against the slower static (tt -40 / tt 125 / ss -40 / ss 125 / ff -40 °C) | 0.44 / 0.30 / 0.31 / 0.24 / 0.93% of 800 MHz; least 98.7 / 98.8 / 98.1 / 97.8 / 98.4%; no stop | 2% or less; 95% or more; no stop | schematic | bandstep bench, CI |
+| band steps with the legs and bias_fast driven as the logic does, one step a condition and both ways of 15 to 16 at ss -40 °C and ff 125 °C: largest excursion beyond the static frequencies, least frequency against the slower static (tt -40 / tt 125 / ss -40 / ss 125 / ff -40 / ff 125 °C) | 0.48 / 0.31 / 0.32 / 0.24 / 0.96 / 0.48% of 800 MHz; least 98.7 / 98.8 / 98.1 / 97.8 / 98.3 / 97.1%; no stop | 2% or less; 95% or more; no stop | schematic | bandstep bench, CI |
 | every segment boundary and 11 to 12, both ways (ss 1.71 V -40 °C / ff 1.89 V 125 °C) | excursion at most 0.41 / 0.87% of 800 MHz; least 98.1 / 96.8%; no stop | 2% or less; 95% or more | schematic | make bandstep-segments, development (doc/architecture.md) |
-| nbias and ring current at the end of BIAS, from final (tt / ss / ff) | 0.042 / 0.26 / 0.017%; 0.048% at ss, -40 °C and 0.22% at ff, 125 °C | 1% or less | schematic | startup bench, CI |
-| logic | 0 lint warnings, 591 cells in Yosys, 0 unknown outputs after reset, 20 cases and 0 failures around the model | | RTL and model | logic bench, CI |
+| nbias and ring current at the end of BIAS, from final (tt / ss / ff) | 0.007 / 0.31 / 0.006%; 0.048% at ss, -40 °C and 0.21% at ff, 125 °C | 1% or less | schematic | startup bench, CI |
+| logic | 0 lint warnings, 756 cells in Yosys, 0 unknown outputs after reset, 20 cases and 0 failures around the model | | RTL and model | logic bench, CI |
 
 The loop figures come from the two runs that stand in for the whole transistor loop, because that takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted at the same corner, the wells' measured current included. The transistor run starts the whole IP at the settling run's control voltage with the true reference and runs ten reference cycles. Locked means the settling run locks and the transistor run holds the count, keeps both comparators clear, and moves the filter charge and the ring's edge with the right sign and size.
 
-Open, and listed in signoff/pending: the jitter estimate (four attempts recorded, the ring's own devices set it), the ring and replica mismatch at a segment boundary (the step at V_mid falls in 3 of 20 samples at tt in CI), the logic's flow, the drawn VCO and the integration package. The bench time table is in doc/bench_times.md.
+Open, and listed in signoff/pending: the jitter estimate (four attempts recorded, the ring's own devices set it), the ring and replica mismatch at a segment boundary (the step at V_mid falls in 3 of 20 samples at tt in CI, by up to -1.84 %), the logic's flow, the drawn VCO and the integration package. The bench time table is in doc/bench_times.md.
 
-Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C, development run of the vco bench), doc/lock_tt.png (settling run at tt, loop bench of the CI run above) and doc/phase_noise_ss.png (noise budget at ss, 125 °C, noise bench of the CI run above), made by `make plots` and `make noise-plot` (punvo/plots.py and punvo/noise.py) from a bench's run folder.
+Plots: doc/tuning_tt.png (VCO bands at tt, 27 °C, a development run of the vco bench on the cells of the CI run above), doc/lock_tt.png (settling run at tt, loop bench of the CI run above) and doc/phase_noise_ss.png (noise budget at ss, 125 °C, a development run of the noise bench of commit 2be1275 on the same cells, 38.4 ps in all), made by `make plots` (punvo/plots.py) and `make noise-plot` (punvo/noise.py) from a bench's run folder.
 
 ## Running it
 
-The project needs ngspice, Icarus Verilog, Verilator, Yosys, Python 3 with numpy, scipy and matplotlib, and the sign-off command `signoff`, which is installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+The design uses the SKY130 kit of open_pdks (sky130A under $PDK_ROOT, /opt/pdk by default): its sky130_fd_pr devices in every analog cell and its sky130_fd_sc_hd cells for the logic and the buffers around it. The benches need ngspice (version 45 here, with d_cosim for the settling run), Icarus Verilog 13, Verilator 5, Yosys 0.69 with read_slang, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib, pytest), and the sign-off command `signoff`, which is installed on the design machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 From a fresh machine:
 
 ```
-make loop      # the closed loop at the typical corner, outside signoff
-make test      # unit tests of the measurements, the benches, the logic and the model
+make test      # unit tests of the measurements, the benches, the logic and the model (about 4 minutes)
+make loop      # the closed loop at the typical corner, outside signoff (16 to 22 CPU-minutes, by the load on the machine)
 ```
 
-Other benches run the same way at one corner (`make vco CORNER=ss TEMP=-40`), with ngspice's start-up settings as signoff sets them. `make lint` and `make synth` check the logic, `make crossings` runs each block's shortest bench at the corner crossings (doc/crossings.md), and `make loop-full` runs the whole transistor loop at one corner for 3 µs (doc/loop_runtime.md). `signoff run signoff/punvo.toml` runs every bench at every corner, and `.ci/run` does that after the unit tests and prints signoff/pending.
+`make loop` works in build/characterise/loop/tt/ and prints each figure as `name = value`, with notes on lines that start with #. The figures that decide are these:
+
+| figure | meaning |
+|---|---|
+| band, pump_code | lock band at 800 MHz and its pump code |
+| settling_locked, settling_time_us, settling_static_phase_error_ps | the settling run's lock, its settling time and its mean edge offset after 3.5 µs |
+| model_error_pct | the model against the settling run, as a share of the step |
+| transistor_count_right, transistor_comparators_clear, transistor_pump_right, transistor_ring_right | the four checks of the whole-IP transistor run |
+| transistor_balance_offset_ps | the transistor run's edge offset where the filter charge per cycle crosses zero |
+| power_mw | supply power of the whole IP in the transistor run |
+| static_phase_error_ps, locked | the larger of the two offsets, and 1 when the settling run locked and all four checks hold |
+
+Other benches run the same way at one corner (`make vco CORNER=ss TEMP=-40`), with ngspice's start-up settings as signoff sets them. `make lint`, `make synth` and `make synth-map` check and count the logic, `make crossings` runs each block's shortest bench at the corner crossings (doc/crossings.md), and `make loop-full` runs the whole transistor loop at one corner for 3 µs, which takes one to three CPU-hours (doc/loop_runtime.md). `signoff run signoff/punvo.toml` runs every bench at every corner, and `.ci/run` does that after the unit tests and prints signoff/pending. doc/bench_times.md gives each bench's CPU minutes.

@@ -1,5 +1,42 @@
 # Bench times
 
+CPU minutes of each bench in the clean-clone CI run of commit 0ae9656 (`.ci/run` with `signoff run signoff/punvo.toml` whole, 8 cores, schematic), as each bench prints them. The benches' part of the run took 2655 s of wall time and the faults 1078 s, 3976 s for the whole CI run with its unit tests.
+
+| bench | runs | sum | limit a run |
+|---|---|---|---|
+| vco (six conditions) | 6.95 to 10.49 | 52.2 | 40 |
+| well (ff, 125 °C) | 1.52 | 1.5 | 60 |
+| pump | 1.38 to 1.64 | 4.4 | 15 |
+| pd (four conditions) | 0.24 to 0.43 | 1.2 | 10 |
+| startup (five conditions) | 1.02 to 3.66 | 8.1 | 15 |
+| mismatch (20 samples at tt) | 0.95 to 1.14 a sample | 20.7 | 40 |
+| bandstep (six conditions, eight steps) | 2.96 to 6.83 | 26.8 | 30 |
+| loop | tt 21.78, ss 23.05, ff 28.42, ff 125 °C 6.70 | 79.9 | 120 |
+| model | tt 19.33, ss 17.22, ff 17.02 | 53.6 | 60 |
+| noise (ss) | 18.60 | 18.6 | 60 |
+| logic (no corner, prints no CPU figure) | about 1.2 | 1.2 | 10 |
+| benches | | 268.2 | |
+| fault d2s_tail_always_on (pd bench, three corners) | 0.25 to 0.41 | 0.9 | |
+| fault logic_band_wrap (logic bench) | about 1.2 | 1.2 | |
+| fault pump_reference_double (model bench, tt) | 17.73 | 17.7 | |
+| whole run | | 288.0 | |
+
+The machine ran slower per CPU-minute in this run than in the run of commit 5631411 below. The loop bench's settling run, whose deck and cells did not change, took 8.73, 8.74 and 10.03 CPU-minutes at tt, ss and ff against 6.31, 5.86 and 7.09, so about 1.4 times as long, and the unchanged pump bench took 1.37 times as long. Scaled by 1.4, the whole run is about 206 CPU-minutes of the earlier run's machine, against about 237 there.
+
+What changed since that run:
+
+- The transistor run of the loop bench solves its first 30 ns and its operating point once (about 7.5 against 9.1 CPU-minutes at tt, scaled).
+- The band-step runs take a 40 ps largest step (about a third less, figures within 0.02 percentage points).
+- The mismatch ring deck seeds each code from one operating point of its own circuit (a quarter less).
+- The pump fault reruns the model bench at tt only, on a typical-corner copy of the bandwidth row.
+- The model bench now fits its band-step law from a transistor run of its own, about 2 CPU-minutes a corner.
+- The startup deck now carries the window, which gives vmid from its ladder, and ff, -40 °C took 3.66 against 1.79 CPU-minutes.
+- Every deck's operating points are checked against the rails, from what ngspice prints and writes, with no second simulation.
+
+The run is still above 150 CPU-minutes and, scaled, just above 200. The vco bench and every bench that carries the tail DAC spend about 45 % of a VCO code's transient in the nbias filter cell's 150 devices (development profile at tt), and the model bench measures the ring at three temperatures. Each bench's limit is at least three times its largest run here: the limits of the model, noise and startup benches were raised to 60, 60 and 15 minutes after this run for that reason.
+
+## Run of commit 5631411
+
 CPU minutes of each bench in the clean-clone CI run of commit 5631411 (`.ci/run` with `signoff run signoff/punvo.toml` whole, 8 cores, schematic), on the unary tail DAC, as each bench prints them. The benches' part of the run took 1672 s of wall time.
 
 | bench | runs | sum | limit a run |
