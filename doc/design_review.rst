@@ -711,3 +711,23 @@ The changed plan (a unary tail DAC, a thermometer code from the logic, and low-p
      - Counted in the power row.
      - loop bench row power at tt
      - yes
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - exists
+   * - R7-1
+     - The pd current row held only once settled, since the pd bench starts in pd, and the bandwidth rows named no definition.
+     - minor
+     - Row named settled with a note on entry. Bandwidths say closed-loop -3 dB.
+     - pd bench, settled only
+     - partly

@@ -53,25 +53,27 @@ Every figure below is from the schematic or from the model, as the source column
 | static phase error, ff, 1.89 V, 125 °C, lock point just inside V_L | 93.3 ps, and the run holds lock | 200 ps or less; locked | schematic | loop bench, CI |
 | model against the settling run, same release state (tt / ss / ff) | 3.0 / 4.1 / 1.5% of the step | 20% or less | model and schematic | loop bench, CI |
 | power at 800 MHz (tt / ss / ff) | 3.07 / 2.54 / 3.81 mW (whole IP, clk_out into a clkbuf_16 and 50 fF) | 9 mW or less at tt | schematic | loop bench transistor run, CI |
-| loop bandwidth over every lock band (tt / ss / ff) | 1.27 to 2.28 / 1.65 to 2.66 / 1.14 to 1.96 MHz | 1 to 3 MHz | model | model bench, CI |
+| closed-loop -3 dB bandwidth over every lock band (tt / ss / ff) | 1.27 to 2.28 / 1.65 to 2.66 / 1.14 to 1.96 MHz | 1 to 3 MHz | model | model bench, CI |
 | least phase margin (tt / ss / ff) | 64.3 / 61.0 / 62.0° | 55° or more | model | model bench, CI |
 | drift -40 to 125 °C and back at 20 °C/ms: slips, lock drops (every corner) | 0, 0 | 0, 0 | model | model bench, CI |
 | drift: in-lock band steps, largest error from target (tt / ss / ff) | 4, 4.3% / 1, 2.3% / 3, 4.2%, with the band-step law that the model bench fits at its corner from its own transistor steps | 12% or less | model | model bench, CI |
 | cold start, worst over N (tt / ss / ff) | 9.7 / 22.5 / 14.9 µs | 100 µs or less | model | model bench, CI |
-| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 38.6 ps: ring 38.1, loop resistor 3.6, vload filter resistor 3.3, vload 2.4, pump 1.3, bias 0.7, tailbias filter resistor 0.6, nbias filter and V-to-I 0.08 each, segment line resistors below 0.001 ps; band 26, loop bandwidth 2.09 MHz | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, CI |
+| jitter, 10 kHz to 25 MHz, ss, 125 °C (estimate) | 38.6 ps: ring 38.1, loop resistor 3.6, vload filter resistor 3.3, vload 2.4, pump 1.3, bias 0.7, tailbias filter resistor 0.6, nbias filter and V-to-I 0.08 each, segment line resistors below 0.001 ps; band 26, closed-loop -3 dB bandwidth 2.09 MHz | 15 ps or less (12 ps stretch) | schematic sensitivities and .noise | noise bench, CI |
 | reference spur (tt / ss / ff, estimate) | -65.6 / -58.1 / -65.0 dBc | -35 dBc or less (stretch) | schematic | pump bench, CI |
 | pump replica amplifier, highest V_ctrl followed within 5 mV, above V_H + 0.1 V (tt / ss / ff) | 19.2 / 5.7 / 30 mV | 0 mV or more | schematic | pump bench, CI |
 | comparator offsets, mean ± 3 sigma over 20 samples, tt | lower -5.1 to +7.5 mV, upper -5.3 to +4.1 mV | ±10 mV | schematic | mismatch bench, CI |
 | pump up and down mismatch, worst of 20 samples, tt | 1.9% | 10% or less | schematic | mismatch bench, CI |
 | pump current at the lock band's code (tt / ss / ff) | 14.1 / 13.3 / 11.1 µA (codes 1, 1, 0) | | schematic | loop bench, CI |
 | least pump current during a code step, share of static (tt / ss / ff) | 0.80 / 0.86 / 0.77 | 0.5 or more | schematic | pump bench, CI |
-| analog supply current in pd (tt / ss / ff) | 0.016 / 0.28 / 0.007 µA; 7.84 µA at ff, 1.89 V, 125 °C | 10 µA or less | schematic | pd bench, CI |
+| analog supply current in pd, settled (tt / ss / ff) | 0.016 / 0.28 / 0.007 µA; 7.84 µA at ff, 1.89 V, 125 °C | 10 µA or less | schematic | pd bench, CI |
 | band steps with the legs and bias_fast driven as the logic does, one step a condition and both ways of 15 to 16 at ss -40 °C and ff 125 °C: largest excursion beyond the static frequencies, least frequency against the slower static (tt -40 / tt 125 / ss -40 / ss 125 / ff -40 / ff 125 °C) | 0.48 / 0.31 / 0.32 / 0.24 / 0.96 / 0.48% of 800 MHz; least 98.7 / 98.8 / 98.1 / 97.8 / 98.3 / 97.1%; no stop | 2% or less; 95% or more; no stop | schematic | bandstep bench, CI |
 | every segment boundary and 11 to 12, both ways (ss 1.71 V -40 °C / ff 1.89 V 125 °C) | excursion at most 0.41 / 0.87% of 800 MHz; least 98.1 / 96.8%; no stop | 2% or less; 95% or more | schematic | make bandstep-segments, development (doc/architecture.md) |
 | nbias and ring current at the end of BIAS, from final (tt / ss / ff) | 0.007 / 0.31 / 0.006%; 0.048% at ss, -40 °C and 0.21% at ff, 125 °C | 1% or less | schematic | startup bench, CI |
 | logic | 0 lint warnings, 756 cells in Yosys, 0 unknown outputs after reset, 20 cases and 0 failures around the model | | RTL and model | logic bench, CI |
 
 The loop figures come from the two runs that stand in for the whole transistor loop, because that takes about 26 minutes of CPU a microsecond (doc/loop_runtime.md). The settling run is driven by the RTL through d_cosim and closes the loop through the transistor bias, V-to-I, window, PFD, pump and filter around a behavioural oscillator and dividers fitted at the same corner, the wells' measured current included. The transistor run starts the whole IP at the settling run's control voltage with the true reference and runs ten reference cycles. Locked means the settling run locks and the transistor run holds the count, keeps both comparators clear, and moves the filter charge and the ring's edge with the right sign and size.
+
+The tail DAC, the tail diode, the replica's tail and the ring's tails have no pd switch of their own and keep running on nbias_filtered until it has decayed through its 10 MΩ filter, so after pd rises from a running state the supply current stays far above the settled pd figures until that filter has discharged.
 
 Open, and listed in signoff/pending: the jitter estimate (four attempts recorded, the ring's own devices set it), the ring and replica mismatch at a segment boundary (the step at V_mid falls in 3 of 20 samples at tt in CI, by up to -1.84 %), the logic's flow, the drawn VCO and the integration package. The bench time table is in doc/bench_times.md.
 

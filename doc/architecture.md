@@ -167,7 +167,7 @@ The supply share halves the pump's supply sensitivity: Icp·R moves by 5 to 6 % 
 
 The model bench with the pump measured at each lock point's temperature gives the bandwidth rows below (model, development runs on these cells; the ring, filter and window are fitted from schematic runs at the corner, and the last CI run gave 1.08 to 2.49 MHz with the pump held at the corner's own temperature):
 
-| corner | temp | bandwidth | least phase margin | CPU |
+| corner | temp | closed-loop -3 dB bandwidth | least phase margin | CPU |
 |---|---|---|---|---|
 | tt, 1.8 V | -40 °C | 1.46 to 2.27 MHz | 64.3° (all three) | 9.3 min |
 | tt, 1.8 V | 27 °C | 1.47 to 2.13 MHz | | |
