@@ -1,5 +1,30 @@
 # Bench times
 
+CPU minutes of each bench in the clean-clone CI run of commit 26b3a24 (`.ci/run` with `signoff run signoff/punvo.toml` whole, 8 cores, schematic), as each bench prints them. The benches' part of the run took 659 s of wall time and the faults 340 s, 1122 s for the whole CI run with its unit tests. The cells, benches and model are those of commit 0ae9656 below.
+
+| bench | runs | sum | limit a run |
+|---|---|---|---|
+| vco (six conditions) | 1.87 to 2.76 | 13.9 | 40 |
+| well (ff, 125 °C) | 0.46 | 0.5 | 60 |
+| pump | 0.41 to 0.53 | 1.4 | 15 |
+| pd (four conditions) | 0.08 to 0.13 | 0.4 | 10 |
+| startup (five conditions) | 0.29 to 0.99 | 2.2 | 15 |
+| mismatch (20 samples at tt) | 0.30 to 0.43 a sample | 6.8 | 40 |
+| bandstep (six conditions, eight steps) | 0.79 to 1.96 | 7.7 | 30 |
+| loop | tt 6.41, ss 6.92, ff 8.34, ff 125 °C 2.00 | 23.7 | 120 |
+| model | tt 5.74, ss 5.16, ff 5.17 | 16.1 | 60 |
+| noise (ss) | 5.28 | 5.3 | 60 |
+| logic (no corner, prints no CPU figure) | not measured | | 10 |
+| benches, logic left out | | 77.9 | |
+| fault d2s_tail_always_on (pd bench, three corners) | 0.08 to 0.12 | 0.3 | |
+| fault logic_band_wrap (logic bench) | not measured | | |
+| fault pump_reference_double (model bench, tt) | 5.64 | 5.6 | |
+| whole run, logic left out | | 83.8 | |
+
+The loop bench took 6.41 CPU-minutes at tt, against 21.78 in the run of commit 0ae9656, and the whole run, logic left out, 83.8 against 285.6, so the machine of this run was about 3.4 times as fast per CPU-minute. By the yardstick of a machine where the loop bench takes about 7 CPU-minutes at tt, the whole run is about 92 CPU-minutes with the two logic runs at their earlier 1.2 each scaled down, against the 60 we aim at. Every bench's limit is at least three times its largest run here.
+
+## Run of commit 0ae9656
+
 CPU minutes of each bench in the clean-clone CI run of commit 0ae9656 (`.ci/run` with `signoff run signoff/punvo.toml` whole, 8 cores, schematic), as each bench prints them. The benches' part of the run took 2655 s of wall time and the faults 1078 s, 3976 s for the whole CI run with its unit tests.
 
 | bench | runs | sum | limit a run |
